@@ -1,0 +1,49 @@
+* bgr_loop: the bandgap loop gain, opened at VG (bgr_amp output VGA / the core mirror gates VGB) by Tian's
+* method: a 0 V source between them with a voltage injection, then a current injection into VGB.
+*   Tv = -v(VGA)/v(VGB) (voltage run); Ti = i(Vx)/(1 - i(Vx)) (current run)
+*   T  = (Tv*Ti - 1)/(Tv + Ti + 2)
+* The operating point must be alive (R10): VREF 0.45-0.55 V, VOUT 0.873-0.927 V; otherwise the loop
+* data written is scaled to -120 dB, which measure/loop.tcl reads as a failure.
+* Load 1 uA and 100 pF outside (the bandgap loop does not see them); also prints the tail current of
+* bgr_amp (R4), amp_tail_na, from the operating point.
+.param iload=1u cext=100p
+.include $ROOT/spice/bgr.spice
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/stavreg.spice
+Vsup VSUP 0 {vdd}
+Rsup VSUP VIN 10
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+Xdut VIN 0 EN VOUT PG VGA VGB FB FB stavreg_open
+Vx VGB VGA dc 0 ac 1
+Ii 0 VGB dc 0 ac 0
+Iload VOUT 0 {iload}
+Cext VOUT 0 {cext}
+Cpg PG 0 5f
+.control
+set num_threads=1
+op
+let opvout = v(vout)
+let opvref = v(xdut.vref)
+echo "op_vout_v = $&opvout"
+echo "op_vref_v = $&opvref"
+let itail = 1e9*@m.xdut.xbgr.xamp.xm5.msky130_fd_pr__nfet_01v8[id]
+echo "amp_tail_na = $&itail"
+let alive = (opvout gt 0.873) * (opvout lt 0.927) * (opvref gt 0.45) * (opvref lt 0.55)
+ac dec 20 0.01 1e6
+let tv = -v(vga)/v(vgb)
+alter @vx[acmag]=0
+alter @ii[acmag]=1
+ac dec 20 0.01 1e6
+let ix = i(vx)
+let ti = ix/(1 - ix)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+if alive
+else
+  let t = t*1e-6
+end
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt t
+.endc
+.end

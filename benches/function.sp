@@ -1,0 +1,47 @@
+* function: the whole circuit on transistors; EN rises (10 ns edge), 1 uA load, 200 pF in all
+* Figure vout_pg_v: VOUT 10 ms after EN rises, read while PG is high (0 V while PG is low).
+* Alive check (design review R10): VREF 0.45-0.55 V at the reading, else vout_pg_v = 0.
+* Headroom (R2): the lowest source-drain voltage of the core's mirror devices P1-P7, in mV.
+.param iload=1u cext=100p
+.include $ROOT/spice/bgr.spice
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/stavreg.spice
+* supply through 10 ohm of wiring; enable from a CMOS driver through 1 kOhm, 10 ns edge
+Vsup VSUP 0 {vdd}
+Rsup VSUP VIN 10
+Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
+Ren ENS EN 1k
+Xdut VIN 0 EN VOUT PG stavreg
+* the wake domain: its current and its own decoupling, PG into a CMOS input
+Iload VOUT 0 pwl(0 0 100u 0 100.01u {iload})
+Cext VOUT 0 {cext}
+Cpg PG 0 5f
+.control
+set num_threads=1
+tran 2u 10.2m
+* reading 10 ms after EN's edge
+meas tran fvo find v(vout) at=10.10001m
+meas tran fpg find v(pg) at=10.10001m
+meas tran fvin find v(vin) at=10.10001m
+meas tran fvr find v(xdut.xs.vref) at=10.10001m
+let alive = (fvr gt 0.45) * (fvr lt 0.55) * (fpg gt 0.5*fvin)
+if alive
+  let fig = fvo
+else
+  let fig = 0
+end
+echo "vout_pg_v = $&fig"
+echo "vref_v = $&fvr"
+* mirror headroom at the reading (R2): source-drain voltage of P1..P7
+meas tran sd1 find par('v(xdut.xs.xbgr.xcore.s1)-v(xdut.xs.xbgr.va)') at=10.10001m
+meas tran sd2 find par('v(xdut.xs.xbgr.xcore.s2)-v(xdut.xs.xbgr.vb)') at=10.10001m
+meas tran sd3 find par('v(xdut.xs.xbgr.xcore.s3)-v(xdut.xs.vref)') at=10.10001m
+meas tran sd4 find par('v(xdut.xs.xbgr.xcore.s4)-v(xdut.xs.ib_ea)') at=10.10001m
+meas tran sd5 find par('v(xdut.xs.xbgr.xcore.s5)-v(xdut.xs.ib_pg)') at=10.10001m
+meas tran sd6 find par('v(xdut.xs.xbgr.xcore.s6)-v(xdut.xs.xbgr.ib_amp)') at=10.10001m
+meas tran sd7 find par('v(xdut.xs.xbgr.xcore.s7)-v(xdut.xs.xbgr.ib_det)') at=10.10001m
+compose sdv values $&sd1 $&sd2 $&sd3 $&sd4 $&sd5 $&sd6 $&sd7
+let sdmin = 1000*vecmin(sdv)
+echo "mirror_vsd_min_mv = $&sdmin"
+.endc
+.end

@@ -1,0 +1,28 @@
+* iq: input current of the whole circuit at no load, from one transient (R10)
+* EN rises at 10 us; the enabled current is averaged over 9-10 ms (VOUT and VREF checked alive over
+* the same window); EN falls at 10 ms and the shutdown current is averaged over the last 1 ms of
+* 6.5 ms off (15.5-16.5 ms), after Cc and the output capacitance have discharged; vout_off_v is
+* VOUT at the end (R9). measure/iq.tcl reads iq.txt.
+.param cext=100p
+.include $ROOT/spice/bgr.spice
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/stavreg.spice
+Vsup VSUP 0 {vdd}
+Rsup VSUP VIN 10
+Ven ENS 0 pwl(0 0 10u 0 10.01u {vdd} 10m {vdd} 10.00001m 0)
+Ren ENS EN 1k
+Xdut VIN 0 EN VOUT PG stavreg
+Cext VOUT 0 {cext}
+Cpg PG 0 5f
+.control
+set num_threads=1
+tran 5u 16.5m
+let iin = -i(vsup)
+let en = v(en)
+let vout = v(vout)
+let vref = v(xdut.xs.vref)
+set wr_singlescale
+set wr_vecnames
+wrdata iq.txt iin en vout vref
+.endc
+.end

@@ -1,0 +1,46 @@
+* ldo_loop: regulator loop gain, opened at FB (divider tap FBD / ldo_ea input FBE) by Tian's
+* method: a 0 V source between them with a voltage injection, then a current injection into FBE.
+*   Tv = -v(FBD)/v(FBE) (voltage run); Ti = i(Vx)/(1 - i(Vx)) (current run)
+*   T  = (Tv*Ti - 1)/(Tv + Ti + 2)
+* The operating point must be alive (R10): VREF 0.45-0.55 V, VOUT 0.873-0.927 V; otherwise the loop
+* data written is scaled to -120 dB, which measure/loop.tcl reads as a failure.
+* Load {iload}; 100 pF inside plus {cext} outside.
+.param iload=0 cext=0
+.include $ROOT/spice/bgr.spice
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/stavreg.spice
+Vsup VSUP 0 {vdd}
+Rsup VSUP VIN 10
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+Xdut VIN 0 EN VOUT PG VG VG FBD FBE stavreg_open
+Vx FBE FBD dc 0 ac 1
+Ii 0 FBE dc 0 ac 0
+Iload VOUT 0 {iload}
+Cext VOUT 0 {cext}
+Cpg PG 0 5f
+.control
+set num_threads=1
+op
+let opvout = v(vout)
+let opvref = v(xdut.vref)
+echo "op_vout_v = $&opvout"
+echo "op_vref_v = $&opvref"
+let alive = (opvout gt 0.873) * (opvout lt 0.927) * (opvref gt 0.45) * (opvref lt 0.55)
+ac dec 20 0.01 1e6
+let tv = -v(fbd)/v(fbe)
+alter @vx[acmag]=0
+alter @ii[acmag]=1
+ac dec 20 0.01 1e6
+let ix = i(vx)
+let ti = ix/(1 - ix)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+if alive
+else
+  let t = t*1e-6
+end
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt t
+.endc
+.end

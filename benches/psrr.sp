@@ -1,0 +1,34 @@
+* psrr: rejection of the input at the output at DC, small signal from a checked operating point
+* The operating point must be alive (R10): VREF 0.45-0.55 V and VOUT 0.873-0.927 V, else dc_db = 0.
+* dc_db = -20 log10 |VOUT/VIN| at 10 mHz; load {iload}, 200 pF in all.
+.param iload=0 cext=100p
+.include $ROOT/spice/bgr.spice
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/stavreg.spice
+Vsup VSUP 0 dc {vdd} ac 1
+Rsup VSUP VIN 10
+Ven ENS 0 {vdd}
+Ren ENS EN 1k
+Xdut VIN 0 EN VOUT PG stavreg
+Iload VOUT 0 {iload}
+Cext VOUT 0 {cext}
+Cpg PG 0 5f
+.control
+set num_threads=1
+op
+let opvout = v(vout)
+let opvref = v(xdut.xs.vref)
+echo "op_vout_v = $&opvout"
+echo "op_vref_v = $&opvref"
+let alive = (opvout gt 0.873) * (opvout lt 0.927) * (opvref gt 0.45) * (opvref lt 0.55)
+ac dec 5 0.01 100
+let rej = -db(v(vout)/v(vin))
+let rej0 = rej[0]
+if alive
+  let fig = rej0
+else
+  let fig = 0
+end
+echo "dc_db = $&fig"
+.endc
+.end

@@ -1,0 +1,52 @@
+* regulation: settled VOUT of the whole circuit at no load and at 1 uA, at {vdd}
+* EN rises at 10 us; VOUT read at no load after 6 ms, then the load steps to 1 uA and VOUT is read
+* again at 10 ms. Figures: vout_err_pct (worst error from 0.9 V), vout_min_v, vout_max_v.
+* Alive check (R10): VREF 0.45-0.55 V and PG high at both readings, else the figures fail
+* (vout_err_pct = 100, vout_min_v = 0, vout_max_v = 9).
+* Also: the start-up kick's drain current in regulation, kick_pa (R1), and VREF.
+.param cext=100p
+.include $ROOT/spice/bgr.spice
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/stavreg.spice
+Vsup VSUP 0 {vdd}
+Rsup VSUP VIN 10
+Ven ENS 0 pwl(0 0 10u 0 10.01u {vdd})
+Ren ENS EN 1k
+Xdut VIN 0 EN VOUT PG stavreg
+Iload VOUT 0 pwl(0 0 6m 0 6.00001m 1u)
+Cext VOUT 0 {cext}
+Cpg PG 0 5f
+.control
+set num_threads=1
+tran 2u 10m
+meas tran v0 find v(vout) at=6m
+meas tran v1 find v(vout) at=10m
+meas tran r0 find v(xdut.xs.vref) at=6m
+meas tran r1 find v(xdut.xs.vref) at=10m
+meas tran p0 find par('v(pg)-0.5*v(vin)') at=6m
+meas tran p1 find par('v(pg)-0.5*v(vin)') at=10m
+meas tran ik find @m.xdut.xs.xbgr.xstart.xnk.msky130_fd_pr__nfet_01v8[id] at=10m
+let alive = (r0 gt 0.45) * (r0 lt 0.55) * (r1 gt 0.45) * (r1 lt 0.55) * (p0 gt 0) * (p1 gt 0)
+if alive
+  let e0 = 100*abs(v0 - 0.9)/0.9
+  let e1 = 100*abs(v1 - 0.9)/0.9
+  compose es values $&e0 $&e1
+  compose vs values $&v0 $&v1
+  let err = vecmax(es)
+  let vmin = vecmin(vs)
+  let vmax = vecmax(vs)
+else
+  let err = 100
+  let vmin = 0
+  let vmax = 9
+end
+let kpa = abs(ik)*1e12
+echo "vout_err_pct = $&err"
+echo "vout_min_v = $&vmin"
+echo "vout_max_v = $&vmax"
+echo "vout_noload_v = $&v0"
+echo "vout_load_v = $&v1"
+echo "vref_v = $&r1"
+echo "kick_pa = $&kpa"
+.endc
+.end

@@ -1,0 +1,138 @@
+#!/usr/bin/env tclsh
+# vref_temp: command bench for the reference's spread over 0-70 C (design review R6).
+#
+# ngspice drops res_xhigh_po's temperature coefficient (its body is a behavioural resistor), so
+# the kit's silicon behaviour is restored here: the run's header ($SIGNOFF_HEADER) is copied with
+# the one line of the kit's resistor parameters that sets the xhigh sheet resistance turned into a
+# plain number (its corner value, read from that line), and at each temperature the sheet
+# resistance is set to value * (1 + tc1*dT + tc2*dT^2), dT = T - 25 C, with `alterparam` and
+# `reset` (the sample's mismatch draw is kept across both). tc1 and tc2 are the kit's own:
+# tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6 (models_resistors.spice, model resbody).
+# Everything else stays the kit's. The bandgap (bgr: bgr_core, bgr_amp, bgr_startup) runs alone,
+# enabled through 1 kOhm, its bias copies loaded by NMOS diodes like the stages they feed.
+#
+# Writes spread.txt (temp vref vref_raw) in $SIGNOFF_DIR and prints, through measure/spread.tcl,
+# spread_mv (corrected: the row's figure), spread_raw_mv (as ngspice has it) and vref_mean_v.
+# Exits non-zero when a simulation fails or its output is incomplete.
+
+namespace eval vref_temp {
+    variable temps {0 17.5 35 52.5 70}
+    variable tc2 2.7e-6
+    variable line_re {^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-0-9.eE+]+)\s*\+\s*corner_factor\s*\*\s*([-0-9.eE+]+)\s*\}(.*)$}
+}
+
+proc vref_temp::fail {msg} {
+    puts stderr "vref_temp: $msg"
+    exit 1
+}
+
+proc vref_temp::slurp {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set f [open $path r]; set t [read $f]; close $f
+    return $t
+}
+
+# The value of `.param NAME=VALUE` in a header, or the default.
+proc vref_temp::header_param {text name default} {
+    if {[regexp -line -nocase "^\\.param\\s+${name}\\s*=\\s*(\[-0-9.eE+\]+)\\s*$" $text -> v]} { return $v }
+    return $default
+}
+
+# Copy the header into dir with the xhigh sheet resistance made a plain number.
+# Returns {header_path rs_value}.
+proc vref_temp::plain_header {header dir} {
+    variable line_re
+    set text [slurp $header]
+    if {![regexp -line {^\.include\s+(\S*parameters_res_\w+\.spice)\s*$} $text -> respath]} {
+        error "no include of continuous/parameters_res_*.spice in $header"
+    }
+    if {[header_param $text MC_PR_SWITCH 0] != 0} {
+        error "MC_PR_SWITCH is on in $header: the process draw of the sheet resistance is not handled"
+    }
+    set cf [header_param $text corner_factor 1]
+    set out {}
+    set found 0
+    foreach line [split [slurp $respath] \n] {
+        if {[regexp $line_re $line -> base delta rest]} {
+            set rs [expr {$base + $cf * $delta}]
+            lappend out ".param sw_sky130_fd_pr__res_xhigh_po_rs = $rs"
+            incr found
+        } else {
+            lappend out $line
+        }
+    }
+    if {$found != 1} { error "expected one xhigh sheet-resistance line in $respath, found $found" }
+    set local [file join $dir parameters_res_plain.spice]
+    set f [open $local w]; puts $f [join $out \n]; close $f
+    set hdr [file join $dir header_plain.spice]
+    set f [open $hdr w]
+    puts -nonewline $f [string map [list $respath $local] $text]
+    close $f
+    return [list $hdr $rs]
+}
+
+# The sheet resistance that gives the kit's resistance at temperature t.
+proc vref_temp::rs_at {rs t} {
+    variable tc2
+    set tc1 [expr {-1.47e-3 - 5e-7 * $rs}]
+    set dt [expr {$t - 25.0}]
+    return [expr {$rs * (1.0 + $tc1 * $dt + $tc2 * $dt * $dt)}]
+}
+
+proc vref_temp::deck {hdr netlist rs} {
+    variable temps
+    set root [pwd]
+    set lines [list "* vref_temp: bandgap alone, kit resistor temperature coefficient restored" \
+        ".include $hdr" ".include $netlist" ".include $root/spice/bgr.spice" \
+        "Vsup VSUP 0 {vdd}" "Rsup VSUP VIN 10" \
+        "Veni ENS 0 pwl(0 0 10u 0 10.01u {vdd})" "Reni ENS ENI 1k" \
+        "Venb ENBS 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)" "Renb ENBS EN_B 1k" \
+        "Xbgr VIN 0 ENI EN_B VREF IB_EA IB_PG REF_OK bgr" \
+        "XDEA IB_EA IB_EA 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "XDPG IB_PG IB_PG 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "Cref VREF 0 1p" \
+        ".control" "set num_threads=1" "echo temp vref vref_raw > spread.txt"]
+    foreach t $temps {
+        set rc [rs_at $rs $t]
+        lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rc" "reset" "option temp=$t" \
+            "tran 5u 3m" "meas tran vcor find v(vref) at=3m" "set vcors = \$&vcor" \
+            "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rs" "reset" "option temp=$t" \
+            "tran 5u 3m" "meas tran vraw find v(vref) at=3m" \
+            "echo $t \$vcors \$&vraw >> spread.txt"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+proc vref_temp::main {} {
+    global env
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($v)] || $env($v) eq ""} { fail "$v is not set (run me from signoff)" }
+    }
+    set dir $env(SIGNOFF_DIR)
+    if {[catch {plain_header $env(SIGNOFF_HEADER) $dir} got]} { fail $got }
+    lassign $got hdr rs
+    set deck [file join $dir vref_temp.sp]
+    set f [open $deck w]; puts $f [deck $hdr $env(SIGNOFF_NETLIST) $rs]; close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    close $f
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b vref_temp.sp > vref_temp.log 2>@1} err]
+    cd $here
+    if {$status} { fail "ngspice failed ($err); see [file join $dir vref_temp.log]" }
+    set log [slurp [file join $dir vref_temp.log]]
+    if {[regexp -line -nocase {^.*(error|failed).*$} $log bad]} { fail "ngspice reported: $bad" }
+    set rows [llength [lsearch -all -regexp [split [slurp [file join $dir spread.txt]] \n] {^\s*[-0-9]}]]
+    if {$rows != 5} { fail "spread.txt has $rows temperature rows, not 5" }
+    puts "rs_plain = $rs"
+    if {[catch {exec tclsh [file join $here measure spread.tcl] [file join $dir spread.txt] 2>@ stderr} out]} {
+        fail "measure/spread.tcl: $out"
+    }
+    puts $out
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    vref_temp::main
+}

@@ -1,0 +1,28 @@
+* wakeup: EN rises with a 10 ns edge at 100 us (through 1 kOhm); load {iload}; 200 pF in all
+* (100 pF inside plus {cext} outside). The run lasts 30 ms after EN so that the wake-up is the
+* last entry of VOUT into +-1 % of its final value with PG high to the end (R10), measured by
+* measure/wakeup.tcl from wakeup.txt; it also prints vout_max_v, the highest VOUT (R8).
+.param iload=0 cext=100p
+.include $ROOT/spice/bgr.spice
+.include $ROOT/spice/ldo.spice
+.include $ROOT/spice/stavreg.spice
+Vsup VSUP 0 {vdd}
+Rsup VSUP VIN 10
+Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
+Ren ENS EN 1k
+Xdut VIN 0 EN VOUT PG stavreg
+Iload VOUT 0 {iload}
+Cext VOUT 0 {cext}
+Cpg PG 0 5f
+.control
+set num_threads=1
+tran 5u 30.2m
+let vin = v(vin)
+let en = v(en)
+let vout = v(vout)
+let pg = v(pg)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt vin en vout pg
+.endc
+.end

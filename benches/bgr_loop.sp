@@ -17,7 +17,11 @@ Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG VGA VGB FB FB stavreg_open
 Vx VGB VGA dc 0 ac 1
 Ii 0 VGB dc 0 ac 0
-Iload VOUT 0 {iload}
+* the wake domain's load: {iload}, falling to zero below about 50 mV of VOUT (a real load
+* cannot pull a supply below ground; an ideal sink gave the operating point VOUT = -4.5 V)
+Iload 0 LD {iload}
+Rld LD 0 1meg
+Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
@@ -30,6 +34,8 @@ echo "op_vref_v = $&opvref"
 let itail = 1e9*@m.xdut.xbgr.xamp.xm5.msky130_fd_pr__nfet_01v8[id]
 echo "amp_tail_na = $&itail"
 let alive = (opvout gt 0.873) * (opvout lt 0.927) * (opvref gt 0.45) * (opvref lt 0.55)
+* the flag outlives the op plot (vectors stay behind in it)
+set aliveflag = $&alive
 ac dec 20 0.01 1e6
 let tv = -v(vga)/v(vgb)
 alter @vx[acmag]=0
@@ -38,7 +44,7 @@ ac dec 20 0.01 1e6
 let ix = i(vx)
 let ti = ix/(1 - ix)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-if alive
+if $aliveflag
 else
   let t = t*1e-6
 end

@@ -13,7 +13,11 @@ Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
 * the wake domain: its current and its own decoupling, PG into a CMOS input
-Iload VOUT 0 pwl(0 0 100u 0 100.01u {iload})
+* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
+* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+Iload 0 LD pwl(0 0 100u 0 100.01u {iload})
+Rld LD 0 1meg
+Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
@@ -33,13 +37,20 @@ end
 echo "vout_pg_v = $&fig"
 echo "vref_v = $&fvr"
 * mirror headroom at the reading (R2): source-drain voltage of P1..P7
-meas tran sd1 find par('v(xdut.xs.xbgr.xcore.s1)-v(xdut.xs.xbgr.va)') at=10.10001m
-meas tran sd2 find par('v(xdut.xs.xbgr.xcore.s2)-v(xdut.xs.xbgr.vb)') at=10.10001m
-meas tran sd3 find par('v(xdut.xs.xbgr.xcore.s3)-v(xdut.xs.vref)') at=10.10001m
-meas tran sd4 find par('v(xdut.xs.xbgr.xcore.s4)-v(xdut.xs.ib_ea)') at=10.10001m
-meas tran sd5 find par('v(xdut.xs.xbgr.xcore.s5)-v(xdut.xs.ib_pg)') at=10.10001m
-meas tran sd6 find par('v(xdut.xs.xbgr.xcore.s6)-v(xdut.xs.xbgr.ib_amp)') at=10.10001m
-meas tran sd7 find par('v(xdut.xs.xbgr.xcore.s7)-v(xdut.xs.xbgr.ib_det)') at=10.10001m
+let sd1v = v(xdut.xs.xbgr.xcore.s1)-v(xdut.xs.xbgr.va)
+meas tran sd1 find sd1v at=10.10001m
+let sd2v = v(xdut.xs.xbgr.xcore.s2)-v(xdut.xs.xbgr.vb)
+meas tran sd2 find sd2v at=10.10001m
+let sd3v = v(xdut.xs.xbgr.xcore.s3)-v(xdut.xs.vref)
+meas tran sd3 find sd3v at=10.10001m
+let sd4v = v(xdut.xs.xbgr.xcore.s4)-v(xdut.xs.ib_ea)
+meas tran sd4 find sd4v at=10.10001m
+let sd5v = v(xdut.xs.xbgr.xcore.s5)-v(xdut.xs.ib_pg)
+meas tran sd5 find sd5v at=10.10001m
+let sd6v = v(xdut.xs.xbgr.xcore.s6)-v(xdut.xs.xbgr.ib_amp)
+meas tran sd6 find sd6v at=10.10001m
+let sd7v = v(xdut.xs.xbgr.xcore.s7)-v(xdut.xs.xbgr.ib_det)
+meas tran sd7 find sd7v at=10.10001m
 compose sdv values $&sd1 $&sd2 $&sd3 $&sd4 $&sd5 $&sd6 $&sd7
 let sdmin = 1000*vecmin(sdv)
 echo "mirror_vsd_min_mv = $&sdmin"

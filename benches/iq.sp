@@ -1,8 +1,9 @@
 * iq: input current of the whole circuit at no load, from one transient (R10)
 * EN rises at 10 us; the enabled current is averaged over 9-10 ms (VOUT and VREF checked alive over
 * the same window); EN falls at 10 ms and the shutdown current is averaged over the last 1 ms of
-* 6.5 ms off (15.5-16.5 ms), after Cc and the output capacitance have discharged; vout_off_v is
-* VOUT at the end (R9). measure/iq.tcl reads iq.txt.
+* 12 ms off (21-22 ms), after Cc and the output capacitance have discharged (200 pF through the
+* 18 MOhm divider: 3.6 ms a time constant); vout_off_v is VOUT at the end (R9). measure/iq.tcl
+* reads iq.txt.
 .param cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
@@ -16,7 +17,7 @@ Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
 set num_threads=1
-tran 5u 16.5m
+tran 5u 22m
 let iin = -i(vsup)
 let en = v(en)
 let vout = v(vout)

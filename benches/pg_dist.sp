@@ -3,7 +3,9 @@
 *   12 ms     VIN dips {vdd} -> 1.1 V (10 us edges) for 0.5 ms
 *   20-25 ms  load steps 0 -> 1 uA at 20 ms; then the pulse of case 1: 1 uA, 0 for 0.7 ms at 22 ms,
 *             1 uA again (PG must stay high through 19.9-25 ms: pg_falls_hold = 0)
-*   28-35 ms  VOUT pulled slowly down by a 100 ohm bench source ramping 0.9 -> 0.6 V over 5 ms,
+*   28-35 ms  VOUT pulled slowly down by a 1 ohm bench source ramping 0.9 -> 0.6 V over 5 ms
+*             (it overpowers the pass device, which then runs at several mA; the supply's wiring is
+*             1 ohm here so that VIN stays in range meanwhile),
 *             released at 35 ms (case 2: PG must fall near its falling threshold and rise again once
 *             VOUT is back above 0.81 V): vout_pg_fall_v, vout_pg_rerise_v
 * measure/pg_seq.tcl also prints the lowest VOUT at any PG rising edge (>= 0.81 V).
@@ -12,16 +14,20 @@
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
 Vsup VSUP 0 pwl(0 {vdd} 12m {vdd} 12.01m 1.1 12.5m 1.1 12.51m {vdd})
-Rsup VSUP VIN 10
+Rsup VSUP VIN 1
 Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-Iload VOUT 0 pwl(0 0 20m 0 20.00001m 1u 22m 1u 22.00001m 0 22.7m 0 22.70001m 1u)
+* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
+* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+Iload 0 LD pwl(0 0 20m 0 20.00001m 1u 22m 1u 22.00001m 0 22.7m 0 22.70001m 1u)
+Rld LD 0 1meg
+Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
-* the slow pull-down: a bench source through 100 ohm, connected from 28 to 35 ms only
+* the slow pull-down: a bench source through 1 ohm, connected from 28 to 35 ms only
 Vf VF 0 pwl(0 0.9 28m 0.9 33m 0.6)
-Bf VOUT VF I = (time > 28m && time < 35m) ? v(VOUT,VF)/100 : 0
+Bf VOUT VF I = (time > 28m && time < 35m) ? v(VOUT,VF)/1 : 0
 .control
 set num_threads=1
 tran 5u 45m

@@ -25,12 +25,17 @@ Ven ENS 0 pwl(0 0 10m {vdd}
 + 58m 0 58.00001m {vdd} 58.001m {vdd} 58.00101m 0 59m 0 59.00001m {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-Iload VOUT 0 1u
+* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
+* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+Iload 0 LD 1u
+Rld LD 0 1meg
+Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
 set num_threads=1
-tran 5u 69m
+* VIN starts at 0 V: every node starts discharged (uic), which is the power-up state itself
+tran 5u 69m uic
 let vin = v(vin)
 let en = v(en)
 let vout = v(vout)

@@ -10,7 +10,11 @@ Rsup VSUP VIN 10
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-Iload VOUT 0 {iload}
+* the wake domain's load: {iload}, falling to zero below about 50 mV of VOUT (a real load
+* cannot pull a supply below ground; an ideal sink gave the operating point VOUT = -4.5 V)
+Iload 0 LD {iload}
+Rld LD 0 1meg
+Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
@@ -21,10 +25,12 @@ let opvref = v(xdut.xs.vref)
 echo "op_vout_v = $&opvout"
 echo "op_vref_v = $&opvref"
 let alive = (opvout gt 0.873) * (opvout lt 0.927) * (opvref gt 0.45) * (opvref lt 0.55)
+* the flag outlives the op plot (vectors stay behind in it)
+set aliveflag = $&alive
 ac dec 5 0.01 100
 let rej = -db(v(vout)/v(vin))
 let rej0 = rej[0]
-if alive
+if $aliveflag
   let fig = rej0
 else
   let fig = 0

@@ -13,18 +13,24 @@ Rsup VSUP VIN 10
 Ven ENS 0 pwl(0 0 10u 0 10.01u {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-Iload VOUT 0 pwl(0 0 6m 0 6.00001m 1u)
+* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
+* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+Iload 0 LD pwl(0 0 6m 0 6.00001m 1u)
+Rld LD 0 1meg
+Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
 set num_threads=1
+save all @m.xdut.xs.xbgr.xstart.xnk.msky130_fd_pr__nfet_01v8[id]
 tran 2u 10m
 meas tran v0 find v(vout) at=6m
 meas tran v1 find v(vout) at=10m
 meas tran r0 find v(xdut.xs.vref) at=6m
 meas tran r1 find v(xdut.xs.vref) at=10m
-meas tran p0 find par('v(pg)-0.5*v(vin)') at=6m
-meas tran p1 find par('v(pg)-0.5*v(vin)') at=10m
+let pgm = v(pg) - 0.5*v(vin)
+meas tran p0 find pgm at=6m
+meas tran p1 find pgm at=10m
 meas tran ik find @m.xdut.xs.xbgr.xstart.xnk.msky130_fd_pr__nfet_01v8[id] at=10m
 let alive = (r0 gt 0.45) * (r0 lt 0.55) * (r1 gt 0.45) * (r1 lt 0.55) * (p0 gt 0) * (p1 gt 0)
 if alive

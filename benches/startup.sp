@@ -12,13 +12,18 @@ Rsup VSUP VIN 10
 Ren VIN EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
 Cext VOUT 0 {cext}
-Iload VOUT 0 1u
+* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
+* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+Iload 0 LD 1u
+Rld LD 0 1meg
+Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cpg PG 0 5f
 * the reading time as a node, so that the control section can use it
 Vtr TREAD 0 {ramp + 5m}
 .control
 set num_threads=1
-tran 5u 15.2m
+* VIN starts at 0 V: every node starts discharged (uic), which is the power-up state itself
+tran 5u 15.2m uic
 let tr = v(tread)[0]
 echo $&tr > t_read
 let vin = v(vin)

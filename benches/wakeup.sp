@@ -11,7 +11,11 @@ Rsup VSUP VIN 10
 Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-Iload VOUT 0 {iload}
+* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
+* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+Iload 0 LD {iload}
+Rld LD 0 1meg
+Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control

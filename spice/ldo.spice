@@ -1,0 +1,47 @@
+* ldo.spice -- capless 0.9 V regulator of stavreg (sky130A)
+*
+* ldo_ea (REF = VREF, FB) -GATE-> ldo_pass (PMOS pass, Miller Cc + Rz, clamp on RDY low) -> VOUT
+* VOUT -> cout_mos (100 pF), ldo_div (18 MOhm: FB = 0.5 V at VOUT = 0.9 V, PGS = VOUT * 0.5/0.81)
+*
+* The leaf subcircuits (ldo_ea, ldo_pass, ldo_div, cout_mos) are netlisted from cells/*.sch by the
+* build and are not included here.
+*
+* Loop: Miller splitting. Dominant pole at GATE (Cc = 14.9 pF), output pole gm_pass / C_out
+* (worst at no load: 50 nA of divider current, gm_pass about 1.4 uS, 200 pF). ldo_ea's Gm is
+* held to 0.15-0.18 uS by source degeneration (R5), so the crossover stays at 0.6-1.1 kHz,
+* below the output pole; Rz (4 MOhm) puts the zero of Cc in the left half plane.
+* FB rising raises GATE and lowers the pass current: negative feedback.
+*
+* Ports
+*   VIN   supply, 1.5-1.95 V          GND   ground / substrate
+*   RDY   CMOS at VIN, high = run      IB    about 10 nA sourced into the pin (bandgap copy)
+*   VREF  0.5 V, high impedance        VOUT  0.9 V, 0-1 uA
+*   PGS   VOUT * 0.5/0.81 for pg_comp
+
+* Loop opened at FB: FBD is the divider tap, FBE the amplifier input. Loop benches join FBD and
+* FBE through their probe (voltage and current injection); ldo below ties them.
+.subckt ldo_open VIN GND RDY IB VREF VOUT PGS FBD FBE
+XEA   VIN GND RDY IB VREF FBE GATE ldo_ea
+XPASS VIN RDY GATE VOUT ldo_pass
+XDIV  VOUT FBD PGS GND ldo_div
+XCOUT VOUT GND cout_mos
+* wire load estimates on the nets between the blocks
+* GATE: ldo_ea output to the pass gate, the clamp and Cc, about 100 um of metal2
+Cwg  GATE GND 10f
+* FB: divider tap to the ldo_ea input, short
+Cwfd FBD  GND 3f
+Cwfe FBE  GND 3f
+* VOUT: pass drain, divider top, MOS capacitor and the pin, about 300 um of wide metal
+Cwo  VOUT GND 30f
+* PGS: divider tap out to pg_comp
+Cwp  PGS  GND 5f
+* VREF, IB, RDY: in from bgr and en_buf, a few hundred um each
+Cwr  VREF GND 10f
+Cwi  IB   GND 10f
+Cwy  RDY  GND 10f
+.ends ldo_open
+
+* Closed regulator: FBD and FBE on one net FB.
+.subckt ldo VIN GND RDY IB VREF VOUT PGS
+XL VIN GND RDY IB VREF VOUT PGS FB FB ldo_open
+.ends ldo

@@ -25,6 +25,59 @@ the sign-off bench.
    stops a threshold below VIN, leaving the mirror half on (the R9 kind of slip). Fix: bgr_core
    takes ENI and pulls VG up with a PMOS (PEN).
 
+5. **Kick too strong: VREF overshot to 0.8 V on the 1 us ramp.** startup bench, tt, ramp 1 us: the
+   kick (0.42/1) pulled VG 1 V down in 2 us, the core ran at microamps and bgr_amp (tens of nA into
+   CVG) took 0.6 ms to bring VG back; VOUT followed VREF to 1.19 V. Fix: the kick is 0.42/8
+   (VREF peak 0.59-0.86 V over the corners) and REF_OK waits 0.3 ms after the current is seen
+   (RDL, CDL in bgr_startup), so the regulator is released on a settled reference: VOUT peak
+   0.88-0.90 V on the 1 us ramp at the three corners.
+6. **REF_OK rose at VIN = 0.8 V on the 10 ms ramp.** startup bench, tt, ramp 10 ms: the detector's
+   hvt pull-up cannot conduct below about 1 V, so X floated low and REF_OK came up while VREF was
+   0.1 V. Fix: CX, 0.2 pF from VIN to X, carries X up with the ramp until the hvt device conducts.
+7. **VOUT followed a slow VIN ramp to 1.23 V.** startup bench, tt and ff_hot, ramp 10 ms (seen once
+   the benches had a real load, entry 9): ldo_ea's standard-Vt mirror starved below VIN = 1.2 V,
+   GATE stayed near 0.2 V and the pass device ran fully on. Fix: the mirror (MP1, MP2) is
+   pfet_01v8_lvt. Peak then 0.922-0.927 V: see entry 8.
+8. **Ramp tracking error 31 mV.** startup bench, ss_cold, ramp 10 ms: while VIN rises GATE must rise
+   with it, and Cc (GATE to VOUT) draws Cc dVIN/dt = 2.7 nA that only ldo_ea's input error can
+   supply: 16 mV at FB, VOUT 0.927 V (a capacitor from VIN to GATE does nothing here: VIN - GATE
+   does not move). Fix: a feed-forward mirror in ldo_ea: 13 pF of MIM from F to GND draws the
+   same current through the diode MF, and MFO copies it into GATE; peak 0.898-0.904 V. First
+   built with MOS capacitors and lvt devices, which leaked 0.5 nA into GATE at ff_hot (5 mV of
+   output error): now MIM and standard-Vt.
+9. **Ideal current-sink loads.** With an ideal 1 uA sink, VOUT went to -3 V before the regulator
+   started (startup bench), and the loop benches found an operating point at VOUT = -4.5 V
+   (ldo_loop, tt, 1 uA). The load is now a bench current that falls to zero below about 50 mV of
+   VOUT, as a real load does.
+10. **Systematic offset of the lvt mirror.** With the lvt load, ldo_ea's diode node sits 0.3 V above
+    GATE and its output current runs high: -3.9 mV at FB, VOUT 0.893 V at tt. A longer input pair
+    (160/6 for 80/3) moved it by under 1 mV. Fix: the divider's FB tap is set for it
+    (FB/VOUT = 0.5512): VOUT 0.900 V at tt.
+11. **0.42/20 nfet_01v8 stalls ngspice at ss_cold.** startup and function benches: "timestep too
+    small" at the first time point (named at the pnp Q1) whenever a 0.42 x 20 um nfet_01v8 was in
+    the circuit (first the kick, then the delay's inverter); 0.42 x 8 runs. The long devices are
+    stacks of 8 um devices.
+
+## From the block designs (first cuts)
+
+- ldo_pass: xschem exited 10 on the netlist: the symbol's VOUT pin was `out` and the schematic's
+  `iopin`; they now agree.
+- ldo: start-up at ss_cold took 2.4-2.8 ms with Cc = 29 pF (slew of 1.6 V at 40 nA plus the loop's
+  settling); Cc = 14.9 pF with Rz = 4 MOhm doubles the crossover with 61 degrees or more: 1.9 ms.
+- ldo_ea: systematic offset of 3.1 mV at FB with an 80/1.5 pair (gds 5 nS, gain about 100); 80/3.
+- ldo benches: a DC sweep found non-physical operating points (VOUT = 1.8 V at tt, 1 uA); line
+  regulation is taken from a slow transient and every operating point is printed and checked.
+- pg_comp: PG chattered at each edge when the hysteresis switched a device at the tail (the gate
+  edge kicked the tail and INN by 30 mV): the hysteresis current is now added at the output node.
+- pg_comp: at nanoamps W ratios across model bins do not hold (W = 3.6 against 2 mirrored 1.22x,
+  not 1.8x): every copy is whole units of one W.
+- pg_comp: a 20 ns EN glitch left the delay capacitor partly reset and PG rose twice: a local RDY
+  buffer drives a 6/0.5 reset device and MDR holds DLY low while RDY is low.
+- pg_comp: +2.4 mV systematic offset (second stage tripping away from the first stage's balance)
+  and 7 mV of ramp lag (an L = 8 inverter on the first-stage output): a second stage loaded by a
+  copy of the first stage's current, with a 0.42/2 gate.
+- pfet_01v8 at L = 40 has no model ('could not find a valid modelname'): two L = 20 in series.
+
 ## Benches (tool pitfalls that cost a run)
 
 - A `meas` result named like a node (`meas tran vref ...`) shadows v(vref) in later `wrdata`, so
@@ -32,3 +85,13 @@ the sign-off bench.
 - In an ngspice control block `>` and `<` are redirections (a stray file `0.1)` was written):
   comparisons use `gt`, `lt`; `c` is the speed of light, so no vector is named `c`.
 - After `reset`, the deck's `.temp` comes back: `option temp=...` must follow `reset`.
+- In a control block, `meas ... find par('v(a)-v(b)')` is refused ("no such vector"): the
+  difference is made with `let` first.
+- A flag made with `let` in the operating-point plot is gone after `ac` (a new plot): it is kept
+  with `set`.
+- Two `signoff sim` runs of one bench at once collide in build/signoff: each takes its own --out.
+- pg_dist: a 100 ohm pull-down could not pull VOUT down: the pass device supplies milliamps. The
+  bench forces VOUT through 1 ohm, with 1 ohm of supply wiring so that VIN stays in range.
+- measure: a loop case with a resonance at 20 kHz had one crossing, not three (moved to 100 kHz);
+  a wrong scale was reported as a missing column (checks reordered); `expr` read `010` as octal
+  (fields are read with `scan %g`).

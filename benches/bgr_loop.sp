@@ -24,6 +24,9 @@ Rld LD 0 1meg
 Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
+* a guide for the operating point (res_xhigh_po admits false ones with VOUT far above VIN); the
+* point found is checked below all the same
+.nodeset v(VOUT)=0.9 v(xdut.vref)=0.5 v(FB)=0.5
 .control
 set num_threads=1
 op

@@ -549,3 +549,7 @@ C {capa.sym} 450 2500 0 0 {name=CW24 m=1 value=2f footprint=1206 device="wire lo
 C {lab_pin.sym} 450 2470 0 0 {name=l211 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 450 2530 0 0 {name=l212 sig_type=std_logic lab=GND}
 T {wire load estimate} 465 2535 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1200 0 0 {name=CPGB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 0 {name=l990 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2100 1230 0 0 {name=l991 sig_type=std_logic lab=PGB}
+T {CPGB: 0.2 pF from VIN to PGB, ten times PGB's own capacitance: on a 1 us VIN ramp from 0 V the NAND's PMOS cannot conduct yet, and without it PGB stayed low while MPO drove PG high (a PG pulse at VOUT = 0.02 V, pg_seq at ss_cold)} 2160 1240 0 0 0.2 0.2 {}

@@ -17,6 +17,11 @@ namespace eval wave {
     variable number {[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?}
     # Relative slack on window ends against the file's span (printed digits).
     variable slack 1e-9
+    # Below this supply (V) every CMOS signal counts as low (wave::logic): under
+    # 0.7 V (about one standard threshold) no CMOS level is defined, and nodes
+    # left floating by a power cycle keep about 0.3 V of charge there. The
+    # brown-out cases of the design review start at 1.0 V.
+    variable logic_min_supply 0.7
 }
 
 # ---- Reading ---------------------------------------------------------------
@@ -342,9 +347,16 @@ proc wave::high_intervals {xs ys {level 0.0}} {
 }
 
 # Logic waveform of a CMOS signal against half of its supply at each sample:
-# returns sig - supply/2, which is > 0 where the signal is high.
+# returns min(sig - supply/2, supply - logic_min_supply), which is > 0 where
+# the signal is high. Below logic_min_supply no CMOS level means anything, so
+# there every signal counts as low (with both at 0 V, numerical noise would
+# otherwise make one of them "high" at random).
 proc wave::logic {sig supply} {
-    return [minus $sig $supply 0.5]
+    variable logic_min_supply
+    if {[llength $sig] != [llength $supply]} {
+        error "waveforms of different lengths"
+    }
+    return [lmap y $sig z $supply {expr {min($y - 0.5 * $z, $z - $logic_min_supply)}}]
 }
 
 # ---- Settling ---------------------------------------------------------------

@@ -515,10 +515,18 @@ test pg-11 {PG never rises: failing values} -body {
         vout_pg_rise_min_v pg_rises_max pg_rises_long_min pg_rises_en_low pg_falls_hold
 } -result {0 0 0 0 1000}
 
-test pg-12 {VIN ramp, EN tied to VIN: levels against VIN/2, pulse at 0.225 V counts} -body {
+# pg-12 first expected the pulse at VIN = 0.54 V to count (0.225 V, 2 rises); since
+# wave::logic calls every level low under 0.7 V of supply it does not, and pg-12b
+# keeps the must-catch: the same pulse at VIN = 0.9 V counts.
+test pg-12 {VIN ramp, EN tied to VIN: a PG pulse at VIN = 0.54 V (under 0.7 V) is not a rise} -body {
     figs [pg_seq::measure [case pg_seq_ramp.txt]] \
         vout_pg_rise_min_v pg_rises_max pg_rises_long_min pg_rises_en_low
-} -match near -result {{0.2250005625 1e-6} {2 0} {2 0} {0 0}}
+} -match near -result {{0.7875005625 1e-6} {1 0} {1 0} {0 0}}
+
+test pg-12b {VIN ramp, EN tied to VIN: a PG pulse at VIN = 0.9 V is a rise, at VOUT 0.45 V} -body {
+    figs [pg_seq::measure [case pg_seq_ramp_mid.txt]] \
+        vout_pg_rise_min_v pg_rises_max pg_rises_long_min pg_rises_en_low
+} -match near -result {{0.4500005625 1e-6} {2 0} {2 0} {0 0}}
 
 test pg-13 {all zeros: failing (EN never high: no enable to count in)} -body {
     figs [pg_seq::measure [case pg_seq_zeros.txt]] \
@@ -661,6 +669,18 @@ test cases-1 {make_cases.tcl writes exactly the committed case files} -body {
     }
     list [expr {$made eq $kept}] $differ
 } -result {1 {}}
+
+# ---- Logic levels below 0.7 V of supply ---------------------------------------
+
+test wave-logic-1.1 {with the supply near 0 V, numerical noise on EN is not a high level} -body {
+    set vin {0.0 1e-9 2e-9 1.5 1.5}
+    set en  {0.0 3e-9 5e-9 1.5 0.0}
+    lmap v [wave::logic $en $vin] {expr {$v > 0}}
+} -result {0 0 0 1 0}
+
+test wave-logic-1.2 {half of the supply decides above 0.7 V of supply; 0.3 V of charge at 0.5 V is low} -body {
+    lmap v [wave::logic {0.3 0.4 0.45 0.8} {0.5 0.75 0.75 1.5}] {expr {$v > 0}}
+} -result {0 1 1 1}
 
 # ---- Summary ------------------------------------------------------------------
 

@@ -357,7 +357,9 @@ write pg_seq_never.txt {time vin en vout pg} [pwl_case 8 {
 }]
 # VIN ramps 0 -> 1.8 V in 10 ms with EN tied to VIN; PG (at VIN) pulses at
 # 3 ms (VIN 0.54 V) and rises for good at 8 ms. Levels are judged against
-# VIN/2 at each sample, so both are rises while EN is high.
+# VIN/2 at each sample, and every level counts as low while VIN is under
+# 0.7 V (wave::logic), so the pulse at 0.54 V is not a rise; the same pulse at
+# 5 ms (VIN 0.9 V, pg_seq_ramp_mid.txt) is.
 proc vin_ramp {t} {
     return [expr {min(1.8, 0.18 * $t)}]
 }
@@ -368,6 +370,13 @@ write pg_seq_ramp.txt {time vin en vout pg} [pwl_case 15 [list \
     {0 0  10.0 1.8  15 1.8} \
     {0 0  1.0 0  9.0 0.9  15 0.9} \
     $pgc]]
+set pgm [list 0 0  5.0 0  5.00001 [vin_ramp 5.00001]  5.3 [vin_ramp 5.3]  5.30001 0  8.0 0 \
+             8.00001 [vin_ramp 8.00001]  10.0 1.8  15 1.8]
+write pg_seq_ramp_mid.txt {time vin en vout pg} [pwl_case 15 [list \
+    {0 0  10.0 1.8  15 1.8} \
+    {0 0  10.0 1.8  15 1.8} \
+    {0 0  1.0 0  9.0 0.9  15 0.9} \
+    $pgm]]
 write pg_seq_zeros.txt {time vin en vout pg} \
     [lmap t [grid [range 0 10e-3 0.5e-3]] {list $t 0 0 0 0}]
 

@@ -66,7 +66,8 @@ Temperatures 0 10 20 27 35 50 60 70 C unless stated.
 | pg_seq_brownout.txt | EN high from 1 ms; VOUT 0.9 -> 0.70 V (10-11 ms) -> 0.90 V (12 ms); PG falls at 10.7 ms, rises at 11.6 ms | fall window 9.5-13 ms: vout_pg_fall_v 0.759999, vout_pg_rerise_v 0.820001; 9.5-11.5 ms: 0.759999, 0; 4-9 ms: 9, 0; pg_rises_max 2, pg_rises_long_min 2 |
 | pg_seq_r7bad.txt | re-enable at 11 ms with VOUT 0.70 V rising; PG pulses 11.2-11.4 ms (VOUT 0.740001 V), rises at 13 ms; EN low from 17 ms, PG pulses at 18 ms | vout_pg_rise_min_v 0.740001; pg_rises_max 2; pg_rises_long_min 1 (min_on 5 ms), 1 (7 ms), 0 (10 ms); pg_rises_en_low 1 |
 | pg_seq_never.txt | EN high from 1 ms, VOUT 0.9 V, PG 0 | 0, 0, 0, 0; hold 5-6 ms: 1000 |
-| pg_seq_ramp.txt | VIN (and EN tied to it) 0 -> 1.8 V over 10 ms; PG = VIN 3-3.3 ms and from 8 ms; VOUT 0 -> 0.9 V over 1-9 ms | levels against VIN/2: vout_pg_rise_min_v 0.2250006 (VOUT at 3.000005 ms); pg_rises_max 2; pg_rises_long_min 2; pg_rises_en_low 0 |
+| pg_seq_ramp.txt | VIN (and EN tied to it) 0 -> 1.8 V over 10 ms; PG = VIN 3-3.3 ms and from 8 ms; VOUT 0 -> 0.9 V over 1-9 ms | levels against VIN/2, all low under 0.7 V of VIN: the pulse at VIN 0.54 V is not a rise; vout_pg_rise_min_v 0.7875006 (VOUT at 8.000005 ms); pg_rises_max 1; pg_rises_long_min 1; pg_rises_en_low 0 (first written when the pulse counted: 0.2250006, 2, 2, 0) |
+| pg_seq_ramp_mid.txt | as pg_seq_ramp.txt with the pulse at 5-5.3 ms (VIN 0.9 V) | vout_pg_rise_min_v 0.4500006 (VOUT at 5.000005 ms); pg_rises_max 2; pg_rises_long_min 2; pg_rises_en_low 0 |
 | pg_seq_zeros.txt | all 0 but time | 0, 1000 (no enable), 0, 0 |
 
 ## iq.tcl (time iin en vout vref)

@@ -7,7 +7,9 @@
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
 * supply through 10 ohm of wiring; enable from a CMOS driver through 1 kOhm, 10 ns edge
-Vsup VSUP 0 {vdd}
+* the supply comes up from 0 V in 10 us and the run starts from that discharged state (uic):
+* no operating point is solved, since res_xhigh_po admits false ones (seen: VOUT = -244 V)
+Vsup VSUP 0 pwl(0 0 10u {vdd})
 Rsup VSUP VIN 10
 Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
@@ -22,7 +24,7 @@ Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
 set num_threads=1
-tran 2u 10.2m
+tran 2u 10.2m uic
 * reading 10 ms after EN's edge
 meas tran fvo find v(vout) at=10.10001m
 meas tran fpg find v(pg) at=10.10001m

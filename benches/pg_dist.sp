@@ -13,7 +13,9 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
-Vsup VSUP 0 pwl(0 {vdd} 12m {vdd} 12.01m 1.1 12.5m 1.1 12.51m {vdd})
+* the supply comes up from 0 V in 10 us and the run starts from that discharged state (uic):
+* no operating point is solved, since res_xhigh_po admits false ones (seen: VOUT = -244 V)
+Vsup VSUP 0 pwl(0 0 10u {vdd} 12m {vdd} 12.01m 1.1 12.5m 1.1 12.51m {vdd})
 Rsup VSUP VIN 1
 Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
@@ -30,7 +32,7 @@ Vf VF 0 pwl(0 0.9 28m 0.9 33m 0.6)
 Bf VOUT VF I = (time > 28m && time < 35m) ? v(VOUT,VF)/1 : 0
 .control
 set num_threads=1
-tran 5u 45m
+tran 5u 45m uic
 let vin = v(vin)
 let en = v(en)
 let vout = v(vout)

@@ -1,5 +1,5 @@
 * regulation: settled VOUT of the whole circuit at no load and at 1 uA, at {vdd}
-* EN rises at 10 us; VOUT read at no load after 6 ms, then the load steps to 1 uA and VOUT is read
+* The supply comes up in 10 us, EN rises at 100 us; VOUT read at no load after 6 ms, then the load steps to 1 uA and VOUT is read
 * again at 10 ms. Figures: vout_err_pct (worst error from 0.9 V), vout_min_v, vout_max_v.
 * Alive check (R10): VREF 0.45-0.55 V and PG high at both readings, else the figures fail
 * (vout_err_pct = 100, vout_min_v = 0, vout_max_v = 9).
@@ -8,9 +8,11 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
-Vsup VSUP 0 {vdd}
+* the supply comes up from 0 V in 10 us and the run starts from that discharged state (uic):
+* no operating point is solved, since res_xhigh_po admits false ones (seen: VOUT = -244 V)
+Vsup VSUP 0 pwl(0 0 10u {vdd})
 Rsup VSUP VIN 10
-Ven ENS 0 pwl(0 0 10u 0 10.01u {vdd})
+Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
 * the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
@@ -23,7 +25,7 @@ Cpg PG 0 5f
 .control
 set num_threads=1
 save all @m.xdut.xs.xbgr.xstart.xnk.msky130_fd_pr__nfet_01v8[id]
-tran 2u 10m
+tran 2u 10m uic
 meas tran v0 find v(vout) at=6m
 meas tran v1 find v(vout) at=10m
 meas tran r0 find v(xdut.xs.vref) at=6m

@@ -6,7 +6,9 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
-Vsup VSUP 0 {vdd}
+* the supply comes up from 0 V in 10 us and the run starts from that discharged state (uic):
+* no operating point is solved, since res_xhigh_po admits false ones (seen: VOUT = -244 V)
+Vsup VSUP 0 pwl(0 0 10u {vdd})
 Rsup VSUP VIN 10
 Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
@@ -20,7 +22,7 @@ Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
 set num_threads=1
-tran 5u 30.2m
+tran 5u 30.2m uic
 let vin = v(vin)
 let en = v(en)
 let vout = v(vout)

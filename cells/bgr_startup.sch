@@ -262,39 +262,47 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l107 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 20 1790 0 1 {name=l107 sig_type=std_logic lab=KD}
 C {lab_pin.sym} -20 1820 0 0 {name=l108 sig_type=std_logic lab=K}
 C {lab_pin.sym} 20 1850 0 1 {name=l109 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 20 1820 0 1 {name=l110 sig_type=std_logic lab=GND}
-T {NK: the kick, VG into VA; 8 um long so it pulls VG down about 8 times more gently than a 1 um device (less VREF overshoot); in regulation Vgs = -VA, so it passes pA (R1)} 60 1860 0 0 0.15 0.15 {}
-C {capa.sym} 300 1820 0 0 {name=CW1 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 1790 0 0 {name=l111 sig_type=std_logic lab=X}
-C {lab_pin.sym} 300 1850 0 0 {name=l112 sig_type=std_logic lab=GND}
-T {wire load estimate} 360 1860 0 0 0.15 0.15 {}
-C {capa.sym} 600 1820 0 0 {name=CW2 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 1790 0 0 {name=l113 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 600 1850 0 0 {name=l114 sig_type=std_logic lab=GND}
-C {capa.sym} 900 1820 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 900 1790 0 0 {name=l115 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 900 1850 0 0 {name=l116 sig_type=std_logic lab=GND}
-C {capa.sym} 0 2080 0 0 {name=CW4 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 2050 0 0 {name=l117 sig_type=std_logic lab=K}
-C {lab_pin.sym} 0 2110 0 0 {name=l118 sig_type=std_logic lab=GND}
-C {capa.sym} 300 2080 0 0 {name=CW5 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 2050 0 0 {name=l119 sig_type=std_logic lab=OKB}
-C {lab_pin.sym} 300 2110 0 0 {name=l120 sig_type=std_logic lab=GND}
-C {capa.sym} 600 2080 0 0 {name=CW6 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 2050 0 0 {name=l121 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 600 2110 0 0 {name=l122 sig_type=std_logic lab=GND}
-C {capa.sym} 900 2080 0 0 {name=CW7 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 900 2050 0 0 {name=l123 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 900 2110 0 0 {name=l124 sig_type=std_logic lab=GND}
-C {capa.sym} 0 2340 0 0 {name=CW8 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 2310 0 0 {name=l125 sig_type=std_logic lab=DLB}
-C {lab_pin.sym} 0 2370 0 0 {name=l126 sig_type=std_logic lab=GND}
-C {capa.sym} 300 2340 0 0 {name=CW9 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 2310 0 0 {name=l127 sig_type=std_logic lab=REF_OK}
-C {lab_pin.sym} 300 2370 0 0 {name=l128 sig_type=std_logic lab=GND}
-C {capa.sym} 600 2340 0 0 {name=CW10 m=1 value=3f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 2310 0 0 {name=l129 sig_type=std_logic lab=IB_DET}
-C {lab_pin.sym} 600 2370 0 0 {name=l130 sig_type=std_logic lab=GND}
+T {NK: the kick, VG into VA through RK; in regulation Vgs = -VA, so it passes pA (R1)} 60 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 1820 0 0 {name=RK W=0.35 L=1355 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1790 0 0 {name=l111 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 300 1850 0 0 {name=l112 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 280 1820 0 0 {name=l113 sig_type=std_logic lab=GND}
+T {RK: 10 MOhm, holds the kick under 0.2 uA: alone, NK pulled VG a volt down in the 13 us the detector needs and VREF overshot to 0.86 V (ff_hot)} 360 1860 0 0 0.15 0.15 {}
+C {capa.sym} 600 1820 0 0 {name=CW1 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 600 1790 0 0 {name=l114 sig_type=std_logic lab=X}
+C {lab_pin.sym} 600 1850 0 0 {name=l115 sig_type=std_logic lab=GND}
+T {wire load estimate} 660 1860 0 0 0.15 0.15 {}
+C {capa.sym} 900 1820 0 0 {name=CW2 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 900 1790 0 0 {name=l116 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 900 1850 0 0 {name=l117 sig_type=std_logic lab=GND}
+C {capa.sym} 0 2080 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 0 2050 0 0 {name=l118 sig_type=std_logic lab=KB}
+C {lab_pin.sym} 0 2110 0 0 {name=l119 sig_type=std_logic lab=GND}
+C {capa.sym} 300 2080 0 0 {name=CW4 m=1 value=2f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 300 2050 0 0 {name=l120 sig_type=std_logic lab=K}
+C {lab_pin.sym} 300 2110 0 0 {name=l121 sig_type=std_logic lab=GND}
+C {capa.sym} 600 2080 0 0 {name=CW5 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 600 2050 0 0 {name=l122 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 600 2110 0 0 {name=l123 sig_type=std_logic lab=GND}
+C {capa.sym} 900 2080 0 0 {name=CW6 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 900 2050 0 0 {name=l124 sig_type=std_logic lab=OKB}
+C {lab_pin.sym} 900 2110 0 0 {name=l125 sig_type=std_logic lab=GND}
+C {capa.sym} 0 2340 0 0 {name=CW7 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 0 2310 0 0 {name=l126 sig_type=std_logic lab=DC}
+C {lab_pin.sym} 0 2370 0 0 {name=l127 sig_type=std_logic lab=GND}
+C {capa.sym} 300 2340 0 0 {name=CW8 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 300 2310 0 0 {name=l128 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 300 2370 0 0 {name=l129 sig_type=std_logic lab=GND}
+C {capa.sym} 600 2340 0 0 {name=CW9 m=1 value=1f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 600 2310 0 0 {name=l130 sig_type=std_logic lab=DLB}
+C {lab_pin.sym} 600 2370 0 0 {name=l131 sig_type=std_logic lab=GND}
+C {capa.sym} 900 2340 0 0 {name=CW10 m=1 value=10f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 900 2310 0 0 {name=l132 sig_type=std_logic lab=REF_OK}
+C {lab_pin.sym} 900 2370 0 0 {name=l133 sig_type=std_logic lab=GND}
+C {capa.sym} 0 2600 0 0 {name=CW11 m=1 value=3f footprint=1206 device="wire load estimate"}
+C {lab_pin.sym} 0 2570 0 0 {name=l134 sig_type=std_logic lab=IB_DET}
+C {lab_pin.sym} 0 2630 0 0 {name=l135 sig_type=std_logic lab=GND}

@@ -42,8 +42,7 @@ ldo_pass, ldo_div, cout_mos, pg_comp); the levels above are hand-written SPICE i
 ## Results
 
 Every figure below is from one run: `signoff run signoff/stavreg.toml`, whole, on the
-**schematic** netlists (no layout is extracted yet), at the circuit of commit 302c217 with the
-row pg_hold_load_pulse_hot added; the sign-off tool's table is build/signoff/stavreg/spec/table.md.
+**schematic** netlists (no layout is extracted yet), at the circuit of commit 302c217 (unchanged since), 2 min 50 s on 8 cores; the sign-off tool's table is build/signoff/stavreg/spec/table.md.
 No figure here is from the model or an extracted layout. Corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.5 V, 0 C, res and cap high), ff_hot (ff, 1.95 V, 70 C, res and cap low).
 
@@ -74,6 +73,7 @@ The project's own rows (design review findings without a locked row), same run:
 | pg_rises_per_enable / pg_rises_long_enable / pg_low_while_off (R7) | <= 1 / >= 1 / 0 | 1 / 1 / 0 | met |
 | pg_dist_vout_at_rise (R7): VIN dip to 1.1 V, load step and pulse, pull-down | >= 0.81 V | 0.828 V (ss_cold) | met |
 | pg_hold_load_pulse (second review, case 1): PG stays high through the pulse | 0 falls | 0 | met |
+| pg_hold_load_pulse_hot (case 1 at 70 C, every process) | 0 falls | 0 | met |
 | pg_falls_when_low (second review, case 2): VOUT at PG's fall, slow pull-down | 0.65-0.765 V | 0.725-0.742 V | met |
 | pg_rises_after_low (case 2): VOUT at PG's rise after release | >= 0.81 V | 1.45 V (ss_cold) | met (see limitations) |
 | vout_max_wakeup (R8) | <= 0.927 V | 0.907 V (ss_cold) | met |
@@ -108,7 +108,7 @@ empty HOME. While designing, one bench at one corner:
 ## Benches and CI time (design review R11)
 
 Seconds for one run of each bench at ss_cold, alone on one core (ngspice 45, this machine), and
-the runs a whole `signoff run` makes; the last whole run took 2 min 40 s on 8 cores.
+the runs a whole `signoff run` makes; the last whole run took 2 min 50 s on 8 cores.
 
 | bench | what it runs | s a run (ss_cold) | runs in CI |
 |---|---|---|---|

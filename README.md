@@ -84,7 +84,8 @@ The project's own rows (design review findings without a locked row), same run:
 | mirror_headroom (R2): lowest V_SD of P1-P7 | >= 100 mV | 282 mV (ss_cold) | met |
 
 The verdict of that run is SIGNOFF OPEN: everything that failed (model_wakeup) is on the pending
-list. **Only SIGNOFF PASS is signed off**; stavreg is not signed off yet.
+list. One planted fault is listed (signoff/stavreg.toml, [[fault]] rdy_polarity: the regulator
+given RDY_B for RDY, design review R9); `signoff run` checks that the row vout_off catches it. **Only SIGNOFF PASS is signed off**; stavreg is not signed off yet.
 
 ## Tools
 
@@ -108,7 +109,8 @@ empty HOME. While designing, one bench at one corner:
 ## Benches and CI time (design review R11)
 
 Seconds for one run of each bench at ss_cold, alone on one core (ngspice 45, this machine), and
-the runs a whole `signoff run` makes; the last whole run took 2 min 50 s on 8 cores.
+the runs a whole `signoff run` makes; its spec check took 2 min 50 s on 8 cores, and the planted
+fault about 3 min more (signoff reruns a clean copy of the spec beside the patched one).
 
 | bench | what it runs | s a run (ss_cold) | runs in CI |
 |---|---|---|---|

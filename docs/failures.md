@@ -58,6 +58,28 @@ the sign-off bench.
     the circuit (first the kick, then the delay's inverter); 0.42 x 8 runs. The long devices are
     stacks of 8 um devices.
 
+12. **The ramp feed-forward's own node stalled ngspice and cost current.** regulation bench,
+    ff_hot at 0 C, 1.5 V: with no current through MF, its node F floated in the off state and the
+    transient stalled at time steps of 1e-18 s. A 0.5 nA bias on F (tried first) made F settle over
+    15 ms, slowing the wake-up to 9.5 ms, and moved VOUT by 9 mV under load at ff_hot. A clamp of F
+    to GND while RDY is low (MFC) fixed the stall but made a path VIN - MF - MFC - GND: 166 nA off
+    at ff_hot (iq). Fix: MFC pulls F low and MFS cuts MF off VIN while RDY is low; F is
+    recharged in microseconds when RDY rises. Also tried: ngspice's rshunt = 1e12, which removed
+    the stall but gave false states (VOUT = VIN, VREF = -1 V, a dead sample); dropped.
+13. **False operating points with EN low.** regulation bench, ss_cold, 0 C, 1.95 V: the operating
+    point put VOUT at -244 V (res_xhigh_po's false solutions). Fix: every transient bench starts
+    from a discharged power-up (the supply ramps from 0 V in 10 us, `uic`); the AC benches give
+    a .nodeset and check the point found.
+14. **The regulator started on an overshooting reference at ff_hot.** wakeup, ff_hot, no load:
+    VOUT 0.935 V. The kick (0.42/8) still pulled VG a volt down in the 13 us the detector needs,
+    VREF went to 0.86 V, and REF_OK's delay is only about 90 us at ff_hot. Fix: RK, 10 MOhm in
+    series with the kick: VREF peak 0.50-0.52 V at every corner and ramp, VOUT peak 0.911 V.
+15. **PG pulsed during a 1 us power-up.** pg_seq, ss_cold: PG rose at VOUT = 0.017 V while VIN came
+    up from 0 V: the NAND driving the output stage cannot conduct under about 0.8 V, so PGB stayed
+    low while the output PMOS began to conduct. Fix: CPGB, 0.2 pF from VIN to PGB. Left after the
+    fix: nodes hold about 0.3 V of charge after a power cycle, seen as "high" against VIN/2 while
+    VIN is 0.5 V; the measurement now calls every level low under 0.7 V of supply.
+
 ## From the block designs (first cuts)
 
 - ldo_pass: xschem exited 10 on the netlist: the symbol's VOUT pin was `out` and the schematic's

@@ -40,6 +40,12 @@ high), ff_hot (ff, 1.95 V, 70 C, low). Worst figure over the corners and conditi
 | VOUT peak at start-up | 1 us and 10 ms ramps / EN edge | 0.911 V / 0.907 V | 0.927 V (project row) |
 | PG thresholds | pg_dist (slow pull-down) / pg_seq | falls at 0.725-0.742 V; rises at 0.82-0.85 V in the sequences | rises >= 0.81 V |
 
+## Curves (schematic, tt, `make plots`)
+
+![wake-up at tt](plots/wakeup_tt.png)
+![start-up on a 10 ms VIN ramp at tt](plots/startup_tt.png)
+![VREF over temperature, 20 mismatch samples at tt](plots/vref_temp_tt.png)
+
 ## Blocks and sizes
 
 The reasons for each size are written beside the devices in the schematics; the main ones:

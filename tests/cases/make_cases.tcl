@@ -363,20 +363,20 @@ write pg_seq_never.txt {time vin en vout pg} [pwl_case 8 {
 proc vin_ramp {t} {
     return [expr {min(1.8, 0.18 * $t)}]
 }
-set pgc [list 0 0  3.0 0  3.00001 [vin_ramp 3.00001]  3.3 [vin_ramp 3.3]  3.30001 0  8.0 0 \
-             8.00001 [vin_ramp 8.00001]  10.0 1.8  15 1.8]
-write pg_seq_ramp.txt {time vin en vout pg} [pwl_case 15 [list \
-    {0 0  10.0 1.8  15 1.8} \
-    {0 0  10.0 1.8  15 1.8} \
-    {0 0  1.0 0  9.0 0.9  15 0.9} \
-    $pgc]]
-set pgm [list 0 0  5.0 0  5.00001 [vin_ramp 5.00001]  5.3 [vin_ramp 5.3]  5.30001 0  8.0 0 \
-             8.00001 [vin_ramp 8.00001]  10.0 1.8  15 1.8]
-write pg_seq_ramp_mid.txt {time vin en vout pg} [pwl_case 15 [list \
-    {0 0  10.0 1.8  15 1.8} \
-    {0 0  10.0 1.8  15 1.8} \
-    {0 0  1.0 0  9.0 0.9  15 0.9} \
-    $pgm]]
+# The ramp case with PG pulsing from t0 to t0 + 0.3 ms (ms) and high from 8 ms.
+proc pg_ramp_case {file t0} {
+    set t1 [expr {$t0 + 0.3}]
+    set pg [list 0 0  $t0 0  [expr {$t0 + 0.00001}] [vin_ramp [expr {$t0 + 0.00001}]] \
+                $t1 [vin_ramp $t1]  [expr {$t1 + 0.00001}] 0  8.0 0 \
+                8.00001 [vin_ramp 8.00001]  10.0 1.8  15 1.8]
+    write $file {time vin en vout pg} [pwl_case 15 [list \
+        {0 0  10.0 1.8  15 1.8} \
+        {0 0  10.0 1.8  15 1.8} \
+        {0 0  1.0 0  9.0 0.9  15 0.9} \
+        $pg]]
+}
+pg_ramp_case pg_seq_ramp.txt 3.0
+pg_ramp_case pg_seq_ramp_mid.txt 5.0
 write pg_seq_zeros.txt {time vin en vout pg} \
     [lmap t [grid [range 0 10e-3 0.5e-3]] {list $t 0 0 0 0}]
 

@@ -37,7 +37,9 @@ the Verilog-A model is not written yet (see "Open items").
 
 Leaf cells are xschem schematics in `cells/` (en_buf, bgr_core, bgr_amp, bgr_startup, ldo_ea,
 ldo_pass, ldo_div, cout_mos, pg_comp); the levels above are hand-written SPICE in `spice/`
-(bgr.spice, ldo.spice, stavreg.spice).
+(bgr.spice, ldo.spice, stavreg.spice). The schematics were first laid out (devices with a label
+on each pin, no drawn wires) by scratch scripts that are not part of the project; they are the
+sources now and are edited as xschem files.
 
 ## Results
 
@@ -91,7 +93,7 @@ given RDY_B for RDY, design review R9); `signoff run` checks that the row vout_o
 
 The project needs, on the machine: `signoff` (the project's sign-off command; its last line is the
 verdict, and only SIGNOFF PASS is signed off), ngspice 45, xschem, tclsh 8.6 with tcllib (tcltest),
-GNU make, and the sky130A kit under PDK_ROOT (default /opt/pdk). `.ci/run` installs make, tcl and
+GNU make, and the sky130A kit under PDK_ROOT (default /opt/pdk); gnuplot only for `make plots`. `.ci/run` installs make, tcl and
 tcllib from Debian where they are missing and stops with an error if ngspice, xschem, signoff or
 the kit is missing.
 
@@ -134,8 +136,9 @@ fault about 3 min more (signoff reruns a clean copy of the spec beside the patch
     benches/    ngspice decks, and vref_temp.tcl (command bench)
     measure/    Tcl measurement scripts (wave.tcl library; wakeup, loop, spread, pg_seq, iq, startup)
     signoff/    stavreg.toml (configuration), stavreg.limits.toml (equal copy of the lock), pending
-    tests/      measure.test, vref_temp.test, run.sh; cases/ (known-answer waveforms written here)
-    docs/       datasheet.md, review.md, design_review.rst, failures.md
+    tests/      measure.test, vref_temp.test, run.sh; cases/ (known-answer waveforms written here,
+                with their generator make_cases.tcl); faults/ (planted-fault patches)
+    docs/       datasheet.md, review.md, design_review.rst, failures.md; plots/ (PNGs, make plots)
     model/, layout/   empty: the model and the layouts are the next steps
 
 ## Open items

@@ -42,9 +42,9 @@ the sign-off bench.
    with it, and Cc (GATE to VOUT) draws Cc dVIN/dt = 2.7 nA that only ldo_ea's input error can
    supply: 16 mV at FB, VOUT 0.927 V (a capacitor from VIN to GATE does nothing here: VIN - GATE
    does not move). Fix: a feed-forward mirror in ldo_ea: 13 pF of MIM from F to GND draws the
-   same current through the diode MF, and MFO copies it into GATE; peak 0.898-0.904 V. First
-   built with MOS capacitors and lvt devices, which leaked 0.5 nA into GATE at ff_hot (5 mV of
-   output error): now MIM and standard-Vt.
+   same current through the diode MF, and MFO copies it into GATE; peak 0.90-0.91 V (0.911 V worst in the last whole run). First
+   built with MOS capacitors and lvt MF, MFO: VOUT moved 5 mV at ff_hot. MIM capacitors alone did
+   not move it; standard-Vt MF, MFO did (the unbiased lvt pair leaked about 0.5 nA into GATE).
 9. **Ideal current-sink loads.** With an ideal 1 uA sink, VOUT went to -3 V before the regulator
    started (startup bench), and the loop benches found an operating point at VOUT = -4.5 V
    (ldo_loop, tt, 1 uA). The load is now a bench current that falls to zero below about 50 mV of

@@ -121,6 +121,8 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 - After VOUT is pulled far down (an overload beyond the pass device's milliamps) or VIN dips to
   1.1 V and returns in 10 us, VOUT overshoots (1.08 V for about 1 ms after the VIN dip at tt;
   1.45-1.93 V after the 1 ohm pull-down): GATE slews back at tens of nA. Pending, no row yet.
+- When EN falls, the clamp lifts GATE and Cc kicks VOUT up before it decays: 0.917 V at tt with
+  200 pF (iq bench), 0.941 V at ss_cold with 100 pF in the regulator's block run. Pending.
 - pg_comp's rising threshold varies with mismatch (sigma 4.3 mV of VOUT, 12-sample block run at
   tt): PG can rise slightly below 0.81 V in a mismatched part. Pending, no row yet.
 - Load step 0 -> 1 uA: VOUT dips to 0.848 V; after a 0.7 ms no-load pulse the next step dips to

@@ -10,6 +10,7 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
+.include $ROOT/benches/wake_load.inc
 Vsup VSUP 0 {vdd}
 Rsup VSUP VIN 10
 Ven ENS 0 {vdd}
@@ -17,11 +18,9 @@ Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG VGA VGB FB FB stavreg_open
 Vx VGB VGA dc 0 ac 1
 Ii 0 VGB dc 0 ac 0
-* the wake domain's load: {iload}, falling to zero below about 50 mV of VOUT (a real load
-* cannot pull a supply below ground; an ideal sink gave the operating point VOUT = -4.5 V)
+* the wake domain: its load current (benches/wake_load.inc), its own decoupling, PG into a CMOS input
 Iload 0 LD {iload}
-Rld LD 0 1meg
-Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
+Xload VOUT LD wake_load
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 * a guide for the operating point (res_xhigh_po admits false ones with VOUT far above VIN); the

@@ -6,6 +6,7 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
+.include $ROOT/benches/wake_load.inc
 * supply through 10 ohm of wiring; enable from a CMOS driver through 1 kOhm, 10 ns edge
 * the supply comes up from 0 V in 10 us and the run starts from that discharged state (uic):
 * no operating point is solved, since res_xhigh_po admits false ones (seen: VOUT = -244 V)
@@ -14,12 +15,9 @@ Rsup VSUP VIN 10
 Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-* the wake domain: its current and its own decoupling, PG into a CMOS input
-* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
-* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+* the wake domain: its load current (benches/wake_load.inc), its own decoupling, PG into a CMOS input
 Iload 0 LD pwl(0 0 100u 0 100.01u {iload})
-Rld LD 0 1meg
-Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
+Xload VOUT LD wake_load
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control

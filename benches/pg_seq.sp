@@ -12,6 +12,7 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
+.include $ROOT/benches/wake_load.inc
 Vsup VSUP 0 pwl(0 0 10m {vdd} 40m {vdd} 40.01m 0 41m 0 41.001m {vdd})
 Rsup VSUP VIN 10
 Ven ENS 0 pwl(0 0 10m {vdd}
@@ -25,11 +26,9 @@ Ven ENS 0 pwl(0 0 10m {vdd}
 + 58m 0 58.00001m {vdd} 58.001m {vdd} 58.00101m 0 59m 0 59.00001m {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
-* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+* the wake domain: its load current (benches/wake_load.inc), its own decoupling, PG into a CMOS input
 Iload 0 LD 1u
-Rld LD 0 1meg
-Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
+Xload VOUT LD wake_load
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control

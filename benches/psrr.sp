@@ -5,16 +5,15 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
+.include $ROOT/benches/wake_load.inc
 Vsup VSUP 0 dc {vdd} ac 1
 Rsup VSUP VIN 10
 Ven ENS 0 {vdd}
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-* the wake domain's load: {iload}, falling to zero below about 50 mV of VOUT (a real load
-* cannot pull a supply below ground; an ideal sink gave the operating point VOUT = -4.5 V)
+* the wake domain: its load current (benches/wake_load.inc), its own decoupling, PG into a CMOS input
 Iload 0 LD {iload}
-Rld LD 0 1meg
-Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
+Xload VOUT LD wake_load
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 * a guide for the operating point (res_xhigh_po admits false ones with VOUT far above VIN); the

@@ -1,6 +1,6 @@
 * regulation: settled VOUT of the whole circuit at no load and at 1 uA, at {vdd}
-* The supply comes up in 10 us, EN rises at 100 us; VOUT read at no load after 6 ms, then the load steps to 1 uA and VOUT is read
-* again at 10 ms. Figures: vout_err_pct (worst error from 0.9 V), vout_min_v, vout_max_v.
+* The supply comes up in 10 us, EN rises at 100 us; VOUT read at no load after 6 ms, then the load
+* steps to 1 uA and VOUT is read again at 10 ms. Figures: vout_err_pct (worst error from 0.9 V), vout_min_v, vout_max_v.
 * Alive check (R10): VREF 0.45-0.55 V and PG high at both readings, else the figures fail
 * (vout_err_pct = 100, vout_min_v = 0, vout_max_v = 9).
 * Also: the start-up kick's drain current in regulation, kick_pa (R1), and VREF.
@@ -8,6 +8,7 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
+.include $ROOT/benches/wake_load.inc
 * the supply comes up from 0 V in 10 us and the run starts from that discharged state (uic):
 * no operating point is solved, since res_xhigh_po admits false ones (seen: VOUT = -244 V)
 Vsup VSUP 0 pwl(0 0 10u {vdd})
@@ -15,11 +16,9 @@ Rsup VSUP VIN 10
 Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
 Ren ENS EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
-* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
-* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+* the wake domain: its load current (benches/wake_load.inc), its own decoupling, PG into a CMOS input
 Iload 0 LD pwl(0 0 6m 0 6.00001m 1u)
-Rld LD 0 1meg
-Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
+Xload VOUT LD wake_load
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control

@@ -7,16 +7,15 @@
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
+.include $ROOT/benches/wake_load.inc
 Vsup VSUP 0 pwl(0 0 {ramp} {vdd})
 Rsup VSUP VIN 10
 Ren VIN EN 1k
 Xdut VIN 0 EN VOUT PG stavreg
 Cext VOUT 0 {cext}
-* the wake domain's load: the current set by Iload (1 V a microampere on LD), falling to zero as
-* VOUT falls below about 50 mV (a real load cannot pull a supply below ground)
+* the wake domain: its load current (benches/wake_load.inc), its own decoupling, PG into a CMOS input
 Iload 0 LD 1u
-Rld LD 0 1meg
-Bload VOUT 0 I = 1e-6*v(LD)*0.5*(1 + tanh((v(VOUT) - 0.05)/0.01))
+Xload VOUT LD wake_load
 Cpg PG 0 5f
 * the reading time as a node, so that the control section can use it
 Vtr TREAD 0 {ramp + 5m}

@@ -1,7 +1,8 @@
 * ldo.spice -- capless 0.9 V regulator of stavreg (sky130A)
 *
 * ldo_ea (REF = VREF, FB) -GATE-> ldo_pass (PMOS pass, Miller Cc + Rz, clamp on RDY low) -> VOUT
-* VOUT -> cout_mos (100 pF), ldo_div (18 MOhm: FB = 0.5 V at VOUT = 0.9 V, PGS = VOUT * 0.5/0.81)
+* VOUT -> cout_mos (100 pF), ldo_div (18 MOhm: FB = 0.5512 VOUT, so that VOUT = 0.9 V at tt with
+* ldo_ea's systematic offset; PGS = VOUT * 0.5/0.81)
 *
 * The leaf subcircuits (ldo_ea, ldo_pass, ldo_div, cout_mos) are netlisted from cells/*.sch by the
 * build and are not included here.
@@ -35,10 +36,7 @@ Cwfe FBE  GND 3f
 Cwo  VOUT GND 30f
 * PGS: divider tap out to pg_comp
 Cwp  PGS  GND 5f
-* VREF, IB, RDY: in from bgr and en_buf, a few hundred um each
-Cwr  VREF GND 10f
-Cwi  IB   GND 10f
-Cwy  RDY  GND 10f
+* VREF, IB and RDY come in from bgr and en_buf: their wire loads are in stavreg.spice, once
 .ends ldo_open
 
 * Closed regulator: FBD and FBE on one net FB.

@@ -44,7 +44,7 @@ sources now and are edited as xschem files.
 ## Results
 
 Every figure below is from one run: `signoff run signoff/stavreg.toml`, whole, on the
-**schematic** netlists (no layout is extracted yet), at the circuit of commit 302c217 (unchanged since), 2 min 50 s on 8 cores; the sign-off tool's table is build/signoff/stavreg/spec/table.md.
+**schematic** netlists (no layout is extracted yet), at the circuit of commit 27cb2fe, 2 min 44 s on 8 cores; the sign-off tool's table is build/signoff/stavreg/spec/table.md.
 No figure here is from the model or an extracted layout. Corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.5 V, 0 C, res and cap high), ff_hot (ff, 1.95 V, 70 C, res and cap low).
 
@@ -57,8 +57,8 @@ ss_cold (ss, 1.5 V, 0 C, res and cap high), ff_hot (ff, 1.95 V, 70 C, res and ca
 | vout_mismatch_high: 30 samples, mean + 3 sigma | <= 0.9495 V | 0.9312 V (tt) | met |
 | wakeup: EN to VOUT within 1 % with PG high, 200 pF | <= 10 ms | 2.30 ms (ss_cold, 1 uA) | met |
 | wakeup_stretch | <= 3 ms | 2.30 ms | met (stretch) |
-| iq_enabled: no load, divider included | <= 400 nA | 186.9 nA (tt) | met |
-| iq_shutdown: after 12 ms off | <= 10 nA | 1.11 nA (ff_hot) | met |
+| iq_enabled: no load, divider included | <= 400 nA | 187.2 nA (tt) | met |
+| iq_shutdown: after 12 ms off | <= 10 nA | 0.48 nA (ff_hot; the run before, whose only difference was 30 fF more wire load, gave 1.11 nA: the cause of that difference was not found) | met |
 | ldo_phase_margin: 0/1 uA, 0/100 pF outside | >= 50 deg | 58.4 deg (ff_hot, no load, 100 pF) | met |
 | vref_spread: 0-70 C, kit resistor TC restored, 20 samples a corner | <= 4 mV | 1.16 mV (ff_hot) | met |
 | vref_spread_stretch | <= 1.5 mV | 1.16 mV | met (stretch) |
@@ -111,7 +111,7 @@ empty HOME. While designing, one bench at one corner:
 ## Benches and CI time (design review R11)
 
 Seconds for one run of each bench at ss_cold, alone on one core (ngspice 45, this machine), and
-the runs a whole `signoff run` makes; its spec check took 2 min 50 s on 8 cores, and the planted
+the runs a whole `signoff run` makes; its spec check took 2 min 44 s on 8 cores, and the planted
 fault about 3 min more (signoff reruns a clean copy of the spec beside the patched one).
 
 | bench | what it runs | s a run (ss_cold) | runs in CI |

@@ -30,8 +30,8 @@ high), ff_hot (ff, 1.95 V, 70 C, low). Worst figure over the corners and conditi
 | VREF, mismatch | 20 samples a corner: sigma 4.8 mV at each corner | | |
 | VREF spread, 0-70 C | kit resistor TC restored, every sample, every corner | 1.16 mV | 4 mV (stretch 1.5 mV) |
 | wake-up to 1 % with PG high | 200 pF, 0 and 1 uA | 1.0-2.3 ms | 10 ms (stretch 3 ms) |
-| enabled current | tt, 1.8 V, 27 C, no load, divider included | 186.9 nA | 400 nA |
-| shutdown current | ff_hot, after 12 ms off | 1.11 nA | 10 nA |
+| enabled current | tt, 1.8 V, 27 C, no load, divider included | 187.2 nA | 400 nA |
+| shutdown current | ff_hot, after 12 ms off | 0.48 nA (1.11 nA in the run before, with 30 fF more wire load; the cause of the difference was not found) | 10 nA |
 | regulator phase margin | 0/1 uA, 100-200 pF, every corner | 58.4 deg (no load, 200 pF, ff_hot) | 50 deg |
 | regulator DC loop gain | every corner | 60.5 dB (no load) to 75.4 dB (1 uA), ldo_loop bench | |
 | rejection of VIN at DC | 0 and 1 uA, every corner | 58.9 dB | 35 dB |

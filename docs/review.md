@@ -15,7 +15,7 @@ schematic named in the README; what is not built is in signoff/pending under the
 | R6 spread cannot see the resistor TC | command bench vref_temp: header made plain, sheet resistance altered per temperature | row vref_spread (corrected figure); spread_raw_mv printed; known-answer case tests/vref_temp.test (737 kOhm device at 0, 27, 70 C) | met; test passes |
 | R7 power-good while the output is low | pg_comp: hysteresis at its output node, PG = comparator and RDY and a 1 ms delay after RDY | pg_seq rows (ramps, re-enables after 0.3/1/3 ms, EN glitches, 100 and 200 pF), pg_dist rows (VIN dip to 1.1 V, load step and pulse, slow pull-down) | met: lowest VOUT at a PG rise 0.824 V, one rise per enable, none while EN is low; mismatch of PG's threshold not yet run (pending pg-threshold-mismatch) |
 | R8 overshoot with EN tied high | GATE clamp on RDY; lvt mirror and ramp feed-forward in ldo_ea; REF_OK delay | rows vout_max_startup (ramps 1 us and 10 ms), vout_max_wakeup | met: 0.911 V and 0.907 V worst |
-| R9 power-down polarity | ldo_pass clamp is a PMOS with its gate on RDY; bgr_core's VG pull-up is a PMOS on ENI (the plan's EN_B would have been the same slip) | row vout_off (iq.vout_off_v <= 50 mV at ff_hot), iq_shutdown; planted fault rdy_polarity | met: 7.8 mV, 1.11 nA; the fault (RDY_B for RDY at the regulator) is caught by vout_off |
+| R9 power-down polarity | ldo_pass clamp is a PMOS with its gate on RDY; bgr_core's VG pull-up is a PMOS on ENI (the plan's EN_B would have been the same slip) | row vout_off (iq.vout_off_v <= 50 mV at ff_hot), iq_shutdown; planted fault rdy_polarity | met: 7.8 mV, 0.48 nA; the fault (RDY_B for RDY at the regulator) is caught by vout_off |
 | R10 figures that read good on a dead circuit | every bench checks VREF, VOUT, PG or the loop's operating point in the same run and prints a failing value | tests/measure.test (must-fail cases: missing, garbled, all zeros, overshoot, no crossover, VREF at 0.2 V) | tests pass; the `.nodeset` run forcing the zero-current state is not built (pending review-R10-nodeset) |
 | R11 CI time | longer res_xhigh_po segments, five temperatures, settled transients of 10-45 ms | the README's table of seconds per bench at ss_cold and the runs CI makes | done: 152 runs, about 3 min for signoff's spec check on 8 cores |
 | suspicion: GATE below 0.5 V at ss_cold, 1 uA | pass device pfet_01v8 200/0.5 | the LDO block run at ss_cold: GATE 0.655 V (block run, ideal 0.5 V reference); not a row yet | held in the block run |

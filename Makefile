@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem writes its own settings under HOME: give it one that exists, also when HOME is empty
 XHOME    := $(CURDIR)/build/xhome
 
-.PHONY: all netlist layout main test signoff plots clean
+.PHONY: all netlist layout main test signoff plots crossings clean
 
 all: main
 
@@ -54,6 +54,15 @@ plots: netlist
 	signoff sim signoff/stavreg.toml startup --corner tt --out build/plots/startup
 	signoff sim signoff/stavreg.toml vref_temp --corner tt --out build/plots/vref_temp
 	gnuplot docs/plots/plots.gp
+
+# ---- crossings: outside CI, each block's short benches at the ranges' crossings ---------------
+XCORNERS := sf_27,fs_27,ss_hot_low,ff_cold_high,tt_hot_1v5,ss_cold_low
+XBENCHES := function regulation wakeup ldo_loop bgr_loop psrr startup
+crossings: netlist layout
+	signoff sim benches/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 --out build/crossings/corners
+	signoff sim benches/crossings.toml regulation --corner ss_cold,ff_hot --samples 30 --out build/crossings/mismatch
+	tclsh measure/crossings.tcl build/crossings/table.md \
+	  build/crossings/corners/spec/values.csv build/crossings/mismatch/spec/values.csv
 
 clean:
 	rm -rf build

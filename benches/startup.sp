@@ -2,7 +2,8 @@
 * through 1 kOhm. VREF is read {ramp} + 5 ms after the start (vref_v, the row's figure); the run
 * also prints vref_max_v (the open suspicion: VG following VIN through the mirror's well
 * capacitance on the fast ramp) and vout_max_v (R8: never above 0.927 V), from startup.txt by
-* measure/startup.tcl. The reading time is written to t_read by the deck.
+* measure/startup.tcl. The reading time is written to t_read by the deck. At the reading the deck
+* also prints mirror_vsd_min_mv, the lowest source-drain voltage of the core's mirror P1-P7 (R2).
 .param ramp=1u cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
@@ -25,6 +26,24 @@ set num_threads=1
 tran 5u 15.2m uic
 let tr = v(tread)[0]
 echo $&tr > t_read
+* mirror headroom at the reading (R2): source-drain voltage of P1..P7
+let sdv1 = v(xdut.xs.xbgr.xcore.s1)-v(xdut.xs.xbgr.va)
+let sdv2 = v(xdut.xs.xbgr.xcore.s2)-v(xdut.xs.xbgr.vb)
+let sdv3 = v(xdut.xs.xbgr.xcore.s3)-v(xdut.xs.vref)
+let sdv4 = v(xdut.xs.xbgr.xcore.s4)-v(xdut.xs.ib_ea)
+let sdv5 = v(xdut.xs.xbgr.xcore.s5)-v(xdut.xs.ib_pg)
+let sdv6 = v(xdut.xs.xbgr.xcore.s6)-v(xdut.xs.xbgr.ib_amp)
+let sdv7 = v(xdut.xs.xbgr.xcore.s7)-v(xdut.xs.xbgr.ib_det)
+meas tran sd1 find sdv1 at=$&tr
+meas tran sd2 find sdv2 at=$&tr
+meas tran sd3 find sdv3 at=$&tr
+meas tran sd4 find sdv4 at=$&tr
+meas tran sd5 find sdv5 at=$&tr
+meas tran sd6 find sdv6 at=$&tr
+meas tran sd7 find sdv7 at=$&tr
+compose sdv values $&sd1 $&sd2 $&sd3 $&sd4 $&sd5 $&sd6 $&sd7
+let sdmin = 1000*vecmin(sdv)
+echo "mirror_vsd_min_mv = $&sdmin"
 let vin = v(vin)
 let vref = v(xdut.xs.vref)
 let vout = v(vout)

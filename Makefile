@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem writes its own settings under HOME: give it one that exists, also when HOME is empty
 XHOME    := $(CURDIR)/build/xhome
 
-.PHONY: all netlist layout main test signoff plots crossings clean
+.PHONY: all netlist layout main test signoff plots crossings r10 clean
 
 all: main
 
@@ -63,6 +63,16 @@ crossings: netlist layout
 	signoff sim benches/crossings.toml regulation --corner ss_cold,ff_hot --samples 30 --out build/crossings/mismatch
 	tclsh measure/crossings.tcl build/crossings/table.md \
 	  build/crossings/corners/spec/values.csv build/crossings/mismatch/spec/values.csv
+
+# ---- r10: outside CI, every bench at tt on a copy whose core never starts ------------------------
+# (tests/faults/start_enable_polarity.patch); each guarded figure must read as failing
+R10BENCHES := function regulation wakeup iq ldo_loop psrr bgr_loop startup pg_seq pg_dist reenable vin_min
+r10:
+	rm -rf build/r10 && mkdir -p build/r10/tree
+	git ls-files | tar -cf - -T - | tar -xf - -C build/r10/tree
+	cd build/r10/tree && patch -s -p1 < tests/faults/start_enable_polarity.patch && $(MAKE) -s netlist layout
+	cd build/r10/tree && signoff sim signoff/stavreg.toml $(R10BENCHES) --corner tt --samples 0 \
+	  --out ../out > ../rows.txt 2>&1; grep '^row' build/r10/rows.txt
 
 clean:
 	rm -rf build

@@ -53,6 +53,11 @@ let sd7v = v(xdut.xs.xbgr.xcore.s7)-v(xdut.xs.xbgr.ib_det)
 meas tran sd7 find sd7v at=10.10001m
 compose sdv values $&sd1 $&sd2 $&sd3 $&sd4 $&sd5 $&sd6 $&sd7
 let sdmin = 1000*vecmin(sdv)
+* a dead core has all the headroom it likes: the figure counts only on a live circuit (R10)
+if alive
+else
+  let sdmin = 0
+end
 echo "mirror_vsd_min_mv = $&sdmin"
 .endc
 .end

@@ -46,6 +46,11 @@ let vrmin = vecmin(vrs)
 let vrmax = vecmax(vrs)
 let vomin = vecmin(vos)
 let vomax = vecmax(vos)
+* a reading with VREF outside 0.45-0.55 V or PG low fails the high rows too (R10)
+if (vrmin lt 0.45) + (vrmax gt 0.55) + (vomin lt 0.1)
+  let vrmax = 1000
+  let vomax = 1000
+end
 echo "vref_min_v = $&vrmin"
 echo "vref_max_v = $&vrmax"
 echo "vout_pg_min_v = $&vomin"

@@ -43,6 +43,11 @@ meas tran sd6 find sdv6 at=$&tr
 meas tran sd7 find sdv7 at=$&tr
 compose sdv values $&sd1 $&sd2 $&sd3 $&sd4 $&sd5 $&sd6 $&sd7
 let sdmin = 1000*vecmin(sdv)
+* a dead core has all the headroom it likes: the figure counts only with VREF alive (R10)
+meas tran vrr find v(xdut.xs.vref) at=$&tr
+if (vrr lt 0.45) + (vrr gt 0.55)
+  let sdmin = 0
+end
 echo "mirror_vsd_min_mv = $&sdmin"
 let vin = v(vin)
 let vref = v(xdut.xs.vref)

@@ -90,6 +90,15 @@ effect in the mismatch runs: sigma(VREF) 4.8 mV, sigma(VOUT) 10.0 mV (3 sigma 3.
 | ldo_ea MP1/MP2 (pfet_01v8_lvt, degenerated) | 16/4 | 64 | 0.73 mV | 1.04 mV |
 | pg_comp input pair (nfet_01v8_lvt) | 4/4 | 16 | 1.37 mV | 1.93 mV |
 
+The pnp pair is not in the table: the kit's pnp_05v5_W3p40L3p40 carries only a small random
+saturation-current mismatch (sigma of IS about 0.2 %; two devices at 10 nA differ by 0.07-0.11 mV of
+V_EB over three seeds), so the mismatch runs barely see Q1 and Q2, and nothing in simulation
+covers a gradient across the array or an emitter-area error. In silicon the 1:8 ratio is held by
+the layout: nine identical fixed-layout devices in a 3x3 common-centroid array with Q1 in the
+centre (a linear gradient cancels between Q1 and the ring of Q2), one guard ring around the
+array, and equal current density per unit. A 1 % ratio error would move V_T ln 8 by 0.26 mV, which
+R3/R1 scales to about 1.3 mV at VREF.
+
 | resistor (W 0.35 um) | length (um) | sigma(R)/R |
 |---|---|---|
 | R1 | 1316 | 0.22 % |
@@ -128,6 +137,12 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 - Load step 0 -> 1 uA: VOUT dips to 0.848 V; after a 0.7 ms no-load pulse the next step dips to
   0.782 V (pg_dist), about 40 mV above PG's falling point.
 - ngspice facts that shape the benches: res_xhigh_po has no temperature coefficient in ngspice
-  (vref_temp restores it; the other benches see bias currents 6 % low at 0 C and 11 % high at
-  70 C against silicon), and it admits false operating points, so transient benches start from a
-  discharged power-up and AC benches check their operating point.
+  (vref_temp restores it). Since ngspice keeps the 27 C value at every temperature, where
+  silicon's resistance is about 6 % higher at 0 C and 11 % lower at 70 C, the other benches'
+  bias currents run about 6 % high at 0 C and 11 % low at 70 C against silicon. It also admits
+  false operating points, so transient benches start from a discharged power-up and AC benches
+  take their operating point from the end of a power-up transient (optran) and check it.
+- No output noise figure is given: res_xhigh_po makes no thermal noise in ngspice (a 737 kOhm
+  body gives 1.9 nV/rtHz against 4kTR's 110.6 nV/rtHz), so a figure from .noise would leave out
+  the dominant sources. A noise figure comes only with the resistors' thermal noise added by
+  other means.

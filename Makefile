@@ -72,7 +72,7 @@ r10:
 	git ls-files | tar -cf - -T - | tar -xf - -C build/r10/tree
 	cd build/r10/tree && patch -s -p1 < tests/faults/start_enable_polarity.patch && $(MAKE) -s netlist layout
 	cd build/r10/tree && signoff sim signoff/stavreg.toml $(R10BENCHES) --corner tt --samples 0 \
-	  --out ../out > ../rows.txt 2>&1; grep '^row' build/r10/rows.txt
+	  --out $(CURDIR)/build/r10/out > $(CURDIR)/build/r10/rows.txt 2>&1; grep "^row" $(CURDIR)/build/r10/rows.txt
 
 clean:
 	rm -rf build

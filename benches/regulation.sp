@@ -48,6 +48,11 @@ else
   let vmax = 9
 end
 let kpa = abs(ik)*1e12
+* a kick that is off on a dead core proves nothing (R10)
+if alive
+else
+  let kpa = 1e6
+end
 echo "vout_err_pct = $&err"
 echo "vout_min_v = $&vmin"
 echo "vout_max_v = $&vmax"

@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem writes its own settings under HOME: give it one that exists, also when HOME is empty
 XHOME    := $(CURDIR)/build/xhome
 
-.PHONY: all netlist layout main test signoff plots clean
+.PHONY: all netlist layout layout-png main test signoff plots clean
 
 all: main
 
@@ -35,6 +35,16 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "layout of $* wrote no $@" >&2; exit 1; }
+
+# ---- layout pictures: docs/plots/CELL.png from the cell's GDS (KLayout, committed) ---------------
+LAYOUT_PNGS := $(patsubst layout/%.tcl,docs/plots/%.png,$(wildcard layout/*.tcl))
+KLAYOUT_LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout-png: $(LAYOUT_PNGS)
+
+docs/plots/%.png: build/layout/%.gds docs/plots/layout_png.py
+	klayout -zz -r docs/plots/layout_png.py -rd cell=$* -rd gds=$< -rd out=$@ -rd lyp=$(KLAYOUT_LYP)
+	@test -s $@ || { echo "no picture of $* was written" >&2; exit 1; }
 
 # the whole circuit at the typical corner: function (10 ms after enable, 1 uA) and quiescent current
 main: netlist

@@ -107,35 +107,33 @@ proc route {} {
 }
 
 # ================================================================================================
-set nlvt  [mkdev nfet_01v8_lvt w 4 l 16 nf 1 guard 0 topc 1 botc 0]
-set plvt  [mkdev pfet_01v8_lvt w 1 l 20 nf 1 guard 0 topc 1 botc 0]
+set nlvt  [mkdev nfet_01v8_lvt w 8 l 16 nf 1 guard 0 topc 1 botc 0]
+set plvt  [mkdev pfet_01v8_lvt w 2 l 20 nf 1 guard 0 topc 1 botc 0]
 set ntail [mkdev nfet_01v8 w 2 l 20 nf 1 guard 0 topc 1 botc 0]
 set noff  [mkdev nfet_01v8 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0]
 set runit [mkdev res_xhigh_po_0p35 l 536 guard 0]
 
 set nets {VIN SL1 SL2 DIO OUT INP INN TAIL IB EN_B GND}
-set yrow 0.0
+set yrow 5.0
 set ybus -3.0
 
-# ---- load M3, M4 and dummies in an n-well with its own ring (D A B B A D) ----------------------
+# ---- load M3, M4 and dummies in an n-well with its own ring (D A B D) --------------------------
 set x 6.0
 set px0 $x
-foreach {n g s d} {P0 VIN VIN VIN  M3A DIO SL1 DIO  M4A DIO SL2 OUT  M4B DIO OUT SL2
-                   M3B DIO DIO SL1  P5 VIN VIN VIN} {
+foreach {n g s d} {P0 VIN VIN VIN  M3 DIO SL1 DIO  M4 DIO OUT SL2  P3 VIN VIN VIN} {
     set x [expr {$x + 10.47}]
     mos $plvt X$n $x $yrow [list $g $s $d]
     set x [expr {$x + 10.47 + 1.6}]
 }
 set px1 [expr {$x - 1.6}]
-r nwell [expr {$px0 - 1.8}] -2.2 [expr {$px1 + 1.8}] 2.6
-ring nsd nsc [expr {$px0 - 1.3}] -1.7 [expr {$px1 + 1.3}] 2.1
-lappend terms [list VIN [expr {$px0 - 1.0}] -1.4]
+r nwell [expr {$px0 - 1.8}] [expr {$yrow - 3.2}] [expr {$px1 + 1.8}] [expr {$yrow + 3.1}]
+ring nsd nsc [expr {$px0 - 1.3}] [expr {$yrow - 2.7}] [expr {$px1 + 1.3}] [expr {$yrow + 2.6}]
+lappend terms [list VIN [expr {$px0 - 1.0}] [expr {$yrow - 2.4}]]
 
-# ---- input pair M1 (A), M2 (B): D ABBA ABBA D ------------------------------------------------
+# ---- input pair M1 (A), M2 (B): D ABBA D ------------------------------------------------------
 set x [expr {$px1 + 4.0}]
 foreach {n g s d} {N0 GND GND GND  M1A INP OUT TAIL  M2A INN TAIL DIO  M2B INN DIO TAIL
-                   M1B INP TAIL OUT  M1C INP OUT TAIL  M2C INN TAIL DIO  M2D INN DIO TAIL
-                   M1D INP TAIL OUT  N9 GND GND GND} {
+                   M1B INP TAIL OUT  N5 GND GND GND} {
     set x [expr {$x + 8.29}]
     mos $nlvt X$n $x $yrow [list $g $s $d]
     set x [expr {$x + 8.29 + 1.6}]
@@ -186,7 +184,7 @@ lappend terms [list GND [expr {$xl + 1.5}] [sy 17]] [list GND [expr {$xr - 1.5}]
 # ---- outer substrate ring (ground) and the channel ---------------------------------------------
 set gx0 [expr {$xl - 6.0}]
 set gx1 [expr {max($xr, $xrow1) + 2.5}]
-ring psd psc $gx0 [expr {$by - 2.6}] $gx1 5.0
+ring psd psc $gx0 [expr {$by - 2.6}] $gx1 [expr {$yrow + 6.0}]
 lappend terms [list GND [expr {$gx0 + 0.3}] [track GND]]
 route
 

@@ -117,3 +117,29 @@ the sign-off bench.
 - measure: a loop case with a resonance at 20 kHz had one crossing, not three (moved to 100 kHz);
   a wrong scale was reported as a missing column (checks reordered); `expr` read `010` as octal
   (fields are read with `scan %g`).
+
+## Layout (bgr_amp, bgr_startup)
+
+16. **Ports not found by LVS.** `signoff extract signoff/bgr_amp.toml bgr_amp`: 17 nets in the
+    layout, 11 in the schematic, each port lacking its devices. Cause: the port labels sat at a
+    fixed x left of the channel, off the ends of their metal3 tracks, so they labelled nothing.
+    Fix: each label sits on its own track's end.
+17. **X shorted to ground in bgr_startup.** `signoff extract signoff/bgr_startup.toml bgr_startup`:
+    net X missing, its devices on GND. Cause: the substrate tie along the n-channel row dropped to
+    the ground track at the row's first x, where N1's drain drops to X. Fix: the tie's drop sits
+    past the row's end.
+18. **bgr_startup DRC: capm.11 and LU.2.** Magic's full rules: 12 errors where the metal3 island
+    of CX's top-plate contact sat 0.9 um from the MIM (1.34 um needed; it is now 1.7 um away),
+    and 32 where the small n-channel devices and the delay capacitor lay over 15 um from a p-tap
+    (the outer ring was 16 um away). Fix: substrate ties along the row and under the capacitor.
+19. **REF_OK's rise read at 9 ns.** bgr_startup_kick, tt, schematic: with `uic` and the supply
+    already up at t = 0, REF_OK flicked high before DLB rose, and `rise=1` took that. Fix: the
+    supply ramps from 0 V in 1 us (the power-up state) and the rise is searched after IB_DET's
+    current arrives (`td=50u`); the run also checks that REF_OK stayed low before it.
+20. **Device probes break on the drawn cells.** `signoff sim signoff/stavreg.toml bgr_loop`, tt,
+    with the layout keys: "no such device or model name m.xdut.xbgr.xamp.xm5...": bgr_amp's tail
+    is now two fingers (M5A, M5B), and an extracted netlist renumbers its devices anyway. The same
+    holds for regulation's probe of the kick NK in bgr_startup. Fix (proposed for those benches,
+    tried in a scratch copy of bgr_loop): the tail from the drop on RL1 and RL2, read against a
+    reference res_xhigh_po of their length in the bench; the kick's release is checked on the
+    drawn block by bgr_startup_kick.

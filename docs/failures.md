@@ -143,3 +143,9 @@ the sign-off bench.
     tried in a scratch copy of bgr_loop): the tail from the drop on RL1 and RL2, read against a
     reference res_xhigh_po of their length in the bench; the kick's release is checked on the
     drawn block by bgr_startup_kick.
+21. **Fingers that changed the amplifier.** bgr_amp_gain, tt, schematic: with M1 and M2 as four
+    4/16 fingers a side the gain fell from 45.0 to 42.9 dB, and the bandgap loop's DC gain from
+    35.2 to 33.1 dB (32.4 dB at ss_cold, near the bench's 30 dB guard); with M3 and M4 as two 1/20
+    fingers DIO moved 13 mV and VREF 0.4 mV (bgr_loop, tt). Cause: the kit's narrow-width model
+    bins at nanoamps (as in pg_comp's mirrors). Fix: two 8/16 fingers a side (45.2 dB) and single
+    2/20 load gates; VREF in the loop is then 0.49999 V against 0.49997 V before the split.

@@ -12,6 +12,11 @@ C {iopin.sym} -200 -220 0 0 {name=p4 lab=VG}
 C {iopin.sym} -200 -190 0 0 {name=p5 lab=VA}
 C {ipin.sym} -200 -160 0 0 {name=p6 lab=IB_DET}
 C {opin.sym} -200 -130 0 0 {name=p7 lab=REF_OK}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=RD W=0.35 L=7112 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=IB_DET}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GND}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=GND}
+T {RD: 52 MOhm sink; 20 nA in regulation gives 1 V, the resistor-only state under 0.3 V (R1). Drawn as a serpentine of ten strips} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=IB_DET}
 C {lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=GND}
@@ -171,6 +176,11 @@ C {lab_pin.sym} 580 1040 0 0 {name=l69 sig_type=std_logic lab=OKB}
 C {lab_pin.sym} 620 1010 0 1 {name=l70 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 620 1040 0 1 {name=l71 sig_type=std_logic lab=VIN}
 T {PC, RDL, CDL: REF_OK waits about 0.3 ms after the current is seen, so the reference has settled from the kick before the regulator is released (R8)} 660 1080 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 1040 0 0 {name=RDL W=0.35 L=6775 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1010 0 0 {name=l72 sig_type=std_logic lab=DC}
+C {lab_pin.sym} 900 1070 0 0 {name=l73 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 880 1040 0 0 {name=l74 sig_type=std_logic lab=GND}
+T {RDL: 50 MOhm, a serpentine of ten strips} 960 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=NC W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -247,131 +257,45 @@ C {lab_pin.sym} -20 1820 0 0 {name=l108 sig_type=std_logic lab=K}
 C {lab_pin.sym} 20 1850 0 1 {name=l109 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 20 1820 0 1 {name=l110 sig_type=std_logic lab=GND}
 T {NK: the kick, VG into VA through RK; in regulation Vgs = -VA, so it passes pA (R1)} 60 1860 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 2400 0 0 {name=RDA W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2370 0 0 {name=l201 sig_type=std_logic lab=IB_DET}
-C {lab_pin.sym} 0 2430 0 0 {name=l202 sig_type=std_logic lab=RD_1}
-C {lab_pin.sym} -20 2400 0 0 {name=l203 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 150 2400 0 0 {name=RDB W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 2370 0 0 {name=l204 sig_type=std_logic lab=RD_1}
-C {lab_pin.sym} 150 2430 0 0 {name=l205 sig_type=std_logic lab=RD_2}
-C {lab_pin.sym} 130 2400 0 0 {name=l206 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 2400 0 0 {name=RDC W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 2370 0 0 {name=l207 sig_type=std_logic lab=RD_2}
-C {lab_pin.sym} 300 2430 0 0 {name=l208 sig_type=std_logic lab=RD_3}
-C {lab_pin.sym} 280 2400 0 0 {name=l209 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 450 2400 0 0 {name=RDD W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 450 2370 0 0 {name=l210 sig_type=std_logic lab=RD_3}
-C {lab_pin.sym} 450 2430 0 0 {name=l211 sig_type=std_logic lab=RD_4}
-C {lab_pin.sym} 430 2400 0 0 {name=l212 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 2400 0 0 {name=RDE W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 2370 0 0 {name=l213 sig_type=std_logic lab=RD_4}
-C {lab_pin.sym} 600 2430 0 0 {name=l214 sig_type=std_logic lab=RD_5}
-C {lab_pin.sym} 580 2400 0 0 {name=l215 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 750 2400 0 0 {name=RDF W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 750 2370 0 0 {name=l216 sig_type=std_logic lab=RD_5}
-C {lab_pin.sym} 750 2430 0 0 {name=l217 sig_type=std_logic lab=RD_6}
-C {lab_pin.sym} 730 2400 0 0 {name=l218 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 2400 0 0 {name=RDG W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 2370 0 0 {name=l219 sig_type=std_logic lab=RD_6}
-C {lab_pin.sym} 900 2430 0 0 {name=l220 sig_type=std_logic lab=RD_7}
-C {lab_pin.sym} 880 2400 0 0 {name=l221 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1050 2400 0 0 {name=RDH W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1050 2370 0 0 {name=l222 sig_type=std_logic lab=RD_7}
-C {lab_pin.sym} 1050 2430 0 0 {name=l223 sig_type=std_logic lab=RD_8}
-C {lab_pin.sym} 1030 2400 0 0 {name=l224 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 2400 0 0 {name=RDI W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2370 0 0 {name=l225 sig_type=std_logic lab=RD_8}
-C {lab_pin.sym} 1200 2430 0 0 {name=l226 sig_type=std_logic lab=RD_9}
-C {lab_pin.sym} 1180 2400 0 0 {name=l227 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1350 2400 0 0 {name=RDJ W=0.35 L=711.2 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1350 2370 0 0 {name=l228 sig_type=std_logic lab=RD_9}
-C {lab_pin.sym} 1350 2430 0 0 {name=l229 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 1330 2400 0 0 {name=l230 sig_type=std_logic lab=GND}
-T {RD: 52 MOhm sink, ten 711.2 um segments; 20 nA in regulation gives 1 V, the resistor-only state under 0.3 V (R1)} 1500 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 2660 0 0 {name=RDLA W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2630 0 0 {name=l231 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 0 2690 0 0 {name=l232 sig_type=std_logic lab=RDL_1}
-C {lab_pin.sym} -20 2660 0 0 {name=l233 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 150 2660 0 0 {name=RDLB W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 2630 0 0 {name=l234 sig_type=std_logic lab=RDL_1}
-C {lab_pin.sym} 150 2690 0 0 {name=l235 sig_type=std_logic lab=RDL_2}
-C {lab_pin.sym} 130 2660 0 0 {name=l236 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 2660 0 0 {name=RDLC W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 2630 0 0 {name=l237 sig_type=std_logic lab=RDL_2}
-C {lab_pin.sym} 300 2690 0 0 {name=l238 sig_type=std_logic lab=RDL_3}
-C {lab_pin.sym} 280 2660 0 0 {name=l239 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 450 2660 0 0 {name=RDLD W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 450 2630 0 0 {name=l240 sig_type=std_logic lab=RDL_3}
-C {lab_pin.sym} 450 2690 0 0 {name=l241 sig_type=std_logic lab=RDL_4}
-C {lab_pin.sym} 430 2660 0 0 {name=l242 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 2660 0 0 {name=RDLE W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 2630 0 0 {name=l243 sig_type=std_logic lab=RDL_4}
-C {lab_pin.sym} 600 2690 0 0 {name=l244 sig_type=std_logic lab=RDL_5}
-C {lab_pin.sym} 580 2660 0 0 {name=l245 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 750 2660 0 0 {name=RDLF W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 750 2630 0 0 {name=l246 sig_type=std_logic lab=RDL_5}
-C {lab_pin.sym} 750 2690 0 0 {name=l247 sig_type=std_logic lab=RDL_6}
-C {lab_pin.sym} 730 2660 0 0 {name=l248 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 2660 0 0 {name=RDLG W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 2630 0 0 {name=l249 sig_type=std_logic lab=RDL_6}
-C {lab_pin.sym} 900 2690 0 0 {name=l250 sig_type=std_logic lab=RDL_7}
-C {lab_pin.sym} 880 2660 0 0 {name=l251 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1050 2660 0 0 {name=RDLH W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1050 2630 0 0 {name=l252 sig_type=std_logic lab=RDL_7}
-C {lab_pin.sym} 1050 2690 0 0 {name=l253 sig_type=std_logic lab=RDL_8}
-C {lab_pin.sym} 1030 2660 0 0 {name=l254 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 2660 0 0 {name=RDLI W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2630 0 0 {name=l255 sig_type=std_logic lab=RDL_8}
-C {lab_pin.sym} 1200 2690 0 0 {name=l256 sig_type=std_logic lab=RDL_9}
-C {lab_pin.sym} 1180 2660 0 0 {name=l257 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1350 2660 0 0 {name=RDLJ W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1350 2630 0 0 {name=l258 sig_type=std_logic lab=RDL_9}
-C {lab_pin.sym} 1350 2690 0 0 {name=l259 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 1330 2660 0 0 {name=l260 sig_type=std_logic lab=GND}
-T {RDL: 50 MOhm, ten 677.5 um segments} 1500 2700 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 2920 0 0 {name=RKA W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2890 0 0 {name=l261 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 0 2950 0 0 {name=l262 sig_type=std_logic lab=RK_1}
-C {lab_pin.sym} -20 2920 0 0 {name=l263 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 150 2920 0 0 {name=RKB W=0.35 L=677.5 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 2890 0 0 {name=l264 sig_type=std_logic lab=RK_1}
-C {lab_pin.sym} 150 2950 0 0 {name=l265 sig_type=std_logic lab=KD}
-C {lab_pin.sym} 130 2920 0 0 {name=l266 sig_type=std_logic lab=GND}
-T {RK: 10 MOhm in two 677.5 um segments, holds the kick under 0.2 uA: alone, NK pulled VG a volt down in the 13 us the detector needs and VREF overshot to 0.86 V (ff_hot)} 300 2960 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3180 0 0 {name=CDLA W=10 L=20 nf=1 mult=1
+C {sky130_fd_pr/res_xhigh_po.sym} 300 1820 0 0 {name=RK W=0.35 L=1355 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1790 0 0 {name=l111 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 300 1850 0 0 {name=l112 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 280 1820 0 0 {name=l113 sig_type=std_logic lab=GND}
+T {RK: 10 MOhm (a serpentine of two strips), holds the kick under 0.2 uA: alone, NK pulled VG a volt down in the 13 us the detector needs and VREF overshot to 0.86 V (ff_hot)} 360 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=CDLA W=10 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3150 0 1 {name=l267 sig_type=std_logic lab=GND}
-C {lab_pin.sym} -20 3180 0 0 {name=l268 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 20 3210 0 1 {name=l269 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 20 3180 0 1 {name=l270 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 300 3180 0 0 {name=CDLB W=10 L=20 nf=1 mult=1
+C {lab_pin.sym} 20 2370 0 1 {name=l201 sig_type=std_logic lab=GND}
+C {lab_pin.sym} -20 2400 0 0 {name=l202 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 20 2430 0 1 {name=l203 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 2400 0 1 {name=l204 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=CDLB W=10 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 3150 0 1 {name=l271 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 280 3180 0 0 {name=l272 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 320 3210 0 1 {name=l273 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 320 3180 0 1 {name=l274 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 600 3180 0 0 {name=CDLC W=10 L=20 nf=1 mult=1
+C {lab_pin.sym} 320 2370 0 1 {name=l205 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 280 2400 0 0 {name=l206 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 320 2430 0 1 {name=l207 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 320 2400 0 1 {name=l208 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=CDLC W=10 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 3150 0 1 {name=l275 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 580 3180 0 0 {name=l276 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 620 3210 0 1 {name=l277 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 620 3180 0 1 {name=l278 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3180 0 0 {name=CDLD W=10 L=20 nf=1 mult=1
+C {lab_pin.sym} 620 2370 0 1 {name=l209 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 580 2400 0 0 {name=l210 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 620 2430 0 1 {name=l211 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 620 2400 0 1 {name=l212 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=CDLD W=10 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 3150 0 1 {name=l279 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 880 3180 0 0 {name=l280 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 920 3210 0 1 {name=l281 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 920 3180 0 1 {name=l282 sig_type=std_logic lab=GND}
-T {CDLA-D: 7 pF MOS capacitor in four 10/20 gates, tau = 0.35 ms} 1200 3220 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 2370 0 1 {name=l213 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 880 2400 0 0 {name=l214 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 920 2430 0 1 {name=l215 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 920 2400 0 1 {name=l216 sig_type=std_logic lab=GND}
+T {CDLA-D: 7 pF MOS capacitor in four 10/20 gates, tau = 0.35 ms} 1200 2440 0 0 0.15 0.15 {}

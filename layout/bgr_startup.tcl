@@ -140,6 +140,9 @@ set n8   [mkdev nfet_01v8 viali w 0.42 l 8 nf 1 guard 0 topc 1 botc 0]
 set ncap [mkdev nfet_01v8 viali w 10 l 20 nf 1 guard 0 topc 1 botc 0]
 set cd   [mkdev cap_mim_m3_1 mimcapcontact w 5 l 5]
 set cx   [mkdev cap_mim_m3_1 mimcapcontact w 10 l 10]
+set rd   [mkdev res_xhigh_po_0p35 xpolycontact l 710.875 nx 10 snake 1 guard 0]
+set rdl  [mkdev res_xhigh_po_0p35 xpolycontact l 677.175 nx 10 snake 1 guard 0]
+set rk   [mkdev res_xhigh_po_0p35 xpolycontact l 676.745 nx 2 snake 1 guard 0]
 set rlo  [mkdev res_xhigh_po_0p35 viali l 711.2 guard 0]
 set rhi  [mkdev res_xhigh_po_0p35 viali l 677.5 guard 0]
 
@@ -192,37 +195,48 @@ mim $cd XCD [expr {$x + 6.0}] 3.5 IB_DET GND
 mim $cx XCX [expr {$x + 20.0}] 6.0 VIN X
 set xrow1 [expr {$x + 28.0}]
 
-# ---- resistors: RD (10 x 711.2), RDL (10 x 677.5), RK (2 x 677.5), dummies at both ends ---------
-# Each chain starts and ends on the left; the left ends line up.
+# ---- resistors: RD, RDL and RK as serpentines of unit strips, a dummy strip at each end ---------
+# Strip 0 and 23 are the dummies; RD is strips 1-10, RDL 11-20, RK 21-22; the left ends line up.
+# The serpentine's own length counts each bend (0.53 um): its strips are that much shorter.
 set by [expr {$ybus - [llength $nets] - 24.0}]
 set bl 4.0
 proc sy {i} { expr {$::by + 0.83 * $i} }
-for {set i 0} {$i < 24} {incr i} {
-    set dev [expr {$i <= 10 ? $rlo : $rhi}]
-    set len [expr {$i <= 10 ? 711.2 : 677.5}]
-    set right($i) [expr {$bl + $len + 4.1}]
-    res $dev XR$i [expr {$bl + $len / 2 + 2.05}] [sy $i]
+proc snake {dev name first n} {
+    lassign $dev def cuts
+    set ymin [lindex [lsort -real -index 1 $cuts] 0 1]
+    set X [expr {$::bl - $ymin}]
+    set Y [sy [expr {$first + ($n - 1) / 2.0}]]
+    box 0 0 0 0
+    getcell $def 90 child 0 0 parent ${X}um ${Y}um
+    identify $name
+    set heads {}
+    foreach c $cuts {
+        lassign $c x0 y0 x1 y1
+        set yc [expr {$Y - ($x0 + $x1) / 2}]
+        r viali   [expr {$X + $y0 + 0.085}] [expr {$yc - 0.095}] [expr {$X + $y1 - 0.085}] [expr {$yc + 0.095}]
+        r metal1  [expr {$X + $y0 + 0.025}] [expr {$yc - 0.125}] [expr {$X + $y1 - 0.025}] [expr {$yc + 0.125}]
+        lappend heads [expr {round(($yc - $::by) / 0.83)}]
+    }
+    return [lsort -integer $heads]
 }
-proc bridge {x i j} {
-    r metal1 [expr {$x - 0.2}] [expr {[sy $i] - 0.125}] [expr {$x + 0.2}] [expr {[sy $j] + 0.125}]
-}
-foreach {i j} {0 1  2 3  4 5  6 7  8 9  12 13  14 15  16 17  18 19} { bridge [expr {$bl + 0.5}] $i $j }
-foreach {i j} {1 2  3 4  5 6  7 8  9 10  11 12  13 14  15 16  17 18  19 20  21 22} {
-    bridge [expr {$right($i) - 0.5}] $i $j
-}
+puts "RD [snake $rd XRD 1 10]  RDL [snake $rdl XRDL 11 10]  RK [snake $rk XRK 21 2]"
+res $rlo XR0 [expr {$bl + 711.2 / 2 + 2.05}] [sy 0]
+res $rhi XR23 [expr {$bl + 677.5 / 2 + 2.05}] [sy 23]
+set right0  [expr {$bl + 711.2 + 4.1}]
+set right23 [expr {$bl + 677.5 + 4.1}]
 foreach {i net k} {10 IB_DET 1  11 DC 2  20 DL 3  21 VG 4  22 KD 5} {
     set xe [expr {$bl - 0.9 * $k}]
-    r metal1 [expr {$xe - 0.16}] [expr {[sy $i] - 0.125}] $bl [expr {[sy $i] + 0.125}]
+    r metal1 [expr {$xe - 0.16}] [expr {[sy $i] - 0.125}] [expr {$bl + 0.1}] [expr {[sy $i] + 0.125}]
     lappend terms [list $net $xe [sy $i] m1]
 }
 # RD's grounded end and the dummies: to the ring or the ground track
-r metal1 [expr {$bl + 0.3}] [expr {$by - 2.0}] [expr {$bl + 0.7}] [sy 0]
-r metal1 [expr {$right(0) - 0.7}] [expr {$by - 2.0}] [expr {$right(0) - 0.3}] [sy 0]
-lappend terms [list GND [expr {$bl + 1.5}] [sy 23] m1] [list GND [expr {$right(23) - 1.5}] [sy 23] m1]
+r metal1 [expr {$bl + 0.3}] [expr {$by - 2.0}] [expr {$bl + 0.7}] [expr {[sy 1] + 0.125}]
+r metal1 [expr {$right0 - 0.7}] [expr {$by - 2.0}] [expr {$right0 - 0.3}] [sy 0]
+lappend terms [list GND [expr {$bl + 1.5}] [sy 23] m1] [list GND [expr {$right23 - 1.5}] [sy 23] m1]
 
 # ---- outer substrate ring (ground) and the channel ---------------------------------------------
 set gx0 [expr {$bl - 6.0}]
-set gx1 [expr {max($right(0), $xrow1) + 2.5}]
+set gx1 [expr {max($right0, $xrow1) + 2.5}]
 ring psd psc $gx0 [expr {$by - 2.6}] $gx1 16.0
 lappend terms [list GND [expr {$gx0 + 0.3}] [track GND] m1]
 route

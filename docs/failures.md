@@ -149,3 +149,10 @@ the sign-off bench.
     fingers DIO moved 13 mV and VREF 0.4 mV (bgr_loop, tt). Cause: the kit's narrow-width model
     bins at nanoamps (as in pg_comp's mirrors). Fix: two 8/16 fingers a side (45.2 dB) and single
     2/20 load gates; VREF in the loop is then 0.49999 V against 0.49997 V before the split.
+22. **Unit segments doubled the whole circuit's run time.** function, ss_cold, timed alone:
+    9.0 s with the first cut, 17.0 s with both cells extracted (bgr_startup's three resistors as
+    22 separate strips, bgr_amp's two as 16), 14.0 s with the segmented schematics alone. Cause:
+    each res_xhigh_po instance is a behavioural body with its heads. Fix: bgr_startup's RD, RDL
+    and RK, which need no matching, are serpentines drawn by the kit's generator (one device each,
+    its strip length set so that the extracted length equals the schematic's): 13.3 s. bgr_amp keeps
+    its 16 separate segments, which its interdigitation needs.

@@ -1,7 +1,6 @@
 # ================================================================================================
 # layout_png.py  a drawn cell's GDS as a small PNG
 # ================================================================================================
-# klayout -zz -r docs/plots/layout_png.py -rd cell=NAME -rd gds=FILE -rd out=FILE.png -rd lyp=FILE
 import sys
 import pya
 

@@ -140,11 +140,11 @@ set n8   [mkdev nfet_01v8 viali w 0.42 l 8 nf 1 guard 0 topc 1 botc 0]
 set ncap [mkdev nfet_01v8 viali w 10 l 20 nf 1 guard 0 topc 1 botc 0]
 set cd   [mkdev cap_mim_m3_1 mimcapcontact w 5 l 5]
 set cx   [mkdev cap_mim_m3_1 mimcapcontact w 10 l 10]
-set rd   [mkdev res_xhigh_po_0p35 xpolycontact l 710.875 nx 10 snake 1 guard 0]
-set rdl  [mkdev res_xhigh_po_0p35 xpolycontact l 677.175 nx 10 snake 1 guard 0]
-set rk   [mkdev res_xhigh_po_0p35 xpolycontact l 676.745 nx 2 snake 1 guard 0]
-set rlo  [mkdev res_xhigh_po_0p35 viali l 711.2 guard 0]
-set rhi  [mkdev res_xhigh_po_0p35 viali l 677.5 guard 0]
+set rd   [mkdev res_xhigh_po_0p35 xpolycontact l 296.16 nx 24 snake 1 guard 0]
+set rdl  [mkdev res_xhigh_po_0p35 xpolycontact l 307.78 nx 22 snake 1 guard 0]
+set rk   [mkdev res_xhigh_po_0p35 xpolycontact l 338.265 nx 4 snake 1 guard 0]
+set rlo  [mkdev res_xhigh_po_0p35 viali l 296 guard 0]
+set rhi  [mkdev res_xhigh_po_0p35 viali l 338 guard 0]
 
 set nets {VIN GND ENI IB_DET X XP XB KB N3 K OKB N6 DC DL DLB N8S P8S REF_OK KD VG VA}
 set ybus -3.0
@@ -196,9 +196,9 @@ mim $cx XCX [expr {$x + 20.0}] 6.0 VIN X
 set xrow1 [expr {$x + 28.0}]
 
 # ---- resistors: RD, RDL and RK as serpentines of unit strips, a dummy strip at each end ---------
-# Strip 0 and 23 are the dummies; RD is strips 1-10, RDL 11-20, RK 21-22; the left ends line up.
-# The serpentine's own length counts each bend (0.53 um): its strips are that much shorter.
-set by [expr {$ybus - [llength $nets] - 24.0}]
+# Strip 0 and 51 are the dummies; RD is strips 1-24, RDL 25-46, RK 47-50; the left ends line up.
+# The extracted length counts each bend (0.22 um) and the ends (1.29 um): the strips are shorter.
+set by [expr {$ybus - [llength $nets] - 0.83 * 52 - 1.0}]
 set bl 4.0
 proc sy {i} { expr {$::by + 0.83 * $i} }
 proc snake {dev name first n} {
@@ -219,12 +219,12 @@ proc snake {dev name first n} {
     }
     return [lsort -integer $heads]
 }
-puts "RD [snake $rd XRD 1 10]  RDL [snake $rdl XRDL 11 10]  RK [snake $rk XRK 21 2]"
-res $rlo XR0 [expr {$bl + 711.2 / 2 + 2.05}] [sy 0]
-res $rhi XR23 [expr {$bl + 677.5 / 2 + 2.05}] [sy 23]
-set right0  [expr {$bl + 711.2 + 4.1}]
-set right23 [expr {$bl + 677.5 + 4.1}]
-foreach {i net k} {10 IB_DET 1  11 DC 2  20 DL 3  21 VG 4  22 KD 5} {
+puts "RD [snake $rd XRD 1 24]  RDL [snake $rdl XRDL 25 22]  RK [snake $rk XRK 47 4]"
+res $rlo XR0 [expr {$bl + 296 / 2.0 + 2.05}] [sy 0]
+res $rhi XR51 [expr {$bl + 338 / 2.0 + 2.05}] [sy 51]
+set right0  [expr {$bl + 296 + 4.1}]
+set right51 [expr {$bl + 338 + 4.1}]
+foreach {i net k} {24 IB_DET 1  25 DC 2  46 DL 3  47 VG 4  50 KD 5} {
     set xe [expr {$bl - 0.9 * $k}]
     r metal1 [expr {$xe - 0.16}] [expr {[sy $i] - 0.125}] [expr {$bl + 0.1}] [expr {[sy $i] + 0.125}]
     lappend terms [list $net $xe [sy $i] m1]
@@ -232,11 +232,11 @@ foreach {i net k} {10 IB_DET 1  11 DC 2  20 DL 3  21 VG 4  22 KD 5} {
 # RD's grounded end and the dummies: to the ring or the ground track
 r metal1 [expr {$bl + 0.3}] [expr {$by - 2.0}] [expr {$bl + 0.7}] [expr {[sy 1] + 0.125}]
 r metal1 [expr {$right0 - 0.7}] [expr {$by - 2.0}] [expr {$right0 - 0.3}] [sy 0]
-lappend terms [list GND [expr {$bl + 1.5}] [sy 23] m1] [list GND [expr {$right23 - 1.5}] [sy 23] m1]
+lappend terms [list GND [expr {$bl + 1.5}] [sy 51] m1] [list GND [expr {$right51 - 1.5}] [sy 51] m1]
 
 # ---- outer substrate ring (ground) and the channel ---------------------------------------------
 set gx0 [expr {$bl - 6.0}]
-set gx1 [expr {max($right0, $xrow1) + 2.5}]
+set gx1 [expr {max($right51, $xrow1) + 2.5}]
 ring psd psc $gx0 [expr {$by - 2.6}] $gx1 16.0
 lappend terms [list GND [expr {$gx0 + 0.3}] [track GND] m1]
 route

@@ -197,7 +197,7 @@ set xrow1 [expr {$x + 28.0}]
 
 # ---- resistors: RD, RDL and RK as serpentines of unit strips, a dummy strip at each end ---------
 # Strip 0 and 51 are the dummies; RD is strips 1-24, RDL 25-46, RK 47-50; the left ends line up.
-# The extracted length counts each bend (0.22 um) and the ends (1.29 um): the strips are shorter.
+# Strip lengths are set so that the extracted length, bends included, equals the schematic's.
 set by [expr {$ybus - [llength $nets] - 0.83 * 52 - 1.0}]
 set bl 4.0
 proc sy {i} { expr {$::by + 0.83 * $i} }
@@ -219,7 +219,12 @@ proc snake {dev name first n} {
     }
     return [lsort -integer $heads]
 }
-puts "RD [snake $rd XRD 1 24]  RDL [snake $rdl XRDL 25 22]  RK [snake $rk XRK 47 4]"
+foreach {dev name first n} [list $rd XRD 1 24  $rdl XRDL 25 22  $rk XRK 47 4] {
+    set heads [snake $dev $name $first $n]
+    if {$heads ne [list $first [expr {$first + $n - 1}]]} {
+        error "$name: contacts on strips $heads, not on $first and [expr {$first + $n - 1}]"
+    }
+}
 res $rlo XR0 [expr {$bl + 296 / 2.0 + 2.05}] [sy 0]
 res $rhi XR51 [expr {$bl + 338 / 2.0 + 2.05}] [sy 51]
 set right0  [expr {$bl + 296 + 4.1}]

@@ -16,7 +16,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=RD W=0.35 L=7112 model=res_xhigh
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=IB_DET}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=GND}
-T {RD: 52 MOhm sink; 20 nA in regulation gives 1 V, the resistor-only state under 0.3 V (R1)} 60 40 0 0 0.15 0.15 {}
+T {RD: 52 MOhm sink; 20 nA in regulation gives 1 V, the resistor-only state under 0.3 V (R1). Drawn as a serpentine of ten strips} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=IB_DET}
 C {lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=GND}
@@ -180,17 +180,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 900 1040 0 0 {name=RDL W=0.35 L=6775 model=res
 C {lab_pin.sym} 900 1010 0 0 {name=l72 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 900 1070 0 0 {name=l73 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 880 1040 0 0 {name=l74 sig_type=std_logic lab=GND}
-T {RDL: 50 MOhm} 960 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=CDL W=40 L=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l75 sig_type=std_logic lab=GND}
-C {lab_pin.sym} -20 1300 0 0 {name=l76 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 20 1330 0 1 {name=l77 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 20 1300 0 1 {name=l78 sig_type=std_logic lab=GND}
-T {CDL: 7 pF MOS capacitor, tau = 0.35 ms} 60 1340 0 0 0.15 0.15 {}
+T {RDL: 50 MOhm, a serpentine of ten strips} 960 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=NC W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -271,38 +261,41 @@ C {sky130_fd_pr/res_xhigh_po.sym} 300 1820 0 0 {name=RK W=0.35 L=1355 model=res_
 C {lab_pin.sym} 300 1790 0 0 {name=l111 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 300 1850 0 0 {name=l112 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 280 1820 0 0 {name=l113 sig_type=std_logic lab=GND}
-T {RK: 10 MOhm, holds the kick under 0.2 uA: alone, NK pulled VG a volt down in the 13 us the detector needs and VREF overshot to 0.86 V (ff_hot)} 360 1860 0 0 0.15 0.15 {}
-C {capa.sym} 600 1820 0 0 {name=CW1 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 1790 0 0 {name=l114 sig_type=std_logic lab=X}
-C {lab_pin.sym} 600 1850 0 0 {name=l115 sig_type=std_logic lab=GND}
-T {wire load estimate} 660 1860 0 0 0.15 0.15 {}
-C {capa.sym} 900 1820 0 0 {name=CW2 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 900 1790 0 0 {name=l116 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 900 1850 0 0 {name=l117 sig_type=std_logic lab=GND}
-C {capa.sym} 0 2080 0 0 {name=CW3 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 2050 0 0 {name=l118 sig_type=std_logic lab=KB}
-C {lab_pin.sym} 0 2110 0 0 {name=l119 sig_type=std_logic lab=GND}
-C {capa.sym} 300 2080 0 0 {name=CW4 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 2050 0 0 {name=l120 sig_type=std_logic lab=K}
-C {lab_pin.sym} 300 2110 0 0 {name=l121 sig_type=std_logic lab=GND}
-C {capa.sym} 600 2080 0 0 {name=CW5 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 2050 0 0 {name=l122 sig_type=std_logic lab=KD}
-C {lab_pin.sym} 600 2110 0 0 {name=l123 sig_type=std_logic lab=GND}
-C {capa.sym} 900 2080 0 0 {name=CW6 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 900 2050 0 0 {name=l124 sig_type=std_logic lab=OKB}
-C {lab_pin.sym} 900 2110 0 0 {name=l125 sig_type=std_logic lab=GND}
-C {capa.sym} 0 2340 0 0 {name=CW7 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 2310 0 0 {name=l126 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 0 2370 0 0 {name=l127 sig_type=std_logic lab=GND}
-C {capa.sym} 300 2340 0 0 {name=CW8 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 2310 0 0 {name=l128 sig_type=std_logic lab=DL}
-C {lab_pin.sym} 300 2370 0 0 {name=l129 sig_type=std_logic lab=GND}
-C {capa.sym} 600 2340 0 0 {name=CW9 m=1 value=1f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 2310 0 0 {name=l130 sig_type=std_logic lab=DLB}
-C {lab_pin.sym} 600 2370 0 0 {name=l131 sig_type=std_logic lab=GND}
-C {capa.sym} 900 2340 0 0 {name=CW10 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 900 2310 0 0 {name=l132 sig_type=std_logic lab=REF_OK}
-C {lab_pin.sym} 900 2370 0 0 {name=l133 sig_type=std_logic lab=GND}
-C {capa.sym} 0 2600 0 0 {name=CW11 m=1 value=3f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 2570 0 0 {name=l134 sig_type=std_logic lab=IB_DET}
-C {lab_pin.sym} 0 2630 0 0 {name=l135 sig_type=std_logic lab=GND}
+T {RK: 10 MOhm (a serpentine of two strips), holds the kick under 0.2 uA: alone, NK pulled VG a volt down in the 13 us the detector needs and VREF overshot to 0.86 V (ff_hot)} 360 1860 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=CDLA W=10 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l201 sig_type=std_logic lab=GND}
+C {lab_pin.sym} -20 2400 0 0 {name=l202 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 20 2430 0 1 {name=l203 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 20 2400 0 1 {name=l204 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2400 0 0 {name=CDLB W=10 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2370 0 1 {name=l205 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 280 2400 0 0 {name=l206 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 320 2430 0 1 {name=l207 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 320 2400 0 1 {name=l208 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=CDLC W=10 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l209 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 580 2400 0 0 {name=l210 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 620 2430 0 1 {name=l211 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 620 2400 0 1 {name=l212 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2400 0 0 {name=CDLD W=10 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2370 0 1 {name=l213 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 880 2400 0 0 {name=l214 sig_type=std_logic lab=DL}
+C {lab_pin.sym} 920 2430 0 1 {name=l215 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 920 2400 0 1 {name=l216 sig_type=std_logic lab=GND}
+T {CDLA-D: 7 pF MOS capacitor in four 10/20 gates, tau = 0.35 ms} 1200 2440 0 0 0.15 0.15 {}

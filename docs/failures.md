@@ -117,3 +117,42 @@ the sign-off bench.
 - measure: a loop case with a resonance at 20 kHz had one crossing, not three (moved to 100 kHz);
   a wrong scale was reported as a missing column (checks reordered); `expr` read `010` as octal
   (fields are read with `scan %g`).
+
+## Layout (bgr_amp, bgr_startup)
+
+16. **Ports not found by LVS.** `signoff extract signoff/bgr_amp.toml bgr_amp`: 17 nets in the
+    layout, 11 in the schematic, each port lacking its devices. Cause: the port labels sat at a
+    fixed x left of the channel, off the ends of their metal3 tracks, so they labelled nothing.
+    Fix: each label sits on its own track's end.
+17. **X shorted to ground in bgr_startup.** `signoff extract signoff/bgr_startup.toml bgr_startup`:
+    net X missing, its devices on GND. Cause: the substrate tie along the n-channel row dropped to
+    the ground track at the row's first x, where N1's drain drops to X. Fix: the tie's drop sits
+    past the row's end.
+18. **bgr_startup DRC: capm.11 and LU.2.** Magic's full rules: 12 errors where the metal3 island
+    of CX's top-plate contact sat 0.9 um from the MIM (1.34 um needed; it is now 1.7 um away),
+    and 32 where the small n-channel devices and the delay capacitor lay over 15 um from a p-tap
+    (the outer ring was 16 um away). Fix: substrate ties along the row and under the capacitor.
+19. **REF_OK's rise read at 9 ns.** bgr_startup_kick, tt, schematic: with `uic` and the supply
+    already up at t = 0, REF_OK flicked high before DLB rose, and `rise=1` took that. Fix: the
+    supply ramps from 0 V in 1 us (the power-up state) and the rise is searched after IB_DET's
+    current arrives (`td=50u`); the run also checks that REF_OK stayed low before it.
+20. **Device probes break on the drawn cells.** `signoff sim signoff/stavreg.toml bgr_loop`, tt,
+    with the layout keys: "no such device or model name m.xdut.xbgr.xamp.xm5...": bgr_amp's tail
+    is now two fingers (M5A, M5B), and an extracted netlist renumbers its devices anyway. The same
+    holds for regulation's probe of the kick NK in bgr_startup. Fix (proposed for those benches,
+    tried in a scratch copy of bgr_loop): the tail from the drop on RL1 and RL2, read against a
+    reference res_xhigh_po of their length in the bench; the kick's release is checked on the
+    drawn block by bgr_startup_kick.
+21. **Fingers that changed the amplifier.** bgr_amp_gain, tt, schematic: with M1 and M2 as four
+    4/16 fingers a side the gain fell from 45.0 to 42.9 dB, and the bandgap loop's DC gain from
+    35.2 to 33.1 dB (32.4 dB at ss_cold, near the bench's 30 dB guard); with M3 and M4 as two 1/20
+    fingers DIO moved 13 mV and VREF 0.4 mV (bgr_loop, tt). Cause: the kit's narrow-width model
+    bins at nanoamps (as in pg_comp's mirrors). Fix: two 8/16 fingers a side (45.2 dB) and single
+    2/20 load gates; VREF in the loop is then 0.49999 V against 0.49997 V before the split.
+22. **Unit segments doubled the whole circuit's run time.** function, ss_cold, timed alone:
+    9.0 s with the first cut, 17.0 s with both cells extracted (bgr_startup's three resistors as
+    22 separate strips, bgr_amp's two as 16), 14.0 s with the segmented schematics alone. Cause:
+    each res_xhigh_po instance is a behavioural body with its heads. Fix: bgr_startup's RD, RDL
+    and RK, which need no matching, are serpentines drawn by the kit's generator (one device each,
+    its strip length set so that the extracted length equals the schematic's): 13.3 s. bgr_amp keeps
+    its 16 separate segments, which its interdigitation needs.

@@ -5,7 +5,7 @@
 * The operating point must be alive (R10): VREF 0.45-0.55 V, VOUT 0.873-0.927 V; otherwise the loop
 * data written is scaled to -120 dB, which measure/loop.tcl reads as a failure.
 * Load 1 uA and 100 pF outside (the bandgap loop does not see them); also prints the tail current of
-* bgr_amp (R4), amp_tail_na, from the operating point.
+* bgr_amp (R4), amp_tail_na, from the operating point: the drop on its load resistors.
 .param iload=1u cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
@@ -23,6 +23,17 @@ Iload 0 LD {iload}
 Xload VOUT LD wake_load
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
+* a reference for bgr_amp's load resistors RL1, RL2 (eight 536 um segments each): the tail is the
+* drop on them over their value at this corner (a drawn cell's devices can't be probed by name)
+Vrr RR0 0 0.12
+Xrr1 RR0 RR1 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
+Xrr2 RR1 RR2 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
+Xrr3 RR2 RR3 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
+Xrr4 RR3 RR4 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
+Xrr5 RR4 RR5 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
+Xrr6 RR5 RR6 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
+Xrr7 RR6 RR7 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
+Xrr8 RR7 0   0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
 * operating point: the end of a 15 ms power-up transient (optran, from all nodes at 0 V), not
 * Newton's guess: res_xhigh_po admits false operating points (design review C4); checked below
 .control
@@ -33,7 +44,8 @@ let opvout = v(vout)
 let opvref = v(xdut.vref)
 echo "op_vout_v = $&opvout"
 echo "op_vref_v = $&opvref"
-let itail = 1e9*@m.xdut.xbgr.xamp.xm5.msky130_fd_pr__nfet_01v8[id]
+let rl = 0.12/abs(i(Vrr))
+let itail = 1e9*(2*v(vin) - v(xdut.xbgr.xamp.sl1) - v(xdut.xbgr.xamp.sl2))/rl
 echo "amp_tail_na = $&itail"
 let alive = (opvout gt 0.873) * (opvout lt 0.927) * (opvref gt 0.45) * (opvref lt 0.55)
 * the flag outlives the op plot (vectors stay behind in it)

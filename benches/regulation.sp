@@ -3,7 +3,7 @@
 * steps to 1 uA and VOUT is read again at 10 ms. Figures: vout_err_pct (worst error from 0.9 V), vout_min_v, vout_max_v.
 * Alive check (R10): VREF 0.45-0.55 V and PG high at both readings, else the figures fail
 * (vout_err_pct = 100, vout_min_v = 0, vout_max_v = 9).
-* Also: the start-up kick's drain current in regulation, kick_pa (R1), and VREF.
+* Also: the start-up kick's current in regulation, kick_pa (R1; the drop on RK), and VREF.
 .param cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
@@ -21,9 +21,14 @@ Iload 0 LD pwl(0 0 6m 0 6.00001m 1u)
 Xload VOUT LD wake_load
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
+* a reference for the kick's series resistor RK (1355 um): the kick's current is the drop on RK
+* over its value at this corner. It counts every current through RK and the solver's few-uV
+* error on the drop, so it bounds the kick's drain current from above (a drawn cell's devices
+* can't be probed by name)
+Vrk RK0 0 0.12
+Xrk RK0 0 0 sky130_fd_pr__res_xhigh_po W=0.35 L=1355
 .control
 set num_threads=1
-save all @m.xdut.xs.xbgr.xstart.xnk.msky130_fd_pr__nfet_01v8[id]
 tran 2u 10m uic
 meas tran v0 find v(vout) at=6m
 meas tran v1 find v(vout) at=10m
@@ -32,7 +37,10 @@ meas tran r1 find v(xdut.xs.vref) at=10m
 let pgm = v(pg) - 0.5*v(vin)
 meas tran p0 find pgm at=6m
 meas tran p1 find pgm at=10m
-meas tran ik find @m.xdut.xs.xbgr.xstart.xnk.msky130_fd_pr__nfet_01v8[id] at=10m
+let dvrk = v(xdut.vg) - v(xdut.xs.xbgr.xstart.kd)
+meas tran vk find dvrk at=10m
+meas tran irk find i(Vrk) at=10m
+let ik = vk*abs(irk)/0.12
 let alive = (r0 gt 0.45) * (r0 lt 0.55) * (r1 gt 0.45) * (r1 lt 0.55) * (p0 gt 0) * (p1 gt 0)
 if alive
   let e0 = 100*abs(v0 - 0.9)/0.9

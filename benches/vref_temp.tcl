@@ -8,7 +8,8 @@
 # resistance is set to value * (1 + tc1*dT + tc2*dT^2), dT = T - 25 C, with `alterparam` and
 # `reset` (the sample's mismatch draw is kept across both). tc1 and tc2 are the kit's own:
 # tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6 (models_resistors.spice, model resbody).
-# Everything else stays the kit's. The bandgap (bgr: bgr_core, bgr_amp, bgr_startup) runs alone,
+# Everything else stays the kit's. Each temperature starts from a power-up (uic): an operating
+# point by Newton blew up in one mismatch sample (design review C4). The bandgap (bgr: bgr_core, bgr_amp, bgr_startup) runs alone,
 # enabled through 1 kOhm, its bias copies loaded by NMOS diodes like the stages they feed.
 #
 # Writes spread.txt (temp vref vref_raw) in $SIGNOFF_DIR and prints, through measure/spread.tcl,
@@ -95,9 +96,9 @@ proc vref_temp::deck {hdr netlist rs} {
     foreach t $temps {
         set rc [rs_at $rs $t]
         lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rc" "reset" "option temp=$t" \
-            "tran 5u 3m" "meas tran vcor find v(vref) at=3m" "set vcors = \$&vcor" \
+            "tran 5u 4m uic" "meas tran vcor find v(vref) at=4m" "set vcors = \$&vcor" \
             "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rs" "reset" "option temp=$t" \
-            "tran 5u 3m" "meas tran vraw find v(vref) at=3m" \
+            "tran 5u 4m uic" "meas tran vraw find v(vref) at=4m" \
             "echo $t \$vcors \$&vraw >> spread.txt"
     }
     lappend lines ".endc" ".end"

@@ -76,76 +76,6 @@ C {lab_pin.sym} 280 260 0 0 {name=l22 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 320 230 0 1 {name=l23 sig_type=std_logic lab=S6}
 C {lab_pin.sym} 320 260 0 1 {name=l24 sig_type=std_logic lab=VIN}
 T {P6: tail of bgr_amp from the core (R4)} 360 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 260 0 0 {name=P7 W=8 L=20 nf=2 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 290 0 1 {name=l25 sig_type=std_logic lab=IB_DET}
-C {lab_pin.sym} 580 260 0 0 {name=l26 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 620 230 0 1 {name=l27 sig_type=std_logic lab=S7}
-C {lab_pin.sym} 620 260 0 1 {name=l28 sig_type=std_logic lab=VIN}
-T {P7: two units, 20 nA into the start-up detector} 660 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 260 0 0 {name=RS1 W=0.35 L=2144 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 230 0 0 {name=l29 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 900 290 0 0 {name=l30 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 880 260 0 0 {name=l31 sig_type=std_logic lab=GND}
-T {RS1: 15.8 MOhm, I*Rs about 0.2 V cuts mirror mismatch fivefold (R3)} 960 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 520 0 0 {name=RS2 W=0.35 L=2144 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 490 0 0 {name=l32 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 0 550 0 0 {name=l33 sig_type=std_logic lab=S2}
-C {lab_pin.sym} -20 520 0 0 {name=l34 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 520 0 0 {name=RS3 W=0.35 L=2144 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 490 0 0 {name=l35 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 300 550 0 0 {name=l36 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 280 520 0 0 {name=l37 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 520 0 0 {name=RS4 W=0.35 L=2144 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 490 0 0 {name=l38 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 600 550 0 0 {name=l39 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 580 520 0 0 {name=l40 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 520 0 0 {name=RS5 W=0.35 L=2144 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 490 0 0 {name=l41 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 900 550 0 0 {name=l42 sig_type=std_logic lab=S5}
-C {lab_pin.sym} 880 520 0 0 {name=l43 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 780 0 0 {name=RS6 W=0.35 L=2144 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 750 0 0 {name=l44 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 0 810 0 0 {name=l45 sig_type=std_logic lab=S6}
-C {lab_pin.sym} -20 780 0 0 {name=l46 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 780 0 0 {name=RS7 W=0.35 L=1072 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 750 0 0 {name=l47 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 300 810 0 0 {name=l48 sig_type=std_logic lab=S7}
-C {lab_pin.sym} 280 780 0 0 {name=l49 sig_type=std_logic lab=GND}
-T {RS7: 7.9 MOhm, I*Rs about 0.2 V cuts mirror mismatch fivefold (R3)} 360 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pnp_05v5.sym} 600 780 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 750 0 1 {name=l50 sig_type=std_logic lab=VA}
-C {lab_pin.sym} 580 780 0 0 {name=l51 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 620 810 0 1 {name=l52 sig_type=std_logic lab=GND}
-T {Q1: one unit, centre of the 3x3 array} 660 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pnp_05v5.sym} 900 780 0 0 {name=Q2 model=pnp_05v5_W3p40L3p40 m=8 spiceprefix=X}
-C {lab_pin.sym} 920 750 0 1 {name=l53 sig_type=std_logic lab=VQ2}
-C {lab_pin.sym} 880 780 0 0 {name=l54 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 920 810 0 1 {name=l55 sig_type=std_logic lab=GND}
-T {Q2: eight units around Q1; dVbe = VT ln 8} 960 820 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1040 0 0 {name=R1 W=0.35 L=1316 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1010 0 0 {name=l56 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 0 1070 0 0 {name=l57 sig_type=std_logic lab=VQ2}
-C {lab_pin.sym} -20 1040 0 0 {name=l58 sig_type=std_logic lab=GND}
-T {R1: 9.7 MOhm, VT ln8 / R1 = 5.5 nA PTAT} 60 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 1040 0 0 {name=R2A W=0.35 L=16790 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1010 0 0 {name=l59 sig_type=std_logic lab=VA}
-C {lab_pin.sym} 300 1070 0 0 {name=l60 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 280 1040 0 0 {name=l61 sig_type=std_logic lab=GND}
-T {R2A: 124 MOhm, Vbe / R2 CTAT; R2/R1 set for a flat VREF with the kit TC restored (R6)} 360 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 1040 0 0 {name=R2B W=0.35 L=16790 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 1010 0 0 {name=l62 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 600 1070 0 0 {name=l63 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 580 1040 0 0 {name=l64 sig_type=std_logic lab=GND}
-T {R2B: equal to R2A} 660 1080 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 1040 0 0 {name=R3 W=0.35 L=6712 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1010 0 0 {name=l65 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 900 1070 0 0 {name=l66 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 880 1040 0 0 {name=l67 sig_type=std_logic lab=GND}
-T {R3: 49.5 MOhm, VREF = 0.5 V at the branch current} 960 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=PEN W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,31 +94,434 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=CREF model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 600 1270 0 0 {name=l74 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 600 1330 0 0 {name=l75 sig_type=std_logic lab=GND}
 T {CREF: 1.8 pF, holds VREF against kickback from the gates it feeds} 660 1340 0 0 0.15 0.15 {}
-C {capa.sym} 900 1300 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 900 1270 0 0 {name=l76 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 900 1330 0 0 {name=l77 sig_type=std_logic lab=GND}
-T {wire load estimate} 960 1340 0 0 0.15 0.15 {}
-C {capa.sym} 0 1560 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 1530 0 0 {name=l78 sig_type=std_logic lab=VA}
-C {lab_pin.sym} 0 1590 0 0 {name=l79 sig_type=std_logic lab=GND}
-C {capa.sym} 300 1560 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 1530 0 0 {name=l80 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 300 1590 0 0 {name=l81 sig_type=std_logic lab=GND}
-C {capa.sym} 600 1560 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 1530 0 0 {name=l82 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 600 1590 0 0 {name=l83 sig_type=std_logic lab=GND}
-C {capa.sym} 900 1560 0 0 {name=CW5 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 900 1530 0 0 {name=l84 sig_type=std_logic lab=IB_EA}
-C {lab_pin.sym} 900 1590 0 0 {name=l85 sig_type=std_logic lab=GND}
-C {capa.sym} 0 1820 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 0 1790 0 0 {name=l86 sig_type=std_logic lab=IB_PG}
-C {lab_pin.sym} 0 1850 0 0 {name=l87 sig_type=std_logic lab=GND}
-C {capa.sym} 300 1820 0 0 {name=CW7 m=1 value=3f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 300 1790 0 0 {name=l88 sig_type=std_logic lab=IB_AMP}
-C {lab_pin.sym} 300 1850 0 0 {name=l89 sig_type=std_logic lab=GND}
-C {capa.sym} 600 1820 0 0 {name=CW8 m=1 value=3f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 600 1790 0 0 {name=l90 sig_type=std_logic lab=IB_DET}
-C {lab_pin.sym} 600 1850 0 0 {name=l91 sig_type=std_logic lab=GND}
-C {capa.sym} 900 1820 0 0 {name=CW9 m=1 value=2f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 900 1790 0 0 {name=l92 sig_type=std_logic lab=VQ2}
-C {lab_pin.sym} 900 1850 0 0 {name=l93 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 260 0 0 {name=P7A W=4 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 290 0 1 {name=lx1 sig_type=std_logic lab=IB_DET}
+C {lab_pin.sym} 580 260 0 0 {name=lx2 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 620 230 0 1 {name=lx3 sig_type=std_logic lab=S7}
+C {lab_pin.sym} 620 260 0 1 {name=lx4 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=P7B W=4 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 290 0 1 {name=lx5 sig_type=std_logic lab=IB_DET}
+C {lab_pin.sym} 880 260 0 0 {name=lx6 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 920 230 0 1 {name=lx7 sig_type=std_logic lab=S7}
+C {lab_pin.sym} 920 260 0 1 {name=lx8 sig_type=std_logic lab=VIN}
+T {P7A, P7B: two units in parallel, 20 nA into the start-up detector} 660 300 0 0 0.15 0.15 {}
+T {Unit resistor: res_xhigh_po 0.35 x 658 um (4.85 MOhm), the segment drawn in the layout; every resistor is whole units} 0 1600 0 0 0.2 0.2 {}
+T {RS1-RS6: 3 units each, 14.6 MOhm: I*Rs about 0.15 V cuts mirror mismatch fivefold (R3)} 0 1630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 1700 0 0 {name=RS1_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 1670 0 0 {name=lx9 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 1730 0 0 {name=lx10 sig_type=std_logic lab=RS1_1}
+C {lab_pin.sym} 40 1700 0 0 {name=lx11 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 1700 0 0 {name=RS1_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 1670 0 0 {name=lx12 sig_type=std_logic lab=RS1_1}
+C {lab_pin.sym} 150 1730 0 0 {name=lx13 sig_type=std_logic lab=RS1_2}
+C {lab_pin.sym} 130 1700 0 0 {name=lx14 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 1700 0 0 {name=RS1_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 1670 0 0 {name=lx15 sig_type=std_logic lab=RS1_2}
+C {lab_pin.sym} 240 1730 0 0 {name=lx16 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 220 1700 0 0 {name=lx17 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 1840 0 0 {name=RS2_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 1810 0 0 {name=lx18 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 1870 0 0 {name=lx19 sig_type=std_logic lab=RS2_1}
+C {lab_pin.sym} 40 1840 0 0 {name=lx20 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 1840 0 0 {name=RS2_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 1810 0 0 {name=lx21 sig_type=std_logic lab=RS2_1}
+C {lab_pin.sym} 150 1870 0 0 {name=lx22 sig_type=std_logic lab=RS2_2}
+C {lab_pin.sym} 130 1840 0 0 {name=lx23 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 1840 0 0 {name=RS2_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 1810 0 0 {name=lx24 sig_type=std_logic lab=RS2_2}
+C {lab_pin.sym} 240 1870 0 0 {name=lx25 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 220 1840 0 0 {name=lx26 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 1980 0 0 {name=RS3_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 1950 0 0 {name=lx27 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2010 0 0 {name=lx28 sig_type=std_logic lab=RS3_1}
+C {lab_pin.sym} 40 1980 0 0 {name=lx29 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 1980 0 0 {name=RS3_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 1950 0 0 {name=lx30 sig_type=std_logic lab=RS3_1}
+C {lab_pin.sym} 150 2010 0 0 {name=lx31 sig_type=std_logic lab=RS3_2}
+C {lab_pin.sym} 130 1980 0 0 {name=lx32 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 1980 0 0 {name=RS3_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 1950 0 0 {name=lx33 sig_type=std_logic lab=RS3_2}
+C {lab_pin.sym} 240 2010 0 0 {name=lx34 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 220 1980 0 0 {name=lx35 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 2120 0 0 {name=RS4_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 2090 0 0 {name=lx36 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2150 0 0 {name=lx37 sig_type=std_logic lab=RS4_1}
+C {lab_pin.sym} 40 2120 0 0 {name=lx38 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 2120 0 0 {name=RS4_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 2090 0 0 {name=lx39 sig_type=std_logic lab=RS4_1}
+C {lab_pin.sym} 150 2150 0 0 {name=lx40 sig_type=std_logic lab=RS4_2}
+C {lab_pin.sym} 130 2120 0 0 {name=lx41 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 2120 0 0 {name=RS4_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 2090 0 0 {name=lx42 sig_type=std_logic lab=RS4_2}
+C {lab_pin.sym} 240 2150 0 0 {name=lx43 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 220 2120 0 0 {name=lx44 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 2260 0 0 {name=RS5_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 2230 0 0 {name=lx45 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2290 0 0 {name=lx46 sig_type=std_logic lab=RS5_1}
+C {lab_pin.sym} 40 2260 0 0 {name=lx47 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 2260 0 0 {name=RS5_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 2230 0 0 {name=lx48 sig_type=std_logic lab=RS5_1}
+C {lab_pin.sym} 150 2290 0 0 {name=lx49 sig_type=std_logic lab=RS5_2}
+C {lab_pin.sym} 130 2260 0 0 {name=lx50 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 2260 0 0 {name=RS5_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 2230 0 0 {name=lx51 sig_type=std_logic lab=RS5_2}
+C {lab_pin.sym} 240 2290 0 0 {name=lx52 sig_type=std_logic lab=S5}
+C {lab_pin.sym} 220 2260 0 0 {name=lx53 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 2400 0 0 {name=RS6_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 2370 0 0 {name=lx54 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2430 0 0 {name=lx55 sig_type=std_logic lab=RS6_1}
+C {lab_pin.sym} 40 2400 0 0 {name=lx56 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 2400 0 0 {name=RS6_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 2370 0 0 {name=lx57 sig_type=std_logic lab=RS6_1}
+C {lab_pin.sym} 150 2430 0 0 {name=lx58 sig_type=std_logic lab=RS6_2}
+C {lab_pin.sym} 130 2400 0 0 {name=lx59 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 2400 0 0 {name=RS6_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 2370 0 0 {name=lx60 sig_type=std_logic lab=RS6_2}
+C {lab_pin.sym} 240 2430 0 0 {name=lx61 sig_type=std_logic lab=S6}
+C {lab_pin.sym} 220 2400 0 0 {name=lx62 sig_type=std_logic lab=GND}
+T {RS7: 1 unit + 2 in parallel (1.5 units) for P7A+P7B at twice the current} 0 2470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 2540 0 0 {name=RS7_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 2510 0 0 {name=lx63 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2570 0 0 {name=lx64 sig_type=std_logic lab=RS7_1}
+C {lab_pin.sym} 40 2540 0 0 {name=lx65 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 2540 0 0 {name=RS7_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 2510 0 0 {name=lx66 sig_type=std_logic lab=RS7_1}
+C {lab_pin.sym} 150 2570 0 0 {name=lx67 sig_type=std_logic lab=S7}
+C {lab_pin.sym} 130 2540 0 0 {name=lx68 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 2540 0 0 {name=RS7_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 2510 0 0 {name=lx69 sig_type=std_logic lab=RS7_1}
+C {lab_pin.sym} 240 2570 0 0 {name=lx70 sig_type=std_logic lab=S7}
+C {lab_pin.sym} 220 2540 0 0 {name=lx71 sig_type=std_logic lab=GND}
+T {R1: 2 units, 9.7 MOhm, VT ln8 / R1 = 5.5 nA PTAT} 0 2610 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 2680 0 0 {name=R1_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 2650 0 0 {name=lx72 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 60 2710 0 0 {name=lx73 sig_type=std_logic lab=R1_1}
+C {lab_pin.sym} 40 2680 0 0 {name=lx74 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 2680 0 0 {name=R1_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 2650 0 0 {name=lx75 sig_type=std_logic lab=R1_1}
+C {lab_pin.sym} 150 2710 0 0 {name=lx76 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 130 2680 0 0 {name=lx77 sig_type=std_logic lab=GND}
+T {R3: 10 units + 5 in parallel (10.2 units, 49.5 MOhm): R3/R1 = 5.1 sets VREF = 0.5 V} 0 2750 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 2820 0 0 {name=R3_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 2790 0 0 {name=lx78 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 60 2850 0 0 {name=lx79 sig_type=std_logic lab=R3_1}
+C {lab_pin.sym} 40 2820 0 0 {name=lx80 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 2820 0 0 {name=R3_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 2790 0 0 {name=lx81 sig_type=std_logic lab=R3_1}
+C {lab_pin.sym} 150 2850 0 0 {name=lx82 sig_type=std_logic lab=R3_2}
+C {lab_pin.sym} 130 2820 0 0 {name=lx83 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 2820 0 0 {name=R3_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 2790 0 0 {name=lx84 sig_type=std_logic lab=R3_2}
+C {lab_pin.sym} 240 2850 0 0 {name=lx85 sig_type=std_logic lab=R3_3}
+C {lab_pin.sym} 220 2820 0 0 {name=lx86 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 2820 0 0 {name=R3_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 2790 0 0 {name=lx87 sig_type=std_logic lab=R3_3}
+C {lab_pin.sym} 330 2850 0 0 {name=lx88 sig_type=std_logic lab=R3_4}
+C {lab_pin.sym} 310 2820 0 0 {name=lx89 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 420 2820 0 0 {name=R3_5 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2790 0 0 {name=lx90 sig_type=std_logic lab=R3_4}
+C {lab_pin.sym} 420 2850 0 0 {name=lx91 sig_type=std_logic lab=R3_5}
+C {lab_pin.sym} 400 2820 0 0 {name=lx92 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 510 2820 0 0 {name=R3_6 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 510 2790 0 0 {name=lx93 sig_type=std_logic lab=R3_5}
+C {lab_pin.sym} 510 2850 0 0 {name=lx94 sig_type=std_logic lab=R3_6}
+C {lab_pin.sym} 490 2820 0 0 {name=lx95 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 2820 0 0 {name=R3_7 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2790 0 0 {name=lx96 sig_type=std_logic lab=R3_6}
+C {lab_pin.sym} 600 2850 0 0 {name=lx97 sig_type=std_logic lab=R3_7}
+C {lab_pin.sym} 580 2820 0 0 {name=lx98 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 690 2820 0 0 {name=R3_8 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 690 2790 0 0 {name=lx99 sig_type=std_logic lab=R3_7}
+C {lab_pin.sym} 690 2850 0 0 {name=lx100 sig_type=std_logic lab=R3_8}
+C {lab_pin.sym} 670 2820 0 0 {name=lx101 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 780 2820 0 0 {name=R3_9 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 2790 0 0 {name=lx102 sig_type=std_logic lab=R3_8}
+C {lab_pin.sym} 780 2850 0 0 {name=lx103 sig_type=std_logic lab=R3_9}
+C {lab_pin.sym} 760 2820 0 0 {name=lx104 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 870 2820 0 0 {name=R3_10 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 870 2790 0 0 {name=lx105 sig_type=std_logic lab=R3_9}
+C {lab_pin.sym} 870 2850 0 0 {name=lx106 sig_type=std_logic lab=R3_10}
+C {lab_pin.sym} 850 2820 0 0 {name=lx107 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 960 2820 0 0 {name=R3_11 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 2790 0 0 {name=lx108 sig_type=std_logic lab=R3_10}
+C {lab_pin.sym} 960 2850 0 0 {name=lx109 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 940 2820 0 0 {name=lx110 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1050 2820 0 0 {name=R3_12 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1050 2790 0 0 {name=lx111 sig_type=std_logic lab=R3_10}
+C {lab_pin.sym} 1050 2850 0 0 {name=lx112 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1030 2820 0 0 {name=lx113 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1140 2820 0 0 {name=R3_13 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 2790 0 0 {name=lx114 sig_type=std_logic lab=R3_10}
+C {lab_pin.sym} 1140 2850 0 0 {name=lx115 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1120 2820 0 0 {name=lx116 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1230 2820 0 0 {name=R3_14 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1230 2790 0 0 {name=lx117 sig_type=std_logic lab=R3_10}
+C {lab_pin.sym} 1230 2850 0 0 {name=lx118 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1210 2820 0 0 {name=lx119 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1320 2820 0 0 {name=R3_15 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 2790 0 0 {name=lx120 sig_type=std_logic lab=R3_10}
+C {lab_pin.sym} 1320 2850 0 0 {name=lx121 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1300 2820 0 0 {name=lx122 sig_type=std_logic lab=GND}
+T {R2A: 25 units + 2 in parallel (25.5 units, 124 MOhm): R2/R1 = 12.75 for a flat VREF with the kit TC restored (R6)} 0 2890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 2960 0 0 {name=R2A_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 2930 0 0 {name=lx123 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 60 2990 0 0 {name=lx124 sig_type=std_logic lab=R2A_1}
+C {lab_pin.sym} 40 2960 0 0 {name=lx125 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 2960 0 0 {name=R2A_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 2930 0 0 {name=lx126 sig_type=std_logic lab=R2A_1}
+C {lab_pin.sym} 150 2990 0 0 {name=lx127 sig_type=std_logic lab=R2A_2}
+C {lab_pin.sym} 130 2960 0 0 {name=lx128 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 2960 0 0 {name=R2A_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 2930 0 0 {name=lx129 sig_type=std_logic lab=R2A_2}
+C {lab_pin.sym} 240 2990 0 0 {name=lx130 sig_type=std_logic lab=R2A_3}
+C {lab_pin.sym} 220 2960 0 0 {name=lx131 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 2960 0 0 {name=R2A_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 2930 0 0 {name=lx132 sig_type=std_logic lab=R2A_3}
+C {lab_pin.sym} 330 2990 0 0 {name=lx133 sig_type=std_logic lab=R2A_4}
+C {lab_pin.sym} 310 2960 0 0 {name=lx134 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 420 2960 0 0 {name=R2A_5 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 2930 0 0 {name=lx135 sig_type=std_logic lab=R2A_4}
+C {lab_pin.sym} 420 2990 0 0 {name=lx136 sig_type=std_logic lab=R2A_5}
+C {lab_pin.sym} 400 2960 0 0 {name=lx137 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 510 2960 0 0 {name=R2A_6 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 510 2930 0 0 {name=lx138 sig_type=std_logic lab=R2A_5}
+C {lab_pin.sym} 510 2990 0 0 {name=lx139 sig_type=std_logic lab=R2A_6}
+C {lab_pin.sym} 490 2960 0 0 {name=lx140 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 2960 0 0 {name=R2A_7 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 2930 0 0 {name=lx141 sig_type=std_logic lab=R2A_6}
+C {lab_pin.sym} 600 2990 0 0 {name=lx142 sig_type=std_logic lab=R2A_7}
+C {lab_pin.sym} 580 2960 0 0 {name=lx143 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 690 2960 0 0 {name=R2A_8 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 690 2930 0 0 {name=lx144 sig_type=std_logic lab=R2A_7}
+C {lab_pin.sym} 690 2990 0 0 {name=lx145 sig_type=std_logic lab=R2A_8}
+C {lab_pin.sym} 670 2960 0 0 {name=lx146 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 780 2960 0 0 {name=R2A_9 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 2930 0 0 {name=lx147 sig_type=std_logic lab=R2A_8}
+C {lab_pin.sym} 780 2990 0 0 {name=lx148 sig_type=std_logic lab=R2A_9}
+C {lab_pin.sym} 760 2960 0 0 {name=lx149 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 870 2960 0 0 {name=R2A_10 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 870 2930 0 0 {name=lx150 sig_type=std_logic lab=R2A_9}
+C {lab_pin.sym} 870 2990 0 0 {name=lx151 sig_type=std_logic lab=R2A_10}
+C {lab_pin.sym} 850 2960 0 0 {name=lx152 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 960 2960 0 0 {name=R2A_11 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 2930 0 0 {name=lx153 sig_type=std_logic lab=R2A_10}
+C {lab_pin.sym} 960 2990 0 0 {name=lx154 sig_type=std_logic lab=R2A_11}
+C {lab_pin.sym} 940 2960 0 0 {name=lx155 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1050 2960 0 0 {name=R2A_12 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1050 2930 0 0 {name=lx156 sig_type=std_logic lab=R2A_11}
+C {lab_pin.sym} 1050 2990 0 0 {name=lx157 sig_type=std_logic lab=R2A_12}
+C {lab_pin.sym} 1030 2960 0 0 {name=lx158 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1140 2960 0 0 {name=R2A_13 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 2930 0 0 {name=lx159 sig_type=std_logic lab=R2A_12}
+C {lab_pin.sym} 1140 2990 0 0 {name=lx160 sig_type=std_logic lab=R2A_13}
+C {lab_pin.sym} 1120 2960 0 0 {name=lx161 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1230 2960 0 0 {name=R2A_14 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1230 2930 0 0 {name=lx162 sig_type=std_logic lab=R2A_13}
+C {lab_pin.sym} 1230 2990 0 0 {name=lx163 sig_type=std_logic lab=R2A_14}
+C {lab_pin.sym} 1210 2960 0 0 {name=lx164 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1320 2960 0 0 {name=R2A_15 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 2930 0 0 {name=lx165 sig_type=std_logic lab=R2A_14}
+C {lab_pin.sym} 1320 2990 0 0 {name=lx166 sig_type=std_logic lab=R2A_15}
+C {lab_pin.sym} 1300 2960 0 0 {name=lx167 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1410 2960 0 0 {name=R2A_16 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1410 2930 0 0 {name=lx168 sig_type=std_logic lab=R2A_15}
+C {lab_pin.sym} 1410 2990 0 0 {name=lx169 sig_type=std_logic lab=R2A_16}
+C {lab_pin.sym} 1390 2960 0 0 {name=lx170 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1500 2960 0 0 {name=R2A_17 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 2930 0 0 {name=lx171 sig_type=std_logic lab=R2A_16}
+C {lab_pin.sym} 1500 2990 0 0 {name=lx172 sig_type=std_logic lab=R2A_17}
+C {lab_pin.sym} 1480 2960 0 0 {name=lx173 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1590 2960 0 0 {name=R2A_18 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1590 2930 0 0 {name=lx174 sig_type=std_logic lab=R2A_17}
+C {lab_pin.sym} 1590 2990 0 0 {name=lx175 sig_type=std_logic lab=R2A_18}
+C {lab_pin.sym} 1570 2960 0 0 {name=lx176 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1680 2960 0 0 {name=R2A_19 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 2930 0 0 {name=lx177 sig_type=std_logic lab=R2A_18}
+C {lab_pin.sym} 1680 2990 0 0 {name=lx178 sig_type=std_logic lab=R2A_19}
+C {lab_pin.sym} 1660 2960 0 0 {name=lx179 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1770 2960 0 0 {name=R2A_20 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1770 2930 0 0 {name=lx180 sig_type=std_logic lab=R2A_19}
+C {lab_pin.sym} 1770 2990 0 0 {name=lx181 sig_type=std_logic lab=R2A_20}
+C {lab_pin.sym} 1750 2960 0 0 {name=lx182 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1860 2960 0 0 {name=R2A_21 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1860 2930 0 0 {name=lx183 sig_type=std_logic lab=R2A_20}
+C {lab_pin.sym} 1860 2990 0 0 {name=lx184 sig_type=std_logic lab=R2A_21}
+C {lab_pin.sym} 1840 2960 0 0 {name=lx185 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1950 2960 0 0 {name=R2A_22 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1950 2930 0 0 {name=lx186 sig_type=std_logic lab=R2A_21}
+C {lab_pin.sym} 1950 2990 0 0 {name=lx187 sig_type=std_logic lab=R2A_22}
+C {lab_pin.sym} 1930 2960 0 0 {name=lx188 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2040 2960 0 0 {name=R2A_23 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 2930 0 0 {name=lx189 sig_type=std_logic lab=R2A_22}
+C {lab_pin.sym} 2040 2990 0 0 {name=lx190 sig_type=std_logic lab=R2A_23}
+C {lab_pin.sym} 2020 2960 0 0 {name=lx191 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2130 2960 0 0 {name=R2A_24 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2130 2930 0 0 {name=lx192 sig_type=std_logic lab=R2A_23}
+C {lab_pin.sym} 2130 2990 0 0 {name=lx193 sig_type=std_logic lab=R2A_24}
+C {lab_pin.sym} 2110 2960 0 0 {name=lx194 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2220 2960 0 0 {name=R2A_25 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2220 2930 0 0 {name=lx195 sig_type=std_logic lab=R2A_24}
+C {lab_pin.sym} 2220 2990 0 0 {name=lx196 sig_type=std_logic lab=R2A_25}
+C {lab_pin.sym} 2200 2960 0 0 {name=lx197 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2310 2960 0 0 {name=R2A_26 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2310 2930 0 0 {name=lx198 sig_type=std_logic lab=R2A_25}
+C {lab_pin.sym} 2310 2990 0 0 {name=lx199 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2290 2960 0 0 {name=lx200 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 2960 0 0 {name=R2A_27 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2930 0 0 {name=lx201 sig_type=std_logic lab=R2A_25}
+C {lab_pin.sym} 2400 2990 0 0 {name=lx202 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2380 2960 0 0 {name=lx203 sig_type=std_logic lab=GND}
+T {R2B: equal to R2A, interdigitated with it} 0 3030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 60 3100 0 0 {name=R2B_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 60 3070 0 0 {name=lx204 sig_type=std_logic lab=VB}
+C {lab_pin.sym} 60 3130 0 0 {name=lx205 sig_type=std_logic lab=R2B_1}
+C {lab_pin.sym} 40 3100 0 0 {name=lx206 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 150 3100 0 0 {name=R2B_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 150 3070 0 0 {name=lx207 sig_type=std_logic lab=R2B_1}
+C {lab_pin.sym} 150 3130 0 0 {name=lx208 sig_type=std_logic lab=R2B_2}
+C {lab_pin.sym} 130 3100 0 0 {name=lx209 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 3100 0 0 {name=R2B_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 3070 0 0 {name=lx210 sig_type=std_logic lab=R2B_2}
+C {lab_pin.sym} 240 3130 0 0 {name=lx211 sig_type=std_logic lab=R2B_3}
+C {lab_pin.sym} 220 3100 0 0 {name=lx212 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 3100 0 0 {name=R2B_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 3070 0 0 {name=lx213 sig_type=std_logic lab=R2B_3}
+C {lab_pin.sym} 330 3130 0 0 {name=lx214 sig_type=std_logic lab=R2B_4}
+C {lab_pin.sym} 310 3100 0 0 {name=lx215 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 420 3100 0 0 {name=R2B_5 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 3070 0 0 {name=lx216 sig_type=std_logic lab=R2B_4}
+C {lab_pin.sym} 420 3130 0 0 {name=lx217 sig_type=std_logic lab=R2B_5}
+C {lab_pin.sym} 400 3100 0 0 {name=lx218 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 510 3100 0 0 {name=R2B_6 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 510 3070 0 0 {name=lx219 sig_type=std_logic lab=R2B_5}
+C {lab_pin.sym} 510 3130 0 0 {name=lx220 sig_type=std_logic lab=R2B_6}
+C {lab_pin.sym} 490 3100 0 0 {name=lx221 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 3100 0 0 {name=R2B_7 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 3070 0 0 {name=lx222 sig_type=std_logic lab=R2B_6}
+C {lab_pin.sym} 600 3130 0 0 {name=lx223 sig_type=std_logic lab=R2B_7}
+C {lab_pin.sym} 580 3100 0 0 {name=lx224 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 690 3100 0 0 {name=R2B_8 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 690 3070 0 0 {name=lx225 sig_type=std_logic lab=R2B_7}
+C {lab_pin.sym} 690 3130 0 0 {name=lx226 sig_type=std_logic lab=R2B_8}
+C {lab_pin.sym} 670 3100 0 0 {name=lx227 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 780 3100 0 0 {name=R2B_9 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 3070 0 0 {name=lx228 sig_type=std_logic lab=R2B_8}
+C {lab_pin.sym} 780 3130 0 0 {name=lx229 sig_type=std_logic lab=R2B_9}
+C {lab_pin.sym} 760 3100 0 0 {name=lx230 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 870 3100 0 0 {name=R2B_10 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 870 3070 0 0 {name=lx231 sig_type=std_logic lab=R2B_9}
+C {lab_pin.sym} 870 3130 0 0 {name=lx232 sig_type=std_logic lab=R2B_10}
+C {lab_pin.sym} 850 3100 0 0 {name=lx233 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 960 3100 0 0 {name=R2B_11 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 3070 0 0 {name=lx234 sig_type=std_logic lab=R2B_10}
+C {lab_pin.sym} 960 3130 0 0 {name=lx235 sig_type=std_logic lab=R2B_11}
+C {lab_pin.sym} 940 3100 0 0 {name=lx236 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1050 3100 0 0 {name=R2B_12 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1050 3070 0 0 {name=lx237 sig_type=std_logic lab=R2B_11}
+C {lab_pin.sym} 1050 3130 0 0 {name=lx238 sig_type=std_logic lab=R2B_12}
+C {lab_pin.sym} 1030 3100 0 0 {name=lx239 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1140 3100 0 0 {name=R2B_13 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 3070 0 0 {name=lx240 sig_type=std_logic lab=R2B_12}
+C {lab_pin.sym} 1140 3130 0 0 {name=lx241 sig_type=std_logic lab=R2B_13}
+C {lab_pin.sym} 1120 3100 0 0 {name=lx242 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1230 3100 0 0 {name=R2B_14 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1230 3070 0 0 {name=lx243 sig_type=std_logic lab=R2B_13}
+C {lab_pin.sym} 1230 3130 0 0 {name=lx244 sig_type=std_logic lab=R2B_14}
+C {lab_pin.sym} 1210 3100 0 0 {name=lx245 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1320 3100 0 0 {name=R2B_15 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1320 3070 0 0 {name=lx246 sig_type=std_logic lab=R2B_14}
+C {lab_pin.sym} 1320 3130 0 0 {name=lx247 sig_type=std_logic lab=R2B_15}
+C {lab_pin.sym} 1300 3100 0 0 {name=lx248 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1410 3100 0 0 {name=R2B_16 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1410 3070 0 0 {name=lx249 sig_type=std_logic lab=R2B_15}
+C {lab_pin.sym} 1410 3130 0 0 {name=lx250 sig_type=std_logic lab=R2B_16}
+C {lab_pin.sym} 1390 3100 0 0 {name=lx251 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1500 3100 0 0 {name=R2B_17 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 3070 0 0 {name=lx252 sig_type=std_logic lab=R2B_16}
+C {lab_pin.sym} 1500 3130 0 0 {name=lx253 sig_type=std_logic lab=R2B_17}
+C {lab_pin.sym} 1480 3100 0 0 {name=lx254 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1590 3100 0 0 {name=R2B_18 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1590 3070 0 0 {name=lx255 sig_type=std_logic lab=R2B_17}
+C {lab_pin.sym} 1590 3130 0 0 {name=lx256 sig_type=std_logic lab=R2B_18}
+C {lab_pin.sym} 1570 3100 0 0 {name=lx257 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1680 3100 0 0 {name=R2B_19 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1680 3070 0 0 {name=lx258 sig_type=std_logic lab=R2B_18}
+C {lab_pin.sym} 1680 3130 0 0 {name=lx259 sig_type=std_logic lab=R2B_19}
+C {lab_pin.sym} 1660 3100 0 0 {name=lx260 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1770 3100 0 0 {name=R2B_20 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1770 3070 0 0 {name=lx261 sig_type=std_logic lab=R2B_19}
+C {lab_pin.sym} 1770 3130 0 0 {name=lx262 sig_type=std_logic lab=R2B_20}
+C {lab_pin.sym} 1750 3100 0 0 {name=lx263 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1860 3100 0 0 {name=R2B_21 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1860 3070 0 0 {name=lx264 sig_type=std_logic lab=R2B_20}
+C {lab_pin.sym} 1860 3130 0 0 {name=lx265 sig_type=std_logic lab=R2B_21}
+C {lab_pin.sym} 1840 3100 0 0 {name=lx266 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 1950 3100 0 0 {name=R2B_22 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1950 3070 0 0 {name=lx267 sig_type=std_logic lab=R2B_21}
+C {lab_pin.sym} 1950 3130 0 0 {name=lx268 sig_type=std_logic lab=R2B_22}
+C {lab_pin.sym} 1930 3100 0 0 {name=lx269 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2040 3100 0 0 {name=R2B_23 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 3070 0 0 {name=lx270 sig_type=std_logic lab=R2B_22}
+C {lab_pin.sym} 2040 3130 0 0 {name=lx271 sig_type=std_logic lab=R2B_23}
+C {lab_pin.sym} 2020 3100 0 0 {name=lx272 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2130 3100 0 0 {name=R2B_24 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2130 3070 0 0 {name=lx273 sig_type=std_logic lab=R2B_23}
+C {lab_pin.sym} 2130 3130 0 0 {name=lx274 sig_type=std_logic lab=R2B_24}
+C {lab_pin.sym} 2110 3100 0 0 {name=lx275 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2220 3100 0 0 {name=R2B_25 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2220 3070 0 0 {name=lx276 sig_type=std_logic lab=R2B_24}
+C {lab_pin.sym} 2220 3130 0 0 {name=lx277 sig_type=std_logic lab=R2B_25}
+C {lab_pin.sym} 2200 3100 0 0 {name=lx278 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2310 3100 0 0 {name=R2B_26 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2310 3070 0 0 {name=lx279 sig_type=std_logic lab=R2B_25}
+C {lab_pin.sym} 2310 3130 0 0 {name=lx280 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2290 3100 0 0 {name=lx281 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 2400 3100 0 0 {name=R2B_27 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 3070 0 0 {name=lx282 sig_type=std_logic lab=R2B_25}
+C {lab_pin.sym} 2400 3130 0 0 {name=lx283 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2380 3100 0 0 {name=lx284 sig_type=std_logic lab=GND}
+T {Q1: one unit, centre of the 3x3 array; Q2A-Q2H: eight units around it, dVbe = VT ln 8} 0 3230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pnp_05v5.sym} 60 3300 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 80 3270 0 1 {name=lx285 sig_type=std_logic lab=VA}
+C {lab_pin.sym} 40 3300 0 0 {name=lx286 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 80 3330 0 1 {name=lx287 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pnp_05v5.sym} 210 3300 0 0 {name=Q2A model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 230 3270 0 1 {name=lx288 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 190 3300 0 0 {name=lx289 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 230 3330 0 1 {name=lx290 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pnp_05v5.sym} 360 3300 0 0 {name=Q2B model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 3270 0 1 {name=lx291 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 340 3300 0 0 {name=lx292 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 380 3330 0 1 {name=lx293 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pnp_05v5.sym} 510 3300 0 0 {name=Q2C model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 530 3270 0 1 {name=lx294 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 490 3300 0 0 {name=lx295 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 530 3330 0 1 {name=lx296 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pnp_05v5.sym} 660 3300 0 0 {name=Q2D model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 680 3270 0 1 {name=lx297 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 640 3300 0 0 {name=lx298 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 680 3330 0 1 {name=lx299 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pnp_05v5.sym} 810 3300 0 0 {name=Q2E model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 830 3270 0 1 {name=lx300 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 790 3300 0 0 {name=lx301 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 830 3330 0 1 {name=lx302 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pnp_05v5.sym} 960 3300 0 0 {name=Q2F model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 3270 0 1 {name=lx303 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 940 3300 0 0 {name=lx304 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 980 3330 0 1 {name=lx305 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pnp_05v5.sym} 1110 3300 0 0 {name=Q2G model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1130 3270 0 1 {name=lx306 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 1090 3300 0 0 {name=lx307 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1130 3330 0 1 {name=lx308 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pnp_05v5.sym} 1260 3300 0 0 {name=Q2H model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {lab_pin.sym} 1280 3270 0 1 {name=lx309 sig_type=std_logic lab=VQ2}
+C {lab_pin.sym} 1240 3300 0 0 {name=lx310 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1280 3330 0 1 {name=lx311 sig_type=std_logic lab=GND}

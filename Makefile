@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 # xschem writes its own settings under HOME: give it one that exists, also when HOME is empty
 XHOME    := $(CURDIR)/build/xhome
 
-.PHONY: all netlist layout main test signoff plots clean
+.PHONY: all netlist layout png main test signoff plots clean
 
 all: main
 
@@ -35,6 +35,14 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "layout of $* wrote no $@" >&2; exit 1; }
+
+# a picture of each drawn cell: docs/plots/CELL.png (KLayout)
+PNGS     := $(patsubst build/layout/%.gds,docs/plots/%.png,$(LAYOUTS))
+
+png: $(PNGS)
+
+$(PNGS): docs/plots/%.png: build/layout/%.gds docs/plots/layout_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd width=1200 -r docs/plots/layout_png.py
 
 # the whole circuit at the typical corner: function (10 ms after enable, 1 uA) and quiescent current
 main: netlist

@@ -86,10 +86,19 @@ C {lab_pin.sym} -20 1300 0 0 {name=l69 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 20 1270 0 1 {name=l70 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 1300 0 1 {name=l71 sig_type=std_logic lab=VIN}
 T {PEN: pulls VG to VIN while ENI is low (off state; PMOS so that it reaches the rail, R9)} 60 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=CVG model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1270 0 0 {name=l72 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 300 1330 0 0 {name=l73 sig_type=std_logic lab=VIN}
-T {CVG: 5 pF, dominant pole of the bandgap loop (margin 80 deg)} 360 1340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1300 0 0 {name=CVG1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1270 0 0 {name=lc1 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1200 1330 0 0 {name=lc2 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 1300 0 0 {name=CVG2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1320 1270 0 0 {name=lc3 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1320 1330 0 0 {name=lc4 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 1300 0 0 {name=CVG3 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1440 1270 0 0 {name=lc5 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1440 1330 0 0 {name=lc6 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1300 0 0 {name=CVG4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1270 0 0 {name=lc7 sig_type=std_logic lab=VG}
+C {lab_pin.sym} 1560 1330 0 0 {name=lc8 sig_type=std_logic lab=VIN}
+T {CVG1-CVG4: 5 pF in four 25 x 25 um units (the kit draws at most 30 x 30), dominant pole of the bandgap loop (margin 80 deg)} 360 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=CREF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1270 0 0 {name=l74 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 600 1330 0 0 {name=l75 sig_type=std_logic lab=GND}

@@ -100,6 +100,30 @@ the sign-off bench.
   copy of the first stage's current, with a 0.42/2 gate.
 - pfet_01v8 at L = 40 has no model ('could not find a valid modelname'): two L = 20 in series.
 
+## Layout of bgr_core
+
+16. **Two mirror dummies read as one extra pfet_01v8_lvt in LVS.** `signoff extract
+    signoff/bgr_core.toml bgr_core`: 8 pfet_01v8_lvt in the layout, 7 in the schematic. Cause: the
+    dummies had source and drain on VIN but their gates on the VG line, so they were not shorted
+    dummies and were kept. Fix: the VG line stops at P7A and P7B; each dummy's gate is tied to
+    the VIN ring.
+17. **CVG's top plates floated.** Same LVS run: two unmatched nets, each with one cap_mim_m3_1 top
+    plate. Cause: the script placed its m4 joins from the origin of a single generated capacitor,
+    but the 2 x 2 array's origin lies 0.6 um from where that rule puts it. Fix: the origin is
+    taken from the array's own metal3 edge. The generator draws cap_mim_m3_1 up to 30 x 30 um,
+    so CVG (50 x 50 um) became four 25 x 25 um units, in the schematic too.
+18. **Metal3 under its minimum area.** `signoff run signoff/bgr_core.toml --only drc`: 15 met3.6
+    faults in Magic, 5 m3.6 in KLayout, at lone via2 pads (0.4 x 0.4 um) and at the one-ended
+    band lines of the bias outputs. Fix: via2 pads 0.4 x 0.62 um, band lines at least 1 um long.
+19. **Script procs hid Magic's commands.** The layout script's procs `port` and `drop` replaced
+    Magic's own (`Usage: drop layers`, and the port labels were never made). Fix: renamed
+    `pin` and `sink`.
+20. **The unit resistor doubles the whole-circuit run time.** function bench, ss_cold: 9.9 s with
+    the eleven long resistors, 19.6 s with the 92 unit segments of 658 um (schematic), 25.3 s on
+    the extracted core. R3/R1 = 5.1 fixes the count: with R1 = 2 units, R3 = 10 units and five in
+    parallel; a longer unit leaves R3/R1 2 % off (5.0), which moves VREF by 10 mV. Kept, and the
+    cost is in the report.
+
 ## Benches (tool pitfalls that cost a run)
 
 - A `meas` result named like a node (`meas tran vref ...`) shadows v(vref) in later `wrdata`, so

@@ -47,7 +47,6 @@ proc sink {net x ytop} {
 proc ring {diff cont x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         set h [expr {$b == $d}]
-        set ex [expr {$h ? 0.085 : 0.085}]
         rect li    [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
         rect $diff [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
         rect m1    [expr {$a - 0.16}]  [expr {$b - 0.16}]  [expr {$c + 0.16}]  [expr {$d + 0.16}]
@@ -148,7 +147,9 @@ proc bary {i} { return [expr {$::cy + ($i - ($::nbar - 1) / 2.0) * $::pitch}] }
 foreach s {L R} {
     set dir [expr {$s eq "L" ? -1 : 1}]
     set spans {}
-    foreach n [lsort -unique [lmap i [lsearch -all -regexp [lrepeat $nbar x] .] {set head($i,$s)}]] {
+    set onside {}
+    for {set i 0} {$i < $nbar} {incr i} { lappend onside $head($i,$s) }
+    foreach n [lsort -unique $onside] {
         set idx {}
         for {set i 0} {$i < $nbar} {incr i} { if {$head($i,$s) eq $n} { lappend idx $i } }
         set top [tcl::mathfunc::max {*}$idx]

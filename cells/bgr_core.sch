@@ -123,92 +123,112 @@ C {lab_pin.sym} 920 230 0 1 {name=lx7 sig_type=std_logic lab=S7}
 C {lab_pin.sym} 920 260 0 1 {name=lx8 sig_type=std_logic lab=VIN}
 T {P7A, P7B: two units in parallel, 20 nA into the start-up detector} 660 300 0 0 0.15 0.15 {}
 T {Unit resistor: res_xhigh_po 0.35 x 658 um (4.85 MOhm), the segment drawn in the layout; every resistor is whole units} 0 1600 0 0 0.2 0.2 {}
-T {RS1-RS6: 3 units each, 14.6 MOhm: I*Rs about 0.15 V cuts mirror mismatch fivefold (R3)} 0 1630 0 0 0.15 0.15 {}
+T {RS1-RS6: 4 units each, 19.4 MOhm: I*Rs about 0.19 V cuts mirror mismatch fivefold (R3)} 0 1630 0 0 0.15 0.15 {}
+T {RS7: 2 units (half of RS1) for P7A+P7B at twice the current} 0 2470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 1700 0 0 {name=RS1_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 1670 0 0 {name=lx9 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 60 1730 0 0 {name=lx10 sig_type=std_logic lab=RS1_1}
-C {lab_pin.sym} 40 1700 0 0 {name=lx11 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 60 1670 0 0 {name=lx901 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 1730 0 0 {name=lx902 sig_type=std_logic lab=RS1_1}
+C {lab_pin.sym} 40 1700 0 0 {name=lx903 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 1700 0 0 {name=RS1_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 1670 0 0 {name=lx12 sig_type=std_logic lab=RS1_1}
-C {lab_pin.sym} 150 1730 0 0 {name=lx13 sig_type=std_logic lab=RS1_2}
-C {lab_pin.sym} 130 1700 0 0 {name=lx14 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 150 1670 0 0 {name=lx904 sig_type=std_logic lab=RS1_1}
+C {lab_pin.sym} 150 1730 0 0 {name=lx905 sig_type=std_logic lab=RS1_2}
+C {lab_pin.sym} 130 1700 0 0 {name=lx906 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 240 1700 0 0 {name=RS1_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 1670 0 0 {name=lx15 sig_type=std_logic lab=RS1_2}
-C {lab_pin.sym} 240 1730 0 0 {name=lx16 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 220 1700 0 0 {name=lx17 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 240 1670 0 0 {name=lx907 sig_type=std_logic lab=RS1_2}
+C {lab_pin.sym} 240 1730 0 0 {name=lx908 sig_type=std_logic lab=RS1_3}
+C {lab_pin.sym} 220 1700 0 0 {name=lx909 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 1700 0 0 {name=RS1_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 1670 0 0 {name=lx910 sig_type=std_logic lab=RS1_3}
+C {lab_pin.sym} 330 1730 0 0 {name=lx911 sig_type=std_logic lab=S1}
+C {lab_pin.sym} 310 1700 0 0 {name=lx912 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 1840 0 0 {name=RS2_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 1810 0 0 {name=lx18 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 60 1870 0 0 {name=lx19 sig_type=std_logic lab=RS2_1}
-C {lab_pin.sym} 40 1840 0 0 {name=lx20 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 60 1810 0 0 {name=lx913 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 1870 0 0 {name=lx914 sig_type=std_logic lab=RS2_1}
+C {lab_pin.sym} 40 1840 0 0 {name=lx915 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 1840 0 0 {name=RS2_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 1810 0 0 {name=lx21 sig_type=std_logic lab=RS2_1}
-C {lab_pin.sym} 150 1870 0 0 {name=lx22 sig_type=std_logic lab=RS2_2}
-C {lab_pin.sym} 130 1840 0 0 {name=lx23 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 150 1810 0 0 {name=lx916 sig_type=std_logic lab=RS2_1}
+C {lab_pin.sym} 150 1870 0 0 {name=lx917 sig_type=std_logic lab=RS2_2}
+C {lab_pin.sym} 130 1840 0 0 {name=lx918 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 240 1840 0 0 {name=RS2_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 1810 0 0 {name=lx24 sig_type=std_logic lab=RS2_2}
-C {lab_pin.sym} 240 1870 0 0 {name=lx25 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 220 1840 0 0 {name=lx26 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 240 1810 0 0 {name=lx919 sig_type=std_logic lab=RS2_2}
+C {lab_pin.sym} 240 1870 0 0 {name=lx920 sig_type=std_logic lab=RS2_3}
+C {lab_pin.sym} 220 1840 0 0 {name=lx921 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 1840 0 0 {name=RS2_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 1810 0 0 {name=lx922 sig_type=std_logic lab=RS2_3}
+C {lab_pin.sym} 330 1870 0 0 {name=lx923 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 310 1840 0 0 {name=lx924 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 1980 0 0 {name=RS3_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 1950 0 0 {name=lx27 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 60 2010 0 0 {name=lx28 sig_type=std_logic lab=RS3_1}
-C {lab_pin.sym} 40 1980 0 0 {name=lx29 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 60 1950 0 0 {name=lx925 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2010 0 0 {name=lx926 sig_type=std_logic lab=RS3_1}
+C {lab_pin.sym} 40 1980 0 0 {name=lx927 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 1980 0 0 {name=RS3_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 1950 0 0 {name=lx30 sig_type=std_logic lab=RS3_1}
-C {lab_pin.sym} 150 2010 0 0 {name=lx31 sig_type=std_logic lab=RS3_2}
-C {lab_pin.sym} 130 1980 0 0 {name=lx32 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 150 1950 0 0 {name=lx928 sig_type=std_logic lab=RS3_1}
+C {lab_pin.sym} 150 2010 0 0 {name=lx929 sig_type=std_logic lab=RS3_2}
+C {lab_pin.sym} 130 1980 0 0 {name=lx930 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 240 1980 0 0 {name=RS3_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 1950 0 0 {name=lx33 sig_type=std_logic lab=RS3_2}
-C {lab_pin.sym} 240 2010 0 0 {name=lx34 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 220 1980 0 0 {name=lx35 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 240 1950 0 0 {name=lx931 sig_type=std_logic lab=RS3_2}
+C {lab_pin.sym} 240 2010 0 0 {name=lx932 sig_type=std_logic lab=RS3_3}
+C {lab_pin.sym} 220 1980 0 0 {name=lx933 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 1980 0 0 {name=RS3_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 1950 0 0 {name=lx934 sig_type=std_logic lab=RS3_3}
+C {lab_pin.sym} 330 2010 0 0 {name=lx935 sig_type=std_logic lab=S3}
+C {lab_pin.sym} 310 1980 0 0 {name=lx936 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 2120 0 0 {name=RS4_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 2090 0 0 {name=lx36 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 60 2150 0 0 {name=lx37 sig_type=std_logic lab=RS4_1}
-C {lab_pin.sym} 40 2120 0 0 {name=lx38 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 60 2090 0 0 {name=lx937 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2150 0 0 {name=lx938 sig_type=std_logic lab=RS4_1}
+C {lab_pin.sym} 40 2120 0 0 {name=lx939 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 2120 0 0 {name=RS4_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 2090 0 0 {name=lx39 sig_type=std_logic lab=RS4_1}
-C {lab_pin.sym} 150 2150 0 0 {name=lx40 sig_type=std_logic lab=RS4_2}
-C {lab_pin.sym} 130 2120 0 0 {name=lx41 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 150 2090 0 0 {name=lx940 sig_type=std_logic lab=RS4_1}
+C {lab_pin.sym} 150 2150 0 0 {name=lx941 sig_type=std_logic lab=RS4_2}
+C {lab_pin.sym} 130 2120 0 0 {name=lx942 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 240 2120 0 0 {name=RS4_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 2090 0 0 {name=lx42 sig_type=std_logic lab=RS4_2}
-C {lab_pin.sym} 240 2150 0 0 {name=lx43 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 220 2120 0 0 {name=lx44 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 240 2090 0 0 {name=lx943 sig_type=std_logic lab=RS4_2}
+C {lab_pin.sym} 240 2150 0 0 {name=lx944 sig_type=std_logic lab=RS4_3}
+C {lab_pin.sym} 220 2120 0 0 {name=lx945 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 2120 0 0 {name=RS4_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 2090 0 0 {name=lx946 sig_type=std_logic lab=RS4_3}
+C {lab_pin.sym} 330 2150 0 0 {name=lx947 sig_type=std_logic lab=S4}
+C {lab_pin.sym} 310 2120 0 0 {name=lx948 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 2260 0 0 {name=RS5_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 2230 0 0 {name=lx45 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 60 2290 0 0 {name=lx46 sig_type=std_logic lab=RS5_1}
-C {lab_pin.sym} 40 2260 0 0 {name=lx47 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 60 2230 0 0 {name=lx949 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2290 0 0 {name=lx950 sig_type=std_logic lab=RS5_1}
+C {lab_pin.sym} 40 2260 0 0 {name=lx951 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 2260 0 0 {name=RS5_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 2230 0 0 {name=lx48 sig_type=std_logic lab=RS5_1}
-C {lab_pin.sym} 150 2290 0 0 {name=lx49 sig_type=std_logic lab=RS5_2}
-C {lab_pin.sym} 130 2260 0 0 {name=lx50 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 150 2230 0 0 {name=lx952 sig_type=std_logic lab=RS5_1}
+C {lab_pin.sym} 150 2290 0 0 {name=lx953 sig_type=std_logic lab=RS5_2}
+C {lab_pin.sym} 130 2260 0 0 {name=lx954 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 240 2260 0 0 {name=RS5_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 2230 0 0 {name=lx51 sig_type=std_logic lab=RS5_2}
-C {lab_pin.sym} 240 2290 0 0 {name=lx52 sig_type=std_logic lab=S5}
-C {lab_pin.sym} 220 2260 0 0 {name=lx53 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 240 2230 0 0 {name=lx955 sig_type=std_logic lab=RS5_2}
+C {lab_pin.sym} 240 2290 0 0 {name=lx956 sig_type=std_logic lab=RS5_3}
+C {lab_pin.sym} 220 2260 0 0 {name=lx957 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 2260 0 0 {name=RS5_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 2230 0 0 {name=lx958 sig_type=std_logic lab=RS5_3}
+C {lab_pin.sym} 330 2290 0 0 {name=lx959 sig_type=std_logic lab=S5}
+C {lab_pin.sym} 310 2260 0 0 {name=lx960 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 2400 0 0 {name=RS6_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 2370 0 0 {name=lx54 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 60 2430 0 0 {name=lx55 sig_type=std_logic lab=RS6_1}
-C {lab_pin.sym} 40 2400 0 0 {name=lx56 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 60 2370 0 0 {name=lx961 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2430 0 0 {name=lx962 sig_type=std_logic lab=RS6_1}
+C {lab_pin.sym} 40 2400 0 0 {name=lx963 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 2400 0 0 {name=RS6_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 2370 0 0 {name=lx57 sig_type=std_logic lab=RS6_1}
-C {lab_pin.sym} 150 2430 0 0 {name=lx58 sig_type=std_logic lab=RS6_2}
-C {lab_pin.sym} 130 2400 0 0 {name=lx59 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 150 2370 0 0 {name=lx964 sig_type=std_logic lab=RS6_1}
+C {lab_pin.sym} 150 2430 0 0 {name=lx965 sig_type=std_logic lab=RS6_2}
+C {lab_pin.sym} 130 2400 0 0 {name=lx966 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 240 2400 0 0 {name=RS6_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 2370 0 0 {name=lx60 sig_type=std_logic lab=RS6_2}
-C {lab_pin.sym} 240 2430 0 0 {name=lx61 sig_type=std_logic lab=S6}
-C {lab_pin.sym} 220 2400 0 0 {name=lx62 sig_type=std_logic lab=GND}
-T {RS7: 1 unit + 2 in parallel (1.5 units) for P7A+P7B at twice the current} 0 2470 0 0 0.15 0.15 {}
+C {lab_pin.sym} 240 2370 0 0 {name=lx967 sig_type=std_logic lab=RS6_2}
+C {lab_pin.sym} 240 2430 0 0 {name=lx968 sig_type=std_logic lab=RS6_3}
+C {lab_pin.sym} 220 2400 0 0 {name=lx969 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 2400 0 0 {name=RS6_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 2370 0 0 {name=lx970 sig_type=std_logic lab=RS6_3}
+C {lab_pin.sym} 330 2430 0 0 {name=lx971 sig_type=std_logic lab=S6}
+C {lab_pin.sym} 310 2400 0 0 {name=lx972 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 2540 0 0 {name=RS7_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 2510 0 0 {name=lx63 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 60 2570 0 0 {name=lx64 sig_type=std_logic lab=RS7_1}
-C {lab_pin.sym} 40 2540 0 0 {name=lx65 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 60 2510 0 0 {name=lx973 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 60 2570 0 0 {name=lx974 sig_type=std_logic lab=RS7_1}
+C {lab_pin.sym} 40 2540 0 0 {name=lx975 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 2540 0 0 {name=RS7_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 150 2510 0 0 {name=lx66 sig_type=std_logic lab=RS7_1}
-C {lab_pin.sym} 150 2570 0 0 {name=lx67 sig_type=std_logic lab=S7}
-C {lab_pin.sym} 130 2540 0 0 {name=lx68 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 240 2540 0 0 {name=RS7_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 240 2510 0 0 {name=lx69 sig_type=std_logic lab=RS7_1}
-C {lab_pin.sym} 240 2570 0 0 {name=lx70 sig_type=std_logic lab=S7}
-C {lab_pin.sym} 220 2540 0 0 {name=lx71 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 150 2510 0 0 {name=lx976 sig_type=std_logic lab=RS7_1}
+C {lab_pin.sym} 150 2570 0 0 {name=lx977 sig_type=std_logic lab=S7}
+C {lab_pin.sym} 130 2540 0 0 {name=lx978 sig_type=std_logic lab=GND}
 T {R1: 2 units, 9.7 MOhm, VT ln8 / R1 = 5.5 nA PTAT} 0 2610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 2680 0 0 {name=R1_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 2650 0 0 {name=lx72 sig_type=std_logic lab=VB}

@@ -79,7 +79,7 @@ proc pin {net layer x1 y1 x2 y2} {
 
 # ---- floor plan --------------------------------------------------------------------------------
 
-set nbar    94          ;# 92 unit segments and two dummies
+set nbar    99          ;# 97 unit segments and two dummies
 set pitch   0.83        ;# bar pitch of the generator
 set lunit   658         ;# unit length: R1 = 2 units
 set band0   44.0        ;# lowest band line (m3)
@@ -90,10 +90,10 @@ set j 0
 foreach n $nets { set band($n) [expr {$band0 + $j * $bstep}]; set reach($n) {}; incr j }
 
 # ---- resistor field: one array of equal unit bars ---------------------------------------------
-# Bars from the bottom: dummy, RS1-RS7 (1..7, 7..1, 1..7), R2A/R2B alternating, R1 within R3,
-# R2B/R2A alternating (mirror of the first half), dummy.
+# Bars from the bottom: dummy, RS1-RS7 on one centroid (7, 1..6, 6..1, 1..6, 6..1, 7), R2A/R2B
+# alternating, R1 within R3, R2B/R2A alternating (mirror of the first half), dummy.
 set order {D}
-foreach k {1 2 3 4 5 6 7 7 6 5 4 3 2 1 1 2 3 4 5 6 7} { lappend order RS$k }
+foreach k {7 1 2 3 4 5 6 6 5 4 3 2 1 1 2 3 4 5 6 6 5 4 3 2 1 7} { lappend order RS$k }
 for {set i 0} {$i < 27} {incr i} { lappend order [expr {$i % 2 ? "R2B" : "R2A"}] }
 lappend order R3 R3 R3 R3 R3 R3p R3p R1 R3 R1 R3p R3p R3p R3 R3 R3 R3
 for {set i 0} {$i < 27} {incr i} { lappend order [expr {$i % 2 ? "R2A" : "R2B"}] }
@@ -102,8 +102,8 @@ if {[llength $order] != $nbar} { error "bar order holds [llength $order] bars, n
 
 # resistor: start net, end net, series bars, parallel bars
 array set chain {
-    RS1 {VIN S1 3 0}   RS2 {VIN S2 3 0}   RS3 {VIN S3 3 0}   RS4 {VIN S4 3 0}
-    RS5 {VIN S5 3 0}   RS6 {VIN S6 3 0}   RS7 {VIN S7 1 2}
+    RS1 {VIN S1 4 0}   RS2 {VIN S2 4 0}   RS3 {VIN S3 4 0}   RS4 {VIN S4 4 0}
+    RS5 {VIN S5 4 0}   RS6 {VIN S6 4 0}   RS7 {VIN S7 2 0}
     R1  {VB VQ2 2 0}   R3  {VREF GND 10 5}
     R2A {VA GND 25 2}  R2B {VB GND 25 2}
 }

@@ -118,11 +118,17 @@ the sign-off bench.
 19. **Script procs hid Magic's commands.** The layout script's procs `port` and `drop` replaced
     Magic's own (`Usage: drop layers`, and the port labels were never made). Fix: renamed
     `pin` and `sink`.
-20. **The unit resistor doubles the whole-circuit run time.** function bench, ss_cold: 9.9 s with
-    the eleven long resistors, 19.6 s with the 92 unit segments of 658 um (schematic), 25.3 s on
-    the extracted core. R3/R1 = 5.1 fixes the count: with R1 = 2 units, R3 = 10 units and five in
-    parallel; a longer unit leaves R3/R1 2 % off (5.0), which moves VREF by 10 mV. Kept, and the
-    cost is in the report.
+20. **The unit resistor more than doubles the whole-circuit run time.** function bench, ss_cold,
+    alone on one core: 9.9 s with the eleven long resistors, 19.6 s with 92 unit segments of
+    658 um (schematic), 26.1 s with the final 97 on the extracted core. R3/R1 = 5.1 fixes the
+    count: with R1 = 2 units, R3 = 10 units and five in parallel; a longer unit leaves R3/R1 2 %
+    off (5.0), which moves VREF by 10 mV. Kept.
+21. **The spread's stretch row missed with three-unit mirror resistors.** vref_temp, 20 samples a
+    corner, extracted core: 1.571 mV at ss_cold (sample 14), over the 1.5 mV stretch (binding
+    4 mV met); the long-resistor schematic gave 1.16 mV. Cause: RS1-RS6 of 3 units (14.6 MOhm)
+    left I*Rs at 0.146 V, under the planned 0.15-0.2 V, so the mirror's mismatch and its 1/T
+    slope grew. Fix: 4 units (19.4 MOhm, about 0.19 V) and RS7 of 2: worst 1.007 mV, at the cost
+    of 44 mV of mirror headroom at ss_cold (252 mV left, row limit 100 mV).
 
 ## Benches (tool pitfalls that cost a run)
 

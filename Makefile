@@ -32,7 +32,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout
+	@mkdir -p build/layout && rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "layout of $* wrote no $@" >&2; exit 1; }
 

@@ -91,14 +91,23 @@ foreach n $nets { set band($n) [expr {$band0 + $j * $bstep}]; set reach($n) {}; 
 
 # ---- resistor field: one array of equal unit bars ---------------------------------------------
 # Bars from the bottom: dummy, RS1-RS7 on one centroid (7, 1..6, 6..1, 1..6, 6..1, 7), R2A/R2B
-# alternating, R1 within R3, R2B/R2A alternating (mirror of the first half), dummy.
+# alternating, R1 within R3, R2B/R2A alternating, dummy. R1, R3, R2A and R2B share one centroid
+# (bar 62): R3 is symmetric about R1, and one A/B pair 22 bars apart is swapped.
 set order {D}
 foreach k {7 1 2 3 4 5 6 6 5 4 3 2 1 1 2 3 4 5 6 6 5 4 3 2 1 7} { lappend order RS$k }
 for {set i 0} {$i < 27} {incr i} { lappend order [expr {$i % 2 ? "R2B" : "R2A"}] }
-lappend order R3 R3 R3 R3 R3 R3p R3p R1 R3 R1 R3p R3p R3p R3 R3 R3 R3
+lappend order R3 R3 R3 R3 R3 R3p R3p R1 R3p R1 R3p R3p R3 R3 R3 R3 R3
 for {set i 0} {$i < 27} {incr i} { lappend order [expr {$i % 2 ? "R2A" : "R2B"}] }
 lappend order D
+lset order 53 R2B
+lset order 75 R2A
 if {[llength $order] != $nbar} { error "bar order holds [llength $order] bars, not $nbar" }
+foreach r {R1 R2A R2B} {
+    set at [lsearch -all $order $r]
+    if {[tcl::mathop::+ {*}$at] != 62 * [llength $at]} {
+        error "$r is off the common centroid"
+    }
+}
 
 # resistor: start net, end net, series bars, parallel bars
 array set chain {

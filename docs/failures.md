@@ -127,8 +127,9 @@ the sign-off bench.
     corner, extracted core: 1.571 mV at ss_cold (sample 14), over the 1.5 mV stretch (binding
     4 mV met); the long-resistor schematic gave 1.16 mV. Cause: RS1-RS6 of 3 units (14.6 MOhm)
     left I*Rs at 0.146 V, under the planned 0.15-0.2 V, so the mirror's mismatch and its 1/T
-    slope grew. Fix: 4 units (19.4 MOhm, about 0.19 V) and RS7 of 2: worst 1.007 mV, at the cost
-    of 44 mV of mirror headroom at ss_cold (252 mV left, row limit 100 mV).
+    slope grew. Fix: 4 units (19.4 MOhm, about 0.19 V) and RS7 of 2: worst 1.067 mV on the final
+    layout (ss_cold, sample 14), at the cost of 44 mV of mirror headroom at ss_cold (252 mV left,
+    row limit 100 mV).
 
 ## Benches (tool pitfalls that cost a run)
 

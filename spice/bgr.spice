@@ -22,6 +22,8 @@ Xstart VIN GND ENI VGB VA IB_DET REF_OK bgr_startup
 Cw_vg VGB GND 5f
 Cw_va VA GND 5f
 Cw_vb VB GND 5f
+Cw_ibamp IB_AMP GND 3f
+Cw_ibdet IB_DET GND 3f
 .ends bgr_open
 
 .subckt bgr VIN GND ENI EN_B VREF IB_EA IB_PG REF_OK

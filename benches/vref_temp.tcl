@@ -96,9 +96,9 @@ proc vref_temp::deck {hdr netlist rs} {
     foreach t $temps {
         set rc [rs_at $rs $t]
         lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rc" "reset" "option temp=$t" \
-            "tran 5u 4m uic" "meas tran vcor find v(vref) at=4m" "set vcors = \$&vcor" \
+            "tran 20u 4m uic" "meas tran vcor find v(vref) at=4m" "set vcors = \$&vcor" \
             "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rs" "reset" "option temp=$t" \
-            "tran 5u 4m uic" "meas tran vraw find v(vref) at=4m" \
+            "tran 20u 4m uic" "meas tran vraw find v(vref) at=4m" \
             "echo $t \$vcors \$&vraw >> spread.txt"
     }
     lappend lines ".endc" ".end"

@@ -6,7 +6,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := en_buf bgr_core bgr_amp bgr_startup ldo_ea ldo_pass ldo_div cout_mos pg_comp
+CELLS    := en_buf uvlo bgr_core bgr_amp bgr_startup ldo_ea ldo_pass ldo_div cout_mos pg_comp
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))

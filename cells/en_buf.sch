@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {en_buf - enable buffer and ready gate} -400 -320 0 0 0.4 0.4 {}
-T {en_buf: EN restored at VIN (ENI, EN_B) and RDY = ENI AND REF_OK (RDY, RDY_B).} -400 -280 0 0 0.2 0.2 {}
+T {en_buf: EN restored at VIN (ENI, EN_B) and RDY = ENI AND REF_OK AND UV_OK (RDY, RDY_B).} -400 -280 0 0 0.2 0.2 {}
 T {Static CMOS, no pull-ups: EN is always driven. Off (EN low): ENI, RDY low; EN_B, RDY_B at VIN.} -400 -262 0 0 0.2 0.2 {}
 T {All L >= 0.5 um: one off device leaks ~4 pA at ff_hot (1.95 V, 70 C), L=0.15 pfet leaks ~2 nA.} -400 -244 0 0 0.2 0.2 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VIN}
@@ -16,6 +16,7 @@ C {opin.sym} -400 160 0 0 {name=p5 lab=ENI}
 C {opin.sym} -400 200 0 0 {name=p6 lab=EN_B}
 C {opin.sym} -400 240 0 0 {name=p7 lab=RDY}
 C {opin.sym} -400 280 0 0 {name=p8 lab=RDY_B}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=UV_OK}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -76,9 +77,9 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2270 -30 0 1 {name=l21 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 2230 0 0 0 {name=l22 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 2270 30 0 1 {name=l23 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2270 30 0 1 {name=l23 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2270 0 0 1 {name=l24 sig_type=std_logic lab=GND}
-T {NAND2 ENI input, below MN3} 2310 -60 0 0 0.2 0.2 {}
+T {NAND3 ENI input, below MN3} 2310 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MP3 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,3 +153,24 @@ C {capa.sym} 1050 700 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire loa
 C {lab_pin.sym} 1050 670 0 0 {name=l55 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1050 730 0 0 {name=l56 sig_type=std_logic lab=GND}
 T {wire load estimate} 1065 735 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MN6 L=0.5 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 1 {name=l_MN6_t sig_type=std_logic lab=X2}
+C {lab_pin.sym} 2680 0 0 0 {name=l_MN6_g sig_type=std_logic lab=UV_OK}
+C {lab_pin.sym} 2720 30 0 1 {name=l_MN6_b sig_type=std_logic lab=GND}
+C {lab_pin.sym} 2720 0 0 1 {name=l_MN6_w sig_type=std_logic lab=GND}
+T {NAND3 UV_OK input, below MN4} 2760 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 300 0 0 {name=MP6 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2720 270 0 1 {name=l_MP6_t sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 2680 300 0 0 {name=l_MP6_g sig_type=std_logic lab=UV_OK}
+C {lab_pin.sym} 2720 330 0 1 {name=l_MP6_b sig_type=std_logic lab=RDY_B}
+C {lab_pin.sym} 2720 300 0 1 {name=l_MP6_w sig_type=std_logic lab=VIN}
+T {NAND3 UV_OK input} 2760 260 0 0 0.2 0.2 {}
+C {capa.sym} 1200 700 0 0 {name=CW9 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1200 670 0 0 {name=l_cw9 sig_type=std_logic lab=UV_OK}
+C {lab_pin.sym} 1200 730 0 0 {name=l_cw9n sig_type=std_logic lab=GND}

@@ -34,5 +34,8 @@ T {RDY} 55 34 0 1 0.2 0.2 {}
 L 4 80 60 60 60 {}
 B 5 77.5 57.5 82.5 62.5 {name=RDY_B dir=out}
 T {RDY_B} 55 54 0 1 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=UV_OK dir=in}
+T {UV_OK} -55 74 0 0 0.2 0.2 {}
 T {@symname} -60 -45 0 0 0.2 0.2 {}
 T {@name} -60 105 0 0 0.2 0.2 {}

@@ -6,7 +6,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -10 60 -10 60 100 -60 100 -60 -10 {}
+P 4 5 -60 -10 60 -10 60 120 -60 120 -60 -10 {}
 L 4 -80 10 -60 10 {}
 T {REF} -55 4 0 0 0.15 0.15 {}
 L 4 -80 30 -60 30 {}
@@ -28,5 +28,8 @@ B 5 -82.5 47.5 -77.5 52.5 {name=IB dir=in}
 B 5 -82.5 7.5 -77.5 12.5 {name=REF dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=FB dir=in}
 B 5 77.5 27.5 82.5 32.5 {name=GATE dir=out}
+L 4 60 70 80 70 {}
+T {CX} 55 64 0 1 0.15 0.15 {}
+B 5 77.5 67.5 82.5 72.5 {name=CX dir=inout}
 T {@symname} -60 -30 0 0 0.2 0.2 {}
-T {@name} -60 105 0 0 0.2 0.2 {}
+T {@name} -60 125 0 0 0.2 0.2 {}

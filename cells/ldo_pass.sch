@@ -8,6 +8,7 @@ C {iopin.sym} -400 -200 0 0 {name=p1 lab=VIN}
 C {ipin.sym} -400 -160 0 0 {name=p2 lab=RDY}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=GATE}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=VOUT}
+C {iopin.sym} -400 -40 0 0 {name=p5 lab=CX}
 T {ldo_pass: PMOS pass device, Miller capacitor and the RDY clamp (R8, R9).} -400 -420 0 0 0.2 0.2 {}
 T {GND is not a pin: nothing here returns to ground.} -400 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPASS L=0.5 W=200 nf=10 mult=1
@@ -29,23 +30,18 @@ C {lab_pin.sym} 20 -230 0 1 {name=l7 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 sig_type=std_logic lab=VIN}
 T {clamp: RDY low pulls GATE to VIN (pass off); small, off-leakage pA} 60 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CC1 model=cap_mim_m3_1 W=43 L=43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=CZ}
-T {Cc 4 x 43x43 um2 cap_mim_m3_1 = 14.9 pF: UGF 0.6-1 kHz below gm_pass/Cout at 50 nA, 200 pF; 1.5 V of swing at 40 nA in 0.6 ms. c1 (bottom) on the Rz side} 660 -40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 -30 0 0 {name=l9 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 600 30 0 0 {name=l10 sig_type=std_logic lab=VOUT}
+T {Cc 4 x 43x43 um2 cap_mim_m3_1 = 14.9 pF from CX (the cascode source in ldo_ea) to VOUT: GATE carries no Miller charge. c1 (bottom) on VOUT; no Rz: the cascode feedback leaves no right-half-plane zero} 660 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CC2 model=cap_mim_m3_1 W=43 L=43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l11 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 800 30 0 0 {name=l12 sig_type=std_logic lab=CZ}
+C {lab_pin.sym} 800 -30 0 0 {name=l11 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 800 30 0 0 {name=l12 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=CC3 model=cap_mim_m3_1 W=43 L=43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l13 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1000 30 0 0 {name=l14 sig_type=std_logic lab=CZ}
+C {lab_pin.sym} 1000 -30 0 0 {name=l13 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 1000 30 0 0 {name=l14 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CC4 model=cap_mim_m3_1 W=43 L=43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=CZ}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 250 0 0 {name=RZ W=0.35 L=541 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 220 0 0 {name=l17 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} 600 280 0 0 {name=l18 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 580 250 0 0 {name=l19 sig_type=std_logic lab=VIN}
-T {Rz 4 MOhm (W 0.35, L 541) > 1/gm_pass (0.7 MOhm at 50 nA): the zero of Cc goes to the left half plane, +10 deg at no load; over an n-well at VIN (no GND here)} 660 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 -30 0 0 {name=l15 sig_type=std_logic lab=CX}
+C {lab_pin.sym} 1200 30 0 0 {name=l16 sig_type=std_logic lab=VOUT}
 C {capa.sym} -400 500 0 0 {name=Cw1
 m=1
 value=2f
@@ -67,12 +63,9 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} -240 470 0 0 {name=l24 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} -240 530 0 0 {name=l25 sig_type=std_logic lab=VIN}
-C {capa.sym} -160 500 0 0 {name=Cw4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -160 470 0 0 {name=l26 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} -160 530 0 0 {name=l27 sig_type=std_logic lab=VIN}
 T {wire load estimate (each Cw)} -400 550 0 0 0.2 0.2 {}
 T {(returned to VIN: this cell has no GND pin)} -400 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 250 0 0 {name=CG model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 220 0 0 {name=l_cg_t sig_type=std_logic lab=GATE}
+C {lab_pin.sym} 600 280 0 0 {name=l_cg_b sig_type=std_logic lab=VIN}
+T {CG 2 pF, GATE to VIN: damps the cascode's local loop (Cc, CX, GATE, pass, VOUT; +17 dB at 100 kHz without it, ss_cold, 1 uA, 100 pF) and holds GATE to VIN on line steps} 660 210 0 0 0.2 0.2 {}

@@ -19,5 +19,8 @@ B 5 77.5 7.5 82.5 12.5 {name=VIN dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=RDY dir=in}
 B 5 -82.5 7.5 -77.5 12.5 {name=GATE dir=in}
 B 5 77.5 27.5 82.5 32.5 {name=VOUT dir=inout}
+L 4 60 50 80 50 {}
+T {CX} 55 44 0 1 0.15 0.15 {}
+B 5 77.5 47.5 82.5 52.5 {name=CX dir=inout}
 T {@symname} -60 -30 0 0 0.2 0.2 {}
 T {@name} -60 65 0 0 0.2 0.2 {}

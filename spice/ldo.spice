@@ -22,13 +22,15 @@
 * Loop opened at FB: FBD is the divider tap, FBE the amplifier input. Loop benches join FBD and
 * FBE through their probe (voltage and current injection); ldo below ties them.
 .subckt ldo_open VIN GND RDY IB VREF VOUT PGS FBD FBE
-XEA   VIN GND RDY IB VREF FBE GATE ldo_ea
-XPASS VIN RDY GATE VOUT ldo_pass
+XEA   VIN GND RDY IB VREF FBE GATE CX ldo_ea
+XPASS VIN RDY GATE VOUT CX ldo_pass
 XDIV  VOUT FBD PGS GND ldo_div
 XCOUT VOUT GND cout_mos
 * wire load estimates on the nets between the blocks
-* GATE: ldo_ea output to the pass gate, the clamp and Cc, about 100 um of metal2
+* GATE: ldo_ea output to the pass gate and the clamp, about 100 um of metal2
 Cwg  GATE GND 10f
+* CX: the cascode source in ldo_ea to Cc, about 100 um
+Cwx  CX   GND 10f
 * FB: divider tap to the ldo_ea input, short
 Cwfd FBD  GND 3f
 Cwfe FBE  GND 3f

@@ -13,9 +13,10 @@
 *   FBD/FBE  the regulator loop at FB (divider tap / ldo_ea input)
 * stavreg closes both. Nothing ideal sits inside either.
 .subckt stavreg_open VIN GND EN VOUT PG VGA VGB FBD FBE
-Xen VIN GND EN REF_OK ENI EN_B RDY RDY_B en_buf
+Xen VIN GND EN REF_OK ENI EN_B RDY RDY_B UV_OK en_buf
 Xbgr VIN GND ENI EN_B VREF IB_EA IB_PG REF_OK VGA VGB bgr_open
 Xldo VIN GND RDY IB_EA VREF VOUT PGS FBD FBE ldo_open
+Xuv VIN GND ENI VREF UV_OK uvlo
 Xpg VIN GND RDY IB_PG PGS VREF PG pg_comp
 * estimated wire loads on the nets that run between the blocks (about 100 um each)
 Cw_vref VREF GND 10f
@@ -24,6 +25,7 @@ Cw_ibpg IB_PG GND 10f
 Cw_rdy RDY GND 10f
 Cw_refok REF_OK GND 5f
 Cw_pgs PGS GND 5f
+Cw_uvok UV_OK GND 5f
 .ends stavreg_open
 
 .subckt stavreg VIN GND EN VOUT PG

@@ -1,0 +1,26 @@
+v {xschem version=3.4.5 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -10 60 -10 60 100 -60 100 -60 -10 {}
+L 4 -80 10 -60 10 {}
+T {VIN} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=VIN dir=inout}
+L 4 -80 30 -60 30 {}
+T {GND} -55 24 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=GND dir=inout}
+L 4 -80 50 -60 50 {}
+T {ENI} -55 44 0 0 0.15 0.15 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=ENI dir=in}
+L 4 -80 70 -60 70 {}
+T {VREF} -55 64 0 0 0.15 0.15 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=VREF dir=in}
+L 4 60 90 80 90 {}
+T {UV_OK} 55 84 0 1 0.15 0.15 {}
+B 5 77.5 87.5 82.5 92.5 {name=UV_OK dir=out}
+T {@symname} -60 -30 0 0 0.2 0.2 {}
+T {@name} -60 105 0 0 0.2 0.2 {}

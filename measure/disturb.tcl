@@ -1,0 +1,140 @@
+# ---------------------------------------------------------------------------
+# disturb.tcl: VOUT and PG through line steps, brown-outs and shorts
+# ---------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] wave.tcl]
+
+namespace eval disturb {
+    variable fail_high 1e6
+    variable fail_low  0.0
+    variable vout_alive {0.873 0.927}
+    variable vref_alive {0.45 0.55}
+    variable vnom       0.9
+    variable pg_band    {0.765 0.99}
+}
+
+# ---- figures ----------------------------------------------------------------
+
+# time (s) in t1..t2 during which cond holds at both ends of a sample step
+proc disturb::time_true {xs flags t1 t2} {
+    set total 0.0
+    set xp ""
+    foreach x $xs f $flags {
+        if {$xp ne "" && $x > $t1 && $xp < $t2 && $f && $fp} {
+            set total [expr {$total + min($x, $t2) - max($xp, $t1)}]
+        }
+        set xp $x
+        set fp $f
+    }
+    return $total
+}
+
+proc disturb::measure {path {opts {}}} {
+    variable fail_high
+    variable fail_low
+    variable vout_alive
+    variable vref_alive
+    variable vnom
+    variable pg_band
+    if {![dict exists $opts alive]} {
+        error "give -alive T: the time at which the circuit must be regulating"
+    }
+    set want {time vin en vout pg vref}
+    if {[dict exists $opts iin]} {
+        lappend want iin
+    }
+    set w    [wave::load $path $want]
+    set xs   [wave::col $w time]
+    set vin  [wave::col $w vin]
+    set vout [wave::col $w vout]
+    set vref [wave::col $w vref]
+    set pgl  [wave::logic [wave::col $w pg] $vin]
+    set enl  [wave::logic [wave::col $w en] $vin]
+    set notes {}
+    set figs  [dict create]
+
+    # alive: regulating, reference in range and PG high before the disturbance
+    set ta [dict get $opts alive]
+    set why {}
+    foreach {name ys range} [list VOUT $vout $vout_alive VREF $vref $vref_alive] {
+        set v [wave::at $xs $ys $ta]
+        lassign $range lo hi
+        if {$v < $lo || $v > $hi} {
+            lappend why "$name is [wave::fmt $v] V at [wave::fmt $ta] s, outside $lo-$hi V"
+        }
+    }
+    if {[wave::at $xs $pgl $ta] <= 0} {
+        lappend why "PG is low at [wave::fmt $ta] s"
+    }
+    set dead [llength $why]
+    if {$dead} {
+        lappend notes "failing values: the circuit is not alive: [join $why {; }]"
+    }
+
+    # steps: extremes of VOUT
+    if {[dict exists $opts steps]} {
+        lassign [dict get $opts steps] t1 t2
+        lassign [wave::minmax $xs $vout $t1 $t2] lo hi
+        dict set figs vout_min_v [expr {$dead ? $fail_low : $lo}]
+        dict set figs vout_max_v [expr {$dead ? $fail_high : $hi}]
+    }
+
+    # ramps: worst error from 0.9 V, in %
+    if {[dict exists $opts ramps]} {
+        lassign [dict get $opts ramps] t1 t2
+        lassign [wave::minmax $xs $vout $t1 $t2] lo hi
+        set err [expr {100.0 * max($vnom - $lo, $hi - $vnom) / $vnom}]
+        dict set figs ramp_err_pct [expr {$dead ? $fail_high : $err}]
+    }
+
+    # PG falling edges while EN is high
+    if {[dict exists $opts pgfalls]} {
+        lassign [dict get $opts pgfalls] t1 t2
+        set n 0
+        foreach t [wave::crossings $xs $pgl 0.0 fall] {
+            if {$t >= $t1 && $t <= $t2 && [wave::at $xs $enl $t] > 0} {
+                incr n
+            }
+        }
+        dict set figs pg_falls [expr {$dead ? $fail_high : $n}]
+    }
+
+    # peak of VOUT after a return or a release
+    if {[dict exists $opts peak]} {
+        lassign [dict get $opts peak] t1 t2
+        lassign [wave::minmax $xs $vout $t1 $t2] lo hi
+        dict set figs vout_peak_v [expr {$dead ? $fail_high : $hi}]
+    }
+
+    # input current, mean and peak, in uA
+    if {[dict exists $opts iin]} {
+        lassign [dict get $opts iin] t1 t2
+        set iin [wave::col $w iin]
+        set mean [wave::mean $xs $iin $t1 $t2]
+        dict set figs iin_ua [expr {$dead ? $fail_high : 1e6 * $mean}]
+    }
+
+    # PG high while VOUT is outside 0.765-0.99 V, in us
+    if {[dict exists $opts pgbad]} {
+        lassign [dict get $opts pgbad] t1 t2
+        lassign $pg_band lo hi
+        set flags [lmap p $pgl v $vout {expr {$p > 0 && ($v < $lo || $v > $hi)}}]
+        set bad [time_true $xs $flags $t1 $t2]
+        dict set figs pg_bad_us [expr {$dead ? $fail_high : 1e6 * $bad}]
+    }
+
+    if {![dict size $figs]} {
+        error "no figure asked for: give -steps, -ramps, -pgfalls, -peak, -iin or -pgbad"
+    }
+    return [dict create figures $figs notes $notes]
+}
+
+# ---- command line -------------------------------------------------------------
+
+if {[file normalize [info script]] eq [file normalize $::argv0]} {
+    wave::main disturb.tcl {
+        set opts [wave::cli_args $argv disturb {-alive 1 -steps 2 -ramps 2 -pgfalls 2 -peak 2 \
+                                                -iin 2 -pgbad 2}]
+        disturb::measure [dict get $opts file] $opts
+    }
+}

@@ -9,8 +9,8 @@ C {opin.sym} -400 -160 0 0 {name=p2 lab=FB}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=PGS}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=GND}
 T {ldo_div: 18 MOhm res_xhigh_po divider (50 nA at 0.9 V). Units 2 MOhm (W 0.35, L 271).} -400 -420 0 0 0.2 0.2 {}
-T {VOUT - 3 units - Rb (0.889 MOhm) - PGS - Ra (1.190 MOhm) - FB - 4 units - R10 (1.922 MOhm) - GND.} -400 -400 0 0 0.2 0.2 {}
-T {FB/VOUT = 9.922/18 = 0.5512: 0.9 V at the typical corner with ldo_ea's systematic offset (-3.9 mV at FB, from its lvt mirror); PGS/VOUT = 11.11/18 = 0.5/0.81.} -400 -380 0 0 0.2 0.2 {}
+T {VOUT - 3 units - Rb (1.286 MOhm) - PGS - Ra (0.792 MOhm) - FB - 4 units - R10 (1.922 MOhm) - GND.} -400 -400 0 0 0.2 0.2 {}
+T {FB/VOUT = 9.922/18 = 0.5512: 0.9 V at the typical corner with ldo_ea's systematic offset (-3.9 mV at FB, from its lvt mirror); PGS/VOUT = 10.714/18 = 0.5/0.84: PG rises near 0.845 V, 3 sigma of its mismatch (9-10 mV) above 0.81 V (C5).} -400 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1 W=0.35 L=271 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=N1}
@@ -24,16 +24,16 @@ C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=R3 W=0.35 L=271 model=res_xhig
 C {lab_pin.sym} 300 -30 0 0 {name=l7 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 300 30 0 0 {name=l8 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 280 0 0 0 {name=l9 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 450 0 0 0 {name=R4 W=0.35 L=120.48 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 450 0 0 0 {name=R4 W=0.35 L=174.3 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 450 -30 0 0 {name=l10 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 450 30 0 0 {name=l11 sig_type=std_logic lab=PGS}
 C {lab_pin.sym} 430 0 0 0 {name=l12 sig_type=std_logic lab=GND}
-T {Rb: 0.889 MOhm (L in proportion)} 510 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 0 0 0 {name=R5 W=0.35 L=161.29 model=res_xhigh_po spiceprefix=X mult=1}
+T {Rb: 1.286 MOhm (L in proportion)} 510 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 0 0 0 {name=R5 W=0.35 L=107.3 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=PGS}
 C {lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 580 0 0 0 {name=l15 sig_type=std_logic lab=GND}
-T {Ra: 1.190 MOhm, PGS - FB} 660 -40 0 0 0.2 0.2 {}
+T {Ra: 0.792 MOhm, PGS - FB} 660 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 750 0 0 0 {name=R6 W=0.35 L=271 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 750 -30 0 0 {name=l16 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 750 30 0 0 {name=l17 sig_type=std_logic lab=N5}

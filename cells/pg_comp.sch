@@ -92,7 +92,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VIN}
 T {mirror of I(INP side) into OUTA, 1:1} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 300 0 0 {name=MPOH L=8 W=2 nf=1 mult=2
+C {sky130_fd_pr/pfet_01v8.sym} 450 300 0 0 {name=MPOH L=8 W=2 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -101,12 +101,12 @@ C {lab_pin.sym} 470 330 0 1 {name=l29 sig_type=std_logic lab=DH}
 C {lab_pin.sym} 430 300 0 0 {name=l30 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 470 270 0 1 {name=l31 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 470 300 0 1 {name=l32 sig_type=std_logic lab=VIN}
-T {HYSTERESIS: mult of MPOH = k = 2 (units as MPOA,} 510 240 0 0 0.2 0.2 {}
+T {HYSTERESIS: mult of MPOH = k = 5 (units as MPOA,} 510 240 0 0 0.2 0.2 {}
 T {same W: nA mirrors only match in one W bin).} 510 256 0 0 0.2 0.2 {}
 T {While PG is high MPOH adds k*I(INP side) to OUTA:} 510 272 0 0 0.2 0.2 {}
 T {PG falls at INP-INN = -n*VT*ln(1+k), n*VT = 32 mV} 510 288 0 0 0.2 0.2 {}
-T {at 27 C: k=2 gives -36 mV (VOUT 0.752 V);} 510 304 0 0 0.2 0.2 {}
-T {for VOUT 0.70 V (-68 mV) set k = 7 (-67 mV).} 510 320 0 0 0.2 0.2 {}
+T {k = 5: about -65 mV at INP, PG falls near VOUT 0.73 V} 510 304 0 0 0.2 0.2 {}
+T {(k = 2 left the fall at 0.773 V at mean + 3 sigma, C5)} 510 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MSH L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# disturb.tcl: VOUT and PG through line steps, brown-outs and shorts
+# disturb.tcl: VOUT and PG through supply and output disturbances
 # ---------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
@@ -123,8 +123,27 @@ proc disturb::measure {path {opts {}}} {
         dict set figs pg_bad_us [expr {$dead ? $fail_high : 1e6 * $bad}]
     }
 
+    # VOUT at PG's first falling and first rising edge
+    foreach {opt dir fig bad} [list pgfall fall vout_pg_fall_v $fail_high \
+                                    pgrise rise vout_pg_rise_v $fail_low] {
+        if {![dict exists $opts $opt]} {
+            continue
+        }
+        lassign [dict get $opts $opt] t1 t2
+        set ts [lmap t [wave::crossings $xs $pgl 0.0 $dir] {
+            expr {$t >= $t1 && $t <= $t2 ? $t : [continue]}
+        }]
+        if {![llength $ts]} {
+            lappend notes "failing $fig: PG has no $dir edge in [wave::fmt $t1] to [wave::fmt $t2] s"
+            dict set figs $fig $bad
+        } else {
+            dict set figs $fig [expr {$dead ? $bad : [wave::at $xs $vout [lindex $ts 0]]}]
+        }
+    }
+
     if {![dict size $figs]} {
-        error "no figure asked for: give -steps, -ramps, -pgfalls, -peak, -iin or -pgbad"
+        error "no figure asked for: give -steps, -ramps, -pgfalls, -peak, -iin, -pgbad,\
+               -pgfall or -pgrise"
     }
     return [dict create figures $figs notes $notes]
 }
@@ -134,7 +153,7 @@ proc disturb::measure {path {opts {}}} {
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main disturb.tcl {
         set opts [wave::cli_args $argv disturb {-alive 1 -steps 2 -ramps 2 -pgfalls 2 -peak 2 \
-                                                -iin 2 -pgbad 2}]
+                                                -iin 2 -pgbad 2 -pgfall 2 -pgrise 2}]
         disturb::measure [dict get $opts file] $opts
     }
 }

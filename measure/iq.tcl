@@ -2,6 +2,7 @@
 # R9, R10).
 #
 #   tclsh measure/iq.tcl ?FILE? ?-on_window T1 T2? ?-off_window T1 T2? ?-vdd V?
+#                        ?-pd_window T1 T2?
 #
 # FILE (default $SIGNOFF_DIR/iq.txt) holds the columns time iin en vout vref;
 # iin is the input current in A, positive into the IP. At least one window is
@@ -14,12 +15,15 @@
 #   off_na      the mean over the off window, in nA. The off window must lie
 #               entirely while EN is low (exit 1 otherwise: a bench error).
 #   vout_off_v  VOUT at the end of the off window.
+#   vout_pd_max_v  with -pd_window: the highest VOUT in T1..T2, the power-down
+#               kick after EN falls (review of the first circuit, C5).
 # Failing values (R10), with the reason on stderr: on_na = 1e6 unless VOUT
 # stays in 0.873-0.927 V and VREF in 0.45-0.55 V throughout the on window.
 # off_na = 1e6 and vout_off_v = 1e6 unless the circuit was alive when EN last
 # fell before the off window (VOUT and VREF in those ranges at that moment)
 # and, if an on window was given, in it: a dead circuit draws nothing and
-# leaves VOUT at 0, which says nothing of its shutdown.
+# leaves VOUT at 0, which says nothing of its shutdown. vout_pd_max_v = 1e6
+# under the same condition, judged when EN last fell before T2.
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
@@ -37,8 +41,9 @@ proc iq::measure {path {opts {}}} {
     variable vout_alive
     variable vref_alive
     variable vdd_default
-    if {![dict exists $opts on_window] && ![dict exists $opts off_window]} {
-        error "give -on_window T1 T2, -off_window T1 T2 or both"
+    if {![dict exists $opts on_window] && ![dict exists $opts off_window]
+        && ![dict exists $opts pd_window]} {
+        error "give -on_window T1 T2, -off_window T1 T2, -pd_window T1 T2 or several"
     }
     set w [wave::load $path {time iin en vout vref}]
     set xs [wave::col $w time]
@@ -123,12 +128,45 @@ proc iq::measure {path {opts {}}} {
             dict set figures vout_off_v [wave::at $xs $vout $t2]
         }
     }
+
+    if {[dict exists $opts pd_window]} {
+        lassign [dict get $opts pd_window] t1 t2
+        set en [wave::col $w en]
+        set falls [lmap t [wave::crossings $xs $en [expr {$vdd / 2.0}] fall] {
+            if {$t > $t2} break
+            set t
+        }]
+        set why {}
+        if {$dead} {
+            lappend why "the on window shows no live circuit"
+        }
+        if {![llength $falls]} {
+            lappend why "EN never falls before [wave::fmt $t2] s"
+        } else {
+            set tf [lindex $falls end]
+            foreach {name ys range} [list VOUT $vout $vout_alive VREF $vref $vref_alive] {
+                set v [wave::at $xs $ys $tf]
+                lassign $range rlo rhi
+                if {$v < $rlo || $v > $rhi} {
+                    lappend why "$name is [wave::fmt $v] V when EN falls at [wave::fmt $tf] s,\
+                                 outside $rlo-$rhi V"
+                }
+            }
+        }
+        lassign [wave::minmax $xs $vout $t1 $t2] lo hi
+        if {[llength $why]} {
+            lappend notes "failing vout_pd_max_v: [join $why {; }] (highest VOUT [wave::fmt $hi] V)"
+            dict set figures vout_pd_max_v $fail
+        } else {
+            dict set figures vout_pd_max_v $hi
+        }
+    }
     return [dict create figures $figures notes $notes]
 }
 
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main iq.tcl {
-        set opts [wave::cli_args $argv iq {-on_window 2 -off_window 2 -vdd 1}]
+        set opts [wave::cli_args $argv iq {-on_window 2 -off_window 2 -vdd 1 -pd_window 2}]
         iq::measure [dict get $opts file] $opts
     }
 }

@@ -2,7 +2,7 @@
 *
 * ldo_ea (REF = VREF, FB) -GATE-> ldo_pass (PMOS pass, Miller Cc + Rz, clamp on RDY low) -> VOUT
 * VOUT -> cout_mos (100 pF), ldo_div (18 MOhm: FB = 0.5512 VOUT, so that VOUT = 0.9 V at tt with
-* ldo_ea's systematic offset; PGS = VOUT * 0.5/0.81)
+* ldo_ea's systematic offset; PGS = VOUT * 0.5/0.84)
 *
 * The leaf subcircuits (ldo_ea, ldo_pass, ldo_div, cout_mos) are netlisted from cells/*.sch by the
 * build and are not included here.
@@ -17,7 +17,7 @@
 *   VIN   supply, 1.5-1.95 V          GND   ground / substrate
 *   RDY   CMOS at VIN, high = run      IB    about 10 nA sourced into the pin (bandgap copy)
 *   VREF  0.5 V, high impedance        VOUT  0.9 V, 0-1 uA
-*   PGS   VOUT * 0.5/0.81 for pg_comp
+*   PGS   VOUT * 0.5/0.84 for pg_comp
 
 * Loop opened at FB: FBD is the divider tap, FBE the amplifier input. Loop benches join FBD and
 * FBE through their probe (voltage and current injection); ldo below ties them.

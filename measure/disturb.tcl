@@ -15,13 +15,14 @@ namespace eval disturb {
 
 # ---- figures ----------------------------------------------------------------
 
-# time (s) in t1..t2 during which cond holds at both ends of a sample step
+# time (s) in t1..t2 during which a 0/1 flag holds: the trapezoid of the flag
 proc disturb::time_true {xs flags t1 t2} {
     set total 0.0
     set xp ""
     foreach x $xs f $flags {
-        if {$xp ne "" && $x > $t1 && $xp < $t2 && $f && $fp} {
-            set total [expr {$total + min($x, $t2) - max($xp, $t1)}]
+        if {$xp ne "" && $x > $t1 && $xp < $t2} {
+            set dt [expr {min($x, $t2) - max($xp, $t1)}]
+            set total [expr {$total + 0.5 * ($f + $fp) * $dt}]
         }
         set xp $x
         set fp $f

@@ -21,7 +21,7 @@ set cases [file join $here cases]
 foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_RAMP} {
     unset -nocomplain env($name)
 }
-foreach script {wave wakeup loop spread pg_seq iq startup} {
+foreach script {wave wakeup loop spread pg_seq iq startup disturb} {
     source [file join $root measure $script.tcl]
 }
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
@@ -595,7 +595,16 @@ test iq-6 {an off window while EN is high: a bench error} -body {
 
 test iq-7 {no window: a bench error} -body {
     list [catch {iq::measure [case iq_steps.txt] {}} msg] $msg
-} -result {1 {give -on_window T1 T2, -off_window T1 T2 or both}}
+} -result {1 {give -on_window T1 T2, -off_window T1 T2, -pd_window T1 T2 or several}}
+
+test iq-8 {power-down kick: the highest VOUT after EN falls is the 0.9 V it fell from} -body {
+    figs [iq::measure [case iq_steps.txt] {on_window {5e-3 9e-3} pd_window {10e-3 16e-3}}] \
+        vout_pd_max_v
+} -match near -result {{0.9 1e-9}}
+
+test iq-9 {power-down kick on a stuck reference: failing} -body {
+    figs [iq::measure [case iq_stuck.txt] {pd_window {10e-3 16e-3}}] vout_pd_max_v
+} -match near -result {{1e6 0}}
 
 test iq-cli-1 {command line: both windows} -body {
     set r [run iq.tcl [case iq_steps.txt] -on_window 5m 9m -off_window 15m 16m -vdd 1.8]
@@ -610,6 +619,82 @@ test iq-cli-2 {command line: stuck reference, failing values and reasons} -body 
 
 test iq-cli-3 {command line: a window beyond the data exits 1} -body {
     lrange [run iq.tcl [case iq_steps.txt] -on_window 5m 17m] 0 1
+} -result {1 {}}
+
+# ---- disturb.tcl --------------------------------------------------------------
+# disturb_*.txt: VIN 1.5 V with steps to 1.95 V over 4..5 ms, EN tied to VIN,
+# VREF 0.5 V. Extremes are corner points (exact); the trapezoid of a 0/1 flag
+# on a 1 us grid is exact where a level falls between samples, and counts half
+# a step where a sample lies on the level (disturb_bad's 0.99 V at 6.06 and
+# 6.14 ms): 165 + 80 - 1 us. iin: 5 uA over 6..8 ms, 1 uA after,
+# with a 10 ns step, mean over 6..10 ms exact to 1e-5 uA.
+
+set disturb_all {alive 3.99e-3 steps {4e-3 6e-3} ramps {6e-3 10e-3} pgfalls {3.99e-3 10e-3}
+                 peak {5e-3 10e-3} iin {6e-3 10e-3} pgbad {3.99e-3 10e-3}}
+
+test disturb-1 {line steps: extremes, ramp error 10 mV of 0.9 V, no PG fall, mean iin, no PG-bad time} -body {
+    figs [disturb::measure [case disturb_good.txt] $disturb_all] \
+        vout_min_v vout_max_v ramp_err_pct pg_falls vout_peak_v iin_ua pg_bad_us
+} -match near -result [list {0.87 1e-9} {0.92 1e-9} [list [expr {100 * 0.01 / 0.9}] 1e-6] {0 0} \
+                           {0.91 1e-9} {3.0 1e-5} {0 1e-9}]
+
+test disturb-2 {brown-out failure: 0.70 V and 1.05 V with PG high (165 + 80 - 2 x 0.5 us), one PG fall} -body {
+    figs [disturb::measure [case disturb_bad.txt] $disturb_all] \
+        vout_min_v pg_falls vout_peak_v pg_bad_us
+} -match near -result {{0.7 1e-9} {1 0} {1.05 1e-9} {244 1e-6}}
+
+test disturb-3 {PG's falling and rising points: VOUT 0.765 V and 0.84 V} -body {
+    figs [disturb::measure [case disturb_thr.txt] {alive 2.99e-3 pgfall {3e-3 5.2e-3}
+                                                   pgrise {5.2e-3 7.2e-3}}] \
+        vout_pg_fall_v vout_pg_rise_v
+} -match near -result {{0.765 1e-6} {0.84 1e-6}}
+
+test disturb-4 {no PG edge in the window: failing values} -body {
+    figs [disturb::measure [case disturb_good.txt] {alive 3.99e-3 pgfall {3e-3 5.2e-3}
+                                                    pgrise {5.2e-3 7.2e-3}}] \
+        vout_pg_fall_v vout_pg_rise_v
+} -result {1e6 0.0}
+
+test disturb-5 {reference stuck at 0.2 V: every figure failing} -body {
+    figs [disturb::measure [case disturb_dead.txt] $disturb_all] \
+        vout_min_v vout_max_v ramp_err_pct pg_falls vout_peak_v iin_ua pg_bad_us
+} -result {0.0 1000000.0 1000000.0 1000000.0 1000000.0 1000000.0 1000000.0}
+
+test disturb-6 {all zeros: every figure failing} -body {
+    figs [disturb::measure [case disturb_zeros.txt] $disturb_all] \
+        vout_min_v vout_max_v ramp_err_pct pg_falls vout_peak_v iin_ua pg_bad_us
+} -result {0.0 1000000.0 1000000.0 1000000.0 1000000.0 1000000.0 1000000.0}
+
+test disturb-7 {not regulating at the alive time (VOUT ramping): failing} -body {
+    figs [disturb::measure [case disturb_thr.txt] {alive 3.99e-3 pgfall {3e-3 5.2e-3}}] \
+        vout_pg_fall_v
+} -result {1000000.0}
+
+test disturb-8 {no -alive, or no figure asked for: a bench error} -body {
+    list [catch {disturb::measure [case disturb_good.txt] {steps {4e-3 6e-3}}} m1] \
+         [catch {disturb::measure [case disturb_good.txt] {alive 3.99e-3}} m2] \
+         [string match "give -alive*" $m1] [string match "no figure asked for*" $m2]
+} -result {1 1 1 1}
+
+test disturb-cli-1 {command line: figures in order, forms} -body {
+    set r [run disturb.tcl [case disturb_good.txt] -alive 3.99m -steps 4m 6m -pgbad 3.99m 10m]
+    list [lindex $r 0] [lindex $r 1] [form disturb.tcl $r]
+} -result [list 0 "vout_min_v = 0.87\nvout_max_v = 0.92\npg_bad_us = 0\n" ok]
+
+test disturb-cli-2 {command line: dead circuit, failing values with a reason} -body {
+    set r [run disturb.tcl [case disturb_dead.txt] -alive 3.99m -steps 4m 6m]
+    list [lindex $r 0] [lindex $r 1] [form disturb.tcl $r] \
+        [llength [split [string trim [lindex $r 2]] \n]]
+} -result [list 0 "vout_min_v = 0\nvout_max_v = 1e+06\n" ok 1]
+
+foreach {i file} {1 missing.txt 2 bad_no_pg.txt 3 bad_text.txt 4 bad_empty.txt} {
+    test disturb-cli-refuse-$i "command line: $file exits 1, nothing on stdout" -body {
+        lrange [run disturb.tcl [case $file] -alive 1m -steps 1m 2m] 0 1
+    } -result {1 {}}
+}
+
+test disturb-cli-3 {command line: a window beyond the data exits 1} -body {
+    lrange [run disturb.tcl [case disturb_good.txt] -alive 3.99m -steps 4m 12m] 0 1
 } -result {1 {}}
 
 # ---- startup.tcl --------------------------------------------------------------

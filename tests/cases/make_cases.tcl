@@ -428,6 +428,42 @@ startup_case startup_novout.txt {0 0  0.1 0  0.6 0.52  1.6 0.5  2.0 0.5  8.0 0.5
 write startup_zeros.txt {time vin vref vout} \
     [lmap t [grid [range 0 8e-3 0.5e-3]] {list $t 0 0 0}]
 
+# ---- disturb: time vin en vout pg vref iin --------------------------------
+# EN tied to VIN. VIN 1.5 V, steps to 1.95 V at 4 ms and back at 5 ms (10 us
+# edges). PG (at VIN) rises at 1 ms; VREF 0.5 V from 0.5 ms. 1 us grid from
+# 4 to 4.4 ms and 6 to 6.3 ms, 10 us grid elsewhere.
+
+proc disturb_case {name vout pg {vref 0.5} {iin {0 1e-6  10 1e-6}}} {
+    set vin {0 1.5  4.0 1.5  4.01 1.95  5.0 1.95  5.01 1.5  10 1.5}
+    set times [grid [range 0 10e-3 10e-6] [range 4e-3 4.4e-3 1e-6] [range 6e-3 6.3e-3 1e-6] \
+                   [corners [ms $vin]] [corners [ms $vout]] [corners [ms $pg]] [corners [ms $iin]]]
+    set vr [list 0 0  0.5 0  0.50001 $vref  10 $vref]
+    write $name {time vin en vout pg vref iin} [lmap t $times {
+        set v [pwl [ms $vin] $t]
+        list $t $v $v [pwl [ms $vout] $t] [expr {[pwl [ms $pg] $t] * $v}] [pwl [ms $vr] $t] \
+            [pwl [ms $iin] $t]
+    }]
+}
+# Good: +20 mV after the rise, -30 mV after the fall, a 10 mV hump over 6..10 ms;
+# iin 5 uA over 6..8 ms, 1 uA elsewhere.
+disturb_case disturb_good.txt \
+    {0 0  1.0 0.9  4.01 0.9  4.02 0.92  4.05 0.9  5.01 0.9  5.02 0.87  5.05 0.9
+     6.0 0.9  8.0 0.91  10.0 0.9} \
+    {0 0  1.0 0  1.00001 1  10 1} 0.5 {0 1e-6  6.0 1e-6  6.00001 5e-6  8.0 5e-6  8.00001 1e-6  10 1e-6}
+# Bad: VOUT to 0.70 V over 4.0..4.3 ms and to 1.05 V over 6.0..6.2 ms with PG
+# high; PG low 7.0..7.5 ms.
+disturb_case disturb_bad.txt \
+    {0 0  1.0 0.9  4.0 0.9  4.1 0.7  4.2 0.7  4.3 0.9  6.0 0.9  6.1 1.05  6.2 0.9  10 0.9} \
+    {0 0  1.0 0  1.00001 1  7.0 1  7.00001 0  7.5 0  7.50001 1  10 1}
+# Dead: VREF stuck at 0.2 V, VOUT at 0.36 V.
+disturb_case disturb_dead.txt {0 0  1.0 0.36  10 0.36} {0 0  10 0} 0.2
+# Threshold: VOUT 0.9 -> 0.7 V over 3..5 ms, back to 0.9 V over 5.2..7.2 ms;
+# PG falls at 4.35 ms (VOUT 0.765 V) and rises at 6.6 ms (VOUT 0.84 V).
+disturb_case disturb_thr.txt {0 0  1.0 0.9  3.0 0.9  5.0 0.7  5.2 0.7  7.2 0.9  10 0.9} \
+    {0 0  1.0 0  1.00001 1  4.35 1  4.35001 0  6.6 0  6.60001 1  10 1}
+write disturb_zeros.txt {time vin en vout pg vref iin} \
+    [lmap t [grid [range 0 10e-3 0.5e-3]] {list $t 0 0 0 0 0 0}]
+
 # ---- Files that reading must refuse, and one it must accept ---------------
 
 set good [list {0 1.8 0 0 0} {1e-3 1.8 1.8 0.5 0} {2e-3 1.8 1.8 0.9 1.8} {3e-3 1.8 1.8 0.9 1.8}]

@@ -76,7 +76,7 @@ EN high 1-10 ms; a 0.25 ms grid, 10 us over 15-16 ms; files end at 16 ms.
 
 | file | made | answer |
 |---|---|---|
-| iq_steps.txt | iin 1 nA, a 2 uA spike at 1-1.05 ms, 190 nA, a ramp 190 -> 210 nA over 4-10 ms, then 2 + 18 exp(-(t - 10 ms)/1 ms) nA; VOUT 0.9 V from 2.5 ms, then 0.9 exp(-(t - 10 ms)/2 ms); VREF 0.5 V 1.5-10 ms | on 5-9 ms: on_na 200; off 15-16 ms: off_na = 2 + 18 (e^-5 - e^-6) = 2.076664; vout_off_v = 0.9 e^-3 = 0.0448084; on window 2-9 ms: 1e6 (VOUT still rising); off window 9.5-10.5 ms: exit 1; off window 0.2-0.8 ms: 1e6 (EN never fell before it) |
+| iq_steps.txt | iin 1 nA, a 2 uA spike at 1-1.05 ms, 190 nA, a ramp 190 -> 210 nA over 4-10 ms, then 2 + 18 exp(-(t - 10 ms)/1 ms) nA; VOUT 0.9 V from 2.5 ms, then 0.9 exp(-(t - 10 ms)/2 ms); VREF 0.5 V 1.5-10 ms | on 5-9 ms: on_na 200; off 15-16 ms: off_na = 2 + 18 (e^-5 - e^-6) = 2.076664; vout_off_v = 0.9 e^-3 = 0.0448084; on window 2-9 ms: 1e6 (VOUT still rising); off window 9.5-10.5 ms: exit 1; off window 0.2-0.8 ms: 1e6 (EN never fell before it); pd window 10-16 ms: vout_pd_max_v 0.9 |
 | iq_stuck.txt | as steps, VREF 0.2 V, VOUT 0.36 V | on_na, off_na, vout_off_v 1e6 (off window alone too) |
 | iq_zeros.txt | all 0 but time | 1e6 |
 
@@ -107,3 +107,16 @@ All in the wakeup columns (time vin en vout pg) unless stated.
 | bad_no_pg.txt | time vin en vout | column 'pg' absent |
 | bad_all_zero.txt | every field 0, time too | scale does not advance |
 | ok_breakpoint.txt | time y: (0,0) (1,1) (1,2) (2,3) | accepted; y(0.5) = 0.5, y(1) = 2 (the later sample), y(1.5) = 2.5, mean over 0-2 = 1.5 |
+
+## disturb.tcl (time vin en vout pg vref iin; EN tied to VIN; VREF 0.5 V from 0.5 ms)
+
+VIN 1.5 V, 1.95 V over 4.01..5.0 ms (10 us edges). 10 us grid, 1 us from 4 to
+4.4 ms and from 6 to 6.3 ms; every corner is a sample.
+
+| file | made | answer |
+|---|---|---|
+| disturb_good.txt | VOUT 0.9 V with 0.92 V at 4.02 ms, 0.87 V at 5.02 ms, 0.91 V at 8 ms; PG high from 1 ms; iin 5 uA over 6..8 ms, 1 uA elsewhere | steps 4..6 ms: 0.87 / 0.92 V; ramp error 6..10 ms 1.1111 %; no PG fall; peak 5..10 ms 0.91 V; iin 6..10 ms 3 uA; pg_bad_us 0; no PG edge for -pgfall/-pgrise: 1e6 / 0 |
+| disturb_bad.txt | VOUT to 0.70 V (4.1..4.2 ms) and 1.05 V (6.1 ms) with PG high; PG low 7.0..7.5 ms | pg_bad_us 244 (165 below 0.765 V, 80 above 0.99 V less half a step at each of the two samples on 0.99 V); pg_falls 1; peak 1.05 V |
+| disturb_dead.txt | VREF 0.2 V, VOUT 0.36 V, PG low | every figure failing (0 for minimum rows, 1e6 for maximum rows) |
+| disturb_thr.txt | VOUT 0.9 -> 0.7 V over 3..5 ms, back over 5.2..7.2 ms; PG falls at 4.35 ms, rises at 6.6 ms | vout_pg_fall_v 0.765 V, vout_pg_rise_v 0.84 V (-alive 2.99 ms); with -alive 3.99 ms not alive: failing |
+| disturb_zeros.txt | all columns 0 but time | every figure failing |

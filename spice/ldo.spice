@@ -1,16 +1,17 @@
 * ldo.spice -- capless 0.9 V regulator of stavreg (sky130A)
 *
-* ldo_ea (REF = VREF, FB) -GATE-> ldo_pass (PMOS pass, Miller Cc + Rz, clamp on RDY low) -> VOUT
+* ldo_ea (REF = VREF, FB) -GATE-> ldo_pass (PMOS pass, clamp on RDY low) -> VOUT; Cc from VOUT to CX
 * VOUT -> cout_mos (100 pF), ldo_div (18 MOhm: FB = 0.5512 VOUT, so that VOUT = 0.9 V at tt with
 * ldo_ea's systematic offset; PGS = VOUT * 0.5/0.84)
 *
 * The leaf subcircuits (ldo_ea, ldo_pass, ldo_div, cout_mos) are netlisted from cells/*.sch by the
 * build and are not included here.
 *
-* Loop: Miller splitting. Dominant pole at GATE (Cc = 14.9 pF), output pole gm_pass / C_out
-* (worst at no load: 50 nA of divider current, gm_pass about 1.4 uS, 200 pF). ldo_ea's Gm is
-* held to 0.15-0.18 uS by source degeneration (R5), so the crossover stays at 0.6-1.1 kHz,
-* below the output pole; Rz (4 MOhm) puts the zero of Cc in the left half plane.
+* Loop: cascode (Ahuja) compensation. Cc = 14.9 pF returns from VOUT to CX, the source of
+* ldo_ea's output cascode, so its current reaches GATE through the cascode: pole splitting as
+* with a Miller capacitor, no right-half-plane zero (no Rz), and GATE carries no Miller charge:
+* with CG (2 pF to VIN) it follows VIN on line steps in both directions. ldo_ea's Gm is held to
+* 0.15-0.18 uS by source degeneration (R5): crossover 0.75-1.2 kHz, 76-89 deg.
 * FB rising raises GATE and lowers the pass current: negative feedback.
 *
 * Ports

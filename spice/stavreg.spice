@@ -1,6 +1,7 @@
 * stavreg: always-on 0.5 V reference and capless 0.9 V LDO, the top level.
 * Hand-written level above the xschem leaf cells (netlisted by the build into build/cells/).
-*   en_buf  : EN -> ENI, EN_B, RDY = ENI and REF_OK, RDY_B
+*   en_buf  : EN -> ENI, EN_B, RDY = ENI and REF_OK and UV_OK, RDY_B
+*   uvlo    : UV_OK while VIN is above 1.385 V (rising) / 1.32 V (falling)
 *   bgr     : nanoamp current-mode bandgap, VREF = 0.5 V, bias copies IB_EA, IB_PG, REF_OK
 *   ldo     : ldo_ea + ldo_pass + ldo_div + cout_mos, VOUT = 0.9 V, PGS tap for power-good
 *   pg_comp : PGS against VREF, hysteresis, AND RDY AND a delay after RDY -> PG

@@ -17,7 +17,8 @@ the Verilog-A model is not written yet (see "Open items").
           VIN (1.5-1.95 V)
            |
  EN ->[en_buf]-- ENI, EN_B ----------------------+
-           |   RDY = ENI and REF_OK               |
+           |   RDY = ENI and REF_OK and UV_OK     |
+           |   uvlo: UV_OK while VIN > 1.385 V (rising) / 1.32 V (falling)
            |                                      v
            |        +------------------ bgr ---------------------------+
            |        | bgr_startup: kick NK (through RK) from VG into VA |
@@ -27,15 +28,15 @@ the Verilog-A model is not written yet (see "Open items").
            |        | bgr_amp: VA, VB -> VG, tail from the core (IB_AMP)|
            |        +---------------------------------------------------+
            |
-           |   ldo: ldo_ea (REF = VREF, FB; tail on RDY; ramp feed-forward)
-           |          -- GATE --> ldo_pass (PMOS 200/0.5, Cc 15 pF + Rz, clamp on RDY) --> VOUT 0.9 V
+           |   ldo: ldo_ea (REF = VREF, FB; tail on RDY; cascoded output CX; current limit)
+           |          -- GATE --> ldo_pass (PMOS 200/0.5, Cc 15 pF CX to VOUT, CG 2 pF, clamp on RDY) --> VOUT 0.9 V
            |        VOUT -> cout_mos (100 pF), ldo_div (18 MOhm: FB, PGS)
            |
            |   pg_comp: PGS against VREF, hysteresis, and RDY, and 1 ms after RDY --> PG
           GND
 ```
 
-Leaf cells are xschem schematics in `cells/` (en_buf, bgr_core, bgr_amp, bgr_startup, ldo_ea,
+Leaf cells are xschem schematics in `cells/` (en_buf, uvlo, bgr_core, bgr_amp, bgr_startup, ldo_ea,
 ldo_pass, ldo_div, cout_mos, pg_comp); the levels above are hand-written SPICE in `spice/`
 (bgr.spice, ldo.spice, stavreg.spice). The schematics were first laid out (devices with a label
 on each pin, no drawn wires) by scratch scripts that are not part of the project; they are the

@@ -80,6 +80,55 @@ the sign-off bench.
     fix: nodes hold about 0.3 V of charge after a power cycle, seen as "high" against VIN/2 while
     VIN is 0.5 V; the measurement now calls every level low under 0.7 V of supply.
 
+## Regulator transients (review of the first circuit, C1-C5)
+
+16. **VOUT left its window on 10 us line steps.** line_step, tt, 1 uA, 200 pF, first circuit:
+    VOUT 0.578 V after 1.95 -> 1.5 V and 1.041 V after 1.5 -> 1.95 V, PG low. Cause: Cc tied GATE
+    to VOUT, so GATE moved only at ldo_ea's 40 nA / 15 pF; the MF/MFO feed-forward acted on rising
+    VIN only. Fix: cascode (Ahuja) compensation: MC1/MC2 cascode the pair's drains and Cc returns
+    to CX, the source of MC1, so GATE carries no Miller charge and its own capacitance (mostly to
+    VIN) carries it with VIN both ways; the feed-forward was removed. Same bench: 0.893-0.914 V.
+17. **Rz with the cascode: three 0 dB crossings.** ldo_loop, tt, from a settled state: with the
+    4 MOhm Rz kept in series with Cc the loop peaked at -2.9 dB near 17 kHz and crossed 0 dB three
+    times (1.0, 12.8, 16.7 kHz). Rz raised the impedance in the Cc branch above 1/gm of the
+    cascode. Fix: Rz removed (the cascode leaves no right-half-plane zero): 87.8 deg, one crossing.
+18. **A local loop peaked at +17 dB near 100 kHz.** ldo_loop, ss_cold, 1 uA, 100 pF, from a
+    settled state: the loop Cc - CX - MC1 - GATE - pass - VOUT - Cc had its crossover near the pole
+    of CX (gm of MC1 at 20 nA over about 0.1 pF), with only GATE's 0.8 pF against it. Fix: CG,
+    2 pF MIM from GATE to VIN, which slows that loop below the CX pole: the peak fell to -16 dB or
+    lower at every corner and load, main margins 76.7-88.7 deg.
+19. **The lock-out failed open at VIN = 0.8 V.** brownout, ff_hot, dip to 0.8 V: PG stayed high
+    for 1.99 ms with VOUT at 0.55 V. The first uvlo comparator took its tail from a copy of the
+    core current, which vanished at 0.8 V; the pair then pulled OA low ("good"), and REF_OK stayed
+    high. Fix: the comparator is biased from VIN through 100 MOhm into a diode (4-14 nA over
+    0.8-1.95 V) and its load is lvt, so it still sees TAP < VREF at 0.8 V: pg_bad_us 0 (ff_hot)
+    and 19 us (ss_cold).
+20. **The short drew milliamps and the return from a dip overshot.** short and brownout, tt,
+    first circuit: 8.2 mA through the 1 ohm short; VOUT 1.035 V after a dip to 1.0 V (PG high at
+    0.73 V during it). Fix: a current limit in ldo_ea (MSN senses 1/1000 of the pass current;
+    above 10 nA the excess is turned round by MYD/MY/MPD and MPU lifts GATE), and uvlo drops RDY
+    below 1.32 V so recovery runs through the soft start: 7.0-7.5 uA during the short, peaks
+    at the regulated value.
+21. **PG's points missed under mismatch (attempt 1 of the C5 row).** pg_thr, tt, 30 samples:
+    rising point mean - 3 sigma 0.7875 V (row: >= 0.81 V), falling point mean + 3 sigma 0.7730 V
+    (must stay <= 0.765 V); sigma 9-10 mV of VOUT, twice the 4.3 mV of the block run, because the
+    whole-circuit run adds the reference's own mismatch to pg_comp's. Cause: with PGS = VOUT x
+    0.5/0.81 and k = 2 the points sat at 0.815 and 0.745 V, 70 mV apart, where 6 sigma each side
+    needs about 110 mV.
+22. **Attempt 2: k = 4, PGS tap for 0.835 V.** pg_thr, nominal only: 0.841 / 0.739 V at tt
+    (0.844 / 0.749 V at ss_cold); with sigma 9.5 mV the falling point would sit about 0.768 V at
+    mean + 3 sigma. Not enough gap.
+23. **Attempt 3: k = 5, PGS tap for 0.84 V (met).** pg_thr, tt, 30 samples: rising point
+    mean - 3 sigma 0.8169 V, falling point mean + 3 sigma 0.7620 V; nominal 0.846 / 0.733 V.
+24. **pg_seq's 100 ms ramp took 150 s at ss_cold.** Its 5 us output step also capped ngspice's
+    internal step (tmax defaults to the smaller of tstep and a fiftieth of the run). Fix: tmax
+    20 us: 75 s, figures equal to 0.1 mV; 50 us gave a false VOUT of -0.83 V at a PG edge.
+25. **ldo_loop's operating point is false with the new cells.** ldo_loop and psrr, most corners:
+    the four-node .nodeset lands on VOUT = 0 V with ldo_ea's tail node at -0.98 V (a false
+    solution of res_xhigh_po). The margins in the report come from a scratch run of the same deck
+    with .nodeset lines written (wrnodev) from an 8 ms transient of that deck; the bench itself
+    belongs to the coordinator's .nodeset work.
+
 ## From the block designs (first cuts)
 
 - ldo_pass: xschem exited 10 on the netlist: the symbol's VOUT pin was `out` and the schematic's

@@ -129,6 +129,12 @@ the sign-off bench.
     with .nodeset lines written (wrnodev) from an 8 ms transient of that deck; the bench itself
     belongs to the coordinator's .nodeset work.
 
+26. **A resistor-fed tail left the lock-out dead.** iq and brownout, tt, ff_hot, ss_cold, scratch
+    change to save the bias diode's 13 nA: the 100 MOhm chain was tied from VIN into the pair's
+    common source, but an NMOS pair needs its tail current drawn to ground; the common source sat
+    at 1.37 V, both pair devices were off, UV_OK stayed low and the regulator never started.
+    Reverted to the diode and its 1:1 tail copy.
+
 ## From the block designs (first cuts)
 
 - ldo_pass: xschem exited 10 on the netlist: the symbol's VOUT pin was `out` and the schematic's

@@ -120,9 +120,14 @@ the sign-off bench.
     mean + 3 sigma. Not enough gap.
 23. **Attempt 3: k = 5, PGS tap for 0.84 V (met).** pg_thr, tt, 30 samples: rising point
     mean - 3 sigma 0.8169 V, falling point mean + 3 sigma 0.7620 V; nominal 0.846 / 0.733 V.
-24. **pg_seq's 100 ms ramp took 150 s at ss_cold.** Its 5 us output step also capped ngspice's
-    internal step (tmax defaults to the smaller of tstep and a fiftieth of the run). Fix: tmax
-    20 us: 75 s, figures equal to 0.1 mV; 50 us gave a false VOUT of -0.83 V at a PG edge.
+24. **pg_seq's 100 ms ramp took 150 s at ss_cold, and larger steps broke the run.** Its 5 us
+    output step also capped ngspice's internal step (tmax defaults to the smaller of tstep and a
+    fiftieth of the run). tmax 20 us halved the time with equal figures at ss_cold, 100 pF, but at
+    ff_hot with 200 pF VOUT went to 2.35 V (above VIN) after the re-enable at 12.3 ms and to -57 V
+    later: a false solution, not the circuit, and PG never rose again (pg_rises_long_min 0);
+    50 us gave VOUT -0.83 V at a PG edge at ss_cold. Fix: pg_seq keeps 5 us steps and ends with
+    the 100 us ramp (77 ms); the 100 ms ramp is its own bench, pg_ramp, whose only events are the
+    ramp, the soft start and PG's delay, at tmax 20 us.
 25. **ldo_loop's operating point is false with the new cells.** ldo_loop and psrr, most corners:
     the four-node .nodeset lands on VOUT = 0 V with ldo_ea's tail node at -0.98 V (a false
     solution of res_xhigh_po). The margins in the report come from a scratch run of the same deck

@@ -8,8 +8,8 @@
 .include $ROOT/spice/stavreg.spice
 .include $ROOT/benches/wake_load.inc
 
-* ---- supply: up in 10 us, down to {vdip} at 4 ms for 2 ms, 10 us edges
-Vsup   VSUP  0    pwl(0 0  10u {vdd}  4m {vdd}  4.01m {vdip}  6.01m {vdip}  6.02m {vdd})
+* ---- supply: up in 10 us, down to {vdip} at 3 ms for 2 ms, 10 us edges
+Vsup   VSUP  0    pwl(0 0  10u {vdd}  3m {vdd}  3.01m {vdip}  5.01m {vdip}  5.02m {vdd})
 Rsup   VSUP  VIN  10
 Ren    VIN   EN   1k
 
@@ -23,7 +23,7 @@ Cpg    PG    0    5f
 
 .control
 set num_threads=1
-tran 2u 10m uic
+tran 2u 8m uic
 let vin  = v(vin)
 let iin  = -i(vsup)
 let en   = v(en)

@@ -1,16 +1,16 @@
 * ---------------------------------------------------------------------------
 * line_step: VIN steps and ramps inside 1.5-1.95 V while regulating
 * ---------------------------------------------------------------------------
-* The run writes line_step.txt for measure/line_step.tcl.
+* The run writes line_step.txt for measure/disturb.tcl.
 .param iload=1u cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
 .include $ROOT/benches/wake_load.inc
 
-* ---- supply: steps with 10 us edges at 4 and 5 ms, ramps of 2.5 ms from 6 and 9 ms
-Vsup   VSUP  0    pwl(0 0  10u 1.5  4m 1.5  4.01m 1.95  5m 1.95  5.01m 1.5
-+                     6m 1.5  8.5m 1.95  9m 1.95  11.5m 1.5)
+* ---- supply: steps with 10 us edges at 3 and 4 ms, ramps of 2.5 ms from 5 and 8 ms
+Vsup   VSUP  0    pwl(0 0  10u 1.5  3m 1.5  3.01m 1.95  4m 1.95  4.01m 1.5
++                     5m 1.5  7.5m 1.95  8m 1.95  10.5m 1.5)
 Rsup   VSUP  VIN  10
 
 * ---- enable at 0.1 ms, 10 ns edge, through 1 kOhm; it follows VIN
@@ -28,7 +28,7 @@ Cpg    PG    0    5f
 
 .control
 set num_threads=1
-tran 2u 12m uic
+tran 2u 11m uic
 let vin  = v(vin)
 let en   = v(en)
 let vout = v(vout)

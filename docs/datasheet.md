@@ -133,8 +133,9 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
   (pg_ramp); a coarse VIN detector in uvlo, or REF_OK waiting for VREF, would remove it.
 - PG's fall after a hard short takes 38-46 us (short bench; limit 50 us): pg_comp's 5 nA
   comparator against the k = 5 hysteresis current.
-- Load step 0 -> 1 uA: VOUT dips to 0.848 V; after a 0.7 ms no-load pulse the next step dips to
-  0.782 V (pg_dist), about 40 mV above PG's falling point.
+- Load steps in pg_dist (200 pF, step 0 -> 1 uA, then a 0.7 ms no-load pulse): VOUT dips to
+  0.851-0.856 V and rises to 0.942-0.962 V when the load is released (worst ss_cold); no row
+  holds the release yet. PG stays high (its falling point is about 0.733 V).
 - ngspice facts that shape the benches: res_xhigh_po has no temperature coefficient in ngspice
   (vref_temp restores it; the other benches see bias currents 6 % low at 0 C and 11 % high at
   70 C against silicon), and it admits false operating points, so transient benches start from a

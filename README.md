@@ -120,15 +120,20 @@ fault about 3 min more (signoff reruns a clean copy of the spec beside the patch
 | function | whole circuit, EN at 0.1 ms, 1 uA, 10 ms | 8.6 | 3 |
 | regulation | VOUT at 0 and 1 uA, 10 ms | 8.6 | 42 (12 + 30 mismatch samples) |
 | wakeup | EN edge, 30 ms | 9.4 | 6 |
-| iq | enabled, then 12 ms off, 22 ms | 8.6 (tt: no row at ss_cold) | 2 |
+| iq | enabled, then 12 ms off, 22 ms; power-down kick | 8.6 | 6 (3 corners x cext 0/100p) |
 | ldo_loop | operating point and two AC runs (Tian) | 4.8 | 12 |
 | psrr | operating point and AC | 3.3 | 6 |
 | bgr_loop | operating point and two AC runs | 4.6 | 3 |
 | startup | VIN ramp, 15 ms | 5.8 | 6 |
-| pg_seq | ramps, re-enables, glitches, 69 ms | 33.6 | 6 |
+| pg_seq | ramps of 1 us, 100 us, 10 ms, re-enables, glitches, 77 ms | 89 (2 runs at once) | 6 |
+| pg_ramp | 100 ms VIN ramp, EN tied to VIN, 106 ms | 78 (2 runs at once) | 6 |
+| line_step | VIN 1.5 <-> 1.95 V steps (10 us) and 2.5 ms ramps, 11 ms | 25 (2 runs at once) | 12 |
+| brownout | VIN dips to 1.4/1.2/1.0/0.8 V for 2 ms, 8 ms | 23 (2 runs at once) | 24 |
+| short | VOUT to ground through 1 ohm for 2 ms, 8 ms | 19 | 6 |
+| pg_thr | VOUT forced down and up at 0.1 V/ms, 7.5 ms | 18 | 36 (6 + 30 mismatch samples) |
 | pg_dist | VIN dip, load pulse, pull-down, 45 ms | 14.1 | 6 |
 | vref_temp | bandgap, 5 temperatures x corrected and plain | 5.9 | 60 (20 samples x 3 corners) |
-| **total** | | | **152** |
+| **total** | | | **240** (the new rows' seconds were timed two runs at a time, beside other work, through `signoff sim`) |
 
 ## Tree
 

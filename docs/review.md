@@ -20,3 +20,17 @@ schematic named in the README; what is not built is in signoff/pending under the
 | R11 CI time | longer res_xhigh_po segments, five temperatures, settled transients of 10-45 ms | the README's table of seconds per bench at ss_cold and the runs CI makes | done: 152 runs, about 3 min for signoff's spec check on 8 cores |
 | suspicion: GATE below 0.5 V at ss_cold, 1 uA | pass device pfet_01v8 200/0.5 | the LDO block run at ss_cold: GATE 0.655 V (block run, ideal 0.5 V reference); not a row yet | held in the block run |
 | suspicion: VREF overshoot on the 1 us ramp | kick 0.42/8, REF_OK delay | startup prints vref_max_v at every corner (0.5-0.86 V) | VREF overshoots; VOUT does not (vout_max_startup) |
+
+## Review of the first circuit (C1-C5)
+
+Figures from `signoff sim` runs of each bench at tt, ss_cold and ff_hot on the schematic (branch
+repair), not from a whole `signoff run`.
+
+| finding | what the project does | test or run | state |
+|---|---|---|---|
+| C1 line steps throw VOUT out and drop PG | cascode compensation (Cc to CX, the source of ldo_ea's output cascode MC1), CG 2 pF GATE to VIN; the ramp feed-forward removed | rows line_step_vout_min/max, line_ramp_error, line_pg_hold (line_step: 1.5 <-> 1.95 V, 10 us edges and 2.5 ms ramps, 0/1 uA, 100/200 pF) | met: VOUT 0.8887-0.9185 V, ramp error 1.09 % worst, no PG fall |
+| C2 brown-out and short | uvlo cell (UV_OK into RDY, 1.385/1.32 V, biased from VIN); current limit in ldo_ea (replica sense MSN, 20 nA x 1000) | rows brownout_peak, brownout_pg_bad (dips to 1.4/1.2/1.0/0.8 V), short_current, short_peak, short_pg_bad | met: peak 0.912 V, pg_bad 20.6 us; short 6.70-6.81 uA, peak 0.956 V, pg_bad 46.1 us (limit 50) |
+| C3 PG below 0.81 V on a slow ramp | uvlo holds RDY until VIN > 1.385 V | pg_seq with a 100 us ramp; pg_ramp (100 ms ramp) rows pg_ramp_vout_at_rise, pg_ramp_rises, pg_ramp_rises_min | met: PG rises at VOUT 0.851 V or more (pg_seq), 0.850 V or more (pg_ramp); RDY pulses near VIN = 0.75 V on the slow ramp (pending uvlo-low-vin) |
+| C4 false operating points at crossings | not this branch (the coordinator's .nodeset from a settled transient) | ldo_loop and psrr from a settled state (scratch): 76.7-88.7 deg, 65.6-70.1 dB | the benches' own operating point is false with the new cells (pending) |
+| C5 power-down kick | Cc no longer on GATE: the clamp lifting GATE kicks nothing | row vout_max_powerdown (iq, 100/200 pF, every corner) | met: 0.908 V worst (the regulated value) |
+| C5 PG under mismatch | PGS tap for 0.84 V, hysteresis k = 5 | pg_thr rows pg_threshold_rise/fall and their 30-sample 3-sigma rows at tt | met: rise mean - 3 sigma 0.8169 V, fall mean + 3 sigma 0.7620 V (sigma 9-10 mV, the reference's mismatch included) |

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* brownout: VIN dips to {vdip} for 2 ms with EN tied to VIN
+* brownout: VIN dips for 2 ms, EN tied to VIN
 * ---------------------------------------------------------------------------
 * The run writes brownout.txt for measure/disturb.tcl.
 .param iload=1u cext=100p vdip=1.0

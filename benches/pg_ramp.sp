@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* pg_ramp: power-good on a 100 ms VIN ramp with EN tied to VIN
+* pg_ramp: PG on a 100 ms VIN ramp
 * ---------------------------------------------------------------------------
 * The run writes pg_ramp.txt for measure/pg_seq.tcl.
 .param iload=1u cext=100p

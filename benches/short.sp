@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* short: VOUT shorted to ground through 1 ohm for 2 ms, then released
+* short: VOUT shorted through 1 ohm for 2 ms
 * ---------------------------------------------------------------------------
 * The run writes short.txt for measure/disturb.tcl.
 .param iload=1u cext=100p

@@ -128,9 +128,11 @@ the sign-off bench.
     50 us gave VOUT -0.83 V at a PG edge at ss_cold. Fix: pg_seq keeps 5 us steps and ends with
     the 100 us ramp (77 ms); the 100 ms ramp is its own bench, pg_ramp, whose only events are the
     ramp, the soft start and PG's delay, at tmax 20 us.
-25. **ldo_loop's operating point is false with the new cells.** ldo_loop and psrr, most corners:
+25. **The AC benches' operating points are false with the new cells.** ldo_loop, psrr and
+    bgr_loop, most corners:
     the four-node .nodeset lands on VOUT = 0 V with ldo_ea's tail node at -0.98 V (a false
-    solution of res_xhigh_po). The margins in the report come from a scratch run of the same deck
+    solution of res_xhigh_po); bgr_loop finds VREF at 0.01-0.12 V. The figures in the report
+    (ldo 76.7-88.7 deg, rejection 65.6-70.1 dB, bandgap 79.4-80.1 deg) come from a scratch run of the same deck
     with .nodeset lines written (wrnodev) from an 8 ms transient of that deck; the bench itself
     belongs to the coordinator's .nodeset work.
 

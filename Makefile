@@ -67,7 +67,7 @@ plots: netlist
 
 # ---- crossings: outside CI, each block's short benches at the ranges' crossings ---------------
 XCORNERS := sf_27,fs_27,ss_hot_low,ff_cold_high,tt_hot_1v5,ss_cold_low
-XBENCHES := function regulation wakeup ldo_loop bgr_loop psrr startup
+XBENCHES := function regulation wakeup ldo_loop bgr_loop psrr startup line_step brownout short
 crossings: netlist layout
 	signoff sim benches/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 --out build/crossings/corners
 	signoff sim benches/crossings.toml regulation --corner ss_cold,ff_hot --samples 30 --out build/crossings/mismatch
@@ -76,7 +76,8 @@ crossings: netlist layout
 
 # ---- r10: outside CI, every bench at tt on a copy whose core never starts ------------------------
 # (tests/faults/start_enable_polarity.patch); each guarded figure must read as failing
-R10BENCHES := function regulation wakeup iq ldo_loop psrr bgr_loop startup pg_seq pg_dist reenable vin_min
+R10BENCHES := function regulation wakeup iq ldo_loop psrr bgr_loop startup pg_seq pg_dist reenable vin_min \
+              line_step brownout short pg_thr pg_ramp startup_bgr
 r10:
 	rm -rf build/r10 && mkdir -p build/r10/tree
 	git ls-files | tar -cf - -T - | tar -xf - -C build/r10/tree

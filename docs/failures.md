@@ -133,8 +133,10 @@ the sign-off bench.
     the four-node .nodeset lands on VOUT = 0 V with ldo_ea's tail node at -0.98 V (a false
     solution of res_xhigh_po); bgr_loop finds VREF at 0.01-0.12 V. The figures in the report
     (ldo 76.7-88.7 deg, rejection 65.6-70.1 dB, bandgap 79.4-80.1 deg) come from a scratch run of the same deck
-    with .nodeset lines written (wrnodev) from an 8 ms transient of that deck; the bench itself
-    belongs to the coordinator's .nodeset work.
+    with .nodeset lines written (wrnodev) from an 8 ms transient of that deck. Fix (on main): the
+    three decks take their operating point from ngspice's transient operating point (`optran 0 0
+    0 20u 15m 0`: 15 ms from every node at 0 V, the sources at full value), with no .nodeset; at
+    tt, ss_cold and ff_hot on the merged circuit: 76.8-88.8 deg, 58.4-62.0 dB, 81.8-83.8 deg.
 
 26. **A resistor-fed tail left the lock-out dead.** iq and brownout, tt, ff_hot, ss_cold, scratch
     change to save the bias diode's 13 nA: the 100 MOhm chain was tied from VIN into the pair's
@@ -164,28 +166,28 @@ the sign-off bench.
 
 ## Layout of bgr_core
 
-16. **Two mirror dummies read as one extra pfet_01v8_lvt in LVS.** `signoff extract
+27. **Two mirror dummies read as one extra pfet_01v8_lvt in LVS.** `signoff extract
     signoff/bgr_core.toml bgr_core`: 8 pfet_01v8_lvt in the layout, 7 in the schematic. Cause: the
     dummies had source and drain on VIN but their gates on the VG line, so they were not shorted
     dummies and were kept. Fix: the VG line stops at P7A and P7B; each dummy's gate is tied to
     the VIN ring.
-17. **CVG's top plates floated.** Same LVS run: two unmatched nets, each with one cap_mim_m3_1 top
+28. **CVG's top plates floated.** Same LVS run: two unmatched nets, each with one cap_mim_m3_1 top
     plate. Cause: the script placed its m4 joins from the origin of a single generated capacitor,
     but the 2 x 2 array's origin lies 0.6 um from where that rule puts it. Fix: the origin is
     taken from the array's own metal3 edge. The generator draws cap_mim_m3_1 up to 30 x 30 um,
     so CVG (50 x 50 um) became four 25 x 25 um units, in the schematic too.
-18. **Metal3 under its minimum area.** `signoff run signoff/bgr_core.toml --only drc`: 15 met3.6
+29. **Metal3 under its minimum area.** `signoff run signoff/bgr_core.toml --only drc`: 15 met3.6
     faults in Magic, 5 m3.6 in KLayout, at lone via2 pads (0.4 x 0.4 um) and at the one-ended
     band lines of the bias outputs. Fix: via2 pads 0.4 x 0.62 um, band lines at least 1 um long.
-19. **Script procs hid Magic's commands.** The layout script's procs `port` and `drop` replaced
+30. **Script procs hid Magic's commands.** The layout script's procs `port` and `drop` replaced
     Magic's own (`Usage: drop layers`, and the port labels were never made). Fix: renamed
     `pin` and `sink`.
-20. **The unit resistor more than doubles the whole-circuit run time.** function bench, ss_cold,
+31. **The unit resistor more than doubles the whole-circuit run time.** function bench, ss_cold,
     alone on one core: 9.9 s with the eleven long resistors, 19.6 s with 92 unit segments of
     658 um (schematic), 26.1 s with the final 97 on the extracted core. R3/R1 = 5.1 fixes the
     count: with R1 = 2 units, R3 = 10 units and five in parallel; a longer unit leaves R3/R1 2 %
     off (5.0), which moves VREF by 10 mV. Kept.
-21. **The spread's stretch row missed with three-unit mirror resistors.** vref_temp, 20 samples a
+32. **The spread's stretch row missed with three-unit mirror resistors.** vref_temp, 20 samples a
     corner, extracted core: 1.571 mV at ss_cold (sample 14), over the 1.5 mV stretch (binding
     4 mV met); the long-resistor schematic gave 1.16 mV. Cause: RS1-RS6 of 3 units (14.6 MOhm)
     left I*Rs at 0.146 V, under the planned 0.15-0.2 V, so the mirror's mismatch and its 1/T
@@ -213,39 +215,54 @@ the sign-off bench.
 
 ## Layout (bgr_amp, bgr_startup)
 
-16. **Ports not found by LVS.** `signoff extract signoff/bgr_amp.toml bgr_amp`: 17 nets in the
+33. **Ports not found by LVS.** `signoff extract signoff/bgr_amp.toml bgr_amp`: 17 nets in the
     layout, 11 in the schematic, each port lacking its devices. Cause: the port labels sat at a
     fixed x left of the channel, off the ends of their metal3 tracks, so they labelled nothing.
     Fix: each label sits on its own track's end.
-17. **X shorted to ground in bgr_startup.** `signoff extract signoff/bgr_startup.toml bgr_startup`:
+34. **X shorted to ground in bgr_startup.** `signoff extract signoff/bgr_startup.toml bgr_startup`:
     net X missing, its devices on GND. Cause: the substrate tie along the n-channel row dropped to
     the ground track at the row's first x, where N1's drain drops to X. Fix: the tie's drop sits
     past the row's end.
-18. **bgr_startup DRC: capm.11 and LU.2.** Magic's full rules: 12 errors where the metal3 island
+35. **bgr_startup DRC: capm.11 and LU.2.** Magic's full rules: 12 errors where the metal3 island
     of CX's top-plate contact sat 0.9 um from the MIM (1.34 um needed; it is now 1.7 um away),
     and 32 where the small n-channel devices and the delay capacitor lay over 15 um from a p-tap
     (the outer ring was 16 um away). Fix: substrate ties along the row and under the capacitor.
-19. **REF_OK's rise read at 9 ns.** bgr_startup_kick, tt, schematic: with `uic` and the supply
+36. **REF_OK's rise read at 9 ns.** bgr_startup_kick, tt, schematic: with `uic` and the supply
     already up at t = 0, REF_OK flicked high before DLB rose, and `rise=1` took that. Fix: the
     supply ramps from 0 V in 1 us (the power-up state) and the rise is searched after IB_DET's
     current arrives (`td=50u`); the run also checks that REF_OK stayed low before it.
-20. **Device probes break on the drawn cells.** `signoff sim signoff/stavreg.toml bgr_loop`, tt,
+37. **Device probes break on the drawn cells.** `signoff sim signoff/stavreg.toml bgr_loop`, tt,
     with the layout keys: "no such device or model name m.xdut.xbgr.xamp.xm5...": bgr_amp's tail
     is now two fingers (M5A, M5B), and an extracted netlist renumbers its devices anyway. The same
     holds for regulation's probe of the kick NK in bgr_startup. Fix (proposed for those benches,
     tried in a scratch copy of bgr_loop): the tail from the drop on RL1 and RL2, read against a
     reference res_xhigh_po of their length in the bench; the kick's release is checked on the
     drawn block by bgr_startup_kick.
-21. **Fingers that changed the amplifier.** bgr_amp_gain, tt, schematic: with M1 and M2 as four
+38. **Fingers that changed the amplifier.** bgr_amp_gain, tt, schematic: with M1 and M2 as four
     4/16 fingers a side the gain fell from 45.0 to 42.9 dB, and the bandgap loop's DC gain from
     35.2 to 33.1 dB (32.4 dB at ss_cold, near the bench's 30 dB guard); with M3 and M4 as two 1/20
     fingers DIO moved 13 mV and VREF 0.4 mV (bgr_loop, tt). Cause: the kit's narrow-width model
     bins at nanoamps (as in pg_comp's mirrors). Fix: two 8/16 fingers a side (45.2 dB) and single
     2/20 load gates; VREF in the loop is then 0.49999 V against 0.49997 V before the split.
-22. **Unit segments doubled the whole circuit's run time.** function, ss_cold, timed alone:
+39. **Unit segments doubled the whole circuit's run time.** function, ss_cold, timed alone:
     9.0 s with the first cut, 17.0 s with both cells extracted (bgr_startup's three resistors as
     22 separate strips, bgr_amp's two as 16), 14.0 s with the segmented schematics alone. Cause:
     each res_xhigh_po instance is a behavioural body with its heads. Fix: bgr_startup's RD, RDL
     and RK, which need no matching, are serpentines drawn by the kit's generator (one device each,
     its strip length set so that the extracted length equals the schematic's): 13.3 s. bgr_amp keeps
     its 16 separate segments, which its interdigitation needs.
+
+## Whole-circuit runs (corners, crossings, samples)
+
+40. **A Newton operating point blew up in one vref_temp sample.** Whole `signoff run`, vref_temp,
+    tt, sample 20, with the drawn amplifier and start-up: "Error: 4.1687e+196, 2 out of range for
+    ^" inside a res_xhigh_po body; the run gave no value. Cause: each temperature's `tran` began
+    from a Newton operating point, which res_xhigh_po can send to a false solution (C4). Fix: each
+    temperature starts from a power-up (`tran 20u 4m uic`); the spread at tt and ss_cold agrees
+    with the old figures within 1 uV, and the 20 samples at tt all pass (worst 1.225 mV).
+41. **Headroom read as met on a dead core.** `make r10` (every bench at tt on a copy whose start-up
+    is held off): the function bench printed mirror_vsd_min_mv = 1365 mV with VREF at 0.1 mV, and
+    the kick's current read 0.2 pA, both passing their rows. Cause: neither figure was gated by
+    the bench's own alive check. Fix: both print a failing value (0 mV, 1e6 pA) unless VREF is
+    0.45-0.55 V, and the re-enable bench's upper figures read 1000 on a dead reading.
+

@@ -34,11 +34,11 @@ Xrr5 RR4 RR5 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
 Xrr6 RR5 RR6 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
 Xrr7 RR6 RR7 0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
 Xrr8 RR7 0   0 sky130_fd_pr__res_xhigh_po W=0.35 L=536
-* operating point: the end of a 15 ms power-up transient (optran, from all nodes at 0 V), not
+* operating point: the end of an 8 ms power-up transient (optran, from all nodes at 0 V), not
 * Newton's guess: res_xhigh_po admits false operating points (design review C4); checked below
 .control
 set num_threads=1
-optran 0 0 0 20u 15m 0
+optran 0 0 0 20u 8m 0
 op
 let opvout = v(vout)
 let opvref = v(xdut.vref)

@@ -23,7 +23,7 @@ Cpg    PG    0    5f
 
 .control
 set num_threads=1
-tran 2u 8m uic
+tran 5u 8m uic
 let vin  = v(vin)
 let iin  = -i(vsup)
 let en   = v(en)

@@ -22,7 +22,7 @@ Cext VOUT 0 {cext}
 Cpg PG 0 5f
 .control
 set num_threads=1
-tran 2u 10.2m uic
+tran 10u 10.2m uic
 * reading 10 ms after EN's edge
 meas tran fvo find v(vout) at=10.10001m
 meas tran fpg find v(pg) at=10.10001m

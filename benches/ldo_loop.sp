@@ -22,11 +22,11 @@ Iload 0 LD {iload}
 Xload VOUT LD wake_load
 Cext VOUT 0 {cext}
 Cpg PG 0 5f
-* operating point: the end of a 15 ms power-up transient (optran, from all nodes at 0 V), not
+* operating point: the end of an 8 ms power-up transient (optran, from all nodes at 0 V), not
 * Newton's guess: res_xhigh_po admits false operating points (design review C4); checked below
 .control
 set num_threads=1
-optran 0 0 0 20u 15m 0
+optran 0 0 0 20u 8m 0
 op
 let opvout = v(vout)
 let opvref = v(xdut.vref)

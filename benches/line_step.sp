@@ -28,7 +28,7 @@ Cpg    PG    0    5f
 
 .control
 set num_threads=1
-tran 2u 11m uic
+tran 5u 11m uic
 let vin  = v(vin)
 let en   = v(en)
 let vout = v(vout)

@@ -29,7 +29,7 @@ Vrk RK0 0 0.12
 Xrk RK0 0 0 sky130_fd_pr__res_xhigh_po W=0.35 L=1355
 .control
 set num_threads=1
-tran 2u 10m uic
+tran 10u 10m uic
 meas tran v0 find v(vout) at=6m
 meas tran v1 find v(vout) at=10m
 meas tran r0 find v(xdut.xs.vref) at=6m

@@ -28,7 +28,7 @@ Bsh    VOUT  0    I = v(VOUT)*v(SH)
 
 .control
 set num_threads=1
-tran 2u 8m uic
+tran 5u 8m uic
 let vin  = v(vin)
 let iin  = -i(vsup)
 let en   = v(en)

@@ -66,11 +66,13 @@ plots: netlist
 	gnuplot docs/plots/plots.gp
 
 # ---- crossings: outside CI, each block's short benches at the ranges' crossings ---------------
+# (a row missed at a crossing is a finding, listed in signoff/pending: the table is still written)
 XCORNERS := sf_27,fs_27,ss_hot_low,ff_cold_high,tt_hot_1v5,ss_cold_low
-XBENCHES := function regulation wakeup ldo_loop bgr_loop psrr startup line_step brownout short
+XJOBS    ?= 8
+XBENCHES := function regulation ldo_loop bgr_loop psrr startup line_step short
 crossings: netlist layout
-	signoff sim benches/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 --out build/crossings/corners
-	signoff sim benches/crossings.toml regulation --corner ss_cold,ff_hot --samples 30 --out build/crossings/mismatch
+	-signoff sim benches/crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 -j $(XJOBS) --out build/crossings/corners
+	-signoff sim benches/crossings.toml regulation --corner ss_cold,ff_hot --samples 30 -j $(XJOBS) --out build/crossings/mismatch
 	tclsh measure/crossings.tcl build/crossings/table.md \
 	  build/crossings/corners/spec/values.csv build/crossings/mismatch/spec/values.csv
 

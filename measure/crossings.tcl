@@ -25,7 +25,7 @@ proc crossings::read_values {path} {
         if {[llength $f] != 5} { error "$path: garbled line: $line" }
         lassign $f row where value unit netlist
         if {![string is double -strict $value]} { error "$path: no number in: $line" }
-        lappend out [list $row [lindex [split $where] 0] $value $unit $netlist]
+        lappend out [list $row [string trimright [lindex [split $where] 0] ,] $value $unit $netlist]
     }
     if {![llength $out]} { error "$path: no values" }
     return $out

@@ -1,10 +1,11 @@
-# stavreg datasheet (first cut, schematic)
+# stavreg datasheet (second cut: bandgap drawn)
 
 Always-on 0.5 V reference and capless 0.9 V LDO for the wake domain of a power-management chip,
-SKY130 (sky130A). Status: every block at transistor level as a schematic; no layout, no model.
-Every figure here is from the schematic, from the whole `signoff run signoff/stavreg.toml` named
-in the README (its table, build/signoff/stavreg/spec/table.md), unless a line names another run.
-Nothing here is from an extracted layout or from the model.
+SKY130 (sky130A). Status: every block at transistor level; bgr_core, bgr_amp and bgr_startup are
+drawn and run from their extracted netlists (capacitance only); the other blocks are schematics;
+no model yet. Every figure here is from the whole `signoff run signoff/stavreg.toml` at commit
+a65c017 named in the README (extracted bandgap), unless a line names another run. Nothing here
+is from the model.
 
 ## Pins
 
@@ -21,26 +22,29 @@ Nothing here is from an extracted layout or from the model.
 Corners of the sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors
 high), ff_hot (ff, 1.95 V, 70 C, low). Worst figure over the corners and conditions each row names.
 
-| figure | condition | value (schematic) | limit |
+| figure | condition | value (extracted bandgap) | limit |
 |---|---|---|---|
-| VOUT | tt, 1 uA, 10 ms after EN | 0.8998 V | 0.873-0.927 V |
-| VOUT error | 1.5/1.95 V, 0/70 C, 0 and 1 uA, every corner | 0.73 % | 3 % |
-| VOUT, mismatch | tt, 30 samples: mean 0.901 V (no load), sigma 10.0 mV | 0.869-0.931 V at 3 sigma | 0.8505-0.9495 V |
-| VREF | tt / ss_cold / ff_hot | 0.49997 / 0.50168 / 0.49771 V | |
-| VREF, mismatch | 20 samples a corner: sigma 4.8 mV at each corner | | |
-| VREF spread, 0-70 C | kit resistor TC restored, every sample, every corner | 1.16 mV | 4 mV (stretch 1.5 mV) |
-| wake-up to 1 % with PG high | 200 pF, 0 and 1 uA | 1.0-2.3 ms | 10 ms (stretch 3 ms) |
-| enabled current | tt, 1.8 V, 27 C, no load, divider included | 187.2 nA | 400 nA |
-| shutdown current | ff_hot, after 12 ms off | 0.48 nA (1.11 nA in the run before, with 30 fF more wire load; the cause of the difference was not found) | 10 nA |
-| regulator phase margin | 0/1 uA, 100-200 pF, every corner | 58.4 deg (no load, 200 pF, ff_hot) | 50 deg |
-| regulator DC loop gain | every corner | 60.5 dB (no load) to 75.4 dB (1 uA), ldo_loop bench | |
-| rejection of VIN at DC | 0 and 1 uA, every corner | 58.9 dB | 35 dB |
-| bandgap loop margin | every corner | 79.4 deg | 45 deg |
-| VREF after start-up | 1 us and 10 ms input ramps, EN tied to VIN | 0.4977-0.5017 V | 0.45-0.55 V |
-| VOUT peak at start-up | 1 us and 10 ms ramps / EN edge | 0.911 V / 0.907 V | 0.927 V (project row) |
-| PG thresholds | pg_dist (slow pull-down) / pg_seq | falls at 0.725-0.742 V; rises at 0.82-0.85 V in the sequences | rises >= 0.81 V |
+| VOUT | tt, 1 uA, 10 ms after EN | 0.9009 V | 0.873-0.927 V |
+| VOUT error | 1.5/1.95 V, 0/70 C, 0 and 1 uA, every corner | 0.66 % | 3 % |
+| VOUT, mismatch | tt, 30 samples | 0.8715-0.9279 V at 3 sigma | 0.8505-0.9495 V |
+| VREF | tt / ss_cold / ff_hot (the operating point of ldo_loop, whole circuit) | 0.4986 / 0.5002 / 0.4964 V | |
+| VREF, mismatch | bgr_mm, bandgap alone, 30 samples at tt | sigma 4.3 mV | |
+| VREF spread, 0-70 C | kit resistor TC restored, every sample, every corner | 1.22 mV | 4 mV (stretch 1.5 mV) |
+| wake-up to 1 % with PG high | 200 pF, 0 and 1 uA | 1.0-1.70 ms | 10 ms (stretch 3 ms) |
+| enabled current | tt, 1.8 V, 27 C, no load, divider included | 227.6 nA | 400 nA |
+| shutdown current | ff_hot, after 12 ms off | 1.01 nA | 10 nA |
+| regulator phase margin | 0/1 uA, 100-200 pF, every corner | 76.8 deg (no load, 200 pF, ff_hot) | 50 deg |
+| rejection of VIN at DC | 0 and 1 uA, every corner | 58.4 dB | 35 dB |
+| bandgap loop margin | every corner | 81.8 deg | 45 deg |
+| VREF after start-up | 1 us and 10 ms input ramps, EN tied to VIN | 0.4964-0.5001 V | 0.45-0.55 V |
+| VOUT peak at start-up | ramps / EN edge / EN falling | 0.904 V / 0.906 V / 0.906 V | 0.927 V (project rows) |
+| line steps | 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | VOUT 0.883-0.923 V, no PG fall | 0.81-0.99 V |
+| short | 1 ohm for 2 ms | 6.8 uA from VIN; peak after release 0.949 V | 50 uA; 0.99 V |
+| lowest VIN holding VOUT within 3 % | VIN falling at 40 mV/ms, 1 uA (bench vin_min) | 1.328 V (ss_cold), 1.32 V at tt and ff_hot: the lock-out's falling point | 1.5 V |
+| lock-out (uvlo) | VIN rising / falling | 1.385 V / 1.32 V (tt) | |
+| PG thresholds | pg_thr: VOUT forced at 0.1 V/ms | rises at 0.839-0.849 V, falls at 0.717-0.744 V; 30 samples at tt: rise >= 0.8157 V, fall <= 0.7581 V at 3 sigma | rise >= 0.81 V, fall <= 0.765 V |
 
-## Curves (schematic, tt, `make plots`)
+## Curves (tt, `make plots` at commit a65c017: the drawn bandgap extracted, the rest schematic)
 
 ![wake-up at tt](plots/wakeup_tt.png)
 ![start-up on a 10 ms VIN ramp at tt](plots/startup_tt.png)

@@ -160,8 +160,9 @@ machine, 8 cores). Column A: the whole run at a65c017 above, which shared the co
 other jobs (about 15 simulations on 8 cores, so about twice the alone time); column B: a check of
 the benches changed last (`signoff sim ... --samples 0 -j 8`, alone on the machine). Drawing the
 bandgap made every whole-circuit run about 2.5 times slower than the first cut (97 unit resistors
-in bgr_core, each a behavioural element; docs/failures.md 31, 39). The CI time of the final
-commit is in the closing note of this step; `.ci/run` on a clean clone runs all of it.
+in bgr_core, each a behavioural element; docs/failures.md 31, 39). `.ci/run` on a clean clone of commit dd58589, with an empty HOME, passed in 32 min 24 s
+(`test: 141 passed, 0 failed`; signoff's spec check 30.3 min, the faults 73 s): over the 30
+minutes aimed at, listed in signoff/pending (ci-time).
 
 | bench | what it runs | s a run, A | s a run, B | runs in CI |
 |---|---|---|---|---|

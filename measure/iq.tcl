@@ -36,6 +36,31 @@ namespace eval iq {
 
 # Measure a file. opts: a dict that may hold on_window {T1 T2}, off_window
 # {T1 T2} and vdd. Returns a dict with figures and notes.
+# Why the circuit was not alive when EN last fell before tlimit: VOUT and VREF out of their
+# windows at that fall, or no fall at all (nofall). An empty list: alive.
+proc iq::fall_alive {xs en vdd tlimit vout vref nofall} {
+    variable vout_alive
+    variable vref_alive
+    set falls [lmap t [wave::crossings $xs $en [expr {$vdd / 2.0}] fall] {
+        if {$t > $tlimit} break
+        set t
+    }]
+    if {![llength $falls]} {
+        return [list $nofall]
+    }
+    set why {}
+    set tf [lindex $falls end]
+    foreach {name ys range} [list VOUT $vout $vout_alive VREF $vref $vref_alive] {
+        set v [wave::at $xs $ys $tf]
+        lassign $range rlo rhi
+        if {$v < $rlo || $v > $rhi} {
+            lappend why "$name is [wave::fmt $v] V when EN falls at [wave::fmt $tf] s,\
+                         outside $rlo-$rhi V"
+        }
+    }
+    return $why
+}
+
 proc iq::measure {path {opts {}}} {
     variable fail
     variable vout_alive
@@ -97,23 +122,8 @@ proc iq::measure {path {opts {}}} {
         if {$dead} {
             lappend why "the on window shows no live circuit"
         }
-        set falls [lmap t [wave::crossings $xs $en [expr {$vdd / 2.0}] fall] {
-            if {$t > $t1} break
-            set t
-        }]
-        if {![llength $falls]} {
-            lappend why "EN never falls before the off window, so no live circuit is shown"
-        } else {
-            set tf [lindex $falls end]
-            foreach {name ys range} [list VOUT $vout $vout_alive VREF $vref $vref_alive] {
-                set v [wave::at $xs $ys $tf]
-                lassign $range rlo rhi
-                if {$v < $rlo || $v > $rhi} {
-                    lappend why "$name is [wave::fmt $v] V when EN falls at [wave::fmt $tf] s,\
-                                 outside $rlo-$rhi V"
-                }
-            }
-        }
+        lappend why {*}[fall_alive $xs $en $vdd $t1 $vout $vref \
+                            "EN never falls before the off window, so no live circuit is shown"]
         if {[llength $why]} {
             lappend notes "failing off_na and vout_off_v: [join $why {; }] (mean current\
                            [wave::fmt [expr {$mean * 1e9}]] nA, VOUT at the end\
@@ -132,27 +142,12 @@ proc iq::measure {path {opts {}}} {
     if {[dict exists $opts pd_window]} {
         lassign [dict get $opts pd_window] t1 t2
         set en [wave::col $w en]
-        set falls [lmap t [wave::crossings $xs $en [expr {$vdd / 2.0}] fall] {
-            if {$t > $t2} break
-            set t
-        }]
         set why {}
         if {$dead} {
             lappend why "the on window shows no live circuit"
         }
-        if {![llength $falls]} {
-            lappend why "EN never falls before [wave::fmt $t2] s"
-        } else {
-            set tf [lindex $falls end]
-            foreach {name ys range} [list VOUT $vout $vout_alive VREF $vref $vref_alive] {
-                set v [wave::at $xs $ys $tf]
-                lassign $range rlo rhi
-                if {$v < $rlo || $v > $rhi} {
-                    lappend why "$name is [wave::fmt $v] V when EN falls at [wave::fmt $tf] s,\
-                                 outside $rlo-$rhi V"
-                }
-            }
-        }
+        lappend why {*}[fall_alive $xs $en $vdd $t2 $vout $vref \
+                            "EN never falls before [wave::fmt $t2] s"]
         lassign [wave::minmax $xs $vout $t1 $t2] lo hi
         if {[llength $why]} {
             lappend notes "failing vout_pd_max_v: [join $why {; }] (highest VOUT [wave::fmt $hi] V)"

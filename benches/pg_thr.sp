@@ -30,7 +30,7 @@ Bf     VOUT  VF   I = v(VOUT,VF)*v(GF)
 
 .control
 set num_threads=1
-tran 2u 7.5m uic
+tran 10u 7.5m uic
 let vin  = v(vin)
 let en   = v(en)
 let vout = v(vout)

@@ -14,158 +14,22 @@ C {iopin.sym} -400 40 0 0 {name=p2 lab=GND}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=ENI}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=VREF}
 C {opin.sym} -400 160 0 0 {name=p5 lab=UV_OK}
-T {---- divider: 37 units of res_xhigh_po 0.35 x 500 (about 3.7 MOhm each), 137 MOhm, 13 nA at 1.8 V ----} 0 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -200 0 0 {name=RT1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -230 0 0 {name=l_RT1_a sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 0 -170 0 0 {name=l_RT1_b sig_type=std_logic lab=T1}
-C {lab_pin.sym} -20 -200 0 0 {name=l_RT1_w sig_type=std_logic lab=GND}
-T {top: 23 units} 40 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 -200 0 0 {name=RT2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 -230 0 0 {name=l_RT2_a sig_type=std_logic lab=T1}
-C {lab_pin.sym} 100 -170 0 0 {name=l_RT2_b sig_type=std_logic lab=T2}
-C {lab_pin.sym} 80 -200 0 0 {name=l_RT2_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 -200 0 0 {name=RT3 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 -230 0 0 {name=l_RT3_a sig_type=std_logic lab=T2}
-C {lab_pin.sym} 200 -170 0 0 {name=l_RT3_b sig_type=std_logic lab=T3}
-C {lab_pin.sym} 180 -200 0 0 {name=l_RT3_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 -200 0 0 {name=RT4 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -230 0 0 {name=l_RT4_a sig_type=std_logic lab=T3}
-C {lab_pin.sym} 300 -170 0 0 {name=l_RT4_b sig_type=std_logic lab=T4}
-C {lab_pin.sym} 280 -200 0 0 {name=l_RT4_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 -200 0 0 {name=RT5 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -230 0 0 {name=l_RT5_a sig_type=std_logic lab=T4}
-C {lab_pin.sym} 400 -170 0 0 {name=l_RT5_b sig_type=std_logic lab=T5}
-C {lab_pin.sym} 380 -200 0 0 {name=l_RT5_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 500 -200 0 0 {name=RT6 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 -230 0 0 {name=l_RT6_a sig_type=std_logic lab=T5}
-C {lab_pin.sym} 500 -170 0 0 {name=l_RT6_b sig_type=std_logic lab=T6}
-C {lab_pin.sym} 480 -200 0 0 {name=l_RT6_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 -200 0 0 {name=RT7 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -230 0 0 {name=l_RT7_a sig_type=std_logic lab=T6}
-C {lab_pin.sym} 600 -170 0 0 {name=l_RT7_b sig_type=std_logic lab=T7}
-C {lab_pin.sym} 580 -200 0 0 {name=l_RT7_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 700 -200 0 0 {name=RT8 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 -230 0 0 {name=l_RT8_a sig_type=std_logic lab=T7}
-C {lab_pin.sym} 700 -170 0 0 {name=l_RT8_b sig_type=std_logic lab=T8}
-C {lab_pin.sym} 680 -200 0 0 {name=l_RT8_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 -200 0 0 {name=RT9 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -230 0 0 {name=l_RT9_a sig_type=std_logic lab=T8}
-C {lab_pin.sym} 800 -170 0 0 {name=l_RT9_b sig_type=std_logic lab=T9}
-C {lab_pin.sym} 780 -200 0 0 {name=l_RT9_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 -200 0 0 {name=RT10 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -230 0 0 {name=l_RT10_a sig_type=std_logic lab=T9}
-C {lab_pin.sym} 900 -170 0 0 {name=l_RT10_b sig_type=std_logic lab=T10}
-C {lab_pin.sym} 880 -200 0 0 {name=l_RT10_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 -200 0 0 {name=RT11 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -230 0 0 {name=l_RT11_a sig_type=std_logic lab=T10}
-C {lab_pin.sym} 1000 -170 0 0 {name=l_RT11_b sig_type=std_logic lab=T11}
-C {lab_pin.sym} 980 -200 0 0 {name=l_RT11_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1100 -200 0 0 {name=RT12 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 -230 0 0 {name=l_RT12_a sig_type=std_logic lab=T11}
-C {lab_pin.sym} 1100 -170 0 0 {name=l_RT12_b sig_type=std_logic lab=T12}
-C {lab_pin.sym} 1080 -200 0 0 {name=l_RT12_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 -200 0 0 {name=RT13 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -230 0 0 {name=l_RT13_a sig_type=std_logic lab=T12}
-C {lab_pin.sym} 1200 -170 0 0 {name=l_RT13_b sig_type=std_logic lab=T13}
-C {lab_pin.sym} 1180 -200 0 0 {name=l_RT13_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 -200 0 0 {name=RT14 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 -230 0 0 {name=l_RT14_a sig_type=std_logic lab=T13}
-C {lab_pin.sym} 1300 -170 0 0 {name=l_RT14_b sig_type=std_logic lab=T14}
-C {lab_pin.sym} 1280 -200 0 0 {name=l_RT14_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1400 -200 0 0 {name=RT15 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 -230 0 0 {name=l_RT15_a sig_type=std_logic lab=T14}
-C {lab_pin.sym} 1400 -170 0 0 {name=l_RT15_b sig_type=std_logic lab=T15}
-C {lab_pin.sym} 1380 -200 0 0 {name=l_RT15_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 -200 0 0 {name=RT16 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -230 0 0 {name=l_RT16_a sig_type=std_logic lab=T15}
-C {lab_pin.sym} 1500 -170 0 0 {name=l_RT16_b sig_type=std_logic lab=T16}
-C {lab_pin.sym} 1480 -200 0 0 {name=l_RT16_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1600 -200 0 0 {name=RT17 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 -230 0 0 {name=l_RT17_a sig_type=std_logic lab=T16}
-C {lab_pin.sym} 1600 -170 0 0 {name=l_RT17_b sig_type=std_logic lab=T17}
-C {lab_pin.sym} 1580 -200 0 0 {name=l_RT17_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1700 -200 0 0 {name=RT18 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 -230 0 0 {name=l_RT18_a sig_type=std_logic lab=T17}
-C {lab_pin.sym} 1700 -170 0 0 {name=l_RT18_b sig_type=std_logic lab=T18}
-C {lab_pin.sym} 1680 -200 0 0 {name=l_RT18_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1800 -200 0 0 {name=RT19 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 -230 0 0 {name=l_RT19_a sig_type=std_logic lab=T18}
-C {lab_pin.sym} 1800 -170 0 0 {name=l_RT19_b sig_type=std_logic lab=T19}
-C {lab_pin.sym} 1780 -200 0 0 {name=l_RT19_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1900 -200 0 0 {name=RT20 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1900 -230 0 0 {name=l_RT20_a sig_type=std_logic lab=T19}
-C {lab_pin.sym} 1900 -170 0 0 {name=l_RT20_b sig_type=std_logic lab=T20}
-C {lab_pin.sym} 1880 -200 0 0 {name=l_RT20_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2000 -200 0 0 {name=RT21 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 -230 0 0 {name=l_RT21_a sig_type=std_logic lab=T20}
-C {lab_pin.sym} 2000 -170 0 0 {name=l_RT21_b sig_type=std_logic lab=T21}
-C {lab_pin.sym} 1980 -200 0 0 {name=l_RT21_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2100 -200 0 0 {name=RT22 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 -230 0 0 {name=l_RT22_a sig_type=std_logic lab=T21}
-C {lab_pin.sym} 2100 -170 0 0 {name=l_RT22_b sig_type=std_logic lab=T22}
-C {lab_pin.sym} 2080 -200 0 0 {name=l_RT22_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2200 -200 0 0 {name=RT23 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 -230 0 0 {name=l_RT23_a sig_type=std_logic lab=T22}
-C {lab_pin.sym} 2200 -170 0 0 {name=l_RT23_b sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 2180 -200 0 0 {name=l_RT23_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 -50 0 0 {name=RB1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -80 0 0 {name=l_RB1_a sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 0 -20 0 0 {name=l_RB1_b sig_type=std_logic lab=B1}
-C {lab_pin.sym} -20 -50 0 0 {name=l_RB1_w sig_type=std_logic lab=GND}
-T {bottom: 13 units} 40 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 -50 0 0 {name=RB2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 -80 0 0 {name=l_RB2_a sig_type=std_logic lab=B1}
-C {lab_pin.sym} 100 -20 0 0 {name=l_RB2_b sig_type=std_logic lab=B2}
-C {lab_pin.sym} 80 -50 0 0 {name=l_RB2_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 -50 0 0 {name=RB3 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 -80 0 0 {name=l_RB3_a sig_type=std_logic lab=B2}
-C {lab_pin.sym} 200 -20 0 0 {name=l_RB3_b sig_type=std_logic lab=B3}
-C {lab_pin.sym} 180 -50 0 0 {name=l_RB3_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 -50 0 0 {name=RB4 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -80 0 0 {name=l_RB4_a sig_type=std_logic lab=B3}
-C {lab_pin.sym} 300 -20 0 0 {name=l_RB4_b sig_type=std_logic lab=B4}
-C {lab_pin.sym} 280 -50 0 0 {name=l_RB4_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 -50 0 0 {name=RB5 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 -80 0 0 {name=l_RB5_a sig_type=std_logic lab=B4}
-C {lab_pin.sym} 400 -20 0 0 {name=l_RB5_b sig_type=std_logic lab=B5}
-C {lab_pin.sym} 380 -50 0 0 {name=l_RB5_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 500 -50 0 0 {name=RB6 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 -80 0 0 {name=l_RB6_a sig_type=std_logic lab=B5}
-C {lab_pin.sym} 500 -20 0 0 {name=l_RB6_b sig_type=std_logic lab=B6}
-C {lab_pin.sym} 480 -50 0 0 {name=l_RB6_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 -50 0 0 {name=RB7 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -80 0 0 {name=l_RB7_a sig_type=std_logic lab=B6}
-C {lab_pin.sym} 600 -20 0 0 {name=l_RB7_b sig_type=std_logic lab=B7}
-C {lab_pin.sym} 580 -50 0 0 {name=l_RB7_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 700 -50 0 0 {name=RB8 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 -80 0 0 {name=l_RB8_a sig_type=std_logic lab=B7}
-C {lab_pin.sym} 700 -20 0 0 {name=l_RB8_b sig_type=std_logic lab=B8}
-C {lab_pin.sym} 680 -50 0 0 {name=l_RB8_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 -50 0 0 {name=RB9 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -80 0 0 {name=l_RB9_a sig_type=std_logic lab=B8}
-C {lab_pin.sym} 800 -20 0 0 {name=l_RB9_b sig_type=std_logic lab=B9}
-C {lab_pin.sym} 780 -50 0 0 {name=l_RB9_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 -50 0 0 {name=RB10 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -80 0 0 {name=l_RB10_a sig_type=std_logic lab=B9}
-C {lab_pin.sym} 900 -20 0 0 {name=l_RB10_b sig_type=std_logic lab=B10}
-C {lab_pin.sym} 880 -50 0 0 {name=l_RB10_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 -50 0 0 {name=RB11 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -80 0 0 {name=l_RB11_a sig_type=std_logic lab=B10}
-C {lab_pin.sym} 1000 -20 0 0 {name=l_RB11_b sig_type=std_logic lab=B11}
-C {lab_pin.sym} 980 -50 0 0 {name=l_RB11_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1100 -50 0 0 {name=RB12 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 -80 0 0 {name=l_RB12_a sig_type=std_logic lab=B11}
-C {lab_pin.sym} 1100 -20 0 0 {name=l_RB12_b sig_type=std_logic lab=B12}
-C {lab_pin.sym} 1080 -50 0 0 {name=l_RB12_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 -50 0 0 {name=RB13 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 -80 0 0 {name=l_RB13_a sig_type=std_logic lab=B12}
-C {lab_pin.sym} 1200 -20 0 0 {name=l_RB13_b sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1180 -50 0 0 {name=l_RB13_w sig_type=std_logic lab=GND}
+T {---- divider: res_xhigh_po 0.35 wide, 18500 um in all (137 MOhm, 13 nA at 1.8 V); lengths set the ratio ----} 0 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -200 0 0 {name=RT W=0.35 L=11500 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l_RT_a sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 0 -170 0 0 {name=l_RT_b sig_type=std_logic lab=TAP}
+C {lab_pin.sym} -20 -200 0 0 {name=l_RT_w sig_type=std_logic lab=GND}
+T {top: 11500 um (23 x 500)} 40 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 -50 0 0 {name=RB W=0.35 L=6500 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -80 0 0 {name=l_RB_a sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 0 -20 0 0 {name=l_RB_b sig_type=std_logic lab=NB}
+C {lab_pin.sym} -20 -50 0 0 {name=l_RB_w sig_type=std_logic lab=GND}
+T {bottom: 6500 um (13 x 500)} 40 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1400 -50 0 0 {name=RH W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -80 0 0 {name=l_RH_a sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1400 -20 0 0 {name=l_RH_b sig_type=std_logic lab=NH}
 C {lab_pin.sym} 1380 -50 0 0 {name=l_RH_w sig_type=std_logic lab=GND}
-T {hysteresis unit, shorted while UV} 1440 -90 0 0 0.2 0.2 {}
+T {hysteresis, 500 um (1/37 of the divider), shorted while UV} 1440 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -50 0 0 {name=MH L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -184,116 +48,12 @@ C {lab_pin.sym} 1980 -50 0 0 {name=l_MEN_g sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 2020 -20 0 1 {name=l_MEN_b sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2020 -50 0 1 {name=l_MEN_w sig_type=std_logic lab=GND}
 T {divider off while ENI is low (shutdown current)} 2060 -90 0 0 0.2 0.2 {}
-T {---- bias: 27 units (100 MOhm) into a diode, 4-14 nA over VIN 0.8-1.95 V ----} 0 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 200 0 0 {name=RQ1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 0 {name=l_RQ1_a sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 0 230 0 0 {name=l_RQ1_b sig_type=std_logic lab=Q1}
-C {lab_pin.sym} -20 200 0 0 {name=l_RQ1_w sig_type=std_logic lab=GND}
-T {bias: 27 units} 40 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 100 200 0 0 {name=RQ2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 100 170 0 0 {name=l_RQ2_a sig_type=std_logic lab=Q1}
-C {lab_pin.sym} 100 230 0 0 {name=l_RQ2_b sig_type=std_logic lab=Q2}
-C {lab_pin.sym} 80 200 0 0 {name=l_RQ2_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 200 0 0 {name=RQ3 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 200 170 0 0 {name=l_RQ3_a sig_type=std_logic lab=Q2}
-C {lab_pin.sym} 200 230 0 0 {name=l_RQ3_b sig_type=std_logic lab=Q3}
-C {lab_pin.sym} 180 200 0 0 {name=l_RQ3_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 200 0 0 {name=RQ4 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 170 0 0 {name=l_RQ4_a sig_type=std_logic lab=Q3}
-C {lab_pin.sym} 300 230 0 0 {name=l_RQ4_b sig_type=std_logic lab=Q4}
-C {lab_pin.sym} 280 200 0 0 {name=l_RQ4_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 200 0 0 {name=RQ5 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 170 0 0 {name=l_RQ5_a sig_type=std_logic lab=Q4}
-C {lab_pin.sym} 400 230 0 0 {name=l_RQ5_b sig_type=std_logic lab=Q5}
-C {lab_pin.sym} 380 200 0 0 {name=l_RQ5_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 500 200 0 0 {name=RQ6 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 500 170 0 0 {name=l_RQ6_a sig_type=std_logic lab=Q5}
-C {lab_pin.sym} 500 230 0 0 {name=l_RQ6_b sig_type=std_logic lab=Q6}
-C {lab_pin.sym} 480 200 0 0 {name=l_RQ6_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 200 0 0 {name=RQ7 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 170 0 0 {name=l_RQ7_a sig_type=std_logic lab=Q6}
-C {lab_pin.sym} 600 230 0 0 {name=l_RQ7_b sig_type=std_logic lab=Q7}
-C {lab_pin.sym} 580 200 0 0 {name=l_RQ7_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 700 200 0 0 {name=RQ8 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 170 0 0 {name=l_RQ8_a sig_type=std_logic lab=Q7}
-C {lab_pin.sym} 700 230 0 0 {name=l_RQ8_b sig_type=std_logic lab=Q8}
-C {lab_pin.sym} 680 200 0 0 {name=l_RQ8_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 200 0 0 {name=RQ9 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 170 0 0 {name=l_RQ9_a sig_type=std_logic lab=Q8}
-C {lab_pin.sym} 800 230 0 0 {name=l_RQ9_b sig_type=std_logic lab=Q9}
-C {lab_pin.sym} 780 200 0 0 {name=l_RQ9_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 200 0 0 {name=RQ10 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 170 0 0 {name=l_RQ10_a sig_type=std_logic lab=Q9}
-C {lab_pin.sym} 900 230 0 0 {name=l_RQ10_b sig_type=std_logic lab=Q10}
-C {lab_pin.sym} 880 200 0 0 {name=l_RQ10_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 200 0 0 {name=RQ11 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 170 0 0 {name=l_RQ11_a sig_type=std_logic lab=Q10}
-C {lab_pin.sym} 1000 230 0 0 {name=l_RQ11_b sig_type=std_logic lab=Q11}
-C {lab_pin.sym} 980 200 0 0 {name=l_RQ11_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1100 200 0 0 {name=RQ12 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 170 0 0 {name=l_RQ12_a sig_type=std_logic lab=Q11}
-C {lab_pin.sym} 1100 230 0 0 {name=l_RQ12_b sig_type=std_logic lab=Q12}
-C {lab_pin.sym} 1080 200 0 0 {name=l_RQ12_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 200 0 0 {name=RQ13 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 170 0 0 {name=l_RQ13_a sig_type=std_logic lab=Q12}
-C {lab_pin.sym} 1200 230 0 0 {name=l_RQ13_b sig_type=std_logic lab=Q13}
-C {lab_pin.sym} 1180 200 0 0 {name=l_RQ13_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1300 200 0 0 {name=RQ14 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 170 0 0 {name=l_RQ14_a sig_type=std_logic lab=Q13}
-C {lab_pin.sym} 1300 230 0 0 {name=l_RQ14_b sig_type=std_logic lab=Q14}
-C {lab_pin.sym} 1280 200 0 0 {name=l_RQ14_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1400 200 0 0 {name=RQ15 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 170 0 0 {name=l_RQ15_a sig_type=std_logic lab=Q14}
-C {lab_pin.sym} 1400 230 0 0 {name=l_RQ15_b sig_type=std_logic lab=Q15}
-C {lab_pin.sym} 1380 200 0 0 {name=l_RQ15_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 200 0 0 {name=RQ16 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 170 0 0 {name=l_RQ16_a sig_type=std_logic lab=Q15}
-C {lab_pin.sym} 1500 230 0 0 {name=l_RQ16_b sig_type=std_logic lab=Q16}
-C {lab_pin.sym} 1480 200 0 0 {name=l_RQ16_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1600 200 0 0 {name=RQ17 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 170 0 0 {name=l_RQ17_a sig_type=std_logic lab=Q16}
-C {lab_pin.sym} 1600 230 0 0 {name=l_RQ17_b sig_type=std_logic lab=Q17}
-C {lab_pin.sym} 1580 200 0 0 {name=l_RQ17_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1700 200 0 0 {name=RQ18 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 170 0 0 {name=l_RQ18_a sig_type=std_logic lab=Q17}
-C {lab_pin.sym} 1700 230 0 0 {name=l_RQ18_b sig_type=std_logic lab=Q18}
-C {lab_pin.sym} 1680 200 0 0 {name=l_RQ18_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1800 200 0 0 {name=RQ19 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 170 0 0 {name=l_RQ19_a sig_type=std_logic lab=Q18}
-C {lab_pin.sym} 1800 230 0 0 {name=l_RQ19_b sig_type=std_logic lab=Q19}
-C {lab_pin.sym} 1780 200 0 0 {name=l_RQ19_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 1900 200 0 0 {name=RQ20 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1900 170 0 0 {name=l_RQ20_a sig_type=std_logic lab=Q19}
-C {lab_pin.sym} 1900 230 0 0 {name=l_RQ20_b sig_type=std_logic lab=Q20}
-C {lab_pin.sym} 1880 200 0 0 {name=l_RQ20_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2000 200 0 0 {name=RQ21 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 170 0 0 {name=l_RQ21_a sig_type=std_logic lab=Q20}
-C {lab_pin.sym} 2000 230 0 0 {name=l_RQ21_b sig_type=std_logic lab=Q21}
-C {lab_pin.sym} 1980 200 0 0 {name=l_RQ21_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2100 200 0 0 {name=RQ22 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 170 0 0 {name=l_RQ22_a sig_type=std_logic lab=Q21}
-C {lab_pin.sym} 2100 230 0 0 {name=l_RQ22_b sig_type=std_logic lab=Q22}
-C {lab_pin.sym} 2080 200 0 0 {name=l_RQ22_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2200 200 0 0 {name=RQ23 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 170 0 0 {name=l_RQ23_a sig_type=std_logic lab=Q22}
-C {lab_pin.sym} 2200 230 0 0 {name=l_RQ23_b sig_type=std_logic lab=Q23}
-C {lab_pin.sym} 2180 200 0 0 {name=l_RQ23_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2300 200 0 0 {name=RQ24 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 170 0 0 {name=l_RQ24_a sig_type=std_logic lab=Q23}
-C {lab_pin.sym} 2300 230 0 0 {name=l_RQ24_b sig_type=std_logic lab=Q24}
-C {lab_pin.sym} 2280 200 0 0 {name=l_RQ24_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2400 200 0 0 {name=RQ25 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 170 0 0 {name=l_RQ25_a sig_type=std_logic lab=Q24}
-C {lab_pin.sym} 2400 230 0 0 {name=l_RQ25_b sig_type=std_logic lab=Q25}
-C {lab_pin.sym} 2380 200 0 0 {name=l_RQ25_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2500 200 0 0 {name=RQ26 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2500 170 0 0 {name=l_RQ26_a sig_type=std_logic lab=Q25}
-C {lab_pin.sym} 2500 230 0 0 {name=l_RQ26_b sig_type=std_logic lab=Q26}
-C {lab_pin.sym} 2480 200 0 0 {name=l_RQ26_w sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 2600 200 0 0 {name=RQ27 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2600 170 0 0 {name=l_RQ27_a sig_type=std_logic lab=Q26}
-C {lab_pin.sym} 2600 230 0 0 {name=l_RQ27_b sig_type=std_logic lab=NQ}
-C {lab_pin.sym} 2580 200 0 0 {name=l_RQ27_w sig_type=std_logic lab=GND}
+T {---- bias: 13500 um (100 MOhm) into a diode, 4-14 nA over VIN 0.8-1.95 V ----} 0 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 200 0 0 {name=RQ W=0.35 L=13500 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 170 0 0 {name=l_RQ_a sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 0 230 0 0 {name=l_RQ_b sig_type=std_logic lab=NQ}
+C {lab_pin.sym} -20 200 0 0 {name=l_RQ_w sig_type=std_logic lab=GND}
+T {bias: 13500 um, one device (no match needed)} 40 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=MEQ L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

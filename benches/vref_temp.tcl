@@ -15,6 +15,11 @@
 # Writes spread.txt (temp vref vref_raw) in $SIGNOFF_DIR and prints, through measure/spread.tcl,
 # spread_mv (corrected: the row's figure), spread_raw_mv (as ngspice has it) and vref_mean_v.
 # Exits non-zero when a simulation fails or its output is incomplete.
+#
+# With -kick (bench vref_kick, design review R1): the corrected run twice, once as drawn and once
+# with bgr_startup's kick NMOS (gate K, between VA and KD) replaced by an ideal switch on K
+# (ron 100 kOhm, roff 1e16 ohm): the same start-up, no device leakage once K is grounded. Writes
+# kick.txt (temp vref vref_nokick) and prints kick_shift_mv through measure/spread.tcl -kick.
 
 namespace eval vref_temp {
     variable temps {0 17.5 35 52.5 70}
@@ -80,11 +85,37 @@ proc vref_temp::rs_at {rs t} {
     return [expr {$rs * (1.0 + $tc1 * $dt + $tc2 * $dt * $dt)}]
 }
 
-proc vref_temp::deck {hdr netlist rs} {
+# A copy of the netlist with bgr_startup's kick NMOS replaced by an ideal switch on its gate.
+proc vref_temp::nokick_netlist {netlist dir} {
+    set out {}
+    set in 0
+    set found 0
+    foreach line [split [slurp $netlist] \n] {
+        if {[regexp -nocase {^\.subckt\s+bgr_startup\s} $line]} { set in 1 }
+        if {$in && [regexp -nocase {^\.ends} $line]} { set in 0 }
+        if {$in && [regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__nfet_01v8\s} $line -> d g s b]
+            && [string equal -nocase $g K]
+            && [lsort [string tolower [list $d $s]]] eq {kd va}} {
+            lappend out "* kick NMOS replaced (vref_kick): $line" "SNK_IDEAL $d $s $g $b kick_sw"
+            incr found
+            continue
+        }
+        lappend out $line
+    }
+    if {$found != 1} { error "expected one kick NMOS (gate K, VA to KD) in bgr_startup of $netlist, found $found" }
+    set path [file join $dir cells_nokick.spice]
+    set f [open $path w]; puts $f [join $out \n]; close $f
+    return $path
+}
+
+# mode spread: corrected and plain at each temperature into spread.txt;
+# mode kick: corrected only, "temp vref" rows into the file named by out.
+proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt}} {
     variable temps
     set root [pwd]
     set lines [list "* vref_temp: bandgap alone, kit resistor temperature coefficient restored" \
         ".include $hdr" ".include $netlist" ".include $root/spice/bgr.spice" \
+        ".model kick_sw sw vt=0.6 vh=0.1 ron=1e5 roff=1e16" \
         "Vsup VSUP 0 {vdd}" "Rsup VSUP VIN 10" \
         "Veni ENS 0 pwl(0 0 10u 0 10.01u {vdd})" "Reni ENS ENI 1k" \
         "Venb ENBS 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)" "Renb ENBS EN_B 1k" \
@@ -92,7 +123,18 @@ proc vref_temp::deck {hdr netlist rs} {
         "XDEA IB_EA IB_EA 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
         "XDPG IB_PG IB_PG 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
         "Cref VREF 0 1p" \
-        ".control" "set num_threads=1" "echo temp vref vref_raw > spread.txt"]
+        ".control" "set num_threads=1"]
+    if {$mode eq "kick"} {
+        lappend lines "echo > $out"
+        foreach t $temps {
+            lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = [rs_at $rs $t]" "reset" \
+                "option temp=$t" "tran 20u 4m uic" "meas tran vcor find v(vref) at=4m" \
+                "echo $t \$&vcor >> $out"
+        }
+        lappend lines ".endc" ".end"
+        return [join $lines \n]
+    }
+    lappend lines "echo temp vref vref_raw > spread.txt"
     foreach t $temps {
         set rc [rs_at $rs $t]
         lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rc" "reset" "option temp=$t" \
@@ -105,26 +147,68 @@ proc vref_temp::deck {hdr netlist rs} {
     return [join $lines \n]
 }
 
-proc vref_temp::main {} {
+# Run one deck in dir; fail on an ngspice error.
+proc vref_temp::run_deck {dir name text} {
+    set f [open [file join $dir $name.sp] w]; puts $f $text; close $f
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} err]
+    cd $here
+    if {$status} { fail "ngspice failed ($err); see [file join $dir $name.log]" }
+    set log [slurp [file join $dir $name.log]]
+    if {[regexp -line -nocase {^.*(error|failed).*$} $log bad]} { fail "ngspice reported: $bad" }
+}
+
+# The "temp value" rows of a file written by a kick deck, as a dict temp -> value.
+proc vref_temp::rows {path} {
+    set d [dict create]
+    foreach line [split [slurp $path] \n] {
+        if {[llength $line] == 2 && [string is double -strict [lindex $line 0]]} {
+            dict set d [lindex $line 0] [lindex $line 1]
+        }
+    }
+    return $d
+}
+
+proc vref_temp::kick_main {dir hdr rs} {
+    global env
+    variable temps
+    if {[catch {nokick_netlist $env(SIGNOFF_NETLIST) $dir} nk]} { fail $nk }
+    run_deck $dir kick_with [deck $hdr $env(SIGNOFF_NETLIST) $rs kick kick_with.txt]
+    run_deck $dir kick_without [deck $hdr $nk $rs kick kick_without.txt]
+    set a [rows [file join $dir kick_with.txt]]
+    set b [rows [file join $dir kick_without.txt]]
+    set lines [list "temp vref vref_nokick"]
+    foreach t $temps {
+        if {![dict exists $a $t] || ![dict exists $b $t]} { fail "no VREF at $t C in the kick runs" }
+        lappend lines "$t [dict get $a $t] [dict get $b $t]"
+    }
+    set f [open [file join $dir kick.txt] w]; puts $f [join $lines \n]; close $f
+    set here [file dirname [file dirname [file normalize [info script]]]]
+    if {[catch {exec tclsh [file join $here measure spread.tcl] [file join $dir kick.txt] -kick 2>@ stderr} out]} {
+        fail "measure/spread.tcl: $out"
+    }
+    puts $out
+}
+
+proc vref_temp::main {argv} {
     global env
     foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists env($v)] || $env($v) eq ""} { fail "$v is not set (run me from signoff)" }
     }
+    if {$argv ni {{} -kick}} { fail "unknown arguments '$argv' (usage: vref_temp.tcl ?-kick?)" }
     set dir $env(SIGNOFF_DIR)
     if {[catch {plain_header $env(SIGNOFF_HEADER) $dir} got]} { fail $got }
     lassign $got hdr rs
-    set deck [file join $dir vref_temp.sp]
-    set f [open $deck w]; puts $f [deck $hdr $env(SIGNOFF_NETLIST) $rs]; close $f
     set f [open [file join $dir .spiceinit] w]
     puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     close $f
+    if {$argv eq "-kick"} {
+        kick_main $dir $hdr $rs
+        return
+    }
     set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b vref_temp.sp > vref_temp.log 2>@1} err]
-    cd $here
-    if {$status} { fail "ngspice failed ($err); see [file join $dir vref_temp.log]" }
-    set log [slurp [file join $dir vref_temp.log]]
-    if {[regexp -line -nocase {^.*(error|failed).*$} $log bad]} { fail "ngspice reported: $bad" }
+    run_deck $dir vref_temp [deck $hdr $env(SIGNOFF_NETLIST) $rs]
     set rows [llength [lsearch -all -regexp [split [slurp [file join $dir spread.txt]] \n] {^\s*[-0-9]}]]
     if {$rows != 5} { fail "spread.txt has $rows temperature rows, not 5" }
     puts "rs_plain = $rs"
@@ -135,5 +219,5 @@ proc vref_temp::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
-    vref_temp::main
+    vref_temp::main $::argv
 }

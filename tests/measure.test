@@ -457,6 +457,28 @@ test spread-cli-1 {command line: exit 1 on a bench error, 0 on a stuck reference
     list [lindex $a 0] [lindex $a 1] [lindex $b 0] [lindex $b 1] [form spread.tcl $a] [form spread.tcl $b]
 } -result [list 1 {} 0 "spread_mv = 1000\nspread_raw_mv = 1000\nvref_mean_v = 0.20034\n" ok ok]
 
+test kick-1 {kick: vref_nokick lower by 0.02 mV at 70 C} -body {
+    figs [spread::measure [case kick_small.txt] {kick {}}] kick_shift_mv
+} -match near -result {{0.02 1e-6}}
+
+test kick-2 {kick: 0.3 mV apart at 35 C only} -body {
+    figs [spread::measure [case kick_peak.txt] {kick {}}] kick_shift_mv
+} -match near -result {{0.3 1e-6}}
+
+test kick-3 {kick: the core stays off without its kick: failing} -body {
+    figs [spread::measure [case kick_dead.txt] {kick {}}] kick_shift_mv
+} -result {1000}
+
+test kick-4 {kick: a spread file (no vref_nokick column) is a bench error} -body {
+    list [catch {spread::measure [case spread_parabola.txt] {kick {}}} msg]
+} -result {1}
+
+test kick-cli-1 {command line: -kick prints the failing value, exit 0; four temperatures exit 1} -body {
+    set a [run spread.tcl [case kick_dead.txt] -kick]
+    set b [run spread.tcl [case spread_few.txt] -kick]
+    list [lindex $a 0] [lindex $a 1] [lindex $b 0] [form spread.tcl $a]
+} -result [list 0 "kick_shift_mv = 1000\n" 1 ok]
+
 # ---- pg_seq.tcl ---------------------------------------------------------------
 # Piecewise-linear sequences whose corners are samples: VOUT at an edge is
 # exact up to the printed digits (tolerance 1e-7 V). Edges are 10 ns ramps,

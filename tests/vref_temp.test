@@ -98,6 +98,43 @@ test vref_temp-1.3 {a header with no resistor-parameter include is refused} -bod
     vref_temp::plain_header [file join $dir empty.spice] $dir
 } -returnCodes error -match glob -result {no include of continuous/parameters_res_*}
 
+# vref_kick (design review R1): the kick NMOS of bgr_startup, as xschem writes it and as the
+# extraction writes it, becomes one ideal switch on its gate; other cells are left alone.
+proc netlist_case {name body} {
+    set path [file join $::dir $name]
+    set f [open $path w]; puts $f $body; close $f
+    return $path
+}
+
+test vref_temp-2.1 {schematic netlist: XNK KD K VA GND becomes a switch; the same device elsewhere is kept} -body {
+    set p [netlist_case sch.spice [join {
+        ".subckt other A K VA KD"
+        "XNK KD K VA GND sky130_fd_pr__nfet_01v8 L=8 W=0.42"
+        ".ends other"
+        ".subckt bgr_startup VIN GND ENI VG VA IB_DET REF_OK"
+        "XN5 K KB GND GND sky130_fd_pr__nfet_01v8 L=2 W=0.42"
+        "XNK KD K VA GND sky130_fd_pr__nfet_01v8 L=8 W=0.42 nf=1"
+        ".ends bgr_startup"} \n]]
+    set out [vref_temp::slurp [vref_temp::nokick_netlist $p $dir]]
+    list [regexp -all -line {^SNK_IDEAL KD VA K GND kick_sw$} $out] \
+         [regexp -all -line {^XNK } $out] [regexp -all -line {^XN5 } $out]
+} -result {1 1 1}
+
+test vref_temp-2.2 {extracted netlist: X17 VA k kd GND becomes a switch} -body {
+    set p [netlist_case ext.spice [join {
+        ".subckt bgr_startup VIN GND ENI VG VA IB_DET REF_OK"
+        "X17 VA k kd GND sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=8"
+        "Cw64 VA k 2.0743e-16"
+        ".ends"} \n]]
+    set out [vref_temp::slurp [vref_temp::nokick_netlist $p $dir]]
+    list [regexp -all -line {^SNK_IDEAL VA kd k GND kick_sw$} $out] [regexp -all -line {^Cw64 } $out]
+} -result {1 1}
+
+test vref_temp-2.3 {no kick device in bgr_startup is refused} -body {
+    set p [netlist_case none.spice ".subckt bgr_startup VIN GND\nXN5 K KB GND GND sky130_fd_pr__nfet_01v8\n.ends"]
+    vref_temp::nokick_netlist $p $dir
+} -returnCodes error -match glob -result {expected one kick NMOS*found 0}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

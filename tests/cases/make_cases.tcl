@@ -298,6 +298,18 @@ write spread_few.txt {temp vref vref_raw} [lmap t {0 25 50 70} {list $t 0.5 0.5}
 write spread_narrow.txt {temp vref vref_raw} [lmap t {0 10 20 30 40 50} {list $t 0.5 0.5}]
 write spread_zeros.txt {temp vref vref_raw} [lmap t $temps {list $t 0 0}]
 
+# ---- kick: temp vref vref_nokick -----------------------------------------
+# vref as above; vref_nokick = vref - 2e-5 T/70 (0.02 mV at 70 C), or 0.3 mV above vref at 35 C
+# only, or stuck at 0.05 V (a core that stays off without its kick).
+
+write kick_small.txt {temp vref vref_nokick} [lmap t $temps {
+    list $t [vref_parabola $t] [expr {[vref_parabola $t] - 2e-5 * $t / 70.0}]
+}]
+write kick_peak.txt {temp vref vref_nokick} [lmap t $temps {
+    list $t [vref_parabola $t] [expr {[vref_parabola $t] + ($t == 35 ? 3e-4 : 0.0)}]
+}]
+write kick_dead.txt {temp vref vref_nokick} [lmap t $temps {list $t [vref_parabola $t] 0.05}]
+
 # ---- pg_seq: time vin en vout pg ------------------------------------------
 # Piecewise-linear columns given by corners in ms; every corner is a sample.
 

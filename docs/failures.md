@@ -266,3 +266,33 @@ the sign-off bench.
     the bench's own alive check. Fix: both print a failing value (0 mV, 1e6 pA) unless VREF is
     0.45-0.55 V, and the re-enable bench's upper figures read 1000 on a dead reading.
 
+
+## Large-signal recovery (cause found, not mended)
+
+42. **VOUT collapses after a short is released, and rings during wake-up.** short at sf_27
+    (make crossings' corner), cext = 0, rerun by hand from its run folder with GATE, CX, FB and the
+    limit's nodes written, 1 us steps: after the release VOUT rises under the current limit at
+    about 30 mV/us to 1.17 V, falls to 0.07 V and rises again (three cycles in 0.5 ms), with PG
+    high while VOUT falls through 0.9-0.2 V. wakeup at tt, 1 uA, 200 pF, same way: VOUT 0.67 ->
+    0.37 -> 0.68 V in the first 0.5 ms (pending wakeup-ringing). Cause: Cc (14.9 pF, VOUT to CX)
+    holds about +0.5 V in regulation; a short or a start from 0 V leaves it near -0.4 V, so when
+    VOUT rises again Cc drives CX up with it (CX 0.37 -> 1.43 V at sf_27, 0.41 -> 0.83 V in the
+    tt wake-up). CX above IB - Vt turns the GATE-side cascode MC1 off: nothing pulls GATE down,
+    GATE rises to VIN, and VOUT falls at the load's rate while M1's 40 nA needs 100-300 us to take
+    the charge (about 13 pC) off CX. FB also lags VOUT by about 10 us (4.5 MOhm divider source,
+    about 2 pF at ldo_ea's FB input), and VREF moves +25 mV while CX swings (M1's gate capacitance
+    on the 50 MOhm reference node).
+43. **Attempt 1 (run, not kept): a feed-forward capacitor on the divider and an ideal CX clamp.**
+    Same sf_27 run, edited netlist: 3 pF from VOUT to FB alone brought the peak to 0.99 V but not
+    the collapse (0.09 V); 2 pF on VREF alone changed nothing (1.166 V); a behavioural sink on CX,
+    2 uA x (1 + tanh((CX - IBM - 60 mV)/15 mV))/2, with the 3 pF gave a 0.972 V peak and no
+    collapse (0.889 V least after it), and the tt wake-up rose without the dip. A behavioural
+    element is not a circuit: this only showed where the charge has to go.
+44. **Attempt 2 (run, not kept): a replica catch on CX.** A copy of MC1 (gate IB, source CX) with
+    a 2 nA PMOS load, its twin on the FB side (so that the pair stays balanced), a source
+    follower and a 0.42/4 sink from CX: the tt wake-up rose without the dip, but at sf_27 the catch
+    chattered (CX 0.31-0.53 V, its gate swinging rail to rail) and each time it pulled CX below
+    its working level MC1 pulled GATE down: peak 1.17 V with the 3 pF, 1.39 V without it; with
+    1 nA and a 0.42/16 sink, 1.79 V. Any current taken from CX below MC1's cut-off is taken from
+    GATE; a catch must absorb only Cc's surplus and never pull CX under that point. Left for the
+    next step (pending crossing-short-release, wakeup-ringing).

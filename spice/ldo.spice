@@ -12,6 +12,8 @@
 * with a Miller capacitor, no right-half-plane zero (no Rz), and GATE carries no Miller charge:
 * with CG (2 pF to VIN) it follows VIN on line steps in both directions. ldo_ea's Gm is held to
 * 0.15-0.18 uS by source degeneration (R5): crossover 0.75-1.2 kHz, 76-89 deg.
+* Large signals: a released short or a start from 0 V makes Cc drive CX up; ldo_ea's CX catch takes
+* that charge out above a replica level, so MC1 never cuts off and GATE stays driven.
 * FB rising raises GATE and lowers the pass current: negative feedback.
 *
 * Ports

@@ -267,7 +267,7 @@ the sign-off bench.
     0.45-0.55 V, and the re-enable bench's upper figures read 1000 on a dead reading.
 
 
-## Large-signal recovery (cause found, not mended)
+## Large-signal recovery (a released short, a start from 0 V)
 
 42. **VOUT collapses after a short is released, and rings during wake-up.** short at sf_27
     (make crossings' corner), cext = 0, rerun by hand from its run folder with GATE, CX, FB and the
@@ -294,5 +294,31 @@ the sign-off bench.
     chattered (CX 0.31-0.53 V, its gate swinging rail to rail) and each time it pulled CX below
     its working level MC1 pulled GATE down: peak 1.17 V with the 3 pF, 1.39 V without it; with
     1 nA and a 0.42/16 sink, 1.79 V. Any current taken from CX below MC1's cut-off is taken from
-    GATE; a catch must absorb only Cc's surplus and never pull CX under that point. Left for the
-    next step (pending crossing-short-release, wakeup-ringing).
+    GATE; a catch must absorb only Cc's surplus and never pull CX under that point.
+45. **Attempt 3 (kept): a linear catch above a replica level.** ldo_ea: MCR, a copy of MC1 run
+    at 2 nA, sets R, the CX level at which MC1 is nearly cut off (60-80 mV above CX in
+    regulation); a 10 nA pair (gates CX and R, so nothing is taken from CX in regulation) steers
+    its CX-side current x5 against a 25 nA threshold, and the excess x40 sinks up to 1 uA from CX:
+    CX is held near R while Cc's charge drains, and never below it. Runs (signoff sim, schematic
+    regulator, extracted bandgap): wakeup at tt 1.70 -> 1.12 ms with no dip (VOUT 0.675 -> 0.682
+    -> 0.733 V where it fell to 0.37 V); short at sf_27 1.167 -> 1.154 V peak, PG bad 245 -> 159
+    us; at ss_hot_low 1.091 -> 1.077 V, 122 -> 47 us; at tt 0.901 V; ldo_loop at tt 79.5-88.3 deg;
+    iq at tt 227.6 -> 245.5 nA (the catch's 18 nA). The peak after a release at sf_27 and
+    ss_hot_low stays over 0.99 V: FB lags VOUT by about 10 us and the limit's 8.7-9.5 uA carries
+    VOUT on meanwhile.
+    With 2.9 pF (CFF, 38x38 um2 MIM) from VOUT to FB as well the peak was 0.967 V at sf_27 (PG bad
+    42 us) and 0.932 V at ss_hot_low, but pg_ramp at tt (the sign-off tool's settings, 5 us steps)
+    then left the circuit in one step at 77.459 ms for a false solution: divider nodes at
+    +1.1e3 V and -2.5e5 V, FB at 168 V, VOUT 2.4 V with VIN 1.41 V (res_xhigh_po's body, as in
+    C4). The same run without CFF regulates. CFF is not kept; the release at the two crossings
+    stays open (pending crossing-short-release).
+46. **A false point in the loop benches' power-up with the catch.** ldo_loop, tt, no external
+    capacitor, 1 uA (catch and CFF, attempt 3): optran with 20 us steps ended at VOUT = 1.804 V with GATE at -0.65 V and CX at
+    -0.57 V (below ground with every device pushing them up: not a circuit state); a plain
+    transient from power-up with 2 us steps ends regulating (0.901 V). Fix: 10 us steps in the
+    optran of ldo_loop, psrr and bgr_loop (0.901 V; the run takes 29 s instead of 23 s).
+47. **The catch pulled the pass on while the regulator was held off.** pg_ramp, tt, 200 pF,
+    first cut of the catch: from VIN = 0.78 V on the 100 ms ramp VOUT followed VIN, and PG rose at
+    VOUT = 1.41 V when the lock-out let go. Cause: with RDY low the EA's tail is off, CX floats up
+    above R, and the catch sank current from CX, which MC1 drew from GATE against ldo_pass's weak
+    RDY clamp. Fix: the catch's tail switched by RDY (MSC, as MS in the main tail).

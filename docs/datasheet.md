@@ -72,7 +72,10 @@ The reasons for each size are written beside the devices in the schematics; the 
   Output cascode MC1 (lvt 4/2, matched MC2 on the mirror side) biased by a second IB diode MB2;
   Cc returns to its source CX (cascode compensation), so GATE follows VIN on line steps both
   ways. Current limit: MSN (1/1000 of the pass) against a 10 nA unit; the excess lifts GATE
-  through MYD/MY and MPD/MPU: 6.7-6.8 uA into a 1 ohm short.
+  through MYD/MY and MPD/MPU: 6.7-6.8 uA into a 1 ohm short. CX catch: a copy of MC1 at 2 nA
+  sets the level R at which MC1 is nearly cut off; a 10 nA pair on CX and R and mirrors x5 and x40
+  sink up to 1 uA from CX above R, so the charge that Cc brings when VOUT rises fast (a released
+  short, a start from 0 V) no longer cuts MC1 off and leaves GATE undriven; off with RDY; 18 nA.
 - **ldo_pass.** pfet_01v8 200/0.5 (leaks 77 pA at ff_hot, 1 uA at V_SG 0.84 V at ss_cold);
   Cc 14.9 pF (four MIM) from CX to VOUT, no Rz; CG 2 pF MIM from GATE to VIN (damps the
   cascode's local loop); clamp pfet 1/0.5 from VIN to GATE on RDY low.
@@ -169,6 +172,12 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
   (pg_ramp); a coarse VIN detector in uvlo, or REF_OK waiting for VREF, would remove it.
 - PG's fall after a hard short takes 38-46 us (short bench; limit 50 us): pg_comp's 5 nA
   comparator against the k = 5 hysteresis current.
+- After a 1 ohm short is released with 100 pF in all, VOUT overshoots to 1.154 V at sf, 1.8 V,
+  27 C and 1.077 V at ss, 1.5 V, 70 C with low resistors and capacitors (signoff sim of the short
+  bench at those crossings, schematic regulator, extracted bandgap; limit 0.99 V, met at the
+  sign-off corners): FB lags VOUT by about 10 us while the current limit carries VOUT on. A
+  capacitor from VOUT to FB removes it in simulation but led a pg_ramp run into a false
+  res_xhigh_po solution (docs/failures.md 45).
 - Load steps in pg_dist (200 pF, step 0 -> 1 uA, then a 0.7 ms no-load pulse): VOUT dips to
   0.851-0.856 V and rises to 0.942-0.962 V when the load is released (worst ss_cold); no row
   holds the release yet. PG stays high (its falling point is about 0.733 V).

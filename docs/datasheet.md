@@ -4,7 +4,7 @@ Always-on 0.5 V reference and capless 0.9 V LDO for the wake domain of a power-m
 SKY130 (sky130A). Status: every block at transistor level; bgr_core, bgr_amp and bgr_startup are
 drawn and run from their extracted netlists (capacitance only); the other blocks are schematics;
 no model yet. Every figure here is from the whole `signoff run signoff/stavreg.toml` at commit
-a65c017 named in the README (extracted bandgap), unless a line names another run. Nothing here
+5af83d7 named in the README (extracted bandgap), unless a line names another run. Nothing here
 is from the model.
 
 ## Pins
@@ -24,27 +24,27 @@ high), ff_hot (ff, 1.95 V, 70 C, low). Worst figure over the corners and conditi
 
 | figure | condition | value (extracted bandgap) | limit |
 |---|---|---|---|
-| VOUT | tt, 1 uA, 10 ms after EN | 0.9009 V | 0.873-0.927 V |
-| VOUT error | 1.5/1.95 V, 0/70 C, 0 and 1 uA, every corner | 0.66 % | 3 % |
-| VOUT, mismatch | tt, 30 samples | 0.8715-0.9279 V at 3 sigma | 0.8505-0.9495 V |
+| VOUT | tt, 1 uA, 10 ms after EN | 0.9011 V | 0.873-0.927 V |
+| VOUT error | 1.5/1.95 V, 0/70 C, 0 and 1 uA, every corner | 0.68 % | 3 % |
+| VOUT, mismatch | tt, 30 samples | 0.8755-0.9264 V at 3 sigma | 0.8505-0.9495 V |
 | VREF | tt / ss_cold / ff_hot (the operating point of ldo_loop, whole circuit) | 0.4986 / 0.5002 / 0.4964 V | |
 | VREF, mismatch | bgr_mm, bandgap alone, 30 samples at tt | sigma 4.3 mV | |
 | VREF spread, 0-70 C | kit resistor TC restored, every sample, every corner | 1.22 mV | 4 mV (stretch 1.5 mV) |
-| wake-up to 1 % with PG high | 200 pF, 0 and 1 uA | 1.0-1.70 ms | 10 ms (stretch 3 ms) |
-| enabled current | tt, 1.8 V, 27 C, no load, divider included | 227.6 nA | 400 nA |
-| shutdown current | ff_hot, after 12 ms off | 1.01 nA | 10 nA |
+| wake-up to 1 % with PG high | 200 pF, 0 and 1 uA | 1.03-1.53 ms | 10 ms (stretch 3 ms) |
+| enabled current | tt, 1.8 V, 27 C, no load, divider included | 245.5 nA | 400 nA |
+| shutdown current | ff_hot, after 12 ms off | 1.07 nA | 10 nA |
 | regulator phase margin | 0/1 uA, 100-200 pF, every corner | 76.8 deg (no load, 200 pF, ff_hot) | 50 deg |
-| rejection of VIN at DC | 0 and 1 uA, every corner | 58.4 dB | 35 dB |
-| bandgap loop margin | every corner | 81.8 deg | 45 deg |
+| rejection of VIN at DC | 0 and 1 uA, every corner | 57.1 dB | 35 dB |
+| bandgap loop margin | every corner | 82.2 deg | 45 deg |
 | VREF after start-up | 1 us and 10 ms input ramps, EN tied to VIN | 0.4964-0.5001 V | 0.45-0.55 V |
-| VOUT peak at start-up | ramps / EN edge / EN falling | 0.904 V / 0.906 V / 0.906 V | 0.927 V (project rows) |
-| line steps | 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | VOUT 0.883-0.923 V, no PG fall | 0.81-0.99 V |
-| short | 1 ohm for 2 ms | 6.8 uA from VIN; peak after release 0.949 V | 50 uA; 0.99 V |
+| VOUT peak at start-up | ramps / EN edge / EN falling | 0.905 V / 0.906 V / 0.906 V | 0.927 V (project rows) |
+| line steps | 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | VOUT 0.885-0.922 V, no PG fall | 0.81-0.99 V |
+| short | 1 ohm for 2 ms | 6.8 uA from VIN; peak after release 0.956 V (1.154 V at sf, 1.8 V, 27 C with no external capacitor: see the limitations) | 50 uA; 0.99 V |
 | lowest VIN holding VOUT within 3 % | VIN falling at 40 mV/ms, 1 uA (bench vin_min) | 1.328 V (ss_cold), 1.32 V at tt and ff_hot: the lock-out's falling point | 1.5 V |
 | lock-out (uvlo) | VIN rising / falling | 1.385 V / 1.32 V (tt) | |
-| PG thresholds | pg_thr: VOUT forced at 0.1 V/ms | rises at 0.839-0.849 V, falls at 0.717-0.744 V; 30 samples at tt: rise >= 0.8157 V, fall <= 0.7581 V at 3 sigma | rise >= 0.81 V, fall <= 0.765 V |
+| PG thresholds | pg_thr: VOUT forced at 0.1 V/ms | rises at 0.839-0.846 V, falls at 0.715-0.741 V; 30 samples at tt: rise >= 0.8111 V, fall <= 0.7597 V at 3 sigma | rise >= 0.81 V, fall <= 0.765 V |
 
-## Curves (tt, `make plots` at commit a65c017: the drawn bandgap extracted, the rest schematic)
+## Curves (tt, `make plots` at commit 5af83d7: the drawn bandgap extracted, the rest schematic)
 
 ![wake-up at tt](plots/wakeup_tt.png)
 ![start-up on a 10 ms VIN ramp at tt](plots/startup_tt.png)
@@ -160,6 +160,7 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 | single-stage amplifier, Cc 30 pF | degenerated pair (Gm <= 0.19 uS), Cc 14.9 pF returned to a cascode source | 50 degrees at no load with 200 pF (R5); GATE follows VIN on line steps (review of the first circuit, C1; docs/failures.md, 16-18) |
 | - | lvt mirror in ldo_ea | the regulator must hold VOUT under 0.927 V while VIN ramps (docs/failures.md, entry 7) |
 | - | current limit, undervoltage lock-out | a 1 ohm short draws microamps, brown-outs recover through the soft start (C2; failures 19, 20) |
+| - | CX catch in ldo_ea | Cc (returned to the cascode source) is left with the wrong charge by a short or a start from 0 V; without the catch the cascode cut off and VOUT relaxed 1.17 -> 0.07 V after a short's release at sf and dipped 0.67 -> 0.37 V during wake-up at tt (failures 42-47) |
 | 9 + 11.3 MOhm divider | 18 MOhm, 50 nA standing, PGS tap, FB tap centred | the specification's standing current; power-good |
 | 210 pF MOS output capacitor | 100 pF on chip, 0-100 pF outside | the specification |
 | no power-good | pg_comp with hysteresis, RDY and a 1 ms delay | the specification; R7 |

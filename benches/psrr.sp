@@ -20,8 +20,9 @@ Cpg PG 0 5f
 * Newton's guess: res_xhigh_po admits false operating points (design review C4); checked below
 .control
 set num_threads=1
-* 10 us steps: at 20 us the power-up ended in a false point (GATE and CX below ground) once
-* ldo_ea had its CX catch (docs/failures.md 46)
+* 10 us steps: at 20 us one power-up (ldo_loop, tt, 1 uA, no external capacitor) ended in a
+* false point (GATE and CX below ground) with the catch and a VOUT-FB capacitor since dropped;
+* the kept circuit reaches 0.901 V there at both steps (docs/failures.md 46)
 optran 0 0 0 10u 8m 0
 op
 let opvout = v(vout)

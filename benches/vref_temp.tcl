@@ -115,7 +115,6 @@ proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt}} {
     set root [pwd]
     set lines [list "* vref_temp: bandgap alone, kit resistor temperature coefficient restored" \
         ".include $hdr" ".include $netlist" ".include $root/spice/bgr.spice" \
-        ".model kick_sw sw vt=0.6 vh=0.1 ron=1e5 roff=1e16" \
         "Vsup VSUP 0 {vdd}" "Rsup VSUP VIN 10" \
         "Veni ENS 0 pwl(0 0 10u 0 10.01u {vdd})" "Reni ENS ENI 1k" \
         "Venb ENBS 0 pwl(0 {vdd} 10u {vdd} 10.01u 0)" "Renb ENBS EN_B 1k" \
@@ -125,6 +124,7 @@ proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt}} {
         "Cref VREF 0 1p" \
         ".control" "set num_threads=1"]
     if {$mode eq "kick"} {
+        set lines [linsert $lines 4 ".model kick_sw sw vt=0.6 vh=0.1 ron=1e5 roff=1e16"]
         lappend lines "echo > $out"
         foreach t $temps {
             lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = [rs_at $rs $t]" "reset" \

@@ -34,8 +34,6 @@ namespace eval iq {
     variable vdd_default 1.5
 }
 
-# Measure a file. opts: a dict that may hold on_window {T1 T2}, off_window
-# {T1 T2} and vdd. Returns a dict with figures and notes.
 # Why the circuit was not alive when EN last fell before tlimit: VOUT and VREF out of their
 # windows at that fall, or no fall at all (nofall). An empty list: alive.
 proc iq::fall_alive {xs en vdd tlimit vout vref nofall} {
@@ -61,6 +59,8 @@ proc iq::fall_alive {xs en vdd tlimit vout vref nofall} {
     return $why
 }
 
+# Measure a file. opts: a dict that may hold on_window {T1 T2}, off_window
+# {T1 T2} and vdd. Returns a dict with figures and notes.
 proc iq::measure {path {opts {}}} {
     variable fail
     variable vout_alive

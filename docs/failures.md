@@ -316,7 +316,9 @@ the sign-off bench.
     capacitor, 1 uA (catch and CFF, attempt 3): optran with 20 us steps ended at VOUT = 1.804 V with GATE at -0.65 V and CX at
     -0.57 V (below ground with every device pushing them up: not a circuit state); a plain
     transient from power-up with 2 us steps ends regulating (0.901 V). Fix: 10 us steps in the
-    optran of ldo_loop, psrr and bgr_loop (0.901 V; the run takes 29 s instead of 23 s).
+    optran of ldo_loop, psrr and bgr_loop (0.901 V; the run takes 29 s instead of 23 s). On
+    review, the kept circuit (catch, no CFF) reaches 0.901 V at 20 us steps as well in that case;
+    the finer step stays, since the whole run and the crossings were run with it.
 47. **The catch pulled the pass on while the regulator was held off.** pg_ramp, tt, 200 pF,
     first cut of the catch: from VIN = 0.78 V on the 100 ms ramp VOUT followed VIN, and PG rose at
     VOUT = 1.41 V when the lock-out let go. Cause: with RDY low the EA's tail is off, CX floats up

@@ -1,0 +1,332 @@
+#!/usr/bin/env tclsh
+# ================================================================================================
+# model.tcl  block runs, model parameters, model against transistors
+# ================================================================================================
+set here [file dirname [file dirname [file normalize [info script]]]]
+source [file join $here measure wave.tcl]
+source [file join $here measure wakeup.tcl]
+
+namespace eval model {
+    variable root  $::here
+    variable osdi  build/model/stavreg.osdi
+    variable init  "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    # ref run: EN rises at 100 us, falls at 9.5 ms; VOUT source dips 0.9 -> 0.6 -> 0.9 V
+    variable t_read   {2.5e-3 2.9e-3}
+    variable t_off    {11.5e-3 12e-3}
+    variable dip      {3e-3 9e-3}
+    # reg run: FB ramp, gate ramp, cap ramps (1 V/ms), RDY low from 4.5 ms
+    variable fb_ramp  {1e-3 4e-3}
+    variable cap_win  {1.02e-3 1.08e-3}
+    variable ea_off   {5.5e-3 6e-3}
+}
+
+proc model::fail {msg} {
+    puts stderr "model: $msg"
+    exit 1
+}
+
+proc model::slurp {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set f [open $path r]; set t [read $f]; close $f
+    return $t
+}
+
+proc model::spit {path text} {
+    set f [open $path w]; puts $f $text; close $f
+}
+
+proc model::run {dir name text} {
+    spit [file join $dir $name.sp] $text
+    set here [pwd]
+    cd $dir
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} err]
+    cd $here
+    if {$status} { fail "ngspice failed on $name ($err); see [file join $dir $name.log]" }
+    set log [slurp [file join $dir $name.log]]
+    if {[regexp -line -nocase {^.*(error|failed|aborted|too small).*$} $log bad]} {
+        fail "ngspice on $name: $bad"
+    }
+}
+
+proc model::first {list what} {
+    if {![llength $list]} { error "no $what" }
+    return [lindex $list 0]
+}
+
+# ---- decks --------------------------------------------------------------------------------------
+
+# reference path: en_buf, bgr, uvlo, pg_comp and ldo_div, VOUT from a source
+proc model::ref_deck {hdr net} {
+    variable root
+    return [join [list \
+        "* ref: reference and power-good path" \
+        ".include $hdr" ".include $net" ".include $root/spice/bgr.spice" \
+        "Vsup   VSUP  0     pwl(0 0 10u {vdd})" \
+        "Rsup   VSUP  VIN   10" \
+        "Ven    ENS   0     pwl(0 0 100u 0 100.01u {vdd} 9.5m {vdd} 9.50001m 0)" \
+        "Ren    ENS   EN    1k" \
+        "Vo     VOS   0     pwl(0 0.9 3m 0.9 6m 0.6 9m 0.9)" \
+        "Ro     VOS   VOUT  1k" \
+        "Xen    VIN 0 EN REF_OK ENI EN_B RDY RDY_B UV_OK en_buf" \
+        "Xbgr   VIN 0 ENI EN_B VREF IB_EA IB_PG REF_OK bgr" \
+        "Xuv    VIN 0 ENI VREF UV_OK uvlo" \
+        "Xpg    VIN 0 RDY IB_PG PGS VREF PG pg_comp" \
+        "Xdiv   VOUT FB PGS 0 ldo_div" \
+        "* ldo_ea's bias input: the IB diode of its netlist, through an ammeter" \
+        "Vib    IB_EA IBD  0" \
+        "XDEA   IBD IBD 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4" \
+        "Cw1    VREF  0     10f" \
+        "Cw2    RDY   0     10f" \
+        "Cw3    PGS   0     5f" \
+        "Cpg    PG    0     5f" \
+        ".control" "set num_threads=1" "tran 5u 12m uic" \
+        "let vin = v(vin)" "let en = v(en)" "let vref = v(vref)" "let refok = v(ref_ok)" \
+        "let rdy = v(rdy)" "let pg = v(pg)" "let vout = v(vout)" "let isup = -i(vsup)" \
+        "let ib = i(vib)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata ref.txt vin en vref refok rdy pg vout isup ib" ".endc" ".end"] \n]
+}
+
+# regulator blocks: ldo_ea on an FB ramp, ldo_pass on a gate ramp, Cc, gate and cout_mos on
+# 1 V/ms ramps, ldo_div at 0.9 V
+proc model::reg_deck {hdr net vref ib} {
+    set lo [expr {$vref - 0.4}]
+    set hi [expr {$vref + 0.4}]
+    return [join [list \
+        "* reg: regulator blocks" \
+        ".include $hdr" ".include $net" \
+        "* ldo_ea" \
+        "Vs1    VS1   0     pwl(0 0 10u {vdd})" \
+        "Rs1    VS1   VIN1  10" \
+        "Vr1    RS1   0     pwl(0 0 10u {vdd} 4.5m {vdd} 4.50001m 0)" \
+        "Rr1    RS1   RDY1  1k" \
+        "Iib    VIN1  IB1   $ib" \
+        "Vref1  REF1  0     $vref" \
+        "Vfb1   FB1   0     pwl(0 $lo 1m $lo 4m $hi)" \
+        "Vg1    GATE1 0     {vdd-0.6}" \
+        "Xea    VIN1 0 RDY1 IB1 REF1 FB1 GATE1 CX1 ldo_ea" \
+        "Cx1    CX1   0     10f" \
+        "* ldo_pass, gate ramp VIN -> 0 V" \
+        "Vs2    VIN2  0     pwl(0 0 10u {vdd})" \
+        "Vg2    GATE2 0     pwl(0 0 10u {vdd} 0.5m {vdd} 4.5m 0)" \
+        "Vo2    VOUT2 0     0.9" \
+        "Vx2    CX2   0     0.9" \
+        "Xp2    VIN2 VIN2 GATE2 VOUT2 CX2 ldo_pass" \
+        "* Cc: VOUT ramp with CX held" \
+        "Vs3    VIN3  0     pwl(0 0 10u {vdd})" \
+        "Vo3    VOUT3 0     pwl(0 0.85 1m 0.85 1.1m 0.95)" \
+        "Vx3    CX3   0     0.5" \
+        "Xp3    VIN3 VIN3 VIN3 VOUT3 CX3 ldo_pass" \
+        "* gate: gate ramp with the pass off" \
+        "Vs4    VIN4  0     pwl(0 0 10u {vdd})" \
+        "Vg4    GATE4 0     pwl(0 0 10u {vdd} 1m {vdd} 1.1m {vdd-0.1})" \
+        "Vo4    VOUT4 0     0.9" \
+        "Vx4    CX4   0     0.9" \
+        "Xp4    VIN4 VIN4 GATE4 VOUT4 CX4 ldo_pass" \
+        "* cout_mos" \
+        "Vo5    VOUT5 0     pwl(0 0.85 1m 0.85 1.1m 0.95)" \
+        "Xco    VOUT5 0 cout_mos" \
+        "* ldo_div" \
+        "Vo6    VOUT6 0     pwl(0 0 10u 0.9)" \
+        "Xdiv   VOUT6 FB6 PGS6 0 ldo_div" \
+        ".control" "set num_threads=1" "tran 2u 6m uic" \
+        "let fb = v(fb1)" "let iea = -i(vg1)" "let iea_sup = -i(vs1)" \
+        "let vsg = v(vin2) - v(gate2)" "let ipass = i(vo2)" \
+        "let icc = -i(vx3)" "let igate = i(vg4)" "let icout = -i(vo5)" \
+        "let idiv = -i(vo6)" "let fbdiv = v(fb6)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata reg.txt fb iea iea_sup vsg ipass icc igate icout idiv fbdiv" ".endc" ".end"] \n]
+}
+
+# wake-up on transistors: benches/wakeup.sp as it is, at no load
+proc model::wake_deck {hdr net} {
+    variable root
+    set body [split [slurp [file join $root benches wakeup.sp]] \n]
+    set lines [list "* wakeup on transistors (benches/wakeup.sp)" ".include $hdr" ".include $net"]
+    foreach line [lrange $body 1 end] {
+        if {[regexp -nocase {^\s*\.param\s} $line]} { continue }
+        lappend lines [string map [list {$ROOT} $root] $line]
+    }
+    return [join [linsert $lines 3 ".param iload=0 cext=100p"] \n]
+}
+
+# wake-up on the model: the same bench with the model in place of stavreg
+proc model::model_deck {card vdd temp} {
+    variable root
+    set body [split [slurp [file join $root benches wakeup.sp]] \n]
+    set lines [list "* wakeup on the model" ".temp $temp" ".param vdd=$vdd iload=0 cext=100p" \
+                   ".include $root/benches/wake_load.inc" $card]
+    foreach line [lrange $body 1 end] {
+        if {[regexp -nocase {^\s*\.(param|include)\s} $line]} { continue }
+        if {[regexp -nocase {^\s*Xdut\s} $line]} {
+            lappend lines "Ndut VIN 0 EN VOUT PG stavreg_model"
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# ---- parameters from the block runs ------------------------------------------------------------
+
+proc model::from_ref {path vdd} {
+    variable t_read
+    variable t_off
+    variable dip
+    set w [wave::load $path {time vin en vref refok rdy pg vout isup ib}]
+    set xs [wave::col $w time]
+    set half [expr {$vdd / 2.0}]
+    set t_en    [first [wave::crossings $xs [wave::col $w en] $half rise] "EN rise in the ref run"]
+    set t_ok    [first [wave::crossings $xs [wave::col $w refok] $half rise] "REF_OK rise in the ref run"]
+    set t_rdy   [first [wave::crossings $xs [wave::col $w rdy] $half rise] "RDY rise in the ref run"]
+    set pg      [wave::col $w pg]
+    set t_pg    [first [wave::crossings $xs $pg $half rise] "PG rise in the ref run"]
+    set vref    [wave::col $w vref]
+    set v0      [wave::mean $xs $vref {*}$t_read]
+    set t50     [first [wave::crossings $xs $vref [expr {0.5 * $v0}] rise] "VREF at 50 %"]
+    set t90     [first [wave::crossings $xs $vref [expr {0.9 * $v0}] rise] "VREF at 90 %"]
+    set tau     [expr {($t90 - $t50) / log(5.0)}]
+    set t_start [expr {max($t50 - $t_en - $tau * log(2.0), 1e-6)}]
+    lassign [wave::window $xs $vref $t_en [lindex $dip 1]] wx wv
+    set t99     [wave::last_entry $wx [list [list band $wv [expr {0.99 * $v0}] [expr {1.01 * $v0}]]]]
+    if {$t99 eq ""} { error "VREF does not settle in the ref run" }
+    lassign $dip d1 d2
+    set vout    [wave::col $w vout]
+    set falls   [lmap t [wave::crossings $xs $pg $half fall] {expr {$t > $d1 && $t < $d2 ? $t : [continue]}}]
+    set rises   [lmap t [wave::crossings $xs $pg $half rise] {expr {$t > $d1 && $t < $d2 ? $t : [continue]}}]
+    set t_f     [first $falls "PG fall in the VOUT dip"]
+    set t_r     [first $rises "PG rise after the VOUT dip"]
+    return [dict create \
+        v0 $v0 t_start $t_start tau_ref $tau t_refok [expr {$t_ok - $t_en}] \
+        t_pg [expr {$t_pg - $t_rdy}] \
+        vpg_f [wave::at $xs $vout $t_f] vpg_r [wave::at $xs $vout $t_r] \
+        iq_ref [wave::mean $xs [wave::col $w isup] {*}$t_read] \
+        ioff_ref [wave::mean $xs [wave::col $w isup] {*}$t_off] \
+        ib [wave::mean $xs [wave::col $w ib] {*}$t_read] \
+        margin [expr {$t_pg - $t99}] t_vref99 [expr {$t99 - $t_en}]]
+}
+
+proc model::from_reg {path vdd vref} {
+    variable fb_ramp
+    variable cap_win
+    variable ea_off
+    set w [wave::load $path {time fb iea iea_sup vsg ipass icc igate icout idiv fbdiv}]
+    set xs [wave::col $w time]
+    lassign $fb_ramp r1 r2
+    lassign [wave::window $xs [wave::col $w fb] $r1 $r2] fx fbs
+    lassign [wave::window $xs [wave::col $w iea] $r1 $r2] fx ieas
+    # ldo_ea: zero crossing of its output current, slope there, limits at the ramp's ends
+    set tz [first [wave::crossings $fx $ieas 0.0] "zero of ldo_ea's output current"]
+    set fbz [wave::at $fx $fbs $tz]
+    set dt 20e-6
+    set gm [expr {abs(([wave::at $fx $ieas [expr {$tz + $dt}]] - [wave::at $fx $ieas [expr {$tz - $dt}]]) \
+                  / ([wave::at $fx $fbs [expr {$tz + $dt}]] - [wave::at $fx $fbs [expr {$tz - $dt}]]))}]
+    set i_lo [wave::at $fx $ieas $r1]
+    set i_hi [wave::at $fx $ieas $r2]
+    # positive: ldo_ea sinks from GATE (FB below REF)
+    set sgn [expr {$i_lo > 0 ? 1.0 : -1.0}]
+    set isink [expr {abs($i_lo)}]
+    set isrc  [expr {abs($i_hi)}]
+    set iq_ea [wave::at $xs [wave::col $w iea_sup] $tz]
+    set ioff_ea [wave::mean $xs [wave::col $w iea_sup] {*}$ea_off]
+    # pass: slope between 0.1 and 1 uA, current fully on, leakage off
+    # from 0.5 ms: the power-up's charging currents come first
+    lassign [wave::window $xs [wave::col $w vsg] 0.5e-3 [lindex $xs end]] px vsg
+    lassign [wave::window $xs [wave::col $w ipass] 0.5e-3 [lindex $xs end]] px ip
+    set ta [first [wave::crossings $px $ip 1e-7 rise] "pass current 0.1 uA"]
+    set tb [first [wave::crossings $px $ip 1e-6 rise] "pass current 1 uA"]
+    set va [wave::at $px $vsg $ta]
+    set vb [wave::at $px $vsg $tb]
+    set vt [expr {1.380649e-23 * ([wave::env_number SIGNOFF_TEMP] + 273.15) / 1.602176634e-19}]
+    set np [expr {($vb - $va) / ($vt * log(10.0))}]
+    set imax [lindex $ip end]
+    set leak [wave::at $xs [wave::col $w ipass] 0.4e-3]
+    # capacitors: current over slope on 1 V/ms (gate: -1 V/ms)
+    lassign $cap_win c1 c2
+    set cc   [expr {abs([wave::mean $xs [wave::col $w icc] $c1 $c2]) / 1e3}]
+    set cg   [expr {abs([wave::mean $xs [wave::col $w igate] $c1 $c2]) / 1e3}]
+    set cout [expr {abs([wave::mean $xs [wave::col $w icout] $c1 $c2]) / 1e3}]
+    set idiv [wave::at $xs [wave::col $w idiv] 3e-3]
+    set beta [expr {[wave::at $xs [wave::col $w fbdiv] 3e-3] / 0.9}]
+    return [dict create gm $gm vos [expr {$fbz - $vref}] isink $isink isrc $isrc sgn $sgn \
+        iq_ea $iq_ea ioff_ea $ioff_ea ip1 1e-6 vsg1 $vb np $np imax $imax leak $leak \
+        cc $cc cg $cg cout $cout rdiv [expr {0.9 / $idiv}] beta $beta]
+}
+
+proc model::card {p} {
+    set names {v0 t0 t_start tau_ref t_refok gm vos isink isrc cc cg ip1 vsg1 np imax beta rdiv cout
+               t_pg vpg_r vpg_f iq_on i_off}
+    set out ".model stavreg_model stavreg"
+    foreach n $names {
+        append out "\n+ [format %-8s $n] = [format %.6g [dict get $p $n]]"
+    }
+    return $out
+}
+
+# ---- main ---------------------------------------------------------------------------------------
+
+proc model::main {argv} {
+    global env
+    variable osdi
+    variable init
+    foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists env($v)] || $env($v) eq ""} { fail "$v is not set (run me from signoff)" }
+    }
+    if {[llength $argv]} { fail "unknown arguments '$argv' (usage: model.tcl)" }
+    if {![file readable $osdi]} { fail "no compiled model at $osdi (make model)" }
+    set dir  $env(SIGNOFF_DIR)
+    set hdr  $env(SIGNOFF_HEADER)
+    set net  $env(SIGNOFF_NETLIST)
+    set vdd  [wave::env_number SIGNOFF_VDD]
+    set temp [wave::env_number SIGNOFF_TEMP]
+    spit [file join $dir .spiceinit] "$init\nosdi [file normalize $osdi]"
+
+    run $dir ref [ref_deck $hdr $net]
+    if {[catch {from_ref [file join $dir ref.txt] $vdd} r]} { fail "ref run: $r" }
+    run $dir reg [reg_deck $hdr $net [dict get $r v0] [dict get $r ib]]
+    if {[catch {from_reg [file join $dir reg.txt] $vdd [dict get $r v0]} g]} { fail "reg run: $g" }
+    if {[dict get $g sgn] < 0} { fail "reg run: ldo_ea sources current into GATE with FB below REF" }
+
+    set p [dict merge $r $g]
+    dict set p t0    $temp
+    # IB_EA is drawn in the ref run (its diode) and again by the reg run's source: counted once
+    set ib [dict get $r ib]
+    dict set p iq_on [expr {[dict get $r iq_ref] + [dict get $g iq_ea] - $ib}]
+    dict set p i_off [expr {[dict get $r ioff_ref] + [dict get $g ioff_ea] - $ib + [dict get $g leak]}]
+    set card [card $p]
+    spit [file join $dir stavreg_model.inc] "* model card from the block runs at $env(SIGNOFF_CORNER)\n$card"
+
+    run $dir wake_tr [wake_deck $hdr $net]
+    file rename -force [file join $dir wakeup.txt] [file join $dir wake_tr.txt]
+    run $dir wake_md [model_deck $card $vdd $temp]
+    file rename -force [file join $dir wakeup.txt] [file join $dir wake_md.txt]
+
+    set tr [wakeup::measure [file join $dir wake_tr.txt] [dict create vdd $vdd]]
+    set md [wakeup::measure [file join $dir wake_md.txt] [dict create vdd $vdd]]
+    foreach note [concat [dict get $tr notes] [dict get $md notes]] { puts stderr "model: $note" }
+    set t_tr [dict get $tr figures t_ms]
+    set t_md [dict get $md figures t_ms]
+    if {$t_tr >= 1000 || $t_md >= 1000} {
+        set err 1000
+    } else {
+        set err [expr {100.0 * abs($t_md - $t_tr) / $t_tr}]
+    }
+    foreach {name value} [list \
+            wakeup_tr_ms       $t_tr \
+            wakeup_model_ms    $t_md \
+            wakeup_err_pct     $err \
+            vout_max_model_v   [dict get $md figures vout_max_v] \
+            t_refok_ms         [expr {[dict get $p t_refok] * 1e3}] \
+            t_vref99_ms        [expr {[dict get $p t_vref99] * 1e3}] \
+            t_pg_ms            [expr {[dict get $p t_pg] * 1e3}] \
+            pg_delay_margin_ms [expr {[dict get $p margin] * 1e3}] \
+            gm_ns              [expr {[dict get $p gm] * 1e9}] \
+            cc_pf              [expr {[dict get $p cc] * 1e12}] \
+            iq_model_na        [expr {[dict get $p iq_on] * 1e9}]] {
+        puts "$name = [wave::fmt $value]"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    model::main $::argv
+}

@@ -5,6 +5,7 @@
 set here [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here measure wave.tcl]
 source [file join $here measure wakeup.tcl]
+source [file join $here benches vref_temp.tcl]
 
 namespace eval model {
     variable root  $::here
@@ -18,6 +19,8 @@ namespace eval model {
     variable fb_ramp  {1e-3 4e-3}
     variable cap_win  {1.02e-3 1.08e-3}
     variable ea_off   {5.5e-3 6e-3}
+    # tc run: the bandgap alone at three temperatures, res_xhigh_po's tempco restored
+    variable tc_temps {0 35 70}
 }
 
 proc model::fail {msg} {
@@ -138,6 +141,32 @@ proc model::reg_deck {hdr net vref ib} {
         "wrdata reg.txt fb iea iea_sup vsg ipass icc igate icout idiv fbdiv" ".endc" ".end"] \n]
 }
 
+# VREF against temperature: the bandgap alone, the kit's res_xhigh_po tempco restored as in
+# benches/vref_temp.tcl (ngspice drops it)
+proc model::tc_deck {hdr net rs} {
+    variable root
+    variable tc_temps
+    set lines [list "* tc: bandgap alone, three temperatures" \
+        ".include $hdr" ".include $net" ".include $root/spice/bgr.spice" \
+        "Vsup   VSUP  0     {vdd}" \
+        "Rsup   VSUP  VIN   10" \
+        "Veni   ENS   0     pwl(0 0 10u 0 10.01u {vdd})" \
+        "Reni   ENS   ENI   1k" \
+        "Venb   ENBS  0     pwl(0 {vdd} 10u {vdd} 10.01u 0)" \
+        "Renb   ENBS  EN_B  1k" \
+        "Xbgr   VIN 0 ENI EN_B VREF IB_EA IB_PG REF_OK bgr" \
+        "XDEA   IB_EA IB_EA 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "XDPG   IB_PG IB_PG 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
+        "Cref   VREF  0     1p" \
+        ".control" "set num_threads=1" "echo temp vref > tc.txt"]
+    foreach t $tc_temps {
+        lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = [vref_temp::rs_at $rs $t]" "reset" \
+            "option temp=$t" "tran 20u 4m uic" "meas tran vcor find v(vref) at=4m" \
+            "echo $t \$&vcor >> tc.txt"
+    }
+    return [join [concat $lines [list ".endc" ".end"]] \n]
+}
+
 # wake-up on transistors: benches/wakeup.sp as it is, at no load
 proc model::wake_deck {hdr net} {
     variable root
@@ -253,8 +282,30 @@ proc model::from_reg {path vdd vref} {
         cc $cc cg $cg cout $cout rdiv [expr {0.9 / $idiv}] beta $beta]
 }
 
+# a1, a2 about t0 from the quadratic through the tc run's three points
+proc model::from_tc {path t0} {
+    variable tc_temps
+    set d [dict create]
+    foreach line [split [slurp $path] \n] {
+        if {[llength $line] == 2 && [string is double -strict [lindex $line 0]]
+            && [string is double -strict [lindex $line 1]]} {
+            dict set d [lindex $line 0] [lindex $line 1]
+        }
+    }
+    lassign $tc_temps ta tb tc
+    foreach t $tc_temps {
+        if {![dict exists $d $t]} { error "no VREF at $t C in the tc run" }
+    }
+    set va [dict get $d $ta]; set vb [dict get $d $tb]; set vc [dict get $d $tc]
+    if {abs(($tc - $tb) - ($tb - $ta)) > 1e-9} { error "tc temperatures not evenly spaced" }
+    set h  [expr {double($tb - $ta)}]
+    set a2 [expr {($va - 2.0 * $vb + $vc) / (2.0 * $h * $h)}]
+    set a1 [expr {($vc - $va) / (2.0 * $h) + 2.0 * $a2 * ($t0 - $tb)}]
+    return [dict create a1 $a1 a2 $a2]
+}
+
 proc model::card {p} {
-    set names {v0 t0 t_start tau_ref t_refok gm vos isink isrc cc cg ip1 vsg1 np imax beta rdiv cout
+    set names {v0 t0 a1 a2 t_start tau_ref t_refok gm vos isink isrc cc cg ip1 vsg1 np imax beta rdiv cout
                t_pg vpg_r vpg_f iq_on i_off}
     set out ".model stavreg_model stavreg"
     foreach n $names {
@@ -286,8 +337,12 @@ proc model::main {argv} {
     run $dir reg [reg_deck $hdr $net [dict get $r v0] [dict get $r ib]]
     if {[catch {from_reg [file join $dir reg.txt] $vdd [dict get $r v0]} g]} { fail "reg run: $g" }
     if {[dict get $g sgn] < 0} { fail "reg run: ldo_ea sources current into GATE with FB below REF" }
+    if {[catch {vref_temp::plain_header $hdr $dir} got]} { fail "tc run: $got" }
+    lassign $got plain rs
+    run $dir tc [tc_deck $plain $net $rs]
+    if {[catch {from_tc [file join $dir tc.txt] $temp} c]} { fail "tc run: $c" }
 
-    set p [dict merge $r $g]
+    set p [dict merge $r $g $c]
     dict set p t0    $temp
     # IB_EA is drawn in the ref run (its diode) and again by the reg run's source: counted once
     set ib [dict get $r ib]
@@ -322,7 +377,9 @@ proc model::main {argv} {
             pg_delay_margin_ms [expr {[dict get $p margin] * 1e3}] \
             gm_ns              [expr {[dict get $p gm] * 1e9}] \
             cc_pf              [expr {[dict get $p cc] * 1e12}] \
-            iq_model_na        [expr {[dict get $p iq_on] * 1e9}]] {
+            iq_model_na        [expr {[dict get $p iq_on] * 1e9}] \
+            a1_uv_per_k        [expr {[dict get $p a1] * 1e6}] \
+            a2_uv_per_k2       [expr {[dict get $p a2] * 1e6}]] {
         puts "$name = [wave::fmt $value]"
     }
 }

@@ -4,9 +4,11 @@ K {}
 V {}
 S {}
 E {}
+T {======================================================================
+cout_mos  100 pF MOS output capacitor on VOUT
+======================================================================} -400 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VOUT}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=GND}
-T {cout_mos: 100 pF on VOUT, nfet_01v8 in inversion (7.5 fF/um2 at 0.9 V), 13440 um2.} -400 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MC1 L=20 W=168 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -15,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=GND}
-T {168x20 nf 4: 25 pF; L 20 = longest binned L} 60 -40 0 0 0.2 0.2 {}
+T {168x20 nf 4: 25 pF, in inversion (7.5 fF/um2 at 0.9 V); L 20 = longest binned L} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MC2 L=20 W=168 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

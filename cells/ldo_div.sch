@@ -4,18 +4,19 @@ K {}
 V {}
 S {}
 E {}
+T {======================================================================
+ldo_div  18 MOhm feedback and power-good divider
+======================================================================} -400 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=VOUT}
 C {opin.sym} -400 -160 0 0 {name=p2 lab=FB}
 C {opin.sym} -400 -120 0 0 {name=p3 lab=PGS}
 C {iopin.sym} -400 -80 0 0 {name=p4 lab=GND}
-T {ldo_div: 18 MOhm res_xhigh_po divider (50 nA at 0.9 V). Units 2 MOhm (W 0.35, L 271).} -400 -420 0 0 0.2 0.2 {}
-T {VOUT - 3 units - Rb (1.286 MOhm) - PGS - Ra (0.792 MOhm) - FB - 4 units - R10 (1.922 MOhm) - GND.} -400 -400 0 0 0.2 0.2 {}
-T {FB/VOUT = 9.922/18 = 0.5512: 0.9 V at the typical corner with ldo_ea's systematic offset (-3.9 mV at FB, from its lvt mirror); PGS/VOUT = 10.714/18 = 0.5/0.84: PG rises near 0.845 V, 3 sigma of its mismatch (9-10 mV) above 0.81 V (C5).} -400 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1 W=0.35 L=271 model=res_xhigh_po spiceprefix=X mult=1}
+T {18 MOhm in all: 50 nA at 0.9 V} 60 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=N1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=GND}
-T {unit 2 MOhm} 60 -40 0 0 0.2 0.2 {}
+T {unit 2 MOhm (0.35 x 271)} 60 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 0 0 0 {name=R2 W=0.35 L=271 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 -30 0 0 {name=l4 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 150 30 0 0 {name=l5 sig_type=std_logic lab=N2}
@@ -30,6 +31,7 @@ C {lab_pin.sym} 450 30 0 0 {name=l11 sig_type=std_logic lab=PGS}
 C {lab_pin.sym} 430 0 0 0 {name=l12 sig_type=std_logic lab=GND}
 T {Rb: 1.286 MOhm (L in proportion)} 510 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 600 0 0 0 {name=R5 W=0.35 L=107.3 model=res_xhigh_po spiceprefix=X mult=1}
+T {PGS = 0.5/0.84 VOUT: PG near 0.845 V, 3 sigma above 0.81 V (C5)} 660 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=PGS}
 C {lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 580 0 0 0 {name=l15 sig_type=std_logic lab=GND}
@@ -38,7 +40,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 750 0 0 0 {name=R6 W=0.35 L=271 model=res_xhig
 C {lab_pin.sym} 750 -30 0 0 {name=l16 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 750 30 0 0 {name=l17 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 730 0 0 0 {name=l18 sig_type=std_logic lab=GND}
-T {unit (FB - GND: 5 units = 10 MOhm)} 810 -40 0 0 0.2 0.2 {}
+T {unit; FB - GND: 4 units + R10 = 9.922 MOhm} 810 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 900 0 0 0 {name=R7 W=0.35 L=271 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l19 sig_type=std_logic lab=N5}
 C {lab_pin.sym} 900 30 0 0 {name=l20 sig_type=std_logic lab=N6}
@@ -52,6 +54,7 @@ C {lab_pin.sym} 1200 -30 0 0 {name=l25 sig_type=std_logic lab=N7}
 C {lab_pin.sym} 1200 30 0 0 {name=l26 sig_type=std_logic lab=N8}
 C {lab_pin.sym} 1180 0 0 0 {name=l27 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 1350 0 0 0 {name=R10 W=0.35 L=260.4 model=res_xhigh_po spiceprefix=X mult=1}
+T {R10: 1.922 MOhm; FB = 0.5512 VOUT: 0.9 V at tt with ldo_ea's offset (-3.9 mV at FB)} 1410 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1350 -30 0 0 {name=l28 sig_type=std_logic lab=N8}
 C {lab_pin.sym} 1350 30 0 0 {name=l29 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1330 0 0 0 {name=l30 sig_type=std_logic lab=GND}

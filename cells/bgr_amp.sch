@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bgr_amp: self-biased NMOS-input amplifier closing the bandgap loop (VA = VB); OUT = VG} 0 -160 0 0 0.35 0.35 {}
+T {======================================================================
+bgr_amp  self-biased NMOS-input amplifier closing the bandgap loop
+======================================================================} 0 -230 0 0 0.35 0.35 {}
 C {iopin.sym} -200 -310 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=GND}
 C {ipin.sym} -200 -250 0 0 {name=p3 lab=EN_B}
@@ -21,7 +23,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=GND}
-T {M1A-B: lvt pair in weak inversion, two 8/16 fingers, 256 um2 a side for 0.36 mV sigma (R3); common centroid with M2 (ABBA). Four 4/16 fingers cost 2 dB of gain} 60 40 0 0 0.15 0.15 {}
+T {M1A-B: lvt pair, weak inversion; two 8/16 fingers, 256 um2 a side: 0.36 mV sigma (R3); ABBA with M2 (4/16 fingers cost 2 dB)} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M1B W=8 L=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -59,7 +61,7 @@ C {lab_pin.sym} 20 550 0 1 {name=l17 sig_type=std_logic lab=DIO}
 C {lab_pin.sym} -20 520 0 0 {name=l18 sig_type=std_logic lab=DIO}
 C {lab_pin.sym} 20 490 0 1 {name=l19 sig_type=std_logic lab=SL1}
 C {lab_pin.sym} 20 520 0 1 {name=l20 sig_type=std_logic lab=VIN}
-T {M3: load at the density of P1 so DIO sits at VG (no systematic offset); one 2/20 gate, as a 1 um finger moves DIO 13 mV} 60 560 0 0 0.15 0.15 {}
+T {M3: load at the density of P1: DIO at VG, no systematic offset; one 2/20 gate (a 1 um finger moves DIO 13 mV)} 60 560 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=M4 W=2 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,7 +76,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 780 0 0 {name=RL1A W=0.35 L=536 model=res_xh
 C {lab_pin.sym} 0 750 0 0 {name=l25 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 0 810 0 0 {name=l26 sig_type=std_logic lab=RL1_1}
 C {lab_pin.sym} -20 780 0 0 {name=l27 sig_type=std_logic lab=GND}
-T {RL1: twice P1 degeneration at half its current; eight 536 um segments in series, interdigitated with RL2} 60 820 0 0 0.15 0.15 {}
+T {RL1: twice P1 degeneration at half its current; 8 x 536 um in series, interdigitated with RL2} 60 820 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 780 0 0 {name=RL1B W=0.35 L=536 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 750 0 0 {name=l28 sig_type=std_logic lab=RL1_1}
 C {lab_pin.sym} 150 810 0 0 {name=l29 sig_type=std_logic lab=RL1_2}
@@ -107,7 +109,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 1040 0 0 {name=RL2A W=0.35 L=536 model=res_x
 C {lab_pin.sym} 0 1010 0 0 {name=l49 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 0 1070 0 0 {name=l50 sig_type=std_logic lab=RL2_1}
 C {lab_pin.sym} -20 1040 0 0 {name=l51 sig_type=std_logic lab=GND}
-T {RL2: twice P1 degeneration at half its current; eight 536 um segments in series, interdigitated with RL1} 60 1080 0 0 0.15 0.15 {}
+T {RL2: as RL1, interdigitated with it} 60 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 1040 0 0 {name=RL2B W=0.35 L=536 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 1010 0 0 {name=l52 sig_type=std_logic lab=RL2_1}
 C {lab_pin.sym} 150 1070 0 0 {name=l53 sig_type=std_logic lab=RL2_2}

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bgr_core: nanoamp current-mode (Banba) bandgap core, 0.5 V, about 10 nA a branch} 0 -160 0 0 0.35 0.35 {}
+T {======================================================================
+bgr_core  nanoamp current-mode (Banba) bandgap core, 0.5 V
+======================================================================} 0 -230 0 0 0.35 0.35 {}
 C {iopin.sym} -200 -430 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -400 0 0 {name=p2 lab=GND}
 C {ipin.sym} -200 -370 0 0 {name=p3 lab=ENI}
@@ -25,7 +27,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=VA}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VIN}
-T {P1: 80 um2, lvt for headroom at ss_cold (R2)} 60 40 0 0 0.15 0.15 {}
+T {P1: 80 um2; lvt: headroom at ss_cold (R2)} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=P2 W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -35,7 +37,7 @@ C {lab_pin.sym} 320 30 0 1 {name=l5 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {P2: as P1, separate instance (own mismatch draw)} 360 40 0 0 0.15 0.15 {}
+T {P2: as P1, own instance (own mismatch draw)} 360 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=P3 W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -85,7 +87,7 @@ C {lab_pin.sym} 20 1330 0 1 {name=l68 sig_type=std_logic lab=VG}
 C {lab_pin.sym} -20 1300 0 0 {name=l69 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 20 1270 0 1 {name=l70 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 1300 0 1 {name=l71 sig_type=std_logic lab=VIN}
-T {PEN: pulls VG to VIN while ENI is low (off state; PMOS so that it reaches the rail, R9)} 60 1340 0 0 0.15 0.15 {}
+T {PEN: VG to VIN while ENI is low; PMOS, so it reaches the rail (R9)} 60 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1300 0 0 {name=CVG1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1270 0 0 {name=lc1 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1200 1330 0 0 {name=lc2 sig_type=std_logic lab=VIN}
@@ -98,7 +100,7 @@ C {lab_pin.sym} 1440 1330 0 0 {name=lc6 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1300 0 0 {name=CVG4 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1270 0 0 {name=lc7 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1560 1330 0 0 {name=lc8 sig_type=std_logic lab=VIN}
-T {CVG1-CVG4: 5 pF in four 25 x 25 um units (the kit draws at most 30 x 30), dominant pole of the bandgap loop (margin 80 deg)} 360 1340 0 0 0.15 0.15 {}
+T {CVG1-CVG4: 5 pF, four 25 x 25 um units (kit draws 30 x 30 at most); dominant pole of the loop, 80 deg} 360 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=CREF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1270 0 0 {name=l74 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 600 1330 0 0 {name=l75 sig_type=std_logic lab=GND}
@@ -122,7 +124,7 @@ C {lab_pin.sym} 880 260 0 0 {name=lx6 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 920 230 0 1 {name=lx7 sig_type=std_logic lab=S7}
 C {lab_pin.sym} 920 260 0 1 {name=lx8 sig_type=std_logic lab=VIN}
 T {P7A, P7B: two units in parallel, 20 nA into the start-up detector} 660 300 0 0 0.15 0.15 {}
-T {Unit resistor: res_xhigh_po 0.35 x 658 um (4.85 MOhm), the segment drawn in the layout; every resistor is whole units} 0 1600 0 0 0.2 0.2 {}
+T {---- resistors: unit res_xhigh_po 0.35 x 658 um (4.85 MOhm), the drawn segment; whole units only ----} 0 1600 0 0 0.2 0.2 {}
 T {RS1-RS6: 4 units each, 19.4 MOhm: I*Rs about 0.19 V cuts mirror mismatch fivefold (R3)} 0 1630 0 0 0.15 0.15 {}
 T {RS7: 2 units (half of RS1) for P7A+P7B at twice the current} 0 2470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 1700 0 0 {name=RS1_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
@@ -238,7 +240,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 150 2680 0 0 {name=R1_2 W=0.35 L=658 model=res
 C {lab_pin.sym} 150 2650 0 0 {name=lx75 sig_type=std_logic lab=R1_1}
 C {lab_pin.sym} 150 2710 0 0 {name=lx76 sig_type=std_logic lab=VQ2}
 C {lab_pin.sym} 130 2680 0 0 {name=lx77 sig_type=std_logic lab=GND}
-T {R3: 10 units + 5 in parallel (10.2 units, 49.5 MOhm): R3/R1 = 5.1 sets VREF = 0.5 V} 0 2750 0 0 0.15 0.15 {}
+T {R3: 10 units + 5 in parallel (10.2 units, 49.5 MOhm); R3/R1 = 5.1: VREF = 0.5 V} 0 2750 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 2820 0 0 {name=R3_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 2790 0 0 {name=lx78 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 60 2850 0 0 {name=lx79 sig_type=std_logic lab=R3_1}
@@ -299,7 +301,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 1320 2820 0 0 {name=R3_15 W=0.35 L=658 model=r
 C {lab_pin.sym} 1320 2790 0 0 {name=lx120 sig_type=std_logic lab=R3_10}
 C {lab_pin.sym} 1320 2850 0 0 {name=lx121 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1300 2820 0 0 {name=lx122 sig_type=std_logic lab=GND}
-T {R2A: 25 units + 2 in parallel (25.5 units, 124 MOhm): R2/R1 = 12.75 for a flat VREF with the kit TC restored (R6)} 0 2890 0 0 0.15 0.15 {}
+T {R2A: 25 units + 2 in parallel (25.5 units, 124 MOhm); R2/R1 = 12.75: flat VREF, kit TC restored (R6)} 0 2890 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 2960 0 0 {name=R2A_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 2930 0 0 {name=lx123 sig_type=std_logic lab=VA}
 C {lab_pin.sym} 60 2990 0 0 {name=lx124 sig_type=std_logic lab=R2A_1}

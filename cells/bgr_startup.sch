@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {bgr_startup: kick released by a core-current detector, and REF_OK (design review R1)} 0 -160 0 0 0.35 0.35 {}
+T {======================================================================
+bgr_startup  start-up kick, core-current detector and REF_OK delay (R1)
+======================================================================} 0 -230 0 0 0.35 0.35 {}
 C {iopin.sym} -200 -310 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=GND}
 C {ipin.sym} -200 -250 0 0 {name=p3 lab=ENI}
@@ -16,7 +18,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=RD W=0.35 L=7112 model=res_xhigh
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=IB_DET}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=GND}
-T {RD: 52 MOhm sink; 20 nA in regulation gives 1 V, the resistor-only state under 0.3 V (R1). Drawn as a serpentine of ten strips} 60 40 0 0 0.15 0.15 {}
+T {RD: 52 MOhm sink, ten-strip serpentine; 1 V at 20 nA in regulation, under 0.3 V in the resistor-only state (R1)} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=IB_DET}
 C {lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=GND}
@@ -53,7 +55,7 @@ C {lab_pin.sym} 20 260 0 1 {name=l17 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 260 0 0 {name=CX model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 230 0 0 {name=l18 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 300 290 0 0 {name=l19 sig_type=std_logic lab=X}
-T {CX: 0.2 pF from VIN: X rides up with a ramping VIN while the hvt pull-up cannot conduct (VIN under 1 V), so REF_OK stays low and the kick is armed} 360 300 0 0 0.15 0.15 {}
+T {CX: 0.2 pF from VIN: X follows a VIN ramp while the hvt pull-up is off (VIN < 1 V): REF_OK low, kick armed} 360 300 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=N2 W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,7 +177,7 @@ C {lab_pin.sym} 620 1070 0 1 {name=l68 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 580 1040 0 0 {name=l69 sig_type=std_logic lab=OKB}
 C {lab_pin.sym} 620 1010 0 1 {name=l70 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 620 1040 0 1 {name=l71 sig_type=std_logic lab=VIN}
-T {PC, RDL, CDL: REF_OK waits about 0.3 ms after the current is seen, so the reference has settled from the kick before the regulator is released (R8)} 660 1080 0 0 0.15 0.15 {}
+T {PC, RDL, CDL: REF_OK about 0.3 ms after the current: VREF settled from the kick before the release (R8)} 660 1080 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 900 1040 0 0 {name=RDL W=0.35 L=6775 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 1010 0 0 {name=l72 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 900 1070 0 0 {name=l73 sig_type=std_logic lab=DL}
@@ -200,7 +202,7 @@ C {lab_pin.sym} 620 1270 0 1 {name=l83 sig_type=std_logic lab=DLB}
 C {lab_pin.sym} 580 1300 0 0 {name=l84 sig_type=std_logic lab=DL}
 C {lab_pin.sym} 620 1330 0 1 {name=l85 sig_type=std_logic lab=N8S}
 C {lab_pin.sym} 620 1300 0 1 {name=l86 sig_type=std_logic lab=GND}
-T {N8, N8B, P8, P8B: stacks of two 8 um devices, so the slow DL ramp draws about 0.1 uA of crossing current (a single 0.42/20 nfet_01v8 stalls ngspice at ss_cold)} 660 1340 0 0 0.15 0.15 {}
+T {N8, N8B, P8, P8B: stacks of two 8 um devices, about 0.1 uA crossing current on the slow DL ramp (one 0.42/20 nfet_01v8 stalls ngspice at ss_cold)} 660 1340 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=N8B W=0.42 L=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -261,7 +263,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 300 1820 0 0 {name=RK W=0.35 L=1355 model=res_
 C {lab_pin.sym} 300 1790 0 0 {name=l111 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 300 1850 0 0 {name=l112 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 280 1820 0 0 {name=l113 sig_type=std_logic lab=GND}
-T {RK: 10 MOhm (a serpentine of two strips), holds the kick under 0.2 uA: alone, NK pulled VG a volt down in the 13 us the detector needs and VREF overshot to 0.86 V (ff_hot)} 360 1860 0 0 0.15 0.15 {}
+T {RK: 10 MOhm, two-strip serpentine: kick under 0.2 uA (NK alone pulled VG 1 V down in the 13 us detection, VREF to 0.86 V at ff_hot)} 360 1860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=CDLA W=10 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

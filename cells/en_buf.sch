@@ -4,10 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {en_buf - enable buffer and ready gate} -400 -320 0 0 0.4 0.4 {}
-T {en_buf: EN restored at VIN (ENI, EN_B) and RDY = ENI AND REF_OK AND UV_OK (RDY, RDY_B).} -400 -280 0 0 0.2 0.2 {}
-T {Static CMOS, no pull-ups: EN is always driven. Off (EN low): ENI, RDY low; EN_B, RDY_B at VIN.} -400 -262 0 0 0.2 0.2 {}
-T {All L >= 0.5 um: one off device leaks ~4 pA at ff_hot (1.95 V, 70 C), L=0.15 pfet leaks ~2 nA.} -400 -244 0 0 0.2 0.2 {}
+T {======================================================================
+en_buf  enable buffer and ready gate
+======================================================================} -400 -320 0 0 0.35 0.35 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=GND}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=EN}
@@ -26,8 +25,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=GND}
-T {EN input inverter: EN has a 10 ns edge, so short} 60 -60 0 0 0.2 0.2 {}
-T {L=0.5 (not 0.15: pfet at L=0.15 leaks ~2 nA at ff_hot)} 60 -44 0 0 0.2 0.2 {}
+T {EN input inverter; no pull-up: EN must be driven
+all L >= 0.5: ~4 pA off at ff_hot (an L 0.15 pfet leaks ~2 nA)} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 0 0 0 {name=MP1 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,8 +36,8 @@ C {lab_pin.sym} 470 30 0 1 {name=l5 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 430 0 0 0 {name=l6 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 470 -30 0 1 {name=l7 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 470 0 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {2x the NMOS width: threshold near VIN/2} 510 -60 0 0 0.2 0.2 {}
-T {EN_B drives 50 fF in ~10 ns} 510 -44 0 0 0.2 0.2 {}
+T {2x the NMOS width: threshold near VIN/2
+EN_B drives 50 fF in ~10 ns} 510 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -68,8 +67,8 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l17 sig_type=std_logic lab=RDY_B}
 C {lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=REF_OK}
 C {lab_pin.sym} 1820 30 0 1 {name=l19 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1820 0 0 1 {name=l20 sig_type=std_logic lab=GND}
-T {NAND2 REF_OK input: L=4 limits crossing} 1860 -60 0 0 0.2 0.2 {}
-T {current while REF_OK rises over us} 1860 -44 0 0 0.2 0.2 {}
+T {NAND3 REF_OK input; L=4 limits crossing
+current while REF_OK rises over us} 1860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 0 0 0 {name=MN4 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +88,7 @@ C {lab_pin.sym} 20 330 0 1 {name=l25 sig_type=std_logic lab=RDY_B}
 C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=REF_OK}
 C {lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VIN}
-T {NAND2 REF_OK input, L=4 as MN3} 60 240 0 0 0.2 0.2 {}
+T {NAND3 REF_OK input, L=4 as MN3} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 300 0 0 {name=MP4 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -99,7 +98,7 @@ C {lab_pin.sym} 470 330 0 1 {name=l29 sig_type=std_logic lab=RDY_B}
 C {lab_pin.sym} 430 300 0 0 {name=l30 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 470 270 0 1 {name=l31 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 470 300 0 1 {name=l32 sig_type=std_logic lab=VIN}
-T {NAND2 ENI input} 510 240 0 0 0.2 0.2 {}
+T {NAND3 ENI input} 510 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MN5 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -109,8 +108,8 @@ C {lab_pin.sym} 920 270 0 1 {name=l33 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 880 300 0 0 {name=l34 sig_type=std_logic lab=RDY_B}
 C {lab_pin.sym} 920 330 0 1 {name=l35 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 920 300 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {RDY = ENI AND REF_OK; L=1 keeps crossing} 960 240 0 0 0.2 0.2 {}
-T {current small on a slow RDY_B edge} 960 256 0 0 0.2 0.2 {}
+T {RDY = ENI AND REF_OK AND UV_OK; L=1 keeps
+crossing current small on a slow RDY_B edge} 960 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 300 0 0 {name=MP5 L=1 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -124,35 +123,28 @@ T {RDY drives the clamp gate and tail switch (50 fF)} 1410 240 0 0 0.2 0.2 {}
 C {capa.sym} 0 700 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 670 0 0 {name=l41 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 0 730 0 0 {name=l42 sig_type=std_logic lab=GND}
-T {wire load estimate} 15 735 0 0 0.15 0.15 {}
+T {wire load estimates (each CW)} 15 735 0 0 0.15 0.15 {}
 C {capa.sym} 150 700 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 150 670 0 0 {name=l43 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 150 730 0 0 {name=l44 sig_type=std_logic lab=GND}
-T {wire load estimate} 165 735 0 0 0.15 0.15 {}
 C {capa.sym} 300 700 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 300 670 0 0 {name=l45 sig_type=std_logic lab=REF_OK}
 C {lab_pin.sym} 300 730 0 0 {name=l46 sig_type=std_logic lab=GND}
-T {wire load estimate} 315 735 0 0 0.15 0.15 {}
 C {capa.sym} 450 700 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 450 670 0 0 {name=l47 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 450 730 0 0 {name=l48 sig_type=std_logic lab=GND}
-T {wire load estimate} 465 735 0 0 0.15 0.15 {}
 C {capa.sym} 600 700 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 600 670 0 0 {name=l49 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 600 730 0 0 {name=l50 sig_type=std_logic lab=GND}
-T {wire load estimate} 615 735 0 0 0.15 0.15 {}
 C {capa.sym} 750 700 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 750 670 0 0 {name=l51 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 750 730 0 0 {name=l52 sig_type=std_logic lab=GND}
-T {wire load estimate} 765 735 0 0 0.15 0.15 {}
 C {capa.sym} 900 700 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 900 670 0 0 {name=l53 sig_type=std_logic lab=RDY_B}
 C {lab_pin.sym} 900 730 0 0 {name=l54 sig_type=std_logic lab=GND}
-T {wire load estimate} 915 735 0 0 0.15 0.15 {}
 C {capa.sym} 1050 700 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1050 670 0 0 {name=l55 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1050 730 0 0 {name=l56 sig_type=std_logic lab=GND}
-T {wire load estimate} 1065 735 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MN6 L=0.5 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -4,18 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------------------} -400 -460 0 0 0.2 0.2 {}
-T {uvlo: input undervoltage lock-out with hysteresis} -400 -440 0 0 0.3 0.3 {}
-T {------------------------------------------------------------------------} -400 -410 0 0 0.2 0.2 {}
-T {UV_OK rises at VIN = 0.5 V x 36/13 = 1.385 V and falls at 0.5 V x 37/14 = 1.321 V (VREF x divider).} -400 -380 0 0 0.2 0.2 {}
-T {Biased from VIN, not from the core: below the core's headroom the comparator still sees TAP < VREF.} -400 -362 0 0 0.2 0.2 {}
+T {======================================================================
+uvlo  input undervoltage lock-out with hysteresis
+======================================================================} -400 -460 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=GND}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=ENI}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=VREF}
 C {opin.sym} -400 160 0 0 {name=p5 lab=UV_OK}
-T {---- divider: res_xhigh_po 0.35 wide, 18500 um in all (137 MOhm, 13 nA at 1.8 V); lengths set the ratio ----} 0 -300 0 0 0.2 0.2 {}
+T {---- divider: res_xhigh_po 0.35 wide, 18500 um in all (137 MOhm, 13 nA at 1.8 V) ----} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -200 0 0 {name=RT W=0.35 L=11500 model=res_xhigh_po spiceprefix=X mult=1}
+T {UV_OK rises at VIN = 0.5 V x 36/13 = 1.385 V, falls at 0.5 V x 37/14 = 1.321 V} 0 -280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -230 0 0 {name=l_RT_a sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 0 -170 0 0 {name=l_RT_b sig_type=std_logic lab=TAP}
 C {lab_pin.sym} -20 -200 0 0 {name=l_RT_w sig_type=std_logic lab=GND}
@@ -53,7 +52,8 @@ C {sky130_fd_pr/res_xhigh_po.sym} 0 200 0 0 {name=RQ W=0.35 L=13500 model=res_xh
 C {lab_pin.sym} 0 170 0 0 {name=l_RQ_a sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 0 230 0 0 {name=l_RQ_b sig_type=std_logic lab=NQ}
 C {lab_pin.sym} -20 200 0 0 {name=l_RQ_w sig_type=std_logic lab=GND}
-T {bias: 13500 um, one device (no match needed)} 40 160 0 0 0.2 0.2 {}
+T {bias: 13500 um, one device (no match needed); from VIN, not the core:
+below the core's headroom the comparator still sees TAP < VREF} 40 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=MEQ L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1580 500 0 0 {name=l_MPOFF_g sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 1620 530 0 1 {name=l_MPOFF_b sig_type=std_logic lab=OA}
 C {lab_pin.sym} 1620 500 0 1 {name=l_MPOFF_w sig_type=std_logic lab=VIN}
 T {OA to VIN while ENI is low} 1660 460 0 0 0.2 0.2 {}
-T {---- outputs: long-L inverters (crossing current about 1 uA, for microseconds at a threshold) ----} 0 750 0 0 0.2 0.2 {}
+T {---- outputs: long-L inverters, about 1 uA crossing current for microseconds at a threshold ----} 0 750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MN1 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

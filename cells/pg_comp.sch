@@ -4,11 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pg_comp - power-good comparator with delay} -400 -320 0 0 0.4 0.4 {}
-T {pg_comp: PG = (INP above INN, with hysteresis) AND RDY AND (delay after RDY).} -400 -280 0 0 0.2 0.2 {}
-T {Comparator: lvt pair in weak inversion on IB/2 (5 nA), symmetrical load: no high-swing node and no switch on INN.} -400 -262 0 0 0.2 0.2 {}
-T {Hysteresis is set by one ratio, mult(MPOH)/mult(MPOA) = k; it acts only while PG is high, so PG never rises below INN.} -400 -244 0 0 0.2 0.2 {}
-T {Delay: IB/4 discharges the MOS capacitor MCAP from VIN into a Schmitt trigger; RDY low resets it at once.} -400 -226 0 0 0.2 0.2 {}
+T {======================================================================
+pg_comp  power-good comparator with delay
+======================================================================} -400 -320 0 0 0.35 0.35 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=GND}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=RDY}
@@ -25,9 +23,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=GND}
-T {IB diode: 10 nA in 4 units of W=1 L=8 (mult=4);} 60 -60 0 0 0.2 0.2 {}
-T {all bias copies are whole units: one W bin} 60 -44 0 0 0.2 0.2 {}
-T {V(IB) < 0.5 V, far below VIN-0.4 V} 60 -28 0 0 0.2 0.2 {}
+T {IB diode: 10 nA in 4 units of W=1 L=8 (mult=4)
+bias copies in whole units: one W bin
+V(IB) < 0.5 V, far below VIN - 0.4 V} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=MB1 L=8 W=1 nf=1 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,9 +35,9 @@ C {lab_pin.sym} 470 -30 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 430 0 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 470 30 0 1 {name=l7 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 470 0 0 1 {name=l8 sig_type=std_logic lab=GND}
-T {comparator tail, 2 units = 5 nA at IB = 10 nA;} 510 -60 0 0 0.2 0.2 {}
-T {sets the first-stage gm, so the lag on a 1 ms} 510 -44 0 0 0.2 0.2 {}
-T {INP ramp; L=8 for mirror accuracy at nA} 510 -28 0 0 0.2 0.2 {}
+T {comparator tail, 2 units = 5 nA at IB = 10 nA:
+sets stage-1 gm, the lag on a 1 ms INP ramp
+L=8 for mirror accuracy at nA} 510 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MB2 L=8 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -59,8 +57,8 @@ C {lab_pin.sym} 1370 -30 0 1 {name=l13 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 1330 0 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1370 30 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1370 0 0 1 {name=l16 sig_type=std_logic lab=GND}
-T {input pair, INP side: lvt, weak inversion} 1410 -60 0 0 0.2 0.2 {}
-T {(IC ~0.005); 16 um^2 for offset} 1410 -44 0 0 0.2 0.2 {}
+T {input pair, INP side: lvt, weak inversion
+(IC ~0.005); 16 um^2 for offset} 1410 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M2 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -70,8 +68,8 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l17 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1820 30 0 1 {name=l19 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1820 0 0 1 {name=l20 sig_type=std_logic lab=GND}
-T {input pair, INN (VREF) side, matched to M1A} 1860 -60 0 0 0.2 0.2 {}
-T {drain on a diode node: small swing, small kickback} 1860 -44 0 0 0.2 0.2 {}
+T {input pair, INN (VREF) side, matched to M1A
+drain on a diode node: small swing, kickback} 1860 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2250 0 0 0 {name=MPDA L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,7 +79,8 @@ C {lab_pin.sym} 2270 30 0 1 {name=l21 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2230 0 0 0 {name=l22 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2270 -30 0 1 {name=l23 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2270 0 0 1 {name=l24 sig_type=std_logic lab=VIN}
-T {INP-side diode load} 2310 -60 0 0 0.2 0.2 {}
+T {INP-side diode load; symmetrical loads:
+no high-swing node, no switch on INN} 2310 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MPOA L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,12 +100,12 @@ C {lab_pin.sym} 470 330 0 1 {name=l29 sig_type=std_logic lab=DH}
 C {lab_pin.sym} 430 300 0 0 {name=l30 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 470 270 0 1 {name=l31 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 470 300 0 1 {name=l32 sig_type=std_logic lab=VIN}
-T {HYSTERESIS: mult of MPOH = k = 5 (units as MPOA,} 510 240 0 0 0.2 0.2 {}
-T {same W: nA mirrors only match in one W bin).} 510 256 0 0 0.2 0.2 {}
-T {While PG is high MPOH adds k*I(INP side) to OUTA:} 510 272 0 0 0.2 0.2 {}
-T {PG falls at INP-INN = -n*VT*ln(1+k), n*VT = 32 mV} 510 288 0 0 0.2 0.2 {}
-T {k = 5: about -65 mV at INP, PG falls near VOUT 0.73 V} 510 304 0 0 0.2 0.2 {}
-T {(k = 2 left the fall at 0.773 V at mean + 3 sigma, C5)} 510 320 0 0 0.2 0.2 {}
+T {hysteresis: mult of MPOH = k = 5, units as MPOA
+(nA mirrors match only in one W bin)
+while PG is high it adds k*I(INP side) to OUTA:
+PG falls at INP-INN = -n*VT*ln(1+k), n*VT = 32 mV
+k = 5: about -65 mV at INP, PG falls near VOUT 0.73 V
+(k = 2 left the fall at 0.773 V at mean + 3 sigma, C5)} 510 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MSH L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -116,9 +115,10 @@ C {lab_pin.sym} 920 270 0 1 {name=l33 sig_type=std_logic lab=DH}
 C {lab_pin.sym} 880 300 0 0 {name=l34 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 920 330 0 1 {name=l35 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 920 300 0 1 {name=l36 sig_type=std_logic lab=GND}
-T {hysteresis switch, on while PG is high; at OUTA,} 960 240 0 0 0.2 0.2 {}
-T {away from the input pair and INN. NMOS: its} 960 256 0 0 0.2 0.2 {}
-T {charge pushes OUTA the way PG is going} 960 272 0 0 0.2 0.2 {}
+T {hysteresis switch, on while PG is high
+(PG never rises below INN); at OUTA, away
+from the pair and INN; NMOS: its charge
+pushes OUTA the way PG is going} 960 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1350 300 0 0 {name=MPDB L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,10 +168,10 @@ C {lab_pin.sym} 470 570 0 1 {name=l53 sig_type=std_logic lab=CMPB}
 C {lab_pin.sym} 430 600 0 0 {name=l54 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 470 630 0 1 {name=l55 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 470 600 0 1 {name=l56 sig_type=std_logic lab=GND}
-T {stage 2: trips at OUTA ~ V(NB), where the first} 510 540 0 0 0.2 0.2 {}
-T {stage is balanced (no systematic offset);} 510 556 0 0 0.2 0.2 {}
-T {small gate (~3 fF) so OUTA slews fast at nA;} 510 572 0 0 0.2 0.2 {}
-T {its mismatch is divided by stage-1 gain (~250)} 510 588 0 0 0.2 0.2 {}
+T {stage 2: trips at OUTA ~ V(NB), where stage 1
+is balanced (no systematic offset); small gate
+(~3 fF): OUTA slews fast at nA; mismatch
+divided by stage-1 gain (~250)} 510 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MP2L L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -201,8 +201,8 @@ C {lab_pin.sym} 1820 630 0 1 {name=l65 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 1780 600 0 0 {name=l66 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 1820 570 0 1 {name=l67 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1820 600 0 1 {name=l68 sig_type=std_logic lab=VIN}
-T {stage-3 load, copy of I(INP side): ~0.4 nA} 1860 540 0 0 0.2 0.2 {}
-T {flows only while INP < INN} 1860 556 0 0 0.2 0.2 {}
+T {stage-3 load, copy of I(INP side): ~0.4 nA
+only while INP < INN} 1860 540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 600 0 0 {name=MNRI L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -222,7 +222,6 @@ C {lab_pin.sym} 20 930 0 1 {name=l73 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 20 870 0 1 {name=l75 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 900 0 1 {name=l76 sig_type=std_logic lab=VIN}
-T {} 60 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 900 0 0 {name=MNRO L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -272,7 +271,6 @@ C {lab_pin.sym} 2270 870 0 1 {name=l93 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 2230 900 0 0 {name=l94 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 2270 930 0 1 {name=l95 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2270 900 0 1 {name=l96 sig_type=std_logic lab=GND}
-T {} 2310 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MPA1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -282,7 +280,6 @@ C {lab_pin.sym} 20 1230 0 1 {name=l97 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 20 1170 0 1 {name=l99 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 1200 0 1 {name=l100 sig_type=std_logic lab=VIN}
-T {} 60 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1200 0 0 {name=MPA2 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -292,7 +289,6 @@ C {lab_pin.sym} 470 1230 0 1 {name=l101 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 430 1200 0 0 {name=l102 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 470 1170 0 1 {name=l103 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 470 1200 0 1 {name=l104 sig_type=std_logic lab=VIN}
-T {} 510 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MPA3 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -302,7 +298,6 @@ C {lab_pin.sym} 920 1230 0 1 {name=l105 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 880 1200 0 0 {name=l106 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 920 1170 0 1 {name=l107 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 920 1200 0 1 {name=l108 sig_type=std_logic lab=VIN}
-T {} 960 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 1200 0 0 {name=MNO L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -312,8 +307,8 @@ C {lab_pin.sym} 1370 1170 0 1 {name=l109 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1330 1200 0 0 {name=l110 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 1370 1230 0 1 {name=l111 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1370 1200 0 1 {name=l112 sig_type=std_logic lab=GND}
-T {push-pull output, 1 pF in ~10 ns} 1410 1140 0 0 0.2 0.2 {}
-T {L=0.5: off leakage ~10 pA at ff_hot} 1410 1156 0 0 0.2 0.2 {}
+T {push-pull output, 1 pF in ~10 ns
+L=0.5: off leakage ~10 pA at ff_hot} 1410 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MPO L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -323,7 +318,6 @@ C {lab_pin.sym} 1820 1230 0 1 {name=l113 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1780 1200 0 0 {name=l114 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 1820 1170 0 1 {name=l115 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1820 1200 0 1 {name=l116 sig_type=std_logic lab=VIN}
-T {} 1860 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 1200 0 0 {name=MNRD L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -333,8 +327,8 @@ C {lab_pin.sym} 2270 1170 0 1 {name=l117 sig_type=std_logic lab=RDYD}
 C {lab_pin.sym} 2230 1200 0 0 {name=l118 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} 2270 1230 0 1 {name=l119 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2270 1200 0 1 {name=l120 sig_type=std_logic lab=GND}
-T {local RDY buffer for the reset switch} 2310 1140 0 0 0.2 0.2 {}
-T {(keeps MRST's gate off the RDY net)} 2310 1156 0 0 0.2 0.2 {}
+T {local RDY buffer for the reset switch
+(keeps MRST's gate off the RDY net)} 2310 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MPRD L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -344,7 +338,6 @@ C {lab_pin.sym} 20 1530 0 1 {name=l121 sig_type=std_logic lab=RDYD}
 C {lab_pin.sym} -20 1500 0 0 {name=l122 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} 20 1470 0 1 {name=l123 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 1500 0 1 {name=l124 sig_type=std_logic lab=VIN}
-T {} 60 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1500 0 0 {name=MRST L=0.5 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -354,9 +347,9 @@ C {lab_pin.sym} 470 1530 0 1 {name=l125 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 430 1500 0 0 {name=l126 sig_type=std_logic lab=RDYD}
 C {lab_pin.sym} 470 1470 0 1 {name=l127 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 470 1500 0 1 {name=l128 sig_type=std_logic lab=VIN}
-T {resets CDLY to VIN at once while RDY is low:} 510 1440 0 0 0.2 0.2 {}
-T {2 pF in < 20 ns at ss_cold (a 20 ns EN glitch);} 510 1456 0 0 0.2 0.2 {}
-T {L=0.5: ~60 pA off leakage at ff_hot} 510 1472 0 0 0.2 0.2 {}
+T {resets CDLY to VIN at once while RDY is low:
+2 pF in < 20 ns at ss_cold (20 ns EN glitch)
+L=0.5: ~60 pA off leakage at ff_hot} 510 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1500 0 0 {name=MDR L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -366,8 +359,8 @@ C {lab_pin.sym} 920 1470 0 1 {name=l129 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 880 1500 0 0 {name=l130 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} 920 1530 0 1 {name=l131 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 920 1500 0 1 {name=l132 sig_type=std_logic lab=GND}
-T {forces DLY low while RDY is low, so a partly} 960 1440 0 0 0.2 0.2 {}
-T {reset CDLY can never let PG back at once} 960 1456 0 0 0.2 0.2 {}
+T {forces DLY low while RDY is low: a partly
+reset CDLY never lets PG back at once} 960 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1350 1500 0 0 {name=MCAP L=15 W=15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -377,9 +370,9 @@ C {lab_pin.sym} 1370 1470 0 1 {name=l133 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1330 1500 0 0 {name=l134 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 1370 1530 0 1 {name=l135 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1370 1500 0 1 {name=l136 sig_type=std_logic lab=GND}
-T {CDLY: lvt MOS capacitor, in inversion down to} 1410 1440 0 0 0.2 0.2 {}
-T {~0.5 V; 225 um^2 ~ 2.1 pF: IB/4 takes it from VIN} 1410 1456 0 0 0.2 0.2 {}
-T {to the Schmitt threshold in ~1 ms at tt} 1410 1472 0 0 0.2 0.2 {}
+T {CDLY: lvt MOS capacitor, in inversion to ~0.5 V
+225 um^2 ~ 2.1 pF: IB/4 takes it from VIN
+to the Schmitt threshold in ~1 ms at tt} 1410 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1500 0 0 {name=MS0 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -389,10 +382,10 @@ C {lab_pin.sym} 1820 1530 0 1 {name=l137 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1780 1500 0 0 {name=l138 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 1820 1470 0 1 {name=l139 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1820 1500 0 1 {name=l140 sig_type=std_logic lab=VIN}
-T {Schmitt trigger on DC: DLY rises when DC falls} 1860 1440 0 0 0.2 0.2 {}
-T {below its low threshold. DC falls at ~1 V/ms:} 1860 1456 0 0 0.2 0.2 {}
-T {MS0+MS1 (L=40 in all) keep the crossing} 1860 1472 0 0 0.2 0.2 {}
-T {current near 0.3 uA at most} 1860 1488 0 0 0.2 0.2 {}
+T {Schmitt trigger on DC: DLY rises when DC falls
+below its low threshold; DC falls at ~1 V/ms:
+MS0+MS1 (L=40 in all) hold the crossing
+current near 0.3 uA at most} 1860 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2250 1500 0 0 {name=MS1 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -402,7 +395,6 @@ C {lab_pin.sym} 2270 1530 0 1 {name=l141 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 2230 1500 0 0 {name=l142 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 2270 1470 0 1 {name=l143 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 2270 1500 0 1 {name=l144 sig_type=std_logic lab=VIN}
-T {} 2310 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1800 0 0 {name=MS2 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -412,7 +404,6 @@ C {lab_pin.sym} 20 1830 0 1 {name=l145 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} -20 1800 0 0 {name=l146 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 20 1770 0 1 {name=l147 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 20 1800 0 1 {name=l148 sig_type=std_logic lab=VIN}
-T {} 60 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 450 1800 0 0 {name=MS3 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -432,7 +423,6 @@ C {lab_pin.sym} 920 1770 0 1 {name=l153 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 880 1800 0 0 {name=l154 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 920 1830 0 1 {name=l155 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 920 1800 0 1 {name=l156 sig_type=std_logic lab=GND}
-T {} 960 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 1800 0 0 {name=MS5 L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -442,7 +432,6 @@ C {lab_pin.sym} 1370 1770 0 1 {name=l157 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 1330 1800 0 0 {name=l158 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 1370 1830 0 1 {name=l159 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 1370 1800 0 1 {name=l160 sig_type=std_logic lab=GND}
-T {} 1410 1740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1800 0 0 {name=MS6 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -456,100 +445,78 @@ T {Schmitt feedback: raises the rising threshold} 1860 1740 0 0 0.2 0.2 {}
 C {capa.sym} 0 2200 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 2170 0 0 {name=l165 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 0 2230 0 0 {name=l166 sig_type=std_logic lab=GND}
-T {wire load estimate} 15 2235 0 0 0.15 0.15 {}
+T {wire load estimates (each CW)} 15 2235 0 0 0.15 0.15 {}
 C {capa.sym} 150 2200 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 150 2170 0 0 {name=l167 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 150 2230 0 0 {name=l168 sig_type=std_logic lab=GND}
-T {wire load estimate} 165 2235 0 0 0.15 0.15 {}
 C {capa.sym} 300 2200 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 300 2170 0 0 {name=l169 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 300 2230 0 0 {name=l170 sig_type=std_logic lab=GND}
-T {wire load estimate} 315 2235 0 0 0.15 0.15 {}
 C {capa.sym} 450 2200 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 450 2170 0 0 {name=l171 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 450 2230 0 0 {name=l172 sig_type=std_logic lab=GND}
-T {wire load estimate} 465 2235 0 0 0.15 0.15 {}
 C {capa.sym} 600 2200 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 600 2170 0 0 {name=l173 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 600 2230 0 0 {name=l174 sig_type=std_logic lab=GND}
-T {wire load estimate} 615 2235 0 0 0.15 0.15 {}
 C {capa.sym} 750 2200 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 750 2170 0 0 {name=l175 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 750 2230 0 0 {name=l176 sig_type=std_logic lab=GND}
-T {wire load estimate} 765 2235 0 0 0.15 0.15 {}
 C {capa.sym} 900 2200 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 900 2170 0 0 {name=l177 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 900 2230 0 0 {name=l178 sig_type=std_logic lab=GND}
-T {wire load estimate} 915 2235 0 0 0.15 0.15 {}
 C {capa.sym} 1050 2200 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1050 2170 0 0 {name=l179 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 1050 2230 0 0 {name=l180 sig_type=std_logic lab=GND}
-T {wire load estimate} 1065 2235 0 0 0.15 0.15 {}
 C {capa.sym} 1200 2200 0 0 {name=CW9 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 2170 0 0 {name=l181 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 1200 2230 0 0 {name=l182 sig_type=std_logic lab=GND}
-T {wire load estimate} 1215 2235 0 0 0.15 0.15 {}
 C {capa.sym} 1350 2200 0 0 {name=CW10 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1350 2170 0 0 {name=l183 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1350 2230 0 0 {name=l184 sig_type=std_logic lab=GND}
-T {wire load estimate} 1365 2235 0 0 0.15 0.15 {}
 C {capa.sym} 0 2350 0 0 {name=CW11 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 2320 0 0 {name=l185 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 0 2380 0 0 {name=l186 sig_type=std_logic lab=GND}
-T {wire load estimate} 15 2385 0 0 0.15 0.15 {}
 C {capa.sym} 150 2350 0 0 {name=CW12 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 150 2320 0 0 {name=l187 sig_type=std_logic lab=DH}
 C {lab_pin.sym} 150 2380 0 0 {name=l188 sig_type=std_logic lab=GND}
-T {wire load estimate} 165 2385 0 0 0.15 0.15 {}
 C {capa.sym} 300 2350 0 0 {name=CW13 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 300 2320 0 0 {name=l189 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 300 2380 0 0 {name=l190 sig_type=std_logic lab=GND}
-T {wire load estimate} 315 2385 0 0 0.15 0.15 {}
 C {capa.sym} 450 2350 0 0 {name=CW14 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 450 2320 0 0 {name=l191 sig_type=std_logic lab=CMPB}
 C {lab_pin.sym} 450 2380 0 0 {name=l192 sig_type=std_logic lab=GND}
-T {wire load estimate} 465 2385 0 0 0.15 0.15 {}
 C {capa.sym} 600 2350 0 0 {name=CW15 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 600 2320 0 0 {name=l193 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 600 2380 0 0 {name=l194 sig_type=std_logic lab=GND}
-T {wire load estimate} 615 2385 0 0 0.15 0.15 {}
 C {capa.sym} 750 2350 0 0 {name=CW16 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 750 2320 0 0 {name=l195 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} 750 2380 0 0 {name=l196 sig_type=std_logic lab=GND}
-T {wire load estimate} 765 2385 0 0 0.15 0.15 {}
 C {capa.sym} 900 2350 0 0 {name=CW17 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 900 2320 0 0 {name=l197 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 900 2380 0 0 {name=l198 sig_type=std_logic lab=GND}
-T {wire load estimate} 915 2385 0 0 0.15 0.15 {}
 C {capa.sym} 1050 2350 0 0 {name=CW18 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1050 2320 0 0 {name=l199 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 1050 2380 0 0 {name=l200 sig_type=std_logic lab=GND}
-T {wire load estimate} 1065 2385 0 0 0.15 0.15 {}
 C {capa.sym} 1200 2350 0 0 {name=CW19 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1200 2320 0 0 {name=l201 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1200 2380 0 0 {name=l202 sig_type=std_logic lab=GND}
-T {wire load estimate} 1215 2385 0 0 0.15 0.15 {}
 C {capa.sym} 1350 2350 0 0 {name=CW20 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1350 2320 0 0 {name=l203 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 1350 2380 0 0 {name=l204 sig_type=std_logic lab=GND}
-T {wire load estimate} 1365 2385 0 0 0.15 0.15 {}
 C {capa.sym} 0 2500 0 0 {name=CW21 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 2470 0 0 {name=l205 sig_type=std_logic lab=RDYD}
 C {lab_pin.sym} 0 2530 0 0 {name=l206 sig_type=std_logic lab=GND}
-T {wire load estimate} 15 2535 0 0 0.15 0.15 {}
 C {capa.sym} 150 2500 0 0 {name=CW22 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 150 2470 0 0 {name=l207 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 150 2530 0 0 {name=l208 sig_type=std_logic lab=GND}
-T {wire load estimate} 165 2535 0 0 0.15 0.15 {}
 C {capa.sym} 300 2500 0 0 {name=CW23 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 300 2470 0 0 {name=l209 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 300 2530 0 0 {name=l210 sig_type=std_logic lab=GND}
-T {wire load estimate} 315 2535 0 0 0.15 0.15 {}
 C {capa.sym} 450 2500 0 0 {name=CW24 m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 450 2470 0 0 {name=l211 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 450 2530 0 0 {name=l212 sig_type=std_logic lab=GND}
-T {wire load estimate} 465 2535 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1200 0 0 {name=CPGB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 1170 0 0 {name=l990 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2100 1230 0 0 {name=l991 sig_type=std_logic lab=PGB}
-T {CPGB: 0.2 pF from VIN to PGB, ten times PGB's own capacitance: on a 1 us VIN ramp from 0 V the NAND's PMOS cannot conduct yet, and without it PGB stayed low while MPO drove PG high (a PG pulse at VOUT = 0.02 V, pg_seq at ss_cold)} 2160 1240 0 0 0.2 0.2 {}
+T {CPGB: 0.2 pF VIN to PGB, ten times its own: on a 1 us VIN ramp from 0 V the NAND's PMOS cannot conduct yet;
+without it PGB stayed low and MPO drove PG high (a PG pulse at VOUT = 0.02 V, pg_seq at ss_cold)} 2160 1240 0 0 0.2 0.2 {}

@@ -1,13 +1,13 @@
-# ================================================================================================
+# ==================================================================================================
 # bgr_amp.tcl  bandgap amplifier: common-centroid pair, interdigitated load
-# ================================================================================================
+# ==================================================================================================
 units microns
 snap internal
 drc off
 cellname create bgr_amp
 load bgr_amp
 
-# ---- drawing ----------------------------------------------------------------------------------
+# ---- drawing -------------------------------------------------------------------------------------
 proc q {v} { expr {round($v * 200) / 200.0} }
 proc r {layer x0 y0 x1 y1} {
     box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
@@ -40,8 +40,8 @@ proc ring {diff cont x0 y0 x1 y1} {
     }
 }
 
-# ---- devices ----------------------------------------------------------------------------------
-# A device is generated once; its contacts (li to metal1) are read back from the .mag it writes.
+# ---- devices -------------------------------------------------------------------------------------
+# generated once; contacts (li to metal1) read back from the .mag it writes
 proc mkdev {type args} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type TMP {*}$args
@@ -86,7 +86,7 @@ proc res {dev name x y} {
     identify $name
 }
 
-# ---- channel: every net a metal3 track, every contact a metal2 drop ----------------------------
+# ---- channel: every net a metal3 track, every contact a metal2 drop ------------------------------
 proc track {net} { expr {$::ybus - 1.0 * [lsearch $::nets $net]} }
 proc route {} {
     upvar #0 lo lo
@@ -106,18 +106,18 @@ proc route {} {
     }
 }
 
-# ================================================================================================
-set nlvt  [mkdev nfet_01v8_lvt w 8 l 16 nf 1 guard 0 topc 1 botc 0]
-set plvt  [mkdev pfet_01v8_lvt w 2 l 20 nf 1 guard 0 topc 1 botc 0]
-set ntail [mkdev nfet_01v8 w 2 l 20 nf 1 guard 0 topc 1 botc 0]
-set noff  [mkdev nfet_01v8 w 0.42 l 1 nf 1 guard 0 topc 1 botc 0]
-set runit [mkdev res_xhigh_po_0p35 l 536 guard 0]
+# ---- unit devices, nets of the channel -----------------------------------------------------------
+set nlvt  [mkdev nfet_01v8_lvt      w 8     l 16   nf 1 guard 0 topc 1 botc 0]  ;# input pair
+set plvt  [mkdev pfet_01v8_lvt      w 2     l 20   nf 1 guard 0 topc 1 botc 0]  ;# load
+set ntail [mkdev nfet_01v8          w 2     l 20   nf 1 guard 0 topc 1 botc 0]  ;# tail mirror
+set noff  [mkdev nfet_01v8          w 0.42  l 1    nf 1 guard 0 topc 1 botc 0]  ;# off switch
+set runit [mkdev res_xhigh_po_0p35          l 536       guard 0]                ;# load resistor segment
 
 set nets {VIN SL1 SL2 DIO OUT INP INN TAIL IB EN_B GND}
-set yrow 5.0
-set ybus -3.0
+set yrow  5.0                       ;# device row
+set ybus  -3.0                      ;# top track of the channel
 
-# ---- load M3, M4 and dummies in an n-well with its own ring (D A B D) --------------------------
+# ---- load M3, M4 and dummies in an n-well with its own ring (D A B D) ----------------------------
 set x 6.0
 set px0 $x
 foreach {n g s d} {P0 VIN VIN VIN  M3 DIO SL1 DIO  M4 DIO OUT SL2  P3 VIN VIN VIN} {
@@ -130,7 +130,7 @@ r nwell [expr {$px0 - 1.8}] [expr {$yrow - 3.2}] [expr {$px1 + 1.8}] [expr {$yro
 ring nsd nsc [expr {$px0 - 1.3}] [expr {$yrow - 2.7}] [expr {$px1 + 1.3}] [expr {$yrow + 2.6}]
 lappend terms [list VIN [expr {$px0 - 1.0}] [expr {$yrow - 2.4}]]
 
-# ---- input pair M1 (A), M2 (B): D ABBA D ------------------------------------------------------
+# ---- input pair M1 (A), M2 (B): D ABBA D ---------------------------------------------------------
 set x [expr {$px1 + 4.0}]
 foreach {n g s d} {N0 GND GND GND  M1A INP OUT TAIL  M2A INN TAIL DIO  M2B INN DIO TAIL
                    M1B INP TAIL OUT  N5 GND GND GND} {
@@ -139,7 +139,7 @@ foreach {n g s d} {N0 GND GND GND  M1A INP OUT TAIL  M2A INN TAIL DIO  M2B INN D
     set x [expr {$x + 8.29 + 1.6}]
 }
 
-# ---- tail mirror M5 (A), M6 (B): D ABBA D, and the off switch M8 ------------------------------
+# ---- tail mirror M5 (A), M6 (B): D ABBA D, and the off switch M8 ---------------------------------
 set x [expr {$x + 1.0}]
 foreach {n g s d} {T0 GND GND GND  M5A IB GND TAIL  M6A IB IB GND  M6B IB GND IB
                    M5B IB TAIL GND  T5 GND GND GND} {
@@ -151,13 +151,13 @@ set x [expr {$x + 0.79}]
 mos $noff XM8 $x $yrow {EN_B IB GND}
 set xrow1 [expr {$x + 0.79}]
 
-# ---- load resistors RL1 (A), RL2 (B): 8 segments each, D ABBA ABBA ABBA ABBA D ---------------
-# Segment 0 and 17 are dummies; each chain starts and ends on the left.
+# ---- load resistors RL1 (A), RL2 (B): 8 segments each, D ABBA ABBA ABBA ABBA D -------------------
+# segments 0 and 17 dummies; each chain starts and ends on the left
 set bx 274.0
 set by [expr {$ybus - [llength $nets] - 18.0}]
 for {set i 0} {$i < 18} {incr i} { res $runit XR$i $bx [expr {$by + 0.83 * $i}] }
-set xl [expr {$bx - 270.05}]
-set xr [expr {$bx + 270.05}]
+set xl [expr {$bx - 270.05}]        ;# left heads
+set xr [expr {$bx + 270.05}]        ;# right heads
 proc sy {i} { expr {$::by + 0.83 * $i} }
 proc bridge {x i j} {
     r metal1 [expr {$x - 0.2}] [expr {[sy $i] - 0.125}] [expr {$x + 0.2}] [expr {[sy $j] + 0.125}]
@@ -181,14 +181,14 @@ r metal1 [expr {$xl + 0.3}] [expr {$by - 2.0}] [expr {$xl + 0.7}] [sy 0]
 r metal1 [expr {$xr - 0.7}] [expr {$by - 2.0}] [expr {$xr - 0.3}] [sy 0]
 lappend terms [list GND [expr {$xl + 1.5}] [sy 17]] [list GND [expr {$xr - 1.5}] [sy 17]]
 
-# ---- outer substrate ring (ground) and the channel ---------------------------------------------
+# ---- outer substrate ring (ground) and the channel -----------------------------------------------
 set gx0 [expr {$xl - 6.0}]
 set gx1 [expr {max($xr, $xrow1) + 2.5}]
 ring psd psc $gx0 [expr {$by - 2.6}] $gx1 [expr {$yrow + 6.0}]
 lappend terms [list GND [expr {$gx0 + 0.3}] [track GND]]
 route
 
-# ---- ports on their tracks ---------------------------------------------------------------------
+# ---- ports on their tracks -----------------------------------------------------------------------
 foreach p {VIN GND EN_B INP INN OUT IB} {
     set yt [track $p]
     box [q [expr {$lo($p) - 0.3}]]um [q [expr {$yt - 0.25}]]um [q [expr {$lo($p) + 0.2}]]um [q [expr {$yt + 0.25}]]um
@@ -196,6 +196,7 @@ foreach p {VIN GND EN_B INP INN OUT IB} {
     port make
 }
 
+# ---- output --------------------------------------------------------------------------------------
 select top cell
 writeall force
 gds write bgr_amp

@@ -1,6 +1,6 @@
-# ---------------------------------------------------------------------------------------------
-# bgr_core.tcl -- layout of the bandgap core
-# ---------------------------------------------------------------------------------------------
+# ==================================================================================================
+# bgr_core.tcl  bandgap core: resistor field, mirror row, Q1/Q2, capacitors
+# ==================================================================================================
 
 cellname rename (UNNAMED) bgr_core
 load bgr_core
@@ -8,7 +8,7 @@ units microns
 snap internal
 drc off
 
-# ---- helpers (um) ----------------------------------------------------------------------------
+# ---- helpers (um) --------------------------------------------------------------------------------
 
 proc g {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
@@ -77,7 +77,7 @@ proc pin {net layer x1 y1 x2 y2} {
     port make
 }
 
-# ---- floor plan --------------------------------------------------------------------------------
+# ---- floor plan ----------------------------------------------------------------------------------
 
 set nbar    99          ;# 97 unit segments and two dummies
 set pitch   0.83        ;# bar pitch of the generator
@@ -89,19 +89,19 @@ set nets    {GND VIN VA VB VQ2 VREF S1 S2 S3 S4 S5 S6 S7 VG IB_EA IB_PG IB_AMP I
 set j 0
 foreach n $nets { set band($n) [expr {$band0 + $j * $bstep}]; set reach($n) {}; incr j }
 
-# ---- resistor field: one array of equal unit bars ---------------------------------------------
-# Bars from the bottom: dummy, RS1-RS7 on one centroid (7, 1..6, 6..1, 1..6, 6..1, 7), R2A/R2B
-# alternating, R1 within R3, R2B/R2A alternating, dummy. R1, R3, R2A and R2B share one centroid
-# (bar 62): R3 is symmetric about R1, and one A/B pair 22 bars apart is swapped.
-set order {D}
+# ---- resistor field: one array of equal unit bars, from the bottom -------------------------------
+set order {D}                       ;# dummy
+# RS1-RS7 on one centroid: 7, 1..6, 6..1, 1..6, 6..1, 7
 foreach k {7 1 2 3 4 5 6 6 5 4 3 2 1 1 2 3 4 5 6 6 5 4 3 2 1 7} { lappend order RS$k }
+# R2A/R2B alternating, R1 within R3, R2B/R2A alternating
 for {set i 0} {$i < 27} {incr i} { lappend order [expr {$i % 2 ? "R2B" : "R2A"}] }
 lappend order R3 R3 R3 R3 R3 R3p R3p R1 R3p R1 R3p R3p R3 R3 R3 R3 R3
 for {set i 0} {$i < 27} {incr i} { lappend order [expr {$i % 2 ? "R2A" : "R2B"}] }
-lappend order D
-lset order 53 R2B
+lappend order D                     ;# dummy
+lset order 53 R2B                   ;# one A/B pair, 22 bars apart, swapped
 lset order 75 R2A
 if {[llength $order] != $nbar} { error "bar order holds [llength $order] bars, not $nbar" }
+# one common centroid, bar 62: R1, R2A, R2B checked here; R3 symmetric about R1
 foreach r {R1 R2A R2B} {
     set at [lsearch -all $order $r]
     if {[tcl::mathop::+ {*}$at] != 62 * [llength $at]} {
@@ -197,8 +197,8 @@ rect m2 [expr {$cx + 299.87}] $yg [expr {$cx + 300.13}] [expr {$band(GND) + 0.2}
 via2 [expr {$cx + 300}] $band(GND)
 lappend reach(GND) [expr {$cx + 300}]
 
-# ---- mirror P1-P7: one row, interdigitated, dummies at the ends -----------------------------
-# slot: device, source, drain.  P1/P2 in the middle, P7's two units at the ends of the row.
+# ---- mirror P1-P7: one row, interdigitated, dummies at the ends ----------------------------------
+# slot: device, source, drain; P1/P2 in the middle, P7's two units at the ends, dummies outside
 set slots {
     D   VIN  VIN
     P7A S7   IB_DET
@@ -263,7 +263,7 @@ set ytop [expr {$yrow + 60.0}]
 rect m2 [expr {$xp - 0.13}] [expr {$ym + 0.7}] [expr {$xp + 0.13}] $ytop
 pin ENI m2 [expr {$xp - 0.13}] [expr {$ytop - 0.3}] [expr {$xp + 0.13}] $ytop
 
-# ---- Q1 and Q2: 3x3 common centroid, Q1 in the middle -----------------------------------------
+# ---- Q1 and Q2: 3x3 common centroid, Q1 in the middle --------------------------------------------
 set qstep 6.44
 set xq    -318.0
 set yq    [expr {$yrow + 1.0}]
@@ -291,7 +291,7 @@ ring psubdiff psubdiffcont $gx1 $gy1 $gx2 $gy2
 via1 [expr {$gx1 + 1.0}] $gy1
 sink GND [expr {$gx1 + 1.0}] $gy1
 
-# ---- CVG (VG to VIN, 4 x 25 x 25 um) and CREF (VREF to GND, 30 x 30 um) -----------------------
+# ---- CVG (VG to VIN, 4 x 25 x 25 um) and CREF (VREF to GND, 30 x 30 um) --------------------------
 lassign [place cvg sky130::sky130_fd_pr__cap_mim_m3_1 -2.0 [expr {$yrow + 27.2}] \
     w 25 l 25 nx 2 ny 2] - - gx1 gy1
 # origin of the array (its centre): 27.46 um in from its metal3 edge, 26.6 um from its lowest m4
@@ -326,7 +326,7 @@ rect m3 [expr {$rxc + 5.0}] [expr {$ryc - 16.8}] [expr {$rxc + 5.6}] [expr {$ryc
 via2 [expr {$rxc + 5.3}] [expr {$ryc - 16.5}]
 sink GND [expr {$rxc + 5.3}] [expr {$ryc - 16.5}]
 
-# ---- band: one m3 line a net, and the ports -----------------------------------------------------
+# ---- band: one m3 line a net, and the ports ------------------------------------------------------
 foreach n $nets {
     if {[llength $reach($n)] < 1} { error "net $n reaches [llength $reach($n)] places" }
     set x1 [tcl::mathfunc::min {*}$reach($n)]; set x2 [tcl::mathfunc::max {*}$reach($n) [expr {$x1 + 1.0}]]
@@ -337,7 +337,7 @@ foreach n {VIN GND VG VA VB VREF IB_EA IB_PG IB_AMP IB_DET} {
     pin $n m3 [expr {$x - 0.2}] [expr {$band($n) - 0.2}] [expr {$x + 0.2}] [expr {$band($n) + 0.2}]
 }
 
-# ---- output ---------------------------------------------------------------------------------------
+# ---- output --------------------------------------------------------------------------------------
 select top cell
 save bgr_core
 gds write bgr_core.gds

@@ -1,13 +1,13 @@
-# ================================================================================================
+# ==================================================================================================
 # bgr_startup.tcl  bandgap start-up: detector, kick, delay
-# ================================================================================================
+# ==================================================================================================
 units microns
 snap internal
 drc off
 cellname create bgr_startup
 load bgr_startup
 
-# ---- drawing ----------------------------------------------------------------------------------
+# ---- drawing -------------------------------------------------------------------------------------
 proc q {v} { expr {round($v * 200) / 200.0} }
 proc r {layer x0 y0 x1 y1} {
     box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
@@ -45,8 +45,8 @@ proc ring {diff cont x0 y0 x1 y1} {
     }
 }
 
-# ---- devices ----------------------------------------------------------------------------------
-# A device is generated once; its contacts are read back from the .mag it writes.
+# ---- devices -------------------------------------------------------------------------------------
+# generated once; contacts read back from the .mag it writes
 proc mkdev {type layer args} {
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$type TMP {*}$args
@@ -110,7 +110,7 @@ proc res {dev name x y} {
     identify $name
 }
 
-# ---- channel: every net a metal3 track, every contact a metal2 drop ----------------------------
+# ---- channel: every net a metal3 track, every contact a metal2 drop ------------------------------
 proc track {net} { expr {$::ybus - 1.0 * [lsearch $::nets $net]} }
 proc route {} {
     upvar #0 lo lo
@@ -130,24 +130,25 @@ proc route {} {
     }
 }
 
-# ================================================================================================
-set phvt [mkdev pfet_01v8_hvt viali w 0.42 l 20 nf 1 guard 0 topc 1 botc 0]
-set p2   [mkdev pfet_01v8 viali w 0.42 l 2 nf 1 guard 0 topc 1 botc 0]
-set p8   [mkdev pfet_01v8 viali w 0.42 l 8 nf 1 guard 0 topc 1 botc 0]
-set n4   [mkdev nfet_01v8 viali w 0.42 l 4 nf 1 guard 0 topc 1 botc 0]
-set n2   [mkdev nfet_01v8 viali w 0.42 l 2 nf 1 guard 0 topc 1 botc 0]
-set n8   [mkdev nfet_01v8 viali w 0.42 l 8 nf 1 guard 0 topc 1 botc 0]
-set ncap [mkdev nfet_01v8 viali w 10 l 20 nf 1 guard 0 topc 1 botc 0]
-set cd   [mkdev cap_mim_m3_1 mimcapcontact w 5 l 5]
-set cx   [mkdev cap_mim_m3_1 mimcapcontact w 10 l 10]
-set rd   [mkdev res_xhigh_po_0p35 xpolycontact l 296.16 nx 24 snake 1 guard 0]
-set rdl  [mkdev res_xhigh_po_0p35 xpolycontact l 307.78 nx 22 snake 1 guard 0]
-set rk   [mkdev res_xhigh_po_0p35 xpolycontact l 338.265 nx 4 snake 1 guard 0]
-set rlo  [mkdev res_xhigh_po_0p35 viali l 296 guard 0]
-set rhi  [mkdev res_xhigh_po_0p35 viali l 338 guard 0]
+# ---- unit devices, nets of the channel -----------------------------------------------------------
+set phvt [mkdev pfet_01v8_hvt     viali         w 0.42  l 20       nf 1  guard 0 topc 1 botc 0]
+set p2   [mkdev pfet_01v8         viali         w 0.42  l 2        nf 1  guard 0 topc 1 botc 0]
+set p8   [mkdev pfet_01v8         viali         w 0.42  l 8        nf 1  guard 0 topc 1 botc 0]
+set n4   [mkdev nfet_01v8         viali         w 0.42  l 4        nf 1  guard 0 topc 1 botc 0]
+set n2   [mkdev nfet_01v8         viali         w 0.42  l 2        nf 1  guard 0 topc 1 botc 0]
+set n8   [mkdev nfet_01v8         viali         w 0.42  l 8        nf 1  guard 0 topc 1 botc 0]
+set ncap [mkdev nfet_01v8         viali         w 10    l 20       nf 1  guard 0 topc 1 botc 0]
+set cd   [mkdev cap_mim_m3_1      mimcapcontact w 5     l 5]
+set cx   [mkdev cap_mim_m3_1      mimcapcontact w 10    l 10]
+# strip lengths: the extracted length, bends included, equals the schematic's
+set rd   [mkdev res_xhigh_po_0p35 xpolycontact          l 296.16   nx 24 snake 1 guard 0]
+set rdl  [mkdev res_xhigh_po_0p35 xpolycontact          l 307.78   nx 22 snake 1 guard 0]
+set rk   [mkdev res_xhigh_po_0p35 xpolycontact          l 338.265  nx 4  snake 1 guard 0]
+set rlo  [mkdev res_xhigh_po_0p35 viali                 l 296                guard 0]  ;# dummy strip 0
+set rhi  [mkdev res_xhigh_po_0p35 viali                 l 338                guard 0]  ;# dummy strip 51
 
 set nets {VIN GND ENI IB_DET X XP XB KB N3 K OKB N6 DC DL DLB N8S P8S REF_OK KD VG VA}
-set ybus -3.0
+set ybus -3.0                       ;# top track of the channel
 proc row {x y gap devs} {
     foreach {dev name g s d} $devs {
         set hw [halfwidth $dev]
@@ -158,7 +159,7 @@ proc row {x y gap devs} {
     return [expr {$x - $gap}]
 }
 
-# ---- p-channel devices in one n-well with its own ring; the hvt detector pair apart -------------
+# ---- p-channel devices in one n-well with its own ring; the hvt detector pair apart --------------
 set px0 6.0
 set x [row $px0 0 1.6 [list $phvt XP1 IB_DET X XP  $phvt XP1B IB_DET XP VIN]]
 set x [row [expr {$x + 3.0}] 0 1.6 [list \
@@ -170,7 +171,7 @@ r nwell [expr {$px0 - 1.8}] -2.2 [expr {$px1 + 1.8}] 2.6
 ring nsd nsc [expr {$px0 - 1.3}] -1.7 [expr {$px1 + 1.3}] 2.1
 lappend terms [list VIN [expr {$px0 - 1.0}] -1.4 m1]
 
-# ---- n-channel devices: detector, gates, delay, kick ------------------------------------------
+# ---- n-channel devices: detector, gates, delay, kick ---------------------------------------------
 set nx0 [expr {$px1 + 4.0}]
 set x [row $nx0 0 1.6 [list \
     $n4 XN1 IB_DET X GND   $n2 XN2 X GND XB   $n2 XN3 X KB N3   $n2 XN4 ENI N3 GND \
@@ -190,14 +191,13 @@ set x [row $x0cdl 5.0 1.6 [list \
 
 ptie [expr {$x0cdl - 0.6}] $x -1.2 [expr {$x0cdl - 0.3}]
 
-# ---- MIM capacitors: CD on the detector node, CX from VIN to X ---------------------------------
+# ---- MIM capacitors: CD on the detector node, CX from VIN to X -----------------------------------
 mim $cd XCD [expr {$x + 6.0}] 3.5 IB_DET GND
 mim $cx XCX [expr {$x + 20.0}] 6.0 VIN X
 set xrow1 [expr {$x + 28.0}]
 
-# ---- resistors: RD, RDL and RK as serpentines of unit strips, a dummy strip at each end ---------
-# Strip 0 and 51 are the dummies; RD is strips 1-24, RDL 25-46, RK 47-50; the left ends line up.
-# Strip lengths are set so that the extracted length, bends included, equals the schematic's.
+# ---- resistors: RD, RDL and RK as serpentines of unit strips, a dummy strip at each end ----------
+# strips: 0 dummy, RD 1-24, RDL 25-46, RK 47-50, 51 dummy; the left ends line up
 set by [expr {$ybus - [llength $nets] - 0.83 * 52 - 1.0}]
 set bl 4.0
 proc sy {i} { expr {$::by + 0.83 * $i} }
@@ -239,14 +239,14 @@ r metal1 [expr {$bl + 0.3}] [expr {$by - 2.0}] [expr {$bl + 0.7}] [expr {[sy 1] 
 r metal1 [expr {$right0 - 0.7}] [expr {$by - 2.0}] [expr {$right0 - 0.3}] [sy 0]
 lappend terms [list GND [expr {$bl + 1.5}] [sy 51] m1] [list GND [expr {$right51 - 1.5}] [sy 51] m1]
 
-# ---- outer substrate ring (ground) and the channel ---------------------------------------------
+# ---- outer substrate ring (ground) and the channel -----------------------------------------------
 set gx0 [expr {$bl - 6.0}]
 set gx1 [expr {max($right51, $xrow1) + 2.5}]
 ring psd psc $gx0 [expr {$by - 2.6}] $gx1 16.0
 lappend terms [list GND [expr {$gx0 + 0.3}] [track GND] m1]
 route
 
-# ---- ports on their tracks ---------------------------------------------------------------------
+# ---- ports on their tracks -----------------------------------------------------------------------
 foreach p {VIN GND ENI VG VA IB_DET REF_OK} {
     set yt [track $p]
     box [q [expr {$lo($p) - 0.3}]]um [q [expr {$yt - 0.25}]]um [q [expr {$lo($p) + 0.2}]]um [q [expr {$yt + 0.25}]]um
@@ -254,6 +254,7 @@ foreach p {VIN GND ENI VG VA IB_DET REF_OK} {
     port make
 }
 
+# ---- output --------------------------------------------------------------------------------------
 select top cell
 writeall force
 gds write bgr_startup

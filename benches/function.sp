@@ -1,33 +1,36 @@
-* function: the whole circuit on transistors; EN rises (10 ns edge), 1 uA load, 200 pF in all
-* Figure vout_pg_v: VOUT 10 ms after EN rises, read while PG is high (0 V while PG is low).
-* Alive check (design review R10): VREF 0.45-0.55 V at the reading, else vout_pg_v = 0.
-* Headroom (R2): the lowest source-drain voltage of the core's mirror devices P1-P7, in mV.
+* ==================================================================================================
+* function.sp  whole circuit on transistors: VOUT 10 ms after EN, 1 uA
+* ==================================================================================================
 .param iload=1u cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
 .include $ROOT/benches/wake_load.inc
-* supply through 10 ohm of wiring; enable from a CMOS driver through 1 kOhm, 10 ns edge
-* the supply comes up from 0 V in 10 us and the run starts from that discharged state (uic):
-* no operating point is solved, since res_xhigh_po admits false ones (seen: VOUT = -244 V)
-Vsup VSUP 0 pwl(0 0 10u {vdd})
-Rsup VSUP VIN 10
-Ven ENS 0 pwl(0 0 100u 0 100.01u {vdd})
-Ren ENS EN 1k
-Xdut VIN 0 EN VOUT PG stavreg
-* the wake domain: its load current (benches/wake_load.inc), its own decoupling, PG into a CMOS input
-Iload 0 LD pwl(0 0 100u 0 100.01u {iload})
-Xload VOUT LD wake_load
-Cext VOUT 0 {cext}
-Cpg PG 0 5f
+
+* ---- supply through 10 ohm of wiring; EN from a CMOS driver through 1 kOhm, 10 ns edge -----------
+Vsup   VSUP  0    pwl(0 0 10u {vdd})
+Rsup   VSUP  VIN  10
+Ven    ENS   0    pwl(0 0 100u 0 100.01u {vdd})
+Ren    ENS   EN   1k
+Xdut   VIN   0    EN  VOUT  PG  stavreg
+
+* ---- wake domain: load, decoupling beside the 100 pF inside, PG into a CMOS input ----------------
+Iload  0     LD   pwl(0 0 100u 0 100.01u {iload})
+Xload  VOUT  LD   wake_load
+Cext   VOUT  0    {cext}
+Cpg    PG    0    5f
+
+* ---- run -----------------------------------------------------------------------------------------
 .control
 set num_threads=1
+* no operating point: res_xhigh_po admits false ones (seen: VOUT = -244 V)
 tran 10u 10.2m uic
 * reading 10 ms after EN's edge
-meas tran fvo find v(vout) at=10.10001m
-meas tran fpg find v(pg) at=10.10001m
-meas tran fvin find v(vin) at=10.10001m
-meas tran fvr find v(xdut.xs.vref) at=10.10001m
+meas tran fvo  find v(vout)        at=10.10001m
+meas tran fpg  find v(pg)          at=10.10001m
+meas tran fvin find v(vin)         at=10.10001m
+meas tran fvr  find v(xdut.xs.vref) at=10.10001m
+* alive (design review R10): VREF 0.45-0.55 V and PG high, else vout_pg_v = 0
 let alive = (fvr gt 0.45) * (fvr lt 0.55) * (fpg gt 0.5*fvin)
 if alive
   let fig = fvo

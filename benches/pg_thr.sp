@@ -1,14 +1,13 @@
-* ---------------------------------------------------------------------------
-* pg_thr: PG's falling and rising points on a slowly forced VOUT
-* ---------------------------------------------------------------------------
-* The run writes pg_thr.txt for measure/disturb.tcl.
+* ==================================================================================================
+* pg_thr.sp  PG's falling and rising points on a slowly forced VOUT
+* ==================================================================================================
 .param iload=1u cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
 .include $ROOT/benches/wake_load.inc
 
-* ---- supply and enable (10 ns edge at 0.1 ms, through 1 kOhm)
+* ---- supply and enable (10 ns edge at 0.1 ms, through 1 kOhm) ------------------------------------
 Vsup   VSUP  0    pwl(0 0  10u {vdd})
 Rsup   VSUP  VIN  10
 Ven    ENS   0    pwl(0 0  100u 0  100.01u {vdd})
@@ -16,18 +15,19 @@ Ren    ENS   EN   1k
 
 Xdut   VIN   0    EN  VOUT  PG  stavreg
 
-* ---- the wake domain: load, decoupling, PG into a CMOS input
+* ---- the wake domain: load, decoupling, PG into a CMOS input -------------------------------------
 Iload  0     LD   pwl(0 0  100u 0  100.01u {iload})
 Xload  VOUT  LD   wake_load
 Cext   VOUT  0    {cext}
 Cpg    PG    0    5f
 
-* ---- VOUT forced through 1 ohm from 3 to 7.2 ms: 0.9 -> 0.7 V and back, 0.1 V/ms
-* (the pass device is held at its current limit meanwhile)
+* ---- VOUT forced through 1 ohm from 3 to 7.2 ms: 0.9 -> 0.7 V and back, 0.1 V/ms -----------------
+* pass device at its current limit meanwhile
 Vf     VF    0    pwl(0 0.9  3m 0.9  5m 0.7  5.2m 0.7  7.2m 0.9)
 Vg     GF    0    pwl(0 0  3m 0  3.001m 1  7.2m 1  7.201m 0)
 Bf     VOUT  VF   I = v(VOUT,VF)*v(GF)
 
+* ---- run -----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 tran 10u 7.5m uic
@@ -38,6 +38,7 @@ let pg   = v(pg)
 let vref = v(xdut.xs.vref)
 set wr_singlescale
 set wr_vecnames
+* for measure/disturb.tcl
 wrdata pg_thr.txt vin en vout pg vref
 .endc
 .end

@@ -1,14 +1,13 @@
-* ---------------------------------------------------------------------------
-* short: VOUT shorted through 1 ohm for 2 ms
-* ---------------------------------------------------------------------------
-* The run writes short.txt for measure/disturb.tcl.
+* ==================================================================================================
+* short.sp  VOUT shorted through 1 ohm for 2 ms
+* ==================================================================================================
 .param iload=1u cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
 .include $ROOT/benches/wake_load.inc
 
-* ---- supply and enable (10 ns edge at 0.1 ms, through 1 kOhm)
+* ---- supply and enable (10 ns edge at 0.1 ms, through 1 kOhm) ------------------------------------
 Vsup   VSUP  0    pwl(0 0  10u {vdd})
 Rsup   VSUP  VIN  10
 Ven    ENS   0    pwl(0 0  100u 0  100.01u {vdd})
@@ -16,16 +15,17 @@ Ren    ENS   EN   1k
 
 Xdut   VIN   0    EN  VOUT  PG  stavreg
 
-* ---- the wake domain: load, decoupling, PG into a CMOS input
+* ---- the wake domain: load, decoupling, PG into a CMOS input -------------------------------------
 Iload  0     LD   pwl(0 0  100u 0  100.01u {iload})
 Xload  VOUT  LD   wake_load
 Cext   VOUT  0    {cext}
 Cpg    PG    0    5f
 
-* ---- the short: 1 ohm from 3 to 5 ms, 1 us edges (SH is its conductance in siemens)
+* ---- the short: 1 ohm from 3 to 5 ms, 1 us edges (SH is its conductance in siemens) --------------
 Vsh    SH    0    pwl(0 0  3m 0  3.001m 1  5m 1  5.001m 0)
 Bsh    VOUT  0    I = v(VOUT)*v(SH)
 
+* ---- run -----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 tran 5u 8m uic
@@ -37,6 +37,7 @@ let pg   = v(pg)
 let vref = v(xdut.xs.vref)
 set wr_singlescale
 set wr_vecnames
+* for measure/disturb.tcl
 wrdata short.txt vin iin en vout pg vref
 .endc
 .end

@@ -1,30 +1,33 @@
-* startup: VIN ramps from 0 V to the corner's input in {ramp} (1 us or 10 ms), EN tied to VIN
-* through 1 kOhm. VREF is read {ramp} + 5 ms after the start (vref_v, the row's figure); the run
-* also prints vref_max_v (the open suspicion: VG following VIN through the mirror's well
-* capacitance on the fast ramp) and vout_max_v (R8: never above 0.927 V), from startup.txt by
-* measure/startup.tcl. The reading time is written to t_read by the deck. At the reading the deck
-* also prints mirror_vsd_min_mv, the lowest source-drain voltage of the core's mirror P1-P7 (R2).
+* ==================================================================================================
+* startup.sp  VIN ramp with EN tied to it: VREF and VOUT
+* ==================================================================================================
 .param ramp=1u cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
 .include $ROOT/benches/wake_load.inc
-Vsup VSUP 0 pwl(0 0 {ramp} {vdd})
-Rsup VSUP VIN 10
-Ren VIN EN 1k
-Xdut VIN 0 EN VOUT PG stavreg
-Cext VOUT 0 {cext}
-* the wake domain: its load current (benches/wake_load.inc), its own decoupling, PG into a CMOS input
-Iload 0 LD 1u
-Xload VOUT LD wake_load
-Cpg PG 0 5f
-* the reading time as a node, so that the control section can use it
-Vtr TREAD 0 {ramp + 5m}
+
+* ---- supply from 0 V in {ramp} (1 us or 10 ms), EN tied to it through 1 kOhm ---------------------
+Vsup   VSUP  0    pwl(0 0 {ramp} {vdd})
+Rsup   VSUP  VIN  10
+Ren    VIN   EN   1k
+Xdut   VIN   0    EN  VOUT  PG  stavreg
+Cext   VOUT  0    {cext}
+
+* ---- wake domain: load, decoupling, PG into a CMOS input -----------------------------------------
+Iload  0     LD   1u
+Xload  VOUT  LD   wake_load
+Cpg    PG    0    5f
+* the reading time, {ramp} + 5 ms, as a node, so that the control section can use it
+Vtr    TREAD 0    {ramp + 5m}
+
+* ---- run -----------------------------------------------------------------------------------------
 .control
 set num_threads=1
 * VIN starts at 0 V: every node starts discharged (uic), which is the power-up state itself
 tran 5u 15.2m uic
 let tr = v(tread)[0]
+* reading time, for measure/startup.tcl
 echo $&tr > t_read
 * mirror headroom at the reading (R2): source-drain voltage of P1..P7
 let sdv1 = v(xdut.xs.xbgr.xcore.s1)-v(xdut.xs.xbgr.va)
@@ -49,11 +52,13 @@ if (vrr lt 0.45) + (vrr gt 0.55)
   let sdmin = 0
 end
 echo "mirror_vsd_min_mv = $&sdmin"
-let vin = v(vin)
+let vin  = v(vin)
 let vref = v(xdut.xs.vref)
 let vout = v(vout)
 set wr_singlescale
 set wr_vecnames
+* for measure/startup.tcl; its vref_max_v watches an open suspicion: VG following VIN through the
+* mirror's well capacitance on the fast ramp
 wrdata startup.txt vin vref vout
 .endc
 .end

@@ -1,4 +1,7 @@
-* bgr_core_bal -- the core alone, VG held, at the point where VA = VB
+* ==================================================================================================
+* bgr_core_bal.sp  bgr_core alone: VG and VREF where VA = VB
+* ==================================================================================================
+* ---- supply, enable, VG through 1 kOhm -----------------------------------------------------------
 Vsup   VIN   0     {vdd}
 Veni   ENS   0     {vdd}
 Reni   ENS   ENI   1k
@@ -6,7 +9,7 @@ Vvg    VGS   0     {vdd}
 Rvg    VGS   VG    1k
 Xdut   VIN   0     ENI  VG  VA  VB  VREF  IB_EA  IB_PG  IB_AMP  IB_DET  bgr_core
 
-* ---- loads: the stages that the copies feed ------------------------------------------------
+* ---- loads: the stages that the copies feed ------------------------------------------------------
 VmEA   IB_EA   LEA   0
 VmPG   IB_PG   LPG   0
 VmAMP  IB_AMP  LAMP  0
@@ -20,6 +23,7 @@ Cva    VA    0     5f
 Cvb    VB    0     5f
 Cref   VREF  0     20f
 
+* ---- run: VG swept up to 0.2 V below VIN ---------------------------------------------------------
 .control
 set num_threads=1
 op

@@ -1,5 +1,5 @@
 * ==================================================================================================
-* function.sp  whole circuit on transistors: VOUT 10 ms after EN, 1 uA
+* function.sp  whole circuit on transistors: VOUT 10 ms after EN
 * ==================================================================================================
 .param iload=1u cext=100p
 .include $ROOT/spice/bgr.spice

@@ -1,5 +1,5 @@
 * ==================================================================================================
-* iq.sp  input current of the whole circuit, enabled and shut down, no load
+* iq.sp  input current, enabled and shut down, at no load
 * ==================================================================================================
 .param cext=100p
 .include $ROOT/spice/bgr.spice

@@ -1,5 +1,5 @@
 * ==================================================================================================
-* pg_thr.sp  PG's falling and rising points on a slowly forced VOUT
+* pg_thr.sp  PG's falling and rising points on a forced VOUT
 * ==================================================================================================
 .param iload=1u cext=100p
 .include $ROOT/spice/bgr.spice

@@ -1,41 +1,43 @@
-* ---- reenable.sp --------------------------- short re-enables of the reference (R1) ----
+* ==================================================================================================
+* reenable.sp  short re-enables of the reference (R1)
+* ==================================================================================================
 .param cext=100p
 .include $ROOT/spice/bgr.spice
 .include $ROOT/spice/ldo.spice
 .include $ROOT/spice/stavreg.spice
 .include $ROOT/benches/wake_load.inc
 
-* ---- sources -----------------------------------------------------------------------------------
+* ---- sources -------------------------------------------------------------------------------------
+Vsup   VSUP  0    pwl(0 0 10u {vdd})
+Rsup   VSUP  VIN  10
 * EN high at 0.1 ms; low for 10 us at 8 ms and for 100 us at 16 ms; 10 ns edges through 1 kOhm
-Vsup VSUP 0   pwl(0 0 10u {vdd})
-Rsup VSUP VIN 10
-Ven  ENS  0   pwl(0 0 100u 0 100.01u {vdd}
-+               8m {vdd} 8.00001m 0 8.01m 0 8.01001m {vdd}
-+               16m {vdd} 16.00001m 0 16.1m 0 16.10001m {vdd})
-Ren  ENS  EN  1k
-Xdut VIN  0   EN VOUT PG stavreg
+Ven    ENS   0    pwl(0 0 100u 0 100.01u {vdd}
++                     8m {vdd} 8.00001m 0 8.01m 0 8.01001m {vdd}
++                     16m {vdd} 16.00001m 0 16.1m 0 16.10001m {vdd})
+Ren    ENS   EN   1k
+Xdut   VIN   0    EN  VOUT  PG  stavreg
 
-* ---- load --------------------------------------------------------------------------------------
-Iload 0    LD  1u
-Xload VOUT LD  wake_load
-Cext  VOUT 0   {cext}
-Cpg   PG   0   5f
+* ---- load ----------------------------------------------------------------------------------------
+Iload  0     LD   1u
+Xload  VOUT  LD   wake_load
+Cext   VOUT  0    {cext}
+Cpg    PG    0    5f
 
 * ---- run: readings 7.9 ms after each enable ------------------------------------------------------
 .control
 set num_threads=1
 tran 5u 24m uic
 let vref = v(xdut.xs.vref)
-meas tran vr1 find vref   at=7.9m
-meas tran vr2 find vref   at=15.9m
-meas tran vr3 find vref   at=23.9m
+meas tran vr1 find vref    at=7.9m
+meas tran vr2 find vref    at=15.9m
+meas tran vr3 find vref    at=23.9m
 meas tran vo1 find v(vout) at=7.9m
 meas tran vo2 find v(vout) at=15.9m
 meas tran vo3 find v(vout) at=23.9m
-meas tran pg1 find v(pg)  at=7.9m
-meas tran pg2 find v(pg)  at=15.9m
-meas tran pg3 find v(pg)  at=23.9m
-meas tran vin find v(vin) at=23.9m
+meas tran pg1 find v(pg)   at=7.9m
+meas tran pg2 find v(pg)   at=15.9m
+meas tran pg3 find v(pg)   at=23.9m
+meas tran vin find v(vin)  at=23.9m
 * how far each off time took the reference down (printed, no row)
 meas tran vref_dip1_v min vref from=8m  to=9m
 meas tran vref_dip2_v min vref from=16m to=17m

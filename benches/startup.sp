@@ -1,5 +1,5 @@
 * ==================================================================================================
-* startup.sp  VIN ramp with EN tied to it: VREF and VOUT
+* startup.sp  VIN ramp, EN tied to it: VREF and VOUT
 * ==================================================================================================
 .param ramp=1u cext=100p
 .include $ROOT/spice/bgr.spice

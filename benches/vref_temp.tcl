@@ -1,29 +1,11 @@
 #!/usr/bin/env tclsh
-# vref_temp: command bench for the reference's spread over 0-70 C (design review R6).
-#
-# ngspice drops res_xhigh_po's temperature coefficient (its body is a behavioural resistor), so
-# the kit's silicon behaviour is restored here: the run's header ($SIGNOFF_HEADER) is copied with
-# the one line of the kit's resistor parameters that sets the xhigh sheet resistance turned into a
-# plain number (its corner value, read from that line), and at each temperature the sheet
-# resistance is set to value * (1 + tc1*dT + tc2*dT^2), dT = T - 25 C, with `alterparam` and
-# `reset` (the sample's mismatch draw is kept across both). tc1 and tc2 are the kit's own:
-# tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6 (models_resistors.spice, model resbody).
-# Everything else stays the kit's. Each temperature starts from a power-up (uic): an operating
-# point by Newton blew up in one mismatch sample (design review C4). The bandgap (bgr: bgr_core, bgr_amp, bgr_startup) runs alone,
-# enabled through 1 kOhm, its bias copies loaded by NMOS diodes like the stages they feed.
-#
-# Writes spread.txt (temp vref vref_raw) in $SIGNOFF_DIR and prints, through measure/spread.tcl,
-# spread_mv (corrected: the row's figure), spread_raw_mv (as ngspice has it) and vref_mean_v.
-# Exits non-zero when a simulation fails or its output is incomplete.
-#
-# With -kick (bench vref_kick, design review R1): the corrected run twice, once as drawn and once
-# with bgr_startup's kick NMOS (gate K, between VA and KD) replaced by an ideal switch on K
-# (ron 100 kOhm, roff 1e16 ohm): the same start-up, no device leakage once K is grounded. Writes
-# kick.txt (temp vref vref_nokick) and prints kick_shift_mv through measure/spread.tcl -kick.
+# ==================================================================================================
+# vref_temp.tcl  VREF spread over 0-70 C, resistor tempco restored (R6)
+# ==================================================================================================
 
 namespace eval vref_temp {
     variable temps {0 17.5 35 52.5 70}
-    variable tc2 2.7e-6
+    variable tc2   2.7e-6           ;# the kit's, model resbody
     variable line_re {^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-0-9.eE+]+)\s*\+\s*corner_factor\s*\*\s*([-0-9.eE+]+)\s*\}(.*)$}
 }
 
@@ -44,7 +26,8 @@ proc vref_temp::header_param {text name default} {
     return $default
 }
 
-# Copy the header into dir with the xhigh sheet resistance made a plain number.
+# Copy the header into dir with the xhigh sheet resistance made a plain number (its corner value):
+# ngspice drops res_xhigh_po's temperature coefficient (its body is a behavioural resistor).
 # Returns {header_path rs_value}.
 proc vref_temp::plain_header {header dir} {
     variable line_re
@@ -80,7 +63,7 @@ proc vref_temp::plain_header {header dir} {
 # The sheet resistance that gives the kit's resistance at temperature t.
 proc vref_temp::rs_at {rs t} {
     variable tc2
-    set tc1 [expr {-1.47e-3 - 5e-7 * $rs}]
+    set tc1 [expr {-1.47e-3 - 5e-7 * $rs}]   ;# the kit's, model resbody
     set dt [expr {$t - 25.0}]
     return [expr {$rs * (1.0 + $tc1 * $dt + $tc2 * $dt * $dt)}]
 }
@@ -113,6 +96,7 @@ proc vref_temp::nokick_netlist {netlist dir} {
 proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt}} {
     variable temps
     set root [pwd]
+    # bandgap alone, enabled through 1 kOhm, bias copies into NMOS diodes like the stages they feed
     set lines [list "* vref_temp: bandgap alone, kit resistor temperature coefficient restored" \
         ".include $hdr" ".include $netlist" ".include $root/spice/bgr.spice" \
         "Vsup VSUP 0 {vdd}" "Rsup VSUP VIN 10" \
@@ -123,6 +107,8 @@ proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt}} {
         "XDPG IB_PG IB_PG 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
         "Cref VREF 0 1p" \
         ".control" "set num_threads=1"]
+    # each temperature from a power-up (uic): a Newton operating point blew up in one mismatch
+    # sample (design review C4); alterparam and reset keep the sample's mismatch draw
     if {$mode eq "kick"} {
         set lines [linsert $lines 4 ".model kick_sw sw vt=0.6 vh=0.1 ron=1e5 roff=1e16"]
         lappend lines "echo > $out"
@@ -170,6 +156,8 @@ proc vref_temp::rows {path} {
     return $d
 }
 
+# -kick (bench vref_kick, design review R1): the corrected run as drawn and with bgr_startup's kick
+# NMOS an ideal switch on K: the same start-up, no device leakage once K is grounded
 proc vref_temp::kick_main {dir hdr rs} {
     global env
     variable temps

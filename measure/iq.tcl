@@ -1,41 +1,18 @@
-# iq.tcl -- input current enabled and shut down (rows iq_enabled, iq_shutdown;
-# R9, R10).
-#
-#   tclsh measure/iq.tcl ?FILE? ?-on_window T1 T2? ?-off_window T1 T2? ?-vdd V?
-#                        ?-pd_window T1 T2?
-#
-# FILE (default $SIGNOFF_DIR/iq.txt) holds the columns time iin en vout vref;
-# iin is the input current in A, positive into the IP. At least one window is
-# needed; either may be given alone. EN is low below vdd/2, vdd being -vdd,
-# else $SIGNOFF_VDD, else 1.5 V (the lowest input, so that EN driven to the
-# input of any corner reads high).
-#
-# Figures:
-#   on_na       the trapezoidal mean of iin over the on window, in nA.
-#   off_na      the mean over the off window, in nA. The off window must lie
-#               entirely while EN is low (exit 1 otherwise: a bench error).
-#   vout_off_v  VOUT at the end of the off window.
-#   vout_pd_max_v  with -pd_window: the highest VOUT in T1..T2, the power-down
-#               kick after EN falls (review of the first circuit, C5).
-# Failing values (R10), with the reason on stderr: on_na = 1e6 unless VOUT
-# stays in 0.873-0.927 V and VREF in 0.45-0.55 V throughout the on window.
-# off_na = 1e6 and vout_off_v = 1e6 unless the circuit was alive when EN last
-# fell before the off window (VOUT and VREF in those ranges at that moment)
-# and, if an on window was given, in it: a dead circuit draws nothing and
-# leaves VOUT at 0, which says nothing of its shutdown. vout_pd_max_v = 1e6
-# under the same condition, judged when EN last fell before T2.
+# ==================================================================================================
+# iq.tcl  input current, enabled and shut down
+# ==================================================================================================
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval iq {
-    variable fail 1e6
-    variable vout_alive {0.873 0.927}
-    variable vref_alive {0.45 0.55}
-    variable vdd_default 1.5
+    variable fail        1e6             ;# failing value (R10), reason on stderr
+    variable vout_alive  {0.873 0.927}   ;# VOUT alive, V
+    variable vref_alive  {0.45 0.55}     ;# VREF alive, V
+    variable vdd_default 1.5             ;# lowest input: EN driven to any corner's input reads high
 }
 
-# Why the circuit was not alive when EN last fell before tlimit: VOUT and VREF out of their
-# windows at that fall, or no fall at all (nofall). An empty list: alive.
+# ---- measure -------------------------------------------------------------------------------------
+# reasons the circuit was dead at EN's last fall before tlimit, or nofall; empty: alive
 proc iq::fall_alive {xs en vdd tlimit vout vref nofall} {
     variable vout_alive
     variable vref_alive
@@ -59,8 +36,7 @@ proc iq::fall_alive {xs en vdd tlimit vout vref nofall} {
     return $why
 }
 
-# Measure a file. opts: a dict that may hold on_window {T1 T2}, off_window
-# {T1 T2} and vdd. Returns a dict with figures and notes.
+# figures and notes of a file; opts: on_window, off_window, pd_window, vdd
 proc iq::measure {path {opts {}}} {
     variable fail
     variable vout_alive
@@ -72,9 +48,10 @@ proc iq::measure {path {opts {}}} {
     }
     set w [wave::load $path {time iin en vout vref}]
     set xs [wave::col $w time]
-    set iin [wave::col $w iin]
+    set iin [wave::col $w iin]   ;# A, positive into the IP
     set vout [wave::col $w vout]
     set vref [wave::col $w vref]
+    # vdd: -vdd, else SIGNOFF_VDD, else 1.5 V; EN low below vdd/2
     if {[dict exists $opts vdd]} {
         set vdd [dict get $opts vdd]
     } elseif {[set vdd [wave::env_number SIGNOFF_VDD]] eq ""} {
@@ -84,6 +61,7 @@ proc iq::measure {path {opts {}}} {
     set notes {}
     set dead 0
 
+    # on_na: mean iin over the window, nA; 1e6 unless VOUT and VREF stay alive throughout
     if {[dict exists $opts on_window]} {
         lassign [dict get $opts on_window] t1 t2
         set mean [wave::mean $xs $iin $t1 $t2]
@@ -106,6 +84,7 @@ proc iq::measure {path {opts {}}} {
         }
     }
 
+    # off_na: mean iin, nA; vout_off_v: VOUT at the end; EN high in the window: exit 1
     if {[dict exists $opts off_window]} {
         lassign [dict get $opts off_window] t1 t2
         set mean [wave::mean $xs $iin $t1 $t2]
@@ -116,8 +95,8 @@ proc iq::measure {path {opts {}}} {
                    in the off window [wave::fmt $t1] to [wave::fmt $t2] s: the window must lie\
                    where EN is low"
         }
-        # The circuit must have been shown alive: by the on window if given,
-        # and at the moment EN last fell before the off window.
+        # 1e6 unless alive in the on window, if given, and at EN's last fall before this one:
+        # a dead circuit draws nothing and leaves VOUT at 0, which says nothing of its shutdown
         set why {}
         if {$dead} {
             lappend why "the on window shows no live circuit"
@@ -139,6 +118,8 @@ proc iq::measure {path {opts {}}} {
         }
     }
 
+    # vout_pd_max_v: highest VOUT in the window, the power-down kick (review of the first
+    # circuit, C5); 1e6 unless alive as for off_na, at EN's last fall before the window's end
     if {[dict exists $opts pd_window]} {
         lassign [dict get $opts pd_window] t1 t2
         set en [wave::col $w en]
@@ -156,9 +137,12 @@ proc iq::measure {path {opts {}}} {
             dict set figures vout_pd_max_v $hi
         }
     }
+    # rows iq_enabled, iq_shutdown (R9, R10)
     return [dict create figures $figures notes $notes]
 }
 
+# ---- command line --------------------------------------------------------------------------------
+# tclsh measure/iq.tcl ?FILE? ?-on_window T1 T2? ?-off_window T1 T2? ?-pd_window T1 T2? ?-vdd V?
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main iq.tcl {
         set opts [wave::cli_args $argv iq {-on_window 2 -off_window 2 -vdd 1 -pd_window 2}]

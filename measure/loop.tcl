@@ -1,38 +1,21 @@
-# loop.tcl -- loop gain, crossover and phase margin (rows ldo_phase_margin,
-# bgr_phase_margin; R5, R10).
-#
-#   tclsh measure/loop.tcl ?FILE? ?-name PREFIX? ?-vec NAME?
-#
-# FILE (default $SIGNOFF_DIR/loop.txt) holds the columns frequency t t: the
-# loop gain T (the return ratio, positive real at DC for negative feedback) as
-# real and imaginary parts. -vec names another complex vector than t; -name
-# PREFIX prints the figures as PREFIX_dc_db and so on (default: no prefix).
-#
-# Figures:
-#   dc_db   |T| at the first frequency, in dB (-999 where |T| is 0).
-#   ugf_hz  the frequency at which |T| crosses 0 dB, interpolated linearly in
-#           dB against log frequency.
-#   pm_deg  180 + the phase of T at that crossing; the phase is unwrapped from
-#           the first point (near 0 deg) and interpolated like the magnitude.
-# Failing values (R10), with the reason on stderr: pm_deg = -999 and ugf_hz = 0
-# when T is not positive real at the first point (positive feedback or a
-# reversed probe), the DC gain is below 30 dB, |T| never crosses 0 dB, or it
-# crosses more than once (the count is printed).
+# ==================================================================================================
+# loop.tcl  loop gain, crossover and phase margin
+# ==================================================================================================
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval loop {
-    variable min_dc_db 30.0
+    variable min_dc_db 30.0   ;# least DC loop gain, dB
 }
 
-# Magnitude in dB, with a floor for a zero gain.
+# ---- measure -------------------------------------------------------------------------------------
+# |T| in dB; -999 for a zero gain
 proc loop::db {re im} {
     set m [expr {hypot($re, $im)}]
     return [expr {$m > 0 ? 20.0 * log10($m) : -999.0}]
 }
 
-# Measure a file. opts: a dict that may hold name (a prefix) and vec. Returns a
-# dict with figures and notes.
+# figures and notes of a file; opts: name (a prefix), vec
 proc loop::measure {path {opts {}}} {
     variable min_dc_db
     set vec [expr {[dict exists $opts vec] ? [dict get $opts vec] : "t"}]
@@ -40,6 +23,7 @@ proc loop::measure {path {opts {}}} {
     if {$prefix ne "" && ![string match *_ $prefix]} {
         append prefix _
     }
+    # T: the return ratio, positive real at DC for negative feedback; re, im
     set w [wave::load $path [list frequency $vec $vec#im]]
     set fs [wave::col $w frequency]
     set res [wave::col $w $vec]
@@ -49,7 +33,7 @@ proc loop::measure {path {opts {}}} {
     }
 
     set mags [lmap re $res im $ims {db $re $im}]
-    # Unwrap the phase from the first point: each step is taken within +-180.
+    # phase unwrapped from the first point: each step taken within +-180
     set prev [expr {atan2([lindex $ims 0], [lindex $res 0]) * 180.0 / acos(-1)}]
     set phase $prev
     set phases [list $phase]
@@ -62,10 +46,11 @@ proc loop::measure {path {opts {}}} {
         set prev $raw
     }
 
-    set dc_db [lindex $mags 0]
+    set dc_db [lindex $mags 0]                                 ;# dc_db: |T| at the first point
     set logf [lmap f $fs {expr {log10($f)}}]
-    set cross [wave::crossings $logf $mags 0.0 either]
+    set cross [wave::crossings $logf $mags 0.0 either]         ;# linear in dB against log f
     set notes {}
+    # pm_deg = -999, ugf_hz = 0: T not positive real at first, DC gain low, no or several crossings
     set why {}
     if {[lindex $res 0] <= 0} {
         lappend why "T is not positive real at the first point ([wave::fmt [lindex $res 0]] [wave::fmt [lindex $ims 0]]j):\
@@ -86,13 +71,16 @@ proc loop::measure {path {opts {}}} {
         set pm -999
     } else {
         set u [lindex $cross 0]
-        set ugf [expr {10.0 ** $u}]
-        set pm [expr {180.0 + [wave::at $logf $phases $u]}]
+        set ugf [expr {10.0 ** $u}]                            ;# ugf_hz: the 0 dB crossing
+        set pm [expr {180.0 + [wave::at $logf $phases $u]}]    ;# pm_deg: 180 + phase there
     }
+    # rows ldo_phase_margin, bgr_phase_margin (R5, R10)
     set figures [dict create ${prefix}dc_db $dc_db ${prefix}ugf_hz $ugf ${prefix}pm_deg $pm]
     return [dict create figures $figures notes $notes]
 }
 
+# ---- command line --------------------------------------------------------------------------------
+# tclsh measure/loop.tcl ?FILE? ?-name PREFIX? ?-vec NAME?   (FILE: frequency t t)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main loop.tcl {
         set opts [wave::cli_args $argv loop {-name 1 -vec 1} {} {-name -vec}]

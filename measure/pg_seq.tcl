@@ -1,40 +1,15 @@
-# pg_seq.tcl -- power-good sequences (project rows of R7).
-#
-#   tclsh measure/pg_seq.tcl ?FILE? ?-min_on S? ?-fall_window T1 T2?
-#                            ?-hold_window T1 T2? ...
-#
-# FILE (default $SIGNOFF_DIR/pg_seq.txt) holds the columns time vin en vout pg.
-# PG and EN are CMOS at VIN: each is high where it lies above half of the vin
-# column at that sample, and an edge is a crossing of that half, interpolated
-# between samples. An enable is an interval in which EN is high (from the first
-# sample if EN starts high, to the last if it ends high).
-#
-# Figures:
-#   vout_pg_rise_min_v  the lowest VOUT at any PG rising edge (0 if PG never
-#                       rises: failing against the 0.81 V minimum).
-#   pg_rises_max        the most PG rising edges within one enable; 1000
-#                       (failing) if EN is never high.
-#   pg_rises_long_min   the fewest PG rising edges within any enable longer than
-#                       -min_on (default 5 ms); 0 when there is no such enable.
-#   pg_rises_en_low     PG rising edges outside every enable.
-# With -fall_window T1 T2:
-#   vout_pg_fall_v      VOUT at the first PG falling edge inside T1..T2 while EN
-#                       is high; 9 if PG does not fall there (failing, max row).
-#   vout_pg_rerise_v    VOUT at the next PG rising edge after that fall, inside
-#                       T1..T2; 0 if there is none.
-# With -hold_window T1 T2 (repeatable):
-#   pg_falls_hold       the PG falling edges inside the windows, in all; 1000
-#                       (failing) if PG is not high at the start of a window,
-#                       since there is then nothing held.
-# Windows must lie within the file (exit 1 otherwise).
+# ==================================================================================================
+# pg_seq.tcl  power-good sequences (project rows of R7)
+# ==================================================================================================
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval pg_seq {
-    variable min_on_default 5e-3
+    variable min_on_default 5e-3   ;# shortest enable counted by pg_rises_long_min, s
 }
 
-# Whether time t lies in one of the intervals {start end}.
+# ---- measure -------------------------------------------------------------------------------------
+# whether t lies in one of the intervals
 proc pg_seq::inside {t intervals} {
     foreach iv $intervals {
         lassign $iv a b
@@ -45,14 +20,14 @@ proc pg_seq::inside {t intervals} {
     return 0
 }
 
-# Measure a file. opts: a dict that may hold min_on, fall_window {T1 T2} and
-# hold_window (a list of {T1 T2}). Returns a dict with figures and notes.
+# figures and notes of a file; opts: min_on, fall_window, hold_window (a list of windows)
 proc pg_seq::measure {path {opts {}}} {
     variable min_on_default
     set w [wave::load $path {time vin en vout pg}]
     set xs [wave::col $w time]
     set vin [wave::col $w vin]
     set vout [wave::col $w vout]
+    # EN and PG: CMOS at VIN, high above VIN/2, edges interpolated
     set end [wave::logic [wave::col $w en] $vin]
     set pgd [wave::logic [wave::col $w pg] $vin]
     set min_on [expr {[dict exists $opts min_on] ? [dict get $opts min_on] : $min_on_default}]
@@ -66,6 +41,7 @@ proc pg_seq::measure {path {opts {}}} {
     if {[dict exists $opts hold_window]} {
         lappend windows {*}[dict get $opts hold_window]
     }
+    # windows empty or outside the file: a bench error (exit 1)
     foreach win $windows {
         lassign $win t1 t2
         if {!($t2 > $t1)} {
@@ -75,7 +51,7 @@ proc pg_seq::measure {path {opts {}}} {
         wave::inspan $xs $t2 "window end"
     }
 
-    set enables [wave::high_intervals $xs $end 0.0]
+    set enables [wave::high_intervals $xs $end 0.0]   ;# EN high, open at either end of the file
     set rises {}
     set falls {}
     foreach edge [wave::edges $xs $pgd 0.0] {
@@ -89,6 +65,7 @@ proc pg_seq::measure {path {opts {}}} {
     set figures [dict create]
     set notes {}
 
+    # vout_pg_rise_min_v: lowest VOUT at a PG rise; 0 (failing) if PG never rises
     if {[llength $rises]} {
         set vmin [tcl::mathfunc::min {*}[lmap t $rises {wave::at $xs $vout $t}]]
     } else {
@@ -97,6 +74,8 @@ proc pg_seq::measure {path {opts {}}} {
     }
     dict set figures vout_pg_rise_min_v $vmin
 
+    # pg_rises_max: most rises in one enable, 1000 if EN is never high;
+    # pg_rises_long_min: fewest in an enable longer than min_on, 0 if none is
     set most 0
     set fewest ""
     foreach iv $enables {
@@ -122,7 +101,7 @@ proc pg_seq::measure {path {opts {}}} {
     }
     dict set figures pg_rises_max $most
     dict set figures pg_rises_long_min $fewest
-    set low 0
+    set low 0   ;# pg_rises_en_low: rises outside every enable
     foreach t $rises {
         if {![inside $t $enables]} {
             incr low
@@ -130,6 +109,8 @@ proc pg_seq::measure {path {opts {}}} {
     }
     dict set figures pg_rises_en_low $low
 
+    # vout_pg_fall_v: VOUT at the first PG fall in the window with EN high, 9 (failing) if none;
+    # vout_pg_rerise_v: VOUT at the next PG rise in the window, 0 if none
     if {[dict exists $opts fall_window]} {
         lassign [dict get $opts fall_window] t1 t2
         set fall ""
@@ -159,6 +140,7 @@ proc pg_seq::measure {path {opts {}}} {
         }
     }
 
+    # pg_falls_hold: PG falls in all windows; 1000 if PG is low at a window's start (nothing held)
     if {[dict exists $opts hold_window]} {
         set count 0
         set unheld {}
@@ -183,6 +165,8 @@ proc pg_seq::measure {path {opts {}}} {
     return [dict create figures $figures notes $notes]
 }
 
+# ---- command line --------------------------------------------------------------------------------
+# tclsh measure/pg_seq.tcl ?FILE? ?-min_on S? ?-fall_window T1 T2? ?-hold_window T1 T2? ...
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main pg_seq.tcl {
         set opts [wave::cli_args $argv pg_seq \

@@ -1,37 +1,18 @@
-# spread.tcl -- reference spread over temperature (rows vref_spread,
-# vref_spread_stretch; R6, R10).
-#
-#   tclsh measure/spread.tcl ?FILE?
-#   tclsh measure/spread.tcl ?FILE? -kick     (row kick_vref_shift; R1)
-#
-# FILE (default $SIGNOFF_DIR/spread.txt) holds the columns temp vref vref_raw,
-# one row per temperature in C: vref with the kit's res_xhigh_po temperature
-# coefficient restored, vref_raw without it. At least 5 distinct temperatures
-# reaching 0 and 70 C are required, else the bench is wrong (exit 1).
-#
-# Figures:
-#   spread_mv      max - min of vref, in mV.
-#   spread_raw_mv  max - min of vref_raw, in mV.
-#   vref_mean_v    the mean of vref over the rows.
-# Failing values (R10), with the reason on stderr: spread_mv = 1000 when any
-# vref lies outside 0.45-0.55 V (a dead or stuck reference has no spread to
-# speak of); spread_raw_mv = 1000 likewise for vref_raw.
-#
-# With -kick, FILE (default $SIGNOFF_DIR/kick.txt) holds temp vref vref_nokick: vref with the
-# kick device and with an ideal switch in its place. Same temperature rule. Figure:
-#   kick_shift_mv  max |vref - vref_nokick| over the rows, in mV; 1000 when any value of either
-#                  column lies outside 0.45-0.55 V.
+# ==================================================================================================
+# spread.tcl  reference spread over temperature, and the kick's shift
+# ==================================================================================================
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval spread {
-    variable fail 1000
-    variable alive {0.45 0.55}
-    variable min_temps 5
-    variable span {0.0 70.0}
+    variable fail      1000          ;# failing value (R10), reason on stderr
+    variable alive     {0.45 0.55}   ;# VREF alive, V
+    variable min_temps 5             ;# least distinct temperatures
+    variable span      {0.0 70.0}    ;# temperatures to reach, C
 }
 
-# Error unless the temperatures reach across the span at min_temps or more points.
+# ---- measure -------------------------------------------------------------------------------------
+# temperatures too few or short of the span: a bench error (exit 1)
 proc spread::check_temps {path temps} {
     variable min_temps
     variable span
@@ -46,19 +27,21 @@ proc spread::check_temps {path temps} {
     }
 }
 
-# Measure a file. Returns a dict with figures and notes.
+# figures and notes of a file; opts: kick
 proc spread::measure {path {opts {}}} {
     variable fail
     variable alive
     if {[dict exists $opts kick]} {
         return [kick $path]
     }
+    # vref: the kit's res_xhigh_po temperature coefficient restored; vref_raw: without it
     set w [wave::load $path {temp vref vref_raw}]
     set temps [wave::col $w temp]
     check_temps $path $temps
     set figures [dict create]
     set notes {}
     lassign $alive lo hi
+    # spread_mv, spread_raw_mv: max - min; 1000 when any value is dead (a stuck one has no spread)
     foreach {col name} {vref spread_mv vref_raw spread_raw_mv} {
         set vs [wave::col $w $col]
         lassign [wave::minmax $temps $vs] vmin vmax
@@ -75,6 +58,7 @@ proc spread::measure {path {opts {}}} {
             dict set figures $name [expr {($vmax - $vmin) * 1e3}]
         }
     }
+    # vref_mean_v: mean over the rows
     set sum 0.0
     foreach v [wave::col $w vref] {
         set sum [expr {$sum + $v}]
@@ -83,7 +67,7 @@ proc spread::measure {path {opts {}}} {
     return [dict create figures $figures notes $notes]
 }
 
-# The kick device's share of VREF: with it against an ideal switch in its place.
+# kick_shift_mv: max |vref - vref_nokick|, kick device against an ideal switch (R1); 1000 if dead
 proc spread::kick {path} {
     variable fail
     variable alive
@@ -106,6 +90,8 @@ proc spread::kick {path} {
     return [dict create figures [dict create kick_shift_mv [expr {$worst * 1e3}]] notes {}]
 }
 
+# ---- command line --------------------------------------------------------------------------------
+# tclsh measure/spread.tcl ?FILE? ?-kick?   (FILE: spread.txt, with -kick kick.txt)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main spread.tcl {
         set name [expr {"-kick" in $argv ? "kick" : "spread"}]

@@ -1,38 +1,24 @@
-# startup.tcl -- reference start-up on an input ramp (row bgr_startup; R1, R8,
-# R10).
-#
-#   tclsh measure/startup.tcl ?FILE? ?-t_read S?
-#
-# FILE (default $SIGNOFF_DIR/startup.txt) holds the columns time vin vref vout.
-# t_read is -t_read, else $SIGNOFF_RAMP + 5 ms (the row's reading time); with
-# neither the options are wrong (exit 1), as they are when t_read lies beyond
-# the file's end.
-#
-# Figures:
-#   vref_v      VREF at t_read.
-#   vref_max_v  the highest VREF over the file.
-#   vout_max_v  the highest VOUT over the file (R8).
-# Failing values (R10), with the reason on stderr: vref_max_v and vout_max_v =
-# 1000 when VREF at t_read is outside 0.45-0.55 V; vout_max_v = 1000 when VOUT
-# at the end of the file is outside 0.873-0.927 V. A dead circuit shows no
-# overshoot; vref_v itself is judged by its row.
+# ==================================================================================================
+# startup.tcl  reference start-up on an input ramp
+# ==================================================================================================
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval startup {
-    variable fail 1000
-    variable vout_alive {0.873 0.927}
-    variable vref_alive {0.45 0.55}
-    variable after_ramp 5e-3
+    variable fail       1000            ;# failing value (R10), reason on stderr
+    variable vout_alive {0.873 0.927}   ;# VOUT alive at the end, V
+    variable vref_alive {0.45 0.55}     ;# VREF alive at t_read, V
+    variable after_ramp 5e-3            ;# t_read after SIGNOFF_RAMP, s (row bgr_startup)
 }
 
-# Measure a file. opts: a dict that may hold t_read. Returns a dict with
-# figures and notes.
+# ---- measure -------------------------------------------------------------------------------------
+# figures and notes of a file; opts: t_read
 proc startup::measure {path {opts {}}} {
     variable fail
     variable vout_alive
     variable vref_alive
     variable after_ramp
+    # t_read: -t_read, else SIGNOFF_RAMP + 5 ms; neither, or beyond the file: exit 1
     if {[dict exists $opts t_read]} {
         set t_read [dict get $opts t_read]
     } elseif {[set ramp [wave::env_number SIGNOFF_RAMP]] ne ""} {
@@ -47,10 +33,11 @@ proc startup::measure {path {opts {}}} {
     if {[catch {wave::inspan $xs $t_read "t_read"} err]} {
         error "$path: $err"
     }
-    set vref_v [wave::at $xs $vref $t_read]
-    set vref_max [lindex [wave::minmax $xs $vref] 1]
-    set vout_max [lindex [wave::minmax $xs $vout] 1]
+    set vref_v [wave::at $xs $vref $t_read]            ;# vref_v: VREF at t_read
+    set vref_max [lindex [wave::minmax $xs $vref] 1]   ;# vref_max_v: over the file
+    set vout_max [lindex [wave::minmax $xs $vout] 1]   ;# vout_max_v: over the file (R8)
     set notes {}
+    # both maxima = 1000 when VREF is dead at t_read (no overshoot); vref_v is judged by its row
     lassign $vref_alive lo hi
     if {$vref_v < $lo || $vref_v > $hi} {
         lappend notes "failing vref_max_v and vout_max_v: VREF is [wave::fmt $vref_v] V at [wave::fmt $t_read] s,\
@@ -58,6 +45,7 @@ proc startup::measure {path {opts {}}} {
         set vref_max $fail
         set vout_max $fail
     } else {
+        # vout_max_v = 1000 when VOUT is dead at the end
         lassign $vout_alive lo hi
         set final [lindex $vout end]
         if {$final < $lo || $final > $hi} {
@@ -70,6 +58,8 @@ proc startup::measure {path {opts {}}} {
     return [dict create figures $figures notes $notes]
 }
 
+# ---- command line --------------------------------------------------------------------------------
+# tclsh measure/startup.tcl ?FILE? ?-t_read S?   (FILE: time vin vref vout)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main startup.tcl {
         set opts [wave::cli_args $argv startup {-t_read 1}]

@@ -1,35 +1,17 @@
-# wakeup.tcl -- wake-up time of stavreg (rows wakeup, wakeup_stretch; R8, R10).
-#
-#   tclsh measure/wakeup.tcl ?FILE? ?-vdd V?
-#
-# FILE (default $SIGNOFF_DIR/wakeup.txt) holds the columns time vin en vout pg.
-# t0 is EN's first rising crossing of vdd/2; vdd is -vdd, else $SIGNOFF_VDD,
-# else the vin column's last value. The final value is VOUT at the last sample
-# and the band is final +-1 %. PG is high where it is above half of the vin
-# column at that sample.
-#
-# Figures:
-#   t_ms        the last moment from which VOUT stays in the band and PG stays
-#               high to the end of the file, less t0, in ms: the later of VOUT's
-#               last entry into the band and PG's last rise. An overshoot that
-#               leaves the band and comes back gives the later entry.
-#   vout_max_v  the highest VOUT after t0 (overshoot, R8).
-# Failing values (R10), with the reason on stderr: t_ms = 1000 when the final
-# VOUT is outside 0.873-0.927 V, PG is low at the end, the file lasts less than
-# 30 ms after t0, EN never rises, or VOUT and PG are already settled at t0 (the
-# run did not start from off); vout_max_v = 1000 when EN never rises or the
-# final VOUT is outside 0.873-0.927 V (a dead output shows no overshoot).
+# ==================================================================================================
+# wakeup.tcl  wake-up time from EN to VOUT settled, PG high
+# ==================================================================================================
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval wakeup {
-    variable fail 1000
-    variable alive {0.873 0.927}
-    variable min_run 30e-3
+    variable fail    1000            ;# failing value (R10), reason on stderr
+    variable alive   {0.873 0.927}   ;# VOUT alive at the end, V
+    variable min_run 30e-3           ;# least run after t0, s
 }
 
-# Measure a file. opts: a dict that may hold vdd. Returns a dict with figures
-# (name -> value, in print order) and notes (the reasons of failing values).
+# ---- measure -------------------------------------------------------------------------------------
+# figures and notes of a file; opts: vdd
 proc wakeup::measure {path {opts {}}} {
     variable fail
     variable alive
@@ -38,9 +20,10 @@ proc wakeup::measure {path {opts {}}} {
     set xs [wave::col $w time]
     set vin [wave::col $w vin]
     set vout [wave::col $w vout]
-    set pgd [wave::logic [wave::col $w pg] $vin]
+    set pgd [wave::logic [wave::col $w pg] $vin]   ;# PG high above VIN/2
     set notes {}
 
+    # vdd: -vdd, else SIGNOFF_VDD, else VIN at the end
     if {[dict exists $opts vdd]} {
         set vdd [dict get $opts vdd]
     } elseif {[set vdd [wave::env_number SIGNOFF_VDD]] eq ""} {
@@ -51,12 +34,13 @@ proc wakeup::measure {path {opts {}}} {
         lappend notes "failing t_ms and vout_max_v: EN never rises through [expr {$vdd / 2.0}] V"
         return [dict create figures [dict create t_ms $fail vout_max_v $fail] notes $notes]
     }
-    set t0 [lindex $rises 0]
+    set t0 [lindex $rises 0]                                ;# EN's first rise through vdd/2
     set tend [lindex $xs end]
     set final [lindex $vout end]
-    set vmax [lindex [wave::minmax $xs $vout $t0 $tend] 1]
+    set vmax [lindex [wave::minmax $xs $vout $t0 $tend] 1]  ;# vout_max_v: overshoot after t0 (R8)
     lassign $alive lo hi
 
+    # t_ms = 1000: VOUT dead or PG low at the end, run short, or settled already at t0
     set why {}
     if {$final < $lo || $final > $hi} {
         lappend why "the final VOUT [wave::fmt $final] V is outside $lo-$hi V (not alive)"
@@ -69,6 +53,7 @@ proc wakeup::measure {path {opts {}}} {
                      less than [expr {$min_run * 1e3}] ms"
     }
     if {![llength $why]} {
+        # 1 % band about the final VOUT; an overshoot that comes back gives the later entry
         set band [list band $vout [expr {0.99 * $final}] [expr {1.01 * $final}]]
         set entry [wave::last_entry $xs [list $band [list above $pgd 0.0]]]
         if {$entry eq ""} {
@@ -82,16 +67,20 @@ proc wakeup::measure {path {opts {}}} {
         lappend notes "failing t_ms: [join $why {; }]"
         set t_ms $fail
     } else {
-        set t_ms [expr {($entry - $t0) * 1e3}]
+        set t_ms [expr {($entry - $t0) * 1e3}]   ;# t_ms: settled in band with PG high, from t0
     }
+    # vout_max_v = 1000 when VOUT is dead at the end: a dead output shows no overshoot
     if {$final < $lo || $final > $hi} {
         lappend notes "failing vout_max_v: the output is not alive at the end\
                        (highest VOUT after EN rises was [wave::fmt $vmax] V)"
         set vmax $fail
     }
+    # rows wakeup, wakeup_stretch (R8, R10)
     return [dict create figures [dict create t_ms $t_ms vout_max_v $vmax] notes $notes]
 }
 
+# ---- command line --------------------------------------------------------------------------------
+# tclsh measure/wakeup.tcl ?FILE? ?-vdd V?   (FILE: time vin en vout pg)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main wakeup.tcl {
         set opts [wave::cli_args $argv wakeup {-vdd 1}]

@@ -1,5 +1,6 @@
-# ---- crossings.tcl ----------------------------- table of the crossing runs ----
-# tclsh measure/crossings.tcl OUT.md VALUES.csv ?VALUES.csv ...?
+# ==================================================================================================
+# crossings.tcl  table of the crossing runs
+# ==================================================================================================
 
 package require Tcl 8.6
 package require csv
@@ -11,7 +12,7 @@ proc crossings::fail {msg} {
     exit 1
 }
 
-# ---- reading -------------------------------------------------------------------------
+# ---- reading -------------------------------------------------------------------------------------
 # values.csv of signoff: row,where,value,unit,netlist
 proc crossings::read_values {path} {
     if {![file readable $path]} { error "$path: no such file" }
@@ -31,8 +32,8 @@ proc crossings::read_values {path} {
     return $out
 }
 
-# ---- table ---------------------------------------------------------------------------
-# Each row against each corner: least .. greatest over its parameter sweep and samples.
+# ---- table ---------------------------------------------------------------------------------------
+# each row against each corner: least .. greatest over its parameter sweep and samples
 proc crossings::table {values} {
     set rows {}; set corners {}
     foreach v $values {
@@ -58,6 +59,8 @@ proc crossings::table {values} {
     return $out
 }
 
+# ---- command line --------------------------------------------------------------------------------
+# tclsh measure/crossings.tcl OUT.md VALUES.csv ?VALUES.csv ...?
 proc crossings::main {argv} {
     if {[llength $argv] < 2} { fail "usage: crossings.tcl OUT.md VALUES.csv ?VALUES.csv ...?" }
     set values {}

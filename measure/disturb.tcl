@@ -1,21 +1,20 @@
-# ---------------------------------------------------------------------------
-# disturb.tcl: VOUT and PG through supply and output disturbances
-# ---------------------------------------------------------------------------
+# ==================================================================================================
+# disturb.tcl  VOUT and PG through supply and output disturbances
+# ==================================================================================================
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
 namespace eval disturb {
-    variable fail_high 1e6
-    variable fail_low  0.0
-    variable vout_alive {0.873 0.927}
-    variable vref_alive {0.45 0.55}
-    variable vnom       0.9
-    variable pg_band    {0.765 0.99}
+    variable fail_high  1e6             ;# failing value of a maximum row
+    variable fail_low   0.0             ;# failing value of a minimum row
+    variable vout_alive {0.873 0.927}   ;# VOUT alive, V
+    variable vref_alive {0.45 0.55}     ;# VREF alive, V
+    variable vnom       0.9             ;# VOUT nominal, V
+    variable pg_band    {0.765 0.99}    ;# VOUT band for PG high, V
 }
 
-# ---- figures ----------------------------------------------------------------
-
-# time (s) in t1..t2 during which a 0/1 flag holds: the trapezoid of the flag
+# ---- measure -------------------------------------------------------------------------------------
+# time in t1..t2 during which a 0/1 flag holds, s: the trapezoid of the flag
 proc disturb::time_true {xs flags t1 t2} {
     set total 0.0
     set xp ""
@@ -30,6 +29,7 @@ proc disturb::time_true {xs flags t1 t2} {
     return $total
 }
 
+# figures and notes of a file; opts: alive and a window for each figure asked for
 proc disturb::measure {path {opts {}}} {
     variable fail_high
     variable fail_low
@@ -54,7 +54,8 @@ proc disturb::measure {path {opts {}}} {
     set notes {}
     set figs  [dict create]
 
-    # alive: regulating, reference in range and PG high before the disturbance
+    # alive: regulating, reference in range and PG high before the disturbance;
+    # if not, every figure is failing
     set ta [dict get $opts alive]
     set why {}
     foreach {name ys range} [list VOUT $vout $vout_alive VREF $vref $vref_alive] {
@@ -107,7 +108,7 @@ proc disturb::measure {path {opts {}}} {
         dict set figs vout_peak_v [expr {$dead ? $fail_high : $hi}]
     }
 
-    # input current, mean and peak, in uA
+    # input current, mean, in uA
     if {[dict exists $opts iin]} {
         lassign [dict get $opts iin] t1 t2
         set iin [wave::col $w iin]
@@ -149,8 +150,8 @@ proc disturb::measure {path {opts {}}} {
     return [dict create figures $figs notes $notes]
 }
 
-# ---- command line -------------------------------------------------------------
-
+# ---- command line --------------------------------------------------------------------------------
+# tclsh measure/disturb.tcl ?FILE? -alive T ?-steps T1 T2? ?-ramps T1 T2? ...   (a window a figure)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main disturb.tcl {
         set opts [wave::cli_args $argv disturb {-alive 1 -steps 2 -ramps 2 -pgfalls 2 -peak 2 \

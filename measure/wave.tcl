@@ -1,35 +1,22 @@
-# wave.tcl -- waveform library of the stavreg measurement scripts.
-#
-# Reads the files that ngspice's wrdata writes after `set wr_singlescale` and
-# `set wr_vecnames` (a line of names, then whitespace-separated numbers, the
-# scale first) and measures them. A waveform is handled as two lists of equal
-# length: xs (the scale, non-decreasing) and ys. Between samples every value is
-# linear in the scale; at a repeated scale point (an ngspice breakpoint) the
-# later sample holds.
-#
-# Errors are Tcl errors with a message naming the file or the quantity; the
-# scripts turn them into a line on stderr and exit 1.
+# ==================================================================================================
+# wave.tcl  waveform library of the measurement scripts
+# ==================================================================================================
 
 package require Tcl 8.6
 
 namespace eval wave {
-    # A decimal number as ngspice prints it. No nan, inf, hex or octal forms.
-    variable number {[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?}
-    # Relative slack on window ends against the file's span (printed digits).
-    variable slack 1e-9
-    # Below this supply (V) every CMOS signal counts as low (wave::logic): under
-    # 0.7 V (about one standard threshold) no CMOS level is defined, and nodes
-    # left floating by a power cycle keep about 0.3 V of charge there. The
-    # brown-out cases of the design review start at 1.0 V.
+    # decimal as ngspice prints it: no nan, inf, hex or octal
+    variable number           {[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?}
+    variable slack            1e-9   ;# window ends against the file's span (printed digits)
+    # supply under which every CMOS signal is low (wave::logic): about one threshold; nodes left
+    # floating by a power cycle keep about 0.3 V; the design review's brown-outs start at 1.0 V
     variable logic_min_supply 0.7
 }
 
-# ---- Reading ---------------------------------------------------------------
-
-# Read a wrdata file. want: names that must be present, the first of them being
-# the scale (the file's first column). Returns a dict: file, names, rows, data
-# (name -> list of doubles). A second column of the same name (the imaginary
-# part of a complex AC vector) is named NAME#im.
+# ---- reading -------------------------------------------------------------------------------------
+# a wrdata file (wr_singlescale, wr_vecnames): a line of names, then numbers, the scale first;
+# want: names required, the first the scale; returns a dict: file, names, rows, data;
+# a second column of one name (an AC vector's imaginary part): NAME#im
 proc wave::load {path {want {}}} {
     variable number
     if {![file exists $path]} {
@@ -48,7 +35,7 @@ proc wave::load {path {want {}}} {
     }
     set lines [split $text \n]
 
-    # The first non-blank line holds the names.
+    # names: the first non-blank line
     set at 0
     while {[string trim [lindex $lines $at]] eq ""} {
         incr at
@@ -72,8 +59,7 @@ proc wave::load {path {want {}}} {
     }
     set ncol [llength $names]
 
-    # Rows: numbers only, as many as names. Values are converted by scan so
-    # that a field such as 010 reads as ten, never as octal.
+    # rows: numbers only, as many as names
     set rowre "^\\s*(?:$number\\s+)*$number\\s*\$"
     set rows {}
     set lineno $at
@@ -99,7 +85,9 @@ proc wave::load {path {want {}}} {
         if {[llength $fields] != $ncol} {
             error "$path: line [expr {$lineno + 1}]: [llength $fields] fields, the header names $ncol"
         }
+        # scan, so that a field such as 010 reads as ten, never as octal
         set values [lmap field $fields {scan $field %g}]
+        # a three-digit exponent may scan to Inf
         if {[regexp {[eE]\+?[0-9]{3}} $line]} {
             foreach v $values field $fields {
                 if {abs($v) > 1.7976931348623157e308} {
@@ -118,7 +106,7 @@ proc wave::load {path {want {}}} {
         dict set data [lindex $names $i] [lmap r $rows {lindex $r $i}]
     }
 
-    # The scale may repeat a point (ngspice breakpoints) but never go back.
+    # scale: may repeat a point (ngspice breakpoint), never goes back
     set scale [lindex $names 0]
     set xs [dict get $data $scale]
     set prev [lindex $xs 0]
@@ -146,7 +134,7 @@ proc wave::load {path {want {}}} {
     return [dict create file $path names $names rows [llength $rows] data $data]
 }
 
-# The values of one column of a loaded file.
+# one column of a loaded file
 proc wave::col {w name} {
     if {![dict exists $w data $name]} {
         error "[dict get $w file]: column '$name' absent"
@@ -154,10 +142,8 @@ proc wave::col {w name} {
     return [dict get $w data $name]
 }
 
-# ---- Numbers and arithmetic on whole waveforms ----------------------------
-
-# A number as SPICE writes it: 5m, 1u, 1.8, 2meg, 10ms (letters after the
-# scale factor are a unit and are ignored).
+# ---- numbers and arithmetic on whole waveforms ---------------------------------------------------
+# a SPICE number: 5m, 1u, 1.8, 2meg, 10ms (letters after the factor: a unit, ignored)
 proc wave::number {text} {
     variable number
     set t [string tolower [string trim $text]]
@@ -169,7 +155,7 @@ proc wave::number {text} {
     return [expr {[scan $mant %g] * $scale}]
 }
 
-# ys - k * zs, sample by sample.
+# ys - k * zs, sample by sample
 proc wave::minus {ys zs {k 1.0}} {
     if {[llength $ys] != [llength $zs]} {
         error "waveforms of different lengths"
@@ -177,15 +163,13 @@ proc wave::minus {ys zs {k 1.0}} {
     return [lmap y $ys z $zs {expr {$y - $k * $z}}]
 }
 
-# Format a figure for the line `name = number`.
+# a figure as printed in `name = number`
 proc wave::fmt {value} {
     return [format %.6g $value]
 }
 
-# ---- Values at a point and over a window ------------------------------------
-
-# Clamp t to the scale's span when it lies outside by no more than the printed
-# digits can explain; otherwise an error.
+# ---- values at a point and over a window ---------------------------------------------------------
+# t clamped to the span when outside by no more than the printed digits explain; else an error
 proc wave::inspan {xs t {what time}} {
     variable slack
     set x0 [lindex $xs 0]
@@ -197,7 +181,7 @@ proc wave::inspan {xs t {what time}} {
     return [expr {min(max($t, $x0), $x1)}]
 }
 
-# Index of the last sample with x <= t (t within the span).
+# index of the last sample with x <= t (t within the span)
 proc wave::locate {xs t} {
     set lo 0
     set hi [expr {[llength $xs] - 1}]
@@ -216,8 +200,7 @@ proc wave::locate {xs t} {
     return $lo
 }
 
-# Value at scale point t, linear between samples; the later sample at a
-# repeated point.
+# value at t, linear between samples; the later sample at a repeated point (breakpoint)
 proc wave::at {xs ys t} {
     set t [inspan $xs $t]
     set i [locate $xs $t]
@@ -231,8 +214,7 @@ proc wave::at {xs ys t} {
     return [expr {$y0 + ($t - $x0) * ($y1 - $y0) / double($x1 - $x0)}]
 }
 
-# The part of a waveform between t1 and t2: interpolated ends and the samples
-# between. Returns {xs ys}.
+# the part t1..t2: interpolated ends and the samples between, as xs ys
 proc wave::window {xs ys t1 t2} {
     set t1 [inspan $xs $t1 "window start"]
     set t2 [inspan $xs $t2 "window end"]
@@ -254,7 +236,7 @@ proc wave::window {xs ys t1 t2} {
     return [list $wx $wy]
 }
 
-# {min max} of a waveform, over the window t1..t2 if given.
+# min and max, over the window t1..t2 if given
 proc wave::minmax {xs ys {t1 {}} {t2 {}}} {
     if {$t1 ne ""} {
         lassign [window $xs $ys $t1 $t2] xs ys
@@ -268,7 +250,7 @@ proc wave::minmax {xs ys {t1 {}} {t2 {}}} {
     return [list $lo $hi]
 }
 
-# Trapezoidal integral over t1..t2 (the whole span if not given).
+# trapezoidal integral over t1..t2, else the whole span
 proc wave::integral {xs ys {t1 {}} {t2 {}}} {
     if {$t1 ne ""} {
         lassign [window $xs $ys $t1 $t2] xs ys
@@ -284,18 +266,16 @@ proc wave::integral {xs ys {t1 {}} {t2 {}}} {
     return $sum
 }
 
-# Trapezoidal mean over t1..t2.
+# trapezoidal mean over t1..t2
 proc wave::mean {xs ys t1 t2} {
     set t1 [inspan $xs $t1 "window start"]
     set t2 [inspan $xs $t2 "window end"]
     return [expr {[integral $xs $ys $t1 $t2] / ($t2 - $t1)}]
 }
 
-# ---- Crossings and logic --------------------------------------------------
-
-# Times at which ys crosses level: dir rise, fall or either. A sample is above
-# the level when y > level; a crossing is a change of that state, placed by
-# linear interpolation between the two samples.
+# ---- crossings and logic -------------------------------------------------------------------------
+# times at which ys crosses level, interpolated; dir rise, fall or either
+# a sample exactly at the level counts as below (above: y > level)
 proc wave::crossings {xs ys level {dir either}} {
     set out {}
     foreach edge [edges $xs $ys $level] {
@@ -307,7 +287,7 @@ proc wave::crossings {xs ys level {dir either}} {
     return $out
 }
 
-# As crossings, as a list of {time +1} (rising) and {time -1} (falling).
+# as crossings, as pairs: time +1 (rising) or time -1 (falling)
 proc wave::edges {xs ys level} {
     set out {}
     set x0 [lindex $xs 0]
@@ -326,8 +306,7 @@ proc wave::edges {xs ys level} {
     return $out
 }
 
-# Intervals {start end} in which ys > level: from the first sample if it
-# starts above, to the last if it ends above.
+# intervals start end in which ys > level, open at either end of the data
 proc wave::high_intervals {xs ys {level 0.0}} {
     set out {}
     set start [expr {[lindex $ys 0] > $level ? [lindex $xs 0] : ""}]
@@ -346,11 +325,8 @@ proc wave::high_intervals {xs ys {level 0.0}} {
     return $out
 }
 
-# Logic waveform of a CMOS signal against half of its supply at each sample:
-# returns min(sig - supply/2, supply - logic_min_supply), which is > 0 where
-# the signal is high. Below logic_min_supply no CMOS level means anything, so
-# there every signal counts as low (with both at 0 V, numerical noise would
-# otherwise make one of them "high" at random).
+# CMOS signal against half its supply at each sample: > 0 where high
+# low below logic_min_supply: with both at 0 V, numerical noise would make a signal high at random
 proc wave::logic {sig supply} {
     variable logic_min_supply
     if {[llength $sig] != [llength $supply]} {
@@ -359,10 +335,8 @@ proc wave::logic {sig supply} {
     return [lmap y $sig z $supply {expr {min($y - 0.5 * $z, $z - $logic_min_supply)}}]
 }
 
-# ---- Settling ---------------------------------------------------------------
-
-# Whether condition cond holds at sample i. A condition is
-# {band ys lo hi} (lo <= y <= hi) or {above ys level} (y > level).
+# ---- settling ------------------------------------------------------------------------------------
+# whether cond holds at sample i; cond: band ys lo hi (lo <= y <= hi) or above ys level (y > level)
 proc wave::holds {cond i} {
     set y [lindex $cond 1 $i]
     switch -- [lindex $cond 0] {
@@ -372,7 +346,7 @@ proc wave::holds {cond i} {
     }
 }
 
-# Time at which cond becomes true between samples i-1 (false) and i (true).
+# time at which cond comes true between samples i-1 (false) and i (true)
 proc wave::entry_time {xs cond i} {
     set x0 [lindex $xs $i-1]
     set x1 [lindex $xs $i]
@@ -388,10 +362,8 @@ proc wave::entry_time {xs cond i} {
     return [expr {$x0 + ($level - $y0) * ($x1 - $x0) / double($y1 - $y0)}]
 }
 
-# The last entry into the state in which every condition holds, after which
-# they all hold to the end of the data: its time, interpolated on the last
-# condition to come true; the first scale point if they hold throughout; ""
-# if they do not all hold at the last sample.
+# last entry into all conds holding to the end: interpolated on the last to come true;
+# the first scale point if they hold throughout; "" if not all hold at the last sample
 proc wave::last_entry {xs conds} {
     set n [llength $xs]
     set k $n
@@ -423,18 +395,15 @@ proc wave::last_entry {xs conds} {
     return $t
 }
 
-# The last entry of ys into the band lo..hi (see last_entry).
+# last entry of ys into the band lo..hi (as last_entry)
 proc wave::band_entry {xs ys lo hi} {
     return [last_entry $xs [list [list band $ys $lo $hi]]]
 }
 
-# ---- Command line -----------------------------------------------------------
-
-# Parse a script's arguments: an optional data file first, then options.
-# spec: a dict option -> number of values; an option named in repeat may come
-# more than once (its value is then a list of value lists). Values are SPICE
-# numbers unless the option is in words. Returns a dict: file, and each option
-# given (without its dash). The default file is $SIGNOFF_DIR/NAME.txt.
+# ---- command line --------------------------------------------------------------------------------
+# a script's arguments: ?FILE? (default $SIGNOFF_DIR/NAME.txt), then options;
+# spec: option -> count of values; repeat: options allowed again (a list of value lists);
+# words: options not SPICE numbers; returns a dict: file and each option without its dash
 proc wave::cli_args {argv name spec {repeat {}} {words {}}} {
     global env
     set file ""
@@ -485,7 +454,7 @@ proc wave::cli_args {argv name spec {repeat {}} {words {}}} {
     return $opts
 }
 
-# A SPICE number from the environment variable var, or "" if it is unset.
+# a SPICE number from environment variable var, "" if unset
 proc wave::env_number {var} {
     global env
     if {![info exists env($var)] || [string trim $env($var)] eq ""} {
@@ -497,10 +466,8 @@ proc wave::env_number {var} {
     return $value
 }
 
-# Run a script's command line: body returns the result of a measure proc
-# (a dict with figures and notes). Figures go to stdout as `name = number`,
-# notes to stderr, each line led by the script's name; any error goes to stderr
-# and exits 1.
+# a script's command line, body giving a measure result: figures to stdout as `name = number`,
+# notes and errors to stderr led by the script's name (signoff reads both in one log); error: exit 1
 proc wave::main {script body} {
     if {[catch {uplevel 1 $body} result]} {
         puts stderr "$script: error: [string map {\n { }} $result]"

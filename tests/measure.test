@@ -1,15 +1,6 @@
-# measure.test -- tcltest cases of the measurement scripts in measure/.
-#
-#   tclsh tests/measure.test            (from the project's root)
-#
-# The waveform files are in tests/cases/, written by tests/cases/make_cases.tcl
-# (its list and the known answers: tests/cases/README.md). Each known answer is
-# computed here from the closed form that the generator sampled, never from the
-# scripts' own arithmetic. Tolerances are stated per case: they cover the
-# 9 printed digits and, where a curve is sampled, linear interpolation between
-# samples. Must-fail cases check that the script prints its failing value (exit
-# 0, reason on stderr) or exits 1 with a message. The last line printed is
-# `measure: N passed, N failed`; the exit code is 1 if any case failed.
+# ==================================================================================================
+# measure.test  tcltest cases of the measurement scripts
+# ==================================================================================================
 
 package require Tcl 8.6
 package require tcltest 2.5
@@ -17,7 +8,7 @@ namespace import ::tcltest::test ::tcltest::customMatch
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set cases [file join $here cases]
+set cases [file join $here cases]   ;# known-answer files of make_cases.tcl, listed in their README
 foreach name {SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_RAMP} {
     unset -nocomplain env($name)
 }
@@ -27,18 +18,19 @@ foreach script {wave wakeup loop spread pg_seq iq startup disturb} {
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure-test-[pid]]
 file mkdir $tmp
 
-# ---- Helpers ----------------------------------------------------------------
-
+# ---- helpers -------------------------------------------------------------------------------------
+# answers from the closed forms that make_cases.tcl sampled, never from the scripts' own arithmetic
 proc case {name} {
     return [file join $::cases $name]
 }
 
-# Values of named figures of a measure result, in order.
+# named figures of a measure result, in order
 proc figs {result args} {
     return [lmap name $args {dict get $result figures $name}]
 }
 
-# -match near: expected is a list of {value tolerance}, actual a list of values.
+# -match near: expected a list of value-tolerance pairs, actual a list of values;
+# tolerances per case: the 9 printed digits, and linear interpolation where a curve is sampled
 proc near_match {expected actual} {
     if {[llength $expected] != [llength $actual]} {
         return 0
@@ -53,7 +45,8 @@ proc near_match {expected actual} {
 }
 customMatch near near_match
 
-# Run a script as signoff does; returns {exit stdout stderr}.
+# a script run as signoff runs it: exit, stdout, stderr; a must-fail case wants its failing
+# value with exit 0 and a reason on stderr, or exit 1 with a message
 proc run {script args} {
     set out [file join $::tmp out.txt]
     set err [file join $::tmp err.txt]
@@ -64,9 +57,8 @@ proc run {script args} {
     return [list $code $o $e]
 }
 
-# The form of a script's output: every stdout line `name = number`, every
-# stderr line led by the script's name (signoff reads both in one log, and a
-# stderr line must never parse as a figure). Returns "ok" or the first bad line.
+# form of a script's output: stdout lines `name = number`, stderr lines led by the script's name
+# (signoff reads both in one log: a stderr line must never parse as a figure); "ok" or the bad line
 proc form {script result} {
     lassign $result code o e
     foreach line [split [string trimright $o \n] \n] {
@@ -82,7 +74,7 @@ proc form {script result} {
     return ok
 }
 
-# Degrees of atan, and closed forms of the loop cases.
+# degrees; closed forms of the loop cases
 proc deg {x} {
     return [expr {$x * 180.0 / acos(-1)}]
 }
@@ -101,7 +93,7 @@ proc pole_phase {poles f} {
     }
     return $ph
 }
-# The 0 dB frequency by bisection on log f.
+# 0 dB frequency, bisection on log f
 proc pole_ugf {a0 poles} {
     set lo 0.0
     set hi 9.0
@@ -116,7 +108,7 @@ proc pole_ugf {a0 poles} {
     return [expr {10.0 ** $lo}]
 }
 
-# ---- wave.tcl: reading ------------------------------------------------------
+# ---- wave.tcl: reading ---------------------------------------------------------------------------
 
 test wave-read-1 {an ngspice AC header: the second t is t#im} -body {
     dict get [wave::load [case loop_2pole.txt] {frequency t t#im}] names
@@ -132,18 +124,18 @@ test wave-read-3 {a repeated time point (breakpoint) is allowed} -body {
 } -result 4
 
 set bad {
-    missing.txt        {no such file}
-    bad_empty.txt      {empty file}
-    bad_noheader.txt   {no header}
+    missing.txt         {no such file}
+    bad_empty.txt       {empty file}
+    bad_noheader.txt    {no header}
     bad_header_only.txt {0 row(s)}
-    bad_one_row.txt    {1 row(s)}
-    bad_text.txt       {non-numeric field 'abc' (column 'vout')}
-    bad_nan.txt        {non-numeric field 'nan'}
-    bad_inf.txt        {non-numeric field '-inf'}
-    bad_short_row.txt  {4 fields, the header names 5}
-    bad_decreasing.txt {scale 'time' decreases}
-    bad_no_pg.txt      {column 'pg' absent}
-    bad_all_zero.txt   {does not advance}
+    bad_one_row.txt     {1 row(s)}
+    bad_text.txt        {non-numeric field 'abc' (column 'vout')}
+    bad_nan.txt         {non-numeric field 'nan'}
+    bad_inf.txt         {non-numeric field '-inf'}
+    bad_short_row.txt   {4 fields, the header names 5}
+    bad_decreasing.txt  {scale 'time' decreases}
+    bad_no_pg.txt       {column 'pg' absent}
+    bad_all_zero.txt    {does not advance}
 }
 set i 0
 foreach {file message} $bad {
@@ -168,7 +160,7 @@ test wave-refuse-14 {a leading-zero integer reads as decimal, not octal} -setup 
     wave::at {*}[lmap c {time y} {wave::col [wave::load $f] $c}] 0.5
 } -result 15.0
 
-# ---- wave.tcl: measuring (small known lists) --------------------------------
+# ---- wave.tcl: measuring (small known lists) -----------------------------------------------------
 
 test wave-at-1 {linear between samples; the later sample at a repeated point} -body {
     set w [wave::load [case ok_breakpoint.txt]]
@@ -248,13 +240,11 @@ test wave-args-2 {bad options} -body {
         [catch {wave::cli_args {} x {}} m4] $m4
 } -result {1 {unknown option '-bogus' (options: -vdd)} 1 {option -vdd takes 1 value(s)} 1 {option -vdd: 'one' is not a number} 1 {no data file given and SIGNOFF_DIR is not set}}
 
-# ---- wakeup.tcl ---------------------------------------------------------------
-# EN crosses 0.9 V at t0 = 1.000005 ms; VOUT starts at ts = 1.00001 ms; the file
-# ends at 32 ms. Interpolation of the exponential on a 5 us grid moves the entry
-# by about dt^2/(8 tau) = 6e-6 ms: tolerance 5e-5 ms.
+# ---- wakeup.tcl ----------------------------------------------------------------------------------
+# files end at 32 ms; tolerance 5e-5 ms: the 5 us grid moves the entry by dt^2/(8 tau) = 6e-6 ms
 
-set t0 1.000005e-3
-set ts 1.00001e-3
+set t0 1.000005e-3   ;# EN crosses 0.9 V
+set ts 1.00001e-3    ;# VOUT starts
 
 test wakeup-1 {settling exponential, tau 0.5 ms: entry tau ln(1/(1 - 0.99 F/0.9))} -body {
     figs [wakeup::measure [case wakeup_settle.txt] {vdd 1.8}] t_ms vout_max_v
@@ -340,15 +330,14 @@ test wakeup-cli-opts {command line: an unknown option exits 1} -body {
     lrange [run wakeup.tcl [case wakeup_settle.txt] -vdd 1.8 -bogus 1] 0 1
 } -result {1 {}}
 
-# ---- loop.tcl -----------------------------------------------------------------
-# 40 points a decade, 1 Hz up. Linear interpolation in dB and phase against
-# log f errs here by under 0.005 deg and 0.01 % (seen when these cases were
-# written): tolerances 0.02 deg on the margin, 0.05 % on the crossover, 1e-6 dB
-# on the DC gain. Interpolating against linear frequency would miss them.
+# ---- loop.tcl ------------------------------------------------------------------------------------
+# 40 points a decade from 1 Hz; interpolation against log f errs by under 0.005 deg and 0.01 %
+# (seen when these cases were written); against linear frequency it would miss the tolerances
 
 proc loop_answer {a0 poles} {
     set fu [pole_ugf $a0 $poles]
     set dc [expr {20 * log10([pole_mag $a0 $poles 1.0])}]
+    # 1e-6 dB at DC, 0.05 % on the crossover, 0.02 deg on the margin
     return [list [list $dc 1e-6] [list $fu [expr {5e-4 * $fu}]] \
                 [list [expr {180 + [pole_phase $poles $fu]}] 0.02]]
 }
@@ -411,9 +400,9 @@ test loop-cli-3 {command line: garbled and missing files exit 1} -body {
     list [lindex [run loop.tcl [case bad_text.txt]] 0] [lindex [run loop.tcl [case missing.txt]] 0]
 } -result {1 1}
 
-# ---- spread.tcl ---------------------------------------------------------------
-# vref = 0.5 + 1e-6 (T - 35)^2 at 0 10 20 27 35 50 60 70 C; vref_raw adds
-# 4e-5 (T - 27). Exact up to the printed digits: tolerance 1e-6 mV, 1e-9 V.
+# ---- spread.tcl ----------------------------------------------------------------------------------
+# vref = 0.5 + 1e-6 (T - 35)^2; vref_raw adds 4e-5 (T - 27); exact to the printed digits:
+# tolerance 1e-6 mV, 1e-9 V
 
 set temps {0 10 20 27 35 50 60 70}
 proc parabola {t} {
@@ -479,10 +468,9 @@ test kick-cli-1 {command line: -kick prints the failing value, exit 0; four temp
     list [lindex $a 0] [lindex $a 1] [lindex $b 0] [form spread.tcl $a]
 } -result [list 0 "kick_shift_mv = 1000\n" 1 ok]
 
-# ---- pg_seq.tcl ---------------------------------------------------------------
-# Piecewise-linear sequences whose corners are samples: VOUT at an edge is
-# exact up to the printed digits (tolerance 1e-7 V). Edges are 10 ns ramps,
-# crossed 5 ns after they start.
+# ---- pg_seq.tcl ----------------------------------------------------------------------------------
+# corners are samples: VOUT at an edge exact to the printed digits, tolerance 1e-7 V;
+# edges are 10 ns ramps, crossed 5 ns after they start
 
 test pg-1 {good sequence: one rise per enable, VOUT 0.888 V at the first} -body {
     figs [pg_seq::measure [case pg_seq_good.txt]] \
@@ -537,9 +525,8 @@ test pg-11 {PG never rises: failing values} -body {
         vout_pg_rise_min_v pg_rises_max pg_rises_long_min pg_rises_en_low pg_falls_hold
 } -result {0 0 0 0 1000}
 
-# pg-12 first expected the pulse at VIN = 0.54 V to count (0.225 V, 2 rises); since
-# wave::logic calls every level low under 0.7 V of supply it does not, and pg-12b
-# keeps the must-catch: the same pulse at VIN = 0.9 V counts.
+# every level low under 0.7 V of VIN (wave::logic): pg-12's pulse at 0.54 V is no rise;
+# pg-12b keeps the must-catch, the same pulse at 0.9 V
 test pg-12 {VIN ramp, EN tied to VIN: a PG pulse at VIN = 0.54 V (under 0.7 V) is not a rise} -body {
     figs [pg_seq::measure [case pg_seq_ramp.txt]] \
         vout_pg_rise_min_v pg_rises_max pg_rises_long_min pg_rises_en_low
@@ -569,10 +556,9 @@ test pg-cli-2 {command line: a window with one value exits 1} -body {
     lrange [run pg_seq.tcl [case pg_seq_good.txt] -fall_window 1m] 0 1
 } -result {1 {}}
 
-# ---- iq.tcl -------------------------------------------------------------------
-# On: 190 -> 210 nA linear over 4..10 ms, mean 200 nA over 5..9 ms (exact).
-# Off: 2 + 18 exp(-(t - 10 ms)/1 ms) nA sampled every 10 us over 15..16 ms;
-# the trapezoid errs by about 1e-6 nA: tolerance 1e-4 nA.
+# ---- iq.tcl --------------------------------------------------------------------------------------
+# on: 190 -> 210 nA over 4..10 ms, mean 200 nA over 5..9 ms (exact)
+# off: 2 + 18 exp(-(t - 10 ms)/1 ms) nA every 10 us; trapezoid error 1e-6 nA: tolerance 1e-4 nA
 
 test iq-1 {current steps: on 200 nA, off mean of the decay, VOUT 0.9 e^-3} -body {
     figs [iq::measure [case iq_steps.txt] {on_window {5e-3 9e-3} off_window {15e-3 16e-3}}] \
@@ -643,13 +629,11 @@ test iq-cli-3 {command line: a window beyond the data exits 1} -body {
     lrange [run iq.tcl [case iq_steps.txt] -on_window 5m 17m] 0 1
 } -result {1 {}}
 
-# ---- disturb.tcl --------------------------------------------------------------
-# disturb_*.txt: VIN 1.5 V with steps to 1.95 V over 4..5 ms, EN tied to VIN,
-# VREF 0.5 V. Extremes are corner points (exact); the trapezoid of a 0/1 flag
-# on a 1 us grid is exact where a level falls between samples, and counts half
-# a step where a sample lies on the level (disturb_bad's 0.99 V at 6.06 and
-# 6.14 ms): 165 + 80 - 1 us. iin: 5 uA over 6..8 ms, 1 uA after,
-# with a 10 ns step, mean over 6..10 ms exact to 1e-5 uA.
+# ---- disturb.tcl ---------------------------------------------------------------------------------
+# VIN 1.5 V, 1.95 V over 4..5 ms, EN tied to VIN, VREF 0.5 V; extremes at corners (exact)
+# pg_bad_us: exact, but a sample on the level counts half a step (disturb_bad's 0.99 V at 6.06
+# and 6.14 ms): 165 + 80 - 1 us
+# iin: 5 uA over 6..8 ms, 1 uA after, a 10 ns step: mean over 6..10 ms exact to 1e-5 uA
 
 set disturb_all {alive 3.99e-3 steps {4e-3 6e-3} ramps {6e-3 10e-3} pgfalls {3.99e-3 10e-3}
                  peak {5e-3 10e-3} iin {6e-3 10e-3} pgbad {3.99e-3 10e-3}}
@@ -719,8 +703,8 @@ test disturb-cli-3 {command line: a window beyond the data exits 1} -body {
     lrange [run disturb.tcl [case disturb_good.txt] -alive 3.99m -steps 4m 12m] 0 1
 } -result {1 {}}
 
-# ---- startup.tcl --------------------------------------------------------------
-# VREF drifts 0.5 -> 0.501 V over 2..8 ms: at 5.001 ms 0.5 + 0.001 * 3.001/6.
+# ---- startup.tcl ---------------------------------------------------------------------------------
+# VREF drifts 0.5 -> 0.501 V over 2..8 ms: at 5.001 ms 0.5 + 0.001 * 3.001/6
 
 test startup-1 {reading at ramp + 5 ms, overshoots of VREF and VOUT} -body {
     figs [startup::measure [case startup_ramp.txt] {t_read 5.001e-3}] vref_v vref_max_v vout_max_v
@@ -757,7 +741,7 @@ test startup-cli-2 {command line: no t_read and no SIGNOFF_RAMP exits 1} -body {
     list [lindex $r 0] [lindex $r 1] [form startup.tcl $r]
 } -result {1 {} ok}
 
-# ---- The case files are the generator's --------------------------------------
+# ---- case files from the generator ---------------------------------------------------------------
 
 test cases-1 {make_cases.tcl writes exactly the committed case files} -body {
     set out [file join $tmp cases]
@@ -777,7 +761,7 @@ test cases-1 {make_cases.tcl writes exactly the committed case files} -body {
     list [expr {$made eq $kept}] $differ
 } -result {1 {}}
 
-# ---- Logic levels below 0.7 V of supply ---------------------------------------
+# ---- logic levels below 0.7 V of supply ----------------------------------------------------------
 
 test wave-logic-1.1 {with the supply near 0 V, numerical noise on EN is not a high level} -body {
     set vin {0.0 1e-9 2e-9 1.5 1.5}
@@ -789,7 +773,8 @@ test wave-logic-1.2 {half of the supply decides above 0.7 V of supply; 0.3 V of 
     lmap v [wave::logic {0.3 0.4 0.45 0.8} {0.5 0.75 0.75 1.5}] {expr {$v > 0}}
 } -result {0 1 1 1}
 
-# ---- Summary ------------------------------------------------------------------
+# ---- summary -------------------------------------------------------------------------------------
+# last line read by tests/run.sh; exit 1 if any case failed
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

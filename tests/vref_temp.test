@@ -1,22 +1,20 @@
-# tests/vref_temp.test: the resistor temperature correction of benches/vref_temp.tcl (design
-# review R6) on a known answer. One 100 um x 0.35 um res_xhigh_po, driven with 1 uA, reads its
-# resistance in volts. As ngspice has it, it reads the same at 0, 27 and 70 C (the kit's
-# temperature coefficient is lost); with the header made plain and the sheet resistance altered,
-# it reads R(27 C) * (1 + tc1*dT + tc2*dT^2) / (1 + tc1*2 + tc2*4), dT = T - 25, tc1 = -2.47e-3,
-# tc2 = 2.7e-6, within 0.05 % (the head resistors, about 0.02 % of the total, keep their own
-# coefficient). The header is written here as the sign-off tool writes one for the typical
-# corner (models from the kit's combined library). Needs ngspice and the kit under PDK_ROOT.
+# ==================================================================================================
+# vref_temp.test  resistor temperature correction and kick switch of vref_temp.tcl
+# ==================================================================================================
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches vref_temp.tcl]
 
+# ---- resistor temperature correction (design review R6) ------------------------------------------
+# the kit under PDK_ROOT, else /opt/pdk; ngspice on the path
 proc kit {} {
     if {[info exists ::env(PDK_ROOT)]} { return $::env(PDK_ROOT) }
     return /opt/pdk
 }
 
+# header as the sign-off tool writes one for the typical corner (the kit's combined library)
 proc write_header {dir} {
     set c [file join [kit] sky130A libs.tech combined]
     set lines {".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1"
@@ -35,7 +33,7 @@ proc write_header {dir} {
     return $path
 }
 
-# Runs the resistor at each temperature; returns a list of {T R_corrected R_plain}.
+# one 100 um x 0.35 um res_xhigh_po at 1 uA, its resistance in volts: rows T, R corrected, R plain
 proc run_resistor {dir temps} {
     lassign [vref_temp::plain_header [write_header $dir] $dir] hdr rs
     set lines [list "* one resistor" ".include $hdr" "I1 0 a 1u" \
@@ -72,6 +70,7 @@ set dir [makeDirectory vref_temp_case]
 set rows [run_resistor $dir {0 27 70}]
 puts "resistor readings (T, corrected, plain): $rows"
 
+# as ngspice has it, the kit's temperature coefficient is lost
 test vref_temp-1.1 {as ngspice has it, the resistor reads the same at 0, 27 and 70 C (within 0.01 %: the heads keep their own coefficient)} -body {
     set r27 [lindex $rows 1 2]
     set bad {}
@@ -86,6 +85,8 @@ test vref_temp-1.2 {corrected, it follows the kit's coefficient within 0.05 %} -
     set bad {}
     foreach row $rows {
         lassign $row t rc
+        # R(27 C) (1 + tc1 dT + tc2 dT^2) / (1 + 2 tc1 + 4 tc2), dT = T - 25, the kit's tc1 and tc2;
+        # 0.05 %: the head resistors, about 0.02 % of the total, keep their own coefficient
         set dt [expr {$t - 25.0}]
         set want [expr {$r27 * (1 - 2.47e-3*$dt + 2.7e-6*$dt*$dt) / (1 - 2.47e-3*2 + 2.7e-6*4)}]
         if {abs(double($rc) / $want - 1.0) > 5e-4} { lappend bad [list $t $rc $want] }
@@ -98,8 +99,9 @@ test vref_temp-1.3 {a header with no resistor-parameter include is refused} -bod
     vref_temp::plain_header [file join $dir empty.spice] $dir
 } -returnCodes error -match glob -result {no include of continuous/parameters_res_*}
 
-# vref_kick (design review R1): the kick NMOS of bgr_startup, as xschem writes it and as the
-# extraction writes it, becomes one ideal switch on its gate; other cells are left alone.
+# ---- vref_kick (design review R1) ----------------------------------------------------------------
+# the kick NMOS of bgr_startup, from xschem or from extraction: one ideal switch on its gate;
+# other cells left alone
 proc netlist_case {name body} {
     set path [file join $::dir $name]
     set f [open $path w]; puts $f $body; close $f
@@ -135,6 +137,7 @@ test vref_temp-2.3 {no kick device in bgr_startup is refused} -body {
     vref_temp::nokick_netlist $p $dir
 } -returnCodes error -match glob -result {expected one kick NMOS*found 0}
 
+# ---- summary -------------------------------------------------------------------------------------
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -1,19 +1,14 @@
-# make_cases.tcl -- writes the known-answer waveform files of tests/measure.test.
-#
-#   tclsh tests/cases/make_cases.tcl ?OUTDIR?      (default: this folder)
-#
-# Every file is in the form that ngspice's wrdata writes with wr_singlescale and
-# wr_vecnames: a line of names, then one line of "% .8e " fields per sample.
-# The waveforms are closed forms (exponentials, pole products, parabolas) or
-# piecewise-linear sequences whose corner points are all samples, so that the
-# answers follow from the formulas in tests/measure.test and in README.md.
-# Times are rounded to the 9 digits printed before the values are computed.
+# ==================================================================================================
+# make_cases.tcl  known-answer waveform files of measure.test
+# ==================================================================================================
 
+# tclsh tests/cases/make_cases.tcl ?OUTDIR?   (default: this folder)
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
 file mkdir $outdir
 
-# ---- Writing ----------------------------------------------------------------
-
+# ---- writing -------------------------------------------------------------------------------------
+# the form of ngspice's wrdata with wr_singlescale and wr_vecnames: a line of names,
+# then a line of "% .8e " fields a sample
 proc header {names} {
     return " [join [lmap n $names {format %-15s $n}] { }]"
 }
@@ -22,7 +17,7 @@ proc row {values} {
     return [join [lmap v $values {format "% .8e " $v}] ""]
 }
 
-# Write a file from names and a list of rows (lists of numbers).
+# a file from names and rows
 proc write {name names rows} {
     set fh [open [file join $::outdir $name] w]
     fconfigure $fh -translation lf
@@ -33,7 +28,7 @@ proc write {name names rows} {
     close $fh
 }
 
-# Write raw text (for the garbled files).
+# raw text, for the garbled files
 proc write_text {name text} {
     set fh [open [file join $::outdir $name] w]
     fconfigure $fh -translation lf
@@ -41,19 +36,18 @@ proc write_text {name text} {
     close $fh
 }
 
-# ---- Time grids and waveforms -----------------------------------------------
-
-# A number as printed (9 significant digits), back as a double.
+# ---- time grids and waveforms --------------------------------------------------------------------
+# a number as printed (9 significant digits), back as a double
 proc printed {t} {
     return [scan [format %.8e $t] %g]
 }
 
-# Sorted union of lists of times, as printed, without repeats.
+# sorted union of lists of times, as printed (rounded before any value is computed), no repeats
 proc grid {args} {
     return [lsort -real -unique [lmap t [concat {*}$args] {printed $t}]]
 }
 
-# Times from a to b (inclusive) every step.
+# times from a to b (inclusive) every step
 proc range {a b step} {
     set n [expr {int(round(($b - $a) / $step))}]
     set out {}
@@ -63,8 +57,7 @@ proc range {a b step} {
     return $out
 }
 
-# Piecewise-linear value of the corner list {t0 v0 t1 v1 ...} at t; constant
-# beyond the ends.
+# piecewise-linear value at t of the corner list t0 v0 t1 v1 ...; constant beyond the ends
 proc pwl {corners t} {
     set tp [lindex $corners 0]
     set vp [lindex $corners 1]
@@ -81,7 +74,7 @@ proc pwl {corners t} {
     return $vp
 }
 
-# The corner times of a pwl list.
+# corner times of a pwl list
 proc corners {corners} {
     set out {}
     foreach {t v} $corners {
@@ -90,7 +83,7 @@ proc corners {corners} {
     return $out
 }
 
-# Scale a pwl list's times by k (ms -> s).
+# a pwl list's times from ms to s
 proc ms {corners} {
     set out {}
     foreach {t v} $corners {
@@ -99,8 +92,7 @@ proc ms {corners} {
     return $out
 }
 
-# Rows of a transient: for each time, the value of each column procedure
-# (a command prefix called with the time).
+# rows of a transient: at each time, each column's command prefix called with the time
 proc sample {times cols} {
     return [lmap t $times {
         set r [list $t]
@@ -115,24 +107,23 @@ proc const {v t} {
     return $v
 }
 
-# ---- wakeup: time vin en vout pg ------------------------------------------
-# EN rises from 0 at 1 ms to 1.8 V in 10 ns (t0 = 1.000005 ms); VOUT starts at
-# ts = 1.00001 ms; PG edges are 10 ns ramps from 0 to 1.8 V.
+# ---- wakeup: time vin en vout pg -----------------------------------------------------------------
+# PG edges: 10 ns ramps from 0 to 1.8 V
 
-set ten 1e-3
-set ts 1.00001e-3
-set tend 32e-3
+set ten  1e-3         ;# EN rises to 1.8 V in 10 ns (t0 = 1.000005 ms)
+set ts   1.00001e-3   ;# VOUT starts
+set tend 32e-3        ;# end of the files
 
 proc en_step {t} {
     return [pwl [list 0 0 $::ten 0 [expr {$::ten + 1e-8}] 1.8] $t]
 }
 
-# 0.9 V (1 - exp(-(t - ts)/0.5 ms)).
+# 0.9 V (1 - exp(-(t - ts)/0.5 ms))
 proc v_settle {t} {
     return [expr {$t <= $::ts ? 0.0 : 0.9 * (1 - exp(-($t - $::ts) / 0.5e-3))}]
 }
 
-# Ramp to 0.95 V in 1 ms, then 0.9 + 0.05 exp(-(t - ts - 1 ms)/1 ms).
+# ramp to 0.95 V in 1 ms, then 0.9 + 0.05 exp(-(t - ts - 1 ms)/1 ms)
 proc v_overshoot {t} {
     set x [expr {$t - $::ts}]
     if {$x <= 0} {
@@ -143,13 +134,13 @@ proc v_overshoot {t} {
     return [expr {0.9 + 0.05 * exp(-($x - 1e-3) / 1e-3)}]
 }
 
-# Ramp to 0.95 V in 1 ms and stay there.
+# ramp to 0.95 V in 1 ms, then stay
 proc v_stuck_high {t} {
     set x [expr {$t - $::ts}]
     return [expr {$x <= 0 ? 0.0 : min(0.95, 0.95 * $x / 1e-3)}]
 }
 
-# Ramp to 0.95 V in 1 ms, then a triangle 0.95 <-> 0.85 V of 4 ms period.
+# ramp to 0.95 V in 1 ms, then a triangle 0.95 <-> 0.85 V of 4 ms period
 proc v_triangle {t} {
     set x [expr {($t - $::ts) / 1e-3}]
     if {$x <= 0} {
@@ -161,8 +152,7 @@ proc v_triangle {t} {
     return [expr {$p <= 2 ? 0.95 - 0.05 * $p : 0.85 + 0.05 * ($p - 2)}]
 }
 
-# A logic signal at 1.8 V from a list of edge times (first a rise, then
-# alternately), each edge a 10 ns ramp.
+# logic signal at 1.8 V from edge times (a rise first, then alternately), 10 ns ramps
 proc logic {edges t} {
     set c {0 0}
     set level 0.0
@@ -182,7 +172,7 @@ proc edge_times {edges} {
     return $out
 }
 
-# A wakeup file: vout procedure, PG edges, end time, extra fine times.
+# a wakeup file: vout procedure, PG edges, end time, extra fine times
 proc wakeup_case {name vout pg_edges end fine {vin 1.8}} {
     set times [grid [range 0 $end 0.5e-3] [list $::ten [expr {$::ten + 1e-8}] $::ts $end] \
                    [edge_times $pg_edges] $fine]
@@ -191,8 +181,8 @@ proc wakeup_case {name vout pg_edges end fine {vin 1.8}} {
     write $name {time vin en vout pg} $rows
 }
 
-# Settling exponential, PG at 2.2 ms: answer tau ln(1/(1 - 0.99 F/0.9)) after ts.
-# A repeated time point (an ngspice breakpoint) is put at 1 ms.
+# settling exponential, PG at 2.2 ms: answer tau ln(1/(1 - 0.99 F/0.9)) after ts;
+# a repeated time point (an ngspice breakpoint) at 1 ms
 set fine_settle [range 3.2e-3 3.4e-3 5e-6]
 wakeup_case wakeup_settle.txt v_settle {2.2e-3} $tend $fine_settle
 set fh [open [file join $outdir wakeup_settle.txt]]
@@ -201,36 +191,34 @@ close $fh
 set at [lsearch -glob $lines " 1.00000000e-03 *"]
 write_text wakeup_settle.txt "[join [linsert $lines $at [lindex $lines $at]] \n]\n"
 
-# PG rises at 5 ms, after VOUT has settled: answer 4 ms.
+# PG rises at 5 ms, after VOUT has settled: answer 4 ms
 wakeup_case wakeup_pg_late.txt v_settle {5e-3} $tend $fine_settle
-# Overshoot to 0.95 V that comes back: the later entry.
+# overshoot to 0.95 V that comes back: the later entry
 wakeup_case wakeup_overshoot.txt v_overshoot {1.5e-3} $tend \
     [concat [range 3.6e-3 3.8e-3 5e-6] [list [expr {$ts + 1e-3}]]]
-# Overshoot that never comes back (0.95 V to the end).
+# overshoot that never comes back (0.95 V to the end)
 wakeup_case wakeup_no_return.txt v_stuck_high {1.5e-3} $tend [list [expr {$ts + 1e-3}]]
-# Sustained triangle oscillation, ending at 0.9 V at ts + 32 ms.
+# sustained triangle oscillation, ending at 0.9 V at ts + 32 ms
 set tri [list]
 for {set k 1} {$k <= 33} {incr k 2} {
     lappend tri [expr {$ts + $k * 1e-3}] [expr {$ts + ($k + 1) * 1e-3}]
 }
 wakeup_case wakeup_ringing.txt v_triangle {1.5e-3} [expr {$ts + 32e-3}] \
     [concat $tri [list [expr {$ts + 31.82e-3}]]]
-# PG falls at 20 ms and stays low.
+# PG falls at 20 ms and stays low
 wakeup_case wakeup_pg_drops.txt v_settle {2.2e-3 20e-3} $tend $fine_settle
-# PG low from 10 ms to 10.5 ms: answer 9.5 ms.
+# PG low from 10 ms to 10.5 ms: answer 9.5 ms
 wakeup_case wakeup_pg_glitch.txt v_settle {2.2e-3 10e-3 10.5e-3} $tend $fine_settle
-# The run ends 19 ms after EN.
+# run ending 19 ms after EN
 wakeup_case wakeup_short.txt v_settle {2.2e-3} 20e-3 $fine_settle
-# Already settled before EN rises.
+# settled before EN rises
 wakeup_case wakeup_settled.txt {const 0.9} {0.2e-3} $tend {}
-# All zeros but the time.
+# all zeros but the time
 write wakeup_zeros.txt {time vin en vout pg} \
     [lmap t [grid [range 0 $tend 1e-3]] {list $t 0 0 0 0}]
 
-# ---- loop: frequency t t ---------------------------------------------------
-
-# T = A0 * sign / prod(1 + j f/fp), times an optional resonance
-# 1/(1 - (f/f0)^2 + j f/(f0 Q)). Returns {re im}.
+# ---- loop: frequency t t -------------------------------------------------------------------------
+# T = A0 / prod(1 + j f/fp), times an optional resonance 1/(1 - (f/f0)^2 + j f/(f0 Q)); re im
 proc loop_gain {a0 poles res f} {
     set re $a0
     set im 0.0
@@ -252,7 +240,7 @@ proc loop_gain {a0 poles res f} {
     return [list $re $im]
 }
 
-# Frequencies from 10^d1 to 10^d2 Hz at n points a decade.
+# frequencies from 10^d1 to 10^d2 Hz at n points a decade
 proc decades {d1 d2 n} {
     set out {}
     for {set i 0} {$i <= ($d2 - $d1) * $n} {incr i} {
@@ -278,8 +266,8 @@ loop_case loop_peaking.txt 1000.0 {10.0} 0 6 {1e5 30.0} [range 9e4 1.1e5 500.0]
 loop_case loop_positive.txt -1000.0 {10.0 1e4} 0 7
 write loop_zeros.txt {frequency t t} [lmap f [decades 0 7 10] {list $f 0 0}]
 
-# ---- spread: temp vref vref_raw ------------------------------------------
-# vref = 0.5 + 1e-6 (T - 35)^2; vref_raw = vref + 4e-5 (T - 27).
+# ---- spread: temp vref vref_raw ------------------------------------------------------------------
+# vref = 0.5 + 1e-6 (T - 35)^2; vref_raw = vref + 4e-5 (T - 27)
 
 set temps {0 10 20 27 35 50 60 70}
 proc vref_parabola {t} {
@@ -298,9 +286,9 @@ write spread_few.txt {temp vref vref_raw} [lmap t {0 25 50 70} {list $t 0.5 0.5}
 write spread_narrow.txt {temp vref vref_raw} [lmap t {0 10 20 30 40 50} {list $t 0.5 0.5}]
 write spread_zeros.txt {temp vref vref_raw} [lmap t $temps {list $t 0 0}]
 
-# ---- kick: temp vref vref_nokick -----------------------------------------
+# ---- kick: temp vref vref_nokick -----------------------------------------------------------------
 # vref as above; vref_nokick = vref - 2e-5 T/70 (0.02 mV at 70 C), or 0.3 mV above vref at 35 C
-# only, or stuck at 0.05 V (a core that stays off without its kick).
+# only, or stuck at 0.05 V (a core that stays off without its kick)
 
 write kick_small.txt {temp vref vref_nokick} [lmap t $temps {
     list $t [vref_parabola $t] [expr {[vref_parabola $t] - 2e-5 * $t / 70.0}]
@@ -310,8 +298,8 @@ write kick_peak.txt {temp vref vref_nokick} [lmap t $temps {
 }]
 write kick_dead.txt {temp vref vref_nokick} [lmap t $temps {list $t [vref_parabola $t] 0.05}]
 
-# ---- pg_seq: time vin en vout pg ------------------------------------------
-# Piecewise-linear columns given by corners in ms; every corner is a sample.
+# ---- pg_seq: time vin en vout pg -----------------------------------------------------------------
+# piecewise-linear columns, corners in ms; every corner a sample, so that the answers are exact
 
 proc pwl_case {end cols} {
     set times [list 0 [expr {$end * 1e-3}]]
@@ -332,8 +320,8 @@ proc pwl_case {end cols} {
     return $rows
 }
 
-# Good sequence: one PG rise per enable, a load-step droop that PG rides out,
-# re-enable after 1 ms off, a 20 ns EN glitch.
+# good: one PG rise per enable, a load-step droop that PG rides out, re-enable after 1 ms off,
+# a 20 ns EN glitch
 write pg_seq_good.txt {time vin en vout pg} [pwl_case 22 {
     {0 1.8 22 1.8}
     {0 0  1.0 0  1.00001 1.8  10.0 1.8  10.00001 0  11.0 0  11.00001 1.8
@@ -343,14 +331,14 @@ write pg_seq_good.txt {time vin en vout pg} [pwl_case 22 {
     {0 0  3.0 0  3.00001 1.8  10.001 1.8  10.00101 0  12.5 0  12.50001 1.8
      15.0001 1.8  15.00011 0  16.5 0  16.50001 1.8  20.001 1.8  20.00101 0  22 0}
 }]
-# Brown-out: VOUT pulled to 0.70 V and back; PG falls at 0.76 V, rises at 0.82 V.
+# brown-out: VOUT pulled to 0.70 V and back; PG falls at 0.76 V, rises at 0.82 V
 write pg_seq_brownout.txt {time vin en vout pg} [pwl_case 14 {
     {0 1.8 14 1.8}
     {0 0  1.0 0  1.00001 1.8  14 1.8}
     {0 0  1.0 0  2.0 0.9  10.0 0.9  11.0 0.70  12.0 0.90  14 0.90}
     {0 0  3.0 0  3.00001 1.8  10.7 1.8  10.70001 0  11.6 0  11.60001 1.8  14 1.8}
 }]
-# The failure of R7: a PG pulse at 0.74 V on re-enable and a rise with EN low.
+# the failure of R7: a PG pulse at 0.74 V on re-enable and a rise with EN low
 write pg_seq_r7bad.txt {time vin en vout pg} [pwl_case 19 {
     {0 1.8 19 1.8}
     {0 0  1.0 0  1.00001 1.8  10.0 1.8  10.00001 0  11.0 0  11.00001 1.8
@@ -360,22 +348,20 @@ write pg_seq_r7bad.txt {time vin en vout pg} [pwl_case 19 {
      11.4 1.8  11.40001 0  13.0 0  13.00001 1.8  17.001 1.8  17.00101 0
      18.0 0  18.00001 1.8  18.1 1.8  18.10001 0  19 0}
 }]
-# PG never rises.
+# PG never rises
 write pg_seq_never.txt {time vin en vout pg} [pwl_case 8 {
     {0 1.8 8 1.8}
     {0 0  1.0 0  1.00001 1.8  8 1.8}
     {0 0  1.0 0  2.0 0.9  8 0.9}
     {0 0  8 0}
 }]
-# VIN ramps 0 -> 1.8 V in 10 ms with EN tied to VIN; PG (at VIN) pulses at
-# 3 ms (VIN 0.54 V) and rises for good at 8 ms. Levels are judged against
-# VIN/2 at each sample, and every level counts as low while VIN is under
-# 0.7 V (wave::logic), so the pulse at 0.54 V is not a rise; the same pulse at
-# 5 ms (VIN 0.9 V, pg_seq_ramp_mid.txt) is.
+# VIN 0 -> 1.8 V in 10 ms, EN tied to VIN; PG (at VIN) pulses at 3 ms (VIN 0.54 V), high from 8 ms;
+# every level low under 0.7 V of VIN (wave::logic): the pulse at 0.54 V is no rise, at 5 ms
+# (VIN 0.9 V, pg_seq_ramp_mid.txt) it is
 proc vin_ramp {t} {
     return [expr {min(1.8, 0.18 * $t)}]
 }
-# The ramp case with PG pulsing from t0 to t0 + 0.3 ms (ms) and high from 8 ms.
+# the ramp case, PG pulsing from t0 to t0 + 0.3 ms (in ms) and high from 8 ms
 proc pg_ramp_case {file t0} {
     set t1 [expr {$t0 + 0.3}]
     set pg [list 0 0  $t0 0  [expr {$t0 + 0.00001}] [vin_ramp [expr {$t0 + 0.00001}]] \
@@ -392,11 +378,11 @@ pg_ramp_case pg_seq_ramp_mid.txt 5.0
 write pg_seq_zeros.txt {time vin en vout pg} \
     [lmap t [grid [range 0 10e-3 0.5e-3]] {list $t 0 0 0 0}]
 
-# ---- iq: time iin en vout vref --------------------------------------------
-# EN high from 1 ms to 10 ms. iin: 1 nA off, a 2 uA charging spike, 190 nA,
-# then a ramp 190 -> 210 nA over 4..10 ms (mean 200 nA over 5..9 ms); after EN
-# falls 2 + 18 exp(-(t - 10 ms)/1 ms) nA. VOUT decays as 0.9 exp(-(t - 10 ms)/2 ms).
+# ---- iq: time iin en vout vref -------------------------------------------------------------------
+# EN high 1..10 ms
 
+# iin: 1 nA off, a 2 uA charging spike, 190 nA, 190 -> 210 nA over 4..10 ms (mean 200 nA over
+# 5..9 ms); after EN falls 2 + 18 exp(-(t - 10 ms)/1 ms) nA
 proc iq_iin {t} {
     if {$t > 10.00001e-3} {
         return [expr {(2 + 18 * exp(-($t - 10e-3) / 1e-3)) * 1e-9}]
@@ -404,6 +390,7 @@ proc iq_iin {t} {
     return [pwl [ms {0 1e-9  1.0 1e-9  1.00001 2e-6  1.05 2e-6  1.06 190e-9  4.0 190e-9
                      10.0 210e-9  10.00001 20e-9}] $t]
 }
+# VOUT decays as 0.9 exp(-(t - 10 ms)/2 ms)
 proc iq_vout {t {level 0.9}} {
     if {$t > 10e-3} {
         return [expr {$level * exp(-($t - 10e-3) / 2e-3)}]
@@ -426,9 +413,9 @@ write iq_stuck.txt {time iin en vout vref} \
 write iq_zeros.txt {time iin en vout vref} \
     [lmap t [grid [range 0 16e-3 0.5e-3]] {list $t 0 0 0 0}]
 
-# ---- startup: time vin vref vout -----------------------------------------
-# VIN 0 -> 1.8 V in 1 us; VREF overshoots to 0.52 V at 0.6 ms, settles to
-# 0.5 V at 1.6 ms and drifts to 0.501 V from 2 to 8 ms; VOUT peaks at 0.905 V.
+# ---- startup: time vin vref vout -----------------------------------------------------------------
+# VIN 0 -> 1.8 V in 1 us; VREF 0.52 V at 0.6 ms, 0.5 V at 1.6 ms, drifting to 0.501 V
+# over 2..8 ms; VOUT peaks at 0.905 V
 
 proc startup_case {name vref vout} {
     write $name {time vin vref vout} [pwl_case 8 [list {0 0  0.001 1.8  8 1.8} $vref $vout]]
@@ -440,10 +427,9 @@ startup_case startup_novout.txt {0 0  0.1 0  0.6 0.52  1.6 0.5  2.0 0.5  8.0 0.5
 write startup_zeros.txt {time vin vref vout} \
     [lmap t [grid [range 0 8e-3 0.5e-3]] {list $t 0 0 0}]
 
-# ---- disturb: time vin en vout pg vref iin --------------------------------
-# EN tied to VIN. VIN 1.5 V, steps to 1.95 V at 4 ms and back at 5 ms (10 us
-# edges). PG (at VIN) rises at 1 ms; VREF 0.5 V from 0.5 ms. 1 us grid from
-# 4 to 4.4 ms and 6 to 6.3 ms, 10 us grid elsewhere.
+# ---- disturb: time vin en vout pg vref iin -------------------------------------------------------
+# EN tied to VIN; VIN 1.5 V, 1.95 V from 4 to 5 ms (10 us edges); PG (at VIN) rises at 1 ms;
+# VREF 0.5 V from 0.5 ms; 1 us grid over 4..4.4 and 6..6.3 ms, 10 us elsewhere
 
 proc disturb_case {name vout pg {vref 0.5} {iin {0 1e-6  10 1e-6}}} {
     set vin {0 1.5  4.0 1.5  4.01 1.95  5.0 1.95  5.01 1.5  10 1.5}
@@ -456,28 +442,27 @@ proc disturb_case {name vout pg {vref 0.5} {iin {0 1e-6  10 1e-6}}} {
             [pwl [ms $iin] $t]
     }]
 }
-# Good: +20 mV after the rise, -30 mV after the fall, a 10 mV hump over 6..10 ms;
-# iin 5 uA over 6..8 ms, 1 uA elsewhere.
+# good: +20 mV after the rise, -30 mV after the fall, a 10 mV hump over 6..10 ms;
+# iin 5 uA over 6..8 ms, 1 uA elsewhere
 disturb_case disturb_good.txt \
     {0 0  1.0 0.9  4.01 0.9  4.02 0.92  4.05 0.9  5.01 0.9  5.02 0.87  5.05 0.9
      6.0 0.9  8.0 0.91  10.0 0.9} \
     {0 0  1.0 0  1.00001 1  10 1} 0.5 {0 1e-6  6.0 1e-6  6.00001 5e-6  8.0 5e-6  8.00001 1e-6  10 1e-6}
-# Bad: VOUT to 0.70 V over 4.0..4.3 ms and to 1.05 V over 6.0..6.2 ms with PG
-# high; PG low 7.0..7.5 ms.
+# bad: VOUT to 0.70 V over 4.0..4.3 ms and to 1.05 V over 6.0..6.2 ms with PG high;
+# PG low 7.0..7.5 ms
 disturb_case disturb_bad.txt \
     {0 0  1.0 0.9  4.0 0.9  4.1 0.7  4.2 0.7  4.3 0.9  6.0 0.9  6.1 1.05  6.2 0.9  10 0.9} \
     {0 0  1.0 0  1.00001 1  7.0 1  7.00001 0  7.5 0  7.50001 1  10 1}
-# Dead: VREF stuck at 0.2 V, VOUT at 0.36 V.
+# dead: VREF stuck at 0.2 V, VOUT at 0.36 V
 disturb_case disturb_dead.txt {0 0  1.0 0.36  10 0.36} {0 0  10 0} 0.2
-# Threshold: VOUT 0.9 -> 0.7 V over 3..5 ms, back to 0.9 V over 5.2..7.2 ms;
-# PG falls at 4.35 ms (VOUT 0.765 V) and rises at 6.6 ms (VOUT 0.84 V).
+# threshold: VOUT 0.9 -> 0.7 V over 3..5 ms, back to 0.9 V over 5.2..7.2 ms;
+# PG falls at 4.35 ms (VOUT 0.765 V) and rises at 6.6 ms (VOUT 0.84 V)
 disturb_case disturb_thr.txt {0 0  1.0 0.9  3.0 0.9  5.0 0.7  5.2 0.7  7.2 0.9  10 0.9} \
     {0 0  1.0 0  1.00001 1  4.35 1  4.35001 0  6.6 0  6.60001 1  10 1}
 write disturb_zeros.txt {time vin en vout pg vref iin} \
     [lmap t [grid [range 0 10e-3 0.5e-3]] {list $t 0 0 0 0 0 0}]
 
-# ---- Files that reading must refuse, and one it must accept ---------------
-
+# ---- files that reading must refuse, and one it must accept --------------------------------------
 set good [list {0 1.8 0 0 0} {1e-3 1.8 1.8 0.5 0} {2e-3 1.8 1.8 0.9 1.8} {3e-3 1.8 1.8 0.9 1.8}]
 set head "[header {time vin en vout pg}]\n"
 proc rows_text {rows} {

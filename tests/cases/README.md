@@ -1,18 +1,20 @@
 # Known-answer waveform files of tests/measure.test
 
-Every `*.txt` file here is written by `make_cases.tcl` in this folder
+The cases are waveforms with known answers for each measurement script: closed
+forms sampled on a grid, or piecewise-linear sequences whose corners are all
+samples. Times are rounded to the 9 printed digits before the values are
+computed. The answers below are those that tests/measure.test computes from the
+same closed forms, with the tolerance stated there. Edges of logic signals are
+10 ns ramps from 0 to 1.8 V, crossed 5 ns after they start.
+
+The files are in the form that ngspice's `wrdata` writes after
+`set wr_singlescale` and `set wr_vecnames` (a line of names, then `% .8e `
+fields), which has no comment syntax: what each file holds is listed here. Every
+`*.txt` file is written by `make_cases.tcl` in this folder
 (`tclsh tests/cases/make_cases.tcl [OUTDIR]`); the case `cases-1` of
 tests/measure.test runs it into a scratch folder and checks that it writes
-exactly these files, byte for byte. The files are in the form that ngspice's
-`wrdata` writes after `set wr_singlescale` and `set wr_vecnames` (a line of
-names, then `% .8e ` fields), which has no comment syntax, hence this list.
-
-The waveforms are closed forms sampled on a grid, or piecewise-linear sequences
-whose corners are all samples. Times are rounded to the 9 printed digits before
-the values are computed. The answers below are those that tests/measure.test
-computes from the same closed forms, with the tolerance stated there. Edges of
-logic signals are 10 ns ramps from 0 to 1.8 V, crossed 5 ns after they start.
-`missing.txt` (used as a missing file) must not exist.
+exactly these files, byte for byte. `missing.txt` (used as a missing file) must
+not exist.
 
 ## wakeup.tcl (time vin en vout pg; VIN 1.8 V; files end at 32 ms)
 
@@ -57,6 +59,16 @@ Temperatures 0 10 20 27 35 50 60 70 C unless stated.
 | spread_few.txt | 0 25 50 70 C, 0.5 V | exit 1 (fewer than 5 temperatures) |
 | spread_narrow.txt | 0 to 50 C, 0.5 V | exit 1 (70 C not reached) |
 | spread_zeros.txt | vref = vref_raw = 0 | 1000, 1000, vref_mean_v 0 |
+
+## spread.tcl -kick (temp vref vref_nokick)
+
+Temperatures as for spread; vref is the parabola above.
+
+| file | made | answer |
+|---|---|---|
+| kick_small.txt | vref_nokick = vref - 2e-5 T/70 | kick_shift_mv 0.02 |
+| kick_peak.txt | vref_nokick 0.3 mV above vref at 35 C only | 0.3 |
+| kick_dead.txt | vref_nokick stuck at 0.05 V (a core that stays off without its kick) | 1000 |
 
 ## pg_seq.tcl (time vin en vout pg; piecewise linear, corners in ms)
 

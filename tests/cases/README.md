@@ -1,6 +1,6 @@
 # Known-answer waveform files of tests/measure.test
 
-The cases are waveforms with known answers for each measurement script: closed
+The cases are waveforms with known answers for the measurement scripts: closed
 forms sampled on a grid, or piecewise-linear sequences whose corners are all
 samples. Times are rounded to the 9 printed digits before the values are
 computed. The answers below are those that tests/measure.test computes from the

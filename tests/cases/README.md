@@ -5,7 +5,8 @@ forms sampled on a grid, or piecewise-linear sequences whose corners are all
 samples. Times are rounded to the 9 printed digits before the values are
 computed. The answers below are those that tests/measure.test computes from the
 same closed forms, with the tolerance stated there. Edges of logic signals are
-10 ns ramps from 0 to 1.8 V, crossed 5 ns after they start.
+10 ns ramps from 0 to 1.8 V (to VIN for the signals at VIN), crossed 5 ns after
+they start.
 
 The files are in the form that ngspice's `wrdata` writes after
 `set wr_singlescale` and `set wr_vecnames` (a line of names, then `% .8e `

@@ -10,10 +10,12 @@ CELLS    := en_buf uvlo bgr_core bgr_amp bgr_startup ldo_ea ldo_pass ldo_div cou
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+comma    := ,
+
 # xschem writes its own settings under HOME: give it one that exists, also when HOME is empty
 XHOME    := $(CURDIR)/build/xhome
 
-.PHONY: all netlist layout layout-png model main test signoff plots crossings r10 clean
+.PHONY: all netlist layout layout-png model main test signoff plots records crossings r10 clean
 
 all: main
 
@@ -71,6 +73,24 @@ plots: netlist
 	signoff sim signoff/stavreg.toml startup --corner tt --out build/plots/startup
 	signoff sim signoff/stavreg.toml vref_temp --corner tt --out build/plots/vref_temp
 	gnuplot docs/plots/plots.gp
+
+# ---- records: outside CI, long runs on the model beside short ones on transistors --------------
+# (model bench at each corner for the parameters, then EN at 1 % duty and the temperature sweep;
+# docs/records.md and docs/records_temp.csv are written by benches/records.tcl)
+RCORNERS := tt ss_cold ff_hot
+RECORDS  := $(foreach r,duty temp,$(foreach c,$(RCORNERS),build/records/$(r)/$(c)/result.txt))
+
+records: netlist layout model
+	rm -rf build/records
+	signoff sim signoff/stavreg.toml model --corner $(subst $(eval) ,$(comma),$(RCORNERS)) -j 3 --out build/records/model
+	$(MAKE) -j 3 $(RECORDS)
+	tclsh benches/records.tcl report
+
+build/records/duty/%/result.txt:
+	tclsh benches/records.tcl duty $*
+
+build/records/temp/%/result.txt:
+	tclsh benches/records.tcl temp $*
 
 # ---- crossings: outside CI, each block's short benches at the ranges' crossings ---------------
 # (a row missed at a crossing is a finding, listed in signoff/pending: the table is still written)

@@ -15,7 +15,7 @@ namespace eval model {
     variable t_read   {2.5e-3 2.9e-3}
     variable t_off    {11.5e-3 12e-3}
     variable dip      {3e-3 9e-3}
-    # reg run: FB ramp, gate ramp, cap ramps (1 V/ms), RDY low from 4.5 ms
+    # reg run: FB ramp, gate ramp, cap ramps (1 V/ms), RDY and IB off from 4.5 ms, GATE to VIN as the clamp holds it
     variable fb_ramp  {1e-3 4e-3}
     variable cap_win  {1.02e-3 1.08e-3}
     variable ea_off   {5.5e-3 6e-3}
@@ -103,10 +103,10 @@ proc model::reg_deck {hdr net vref ib} {
         "Rs1    VS1   VIN1  10" \
         "Vr1    RS1   0     pwl(0 0 10u {vdd} 4.5m {vdd} 4.50001m 0)" \
         "Rr1    RS1   RDY1  1k" \
-        "Iib    VIN1  IB1   $ib" \
+        "Iib    VIN1  IB1   pwl(0 0 10u $ib 4.5m $ib 4.50001m 0)" \
         "Vref1  REF1  0     $vref" \
         "Vfb1   FB1   0     pwl(0 $lo 1m $lo 4m $hi)" \
-        "Vg1    GATE1 0     {vdd-0.6}" \
+        "Vg1    GATE1 0     pwl(0 {vdd-0.6} 4.5m {vdd-0.6} 4.6m {vdd})" \
         "Xea    VIN1 0 RDY1 IB1 REF1 FB1 GATE1 CX1 ldo_ea" \
         "Cx1    CX1   0     10f" \
         "* ldo_pass, gate ramp VIN -> 0 V" \
@@ -347,7 +347,8 @@ proc model::main {argv} {
     # IB_EA is drawn in the ref run (its diode) and again by the reg run's source: counted once
     set ib [dict get $r ib]
     dict set p iq_on [expr {[dict get $r iq_ref] + [dict get $g iq_ea] - $ib}]
-    dict set p i_off [expr {[dict get $r ioff_ref] + [dict get $g ioff_ea] - $ib + [dict get $g leak]}]
+    # off: IB stops with the bandgap, so ldo_ea's source stops with RDY
+    dict set p i_off [expr {[dict get $r ioff_ref] + [dict get $g ioff_ea] + [dict get $g leak]}]
     set card [card $p]
     spit [file join $dir stavreg_model.inc] "* model card from the block runs at $env(SIGNOFF_CORNER)\n$card"
 
@@ -378,6 +379,7 @@ proc model::main {argv} {
             gm_ns              [expr {[dict get $p gm] * 1e9}] \
             cc_pf              [expr {[dict get $p cc] * 1e12}] \
             iq_model_na        [expr {[dict get $p iq_on] * 1e9}] \
+            ioff_model_na      [expr {[dict get $p i_off] * 1e9}] \
             a1_uv_per_k        [expr {[dict get $p a1] * 1e6}] \
             a2_uv_per_k2       [expr {[dict get $p a2] * 1e6}]] {
         puts "$name = [wave::fmt $value]"

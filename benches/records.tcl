@@ -246,7 +246,7 @@ proc records::report {} {
                     [dict get $f iin_mean_na] [dict get $f iin_off_na]]
             }
             set m [dict get $r model]; set t [dict get $r tr]
-            lappend md [format "| %s | difference (model - transistors) | | %+.3f (first wake-up) | %+.4f | | %+.2f (%+.0f %%) | %+.2f |" $c \
+            lappend md [format "| %s | difference (model - transistors) | | %+.3f (largest) | %+.4f | | %+.2f (%+.0f %%) | %+.2f |" $c \
                 [expr {[dict get $m wake_ms_max] - [dict get $t wake_ms_max]}] \
                 [expr {[dict get $m vout_end_max_v] - [dict get $t vout_end_max_v]}] \
                 [expr {[dict get $m iin_mean_na] - [dict get $t iin_mean_na]}] \

@@ -51,10 +51,10 @@ proc duty::measure {path {opts {}}} {
         } else {
             lappend wakes [expr {($t - $r) * 1e3}]
         }
-        # off-window: PG low from t_pgoff after EN's fall to the next rise
+        # off-window (to the next rise only): PG low from t_pgoff after EN's fall
         set nr [lindex [lmap t $rises {expr {$t > $f ? $t : [continue]}}] 0]
         set oe [expr {$nr eq "" ? [lindex $xs end] : $nr}]
-        if {$oe - $f > 2 * $t_pgoff} {
+        if {$nr ne "" && $oe - $f > 2 * $t_pgoff} {
             lassign [wave::minmax $xs $pgl [expr {$f + $t_pgoff}] $oe] lo hi
             if {$hi > 0} {
                 lappend notes "off-window at [wave::fmt $f] s: PG high"

@@ -324,3 +324,28 @@ the sign-off bench.
     VOUT = 1.41 V when the lock-out let go. Cause: with RDY low the EA's tail is off, CX floats up
     above R, and the catch sank current from CX, which MC1 drew from GATE against ldo_pass's weak
     RDY clamp. Fix: the catch's tail switched by RDY (MSC, as MS in the main tail).
+
+## Model and records
+
+48. **Model wake-up 49 % off with a Miller capacitor.** First cut of model/stavreg.va: Cc from
+    VOUT to the pass gate (Miller form), the model bench at tt: the model's wake-up was 49 % off
+    the transistors'. The circuit returns Cc to the cascode source CX, so Cc's current reaches
+    GATE through MC1 and GATE carries no Miller charge. Fix: the cascode form in the model,
+    `I(GND,g) <+ ddt(cc*V(VOUT))` beside `I(VOUT,GND) <+ ddt(cc*V(VOUT))`.
+49. **Pass slope caught the power-up.** The model bench took the pass device's slope factor np
+    from the first crossings of 0.1 and 1 uA in the gate-ramp run, which fell in the supply's
+    power-up spike; at ss_cold the model's wake-up was 12.8 % off. Fix: the crossings from 0.5 ms
+    on, after the charging currents (ss_cold 2.4 %).
+50. **Sign of ldo_ea's output current.** The bench first read ldo_ea's output current as i(vg1),
+    which ngspice gives as the current into the source's positive node: the opposite sign. Fix:
+    iea = -i(vg1) (positive: ldo_ea sinks from GATE, with FB below REF), and the bench stops with
+    an error if the run shows the other sign.
+51. **Model off current 10-25 times the circuit's.** make records, first run: the model's off
+    current was 2.7 nA at tt and 23 nA at ff_hot against 0.29 and 0.91 nA on transistors (EN at
+    1 % duty). Cause: in the model bench's ldo_ea run, IB came from an ideal source that stayed on
+    after RDY fell, and GATE was held at VIN - 0.6 V, where the circuit's clamp holds it at VIN;
+    what ldo_ea drew then (IB, and a current from VIN into the GATE source) was counted
+    as off current. Fix: IB stops and GATE goes to VIN when RDY falls, as in the circuit.
+52. **Duty record counted a cut-off window.** measure/duty.tcl first took the off current over
+    every off-window, the last one too, which the run ends 1 ms after EN's fall, while VOUT is
+    still discharging. Fix: only off-windows that end at the next EN rise.

@@ -38,8 +38,12 @@ echo "op_vref_v = $&opvref"
 let alive = (opvout gt 0.873) * (opvout lt 0.927) * (opvref gt 0.45) * (opvref lt 0.55)
 * the flag outlives the op plot (vectors stay behind in it)
 set aliveflag = $&alive
-ac dec 5 0.01 100
+* to 1 MHz for the datasheet's curve (psrr.txt); the row reads 10 mHz
+ac dec 5 0.01 1meg
 let rej  = -db(v(vout)/v(vin))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rej
 * at 10 mHz
 let rej0 = rej[0]
 if $aliveflag

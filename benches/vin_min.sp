@@ -28,6 +28,11 @@ let vo   = v(vout)
 let out  = ((vo lt 0.873) + (vo gt 0.927)) gt 0
 let late = time gt 10m
 meas tran vo10 find v(vout) at=10m
+let vin  = v(vin)
+let pg   = v(pg)
+set wr_singlescale
+set wr_vecnames
+wrdata vin_min.txt vin vo pg
 * the highest VIN after 10 ms with VOUT outside 0.873-0.927 V: VIN only falls there, so that is
 * where VOUT first left; 1.0 V when it held to the end
 let vinout = vecmax(v(vin)*out*late)

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# ================================================================================================
+# ==================================================================================================
 # model.tcl  block runs, model parameters, model against transistors
-# ================================================================================================
+# ==================================================================================================
 set here [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here measure wave.tcl]
 source [file join $here measure wakeup.tcl]
@@ -56,7 +56,7 @@ proc model::first {list what} {
     return [lindex $list 0]
 }
 
-# ---- decks --------------------------------------------------------------------------------------
+# ---- decks ---------------------------------------------------------------------------------------
 
 # reference path: en_buf, bgr, uvlo, pg_comp and ldo_div, VOUT from a source
 proc model::ref_deck {hdr net} {
@@ -196,7 +196,7 @@ proc model::model_deck {card vdd temp} {
     return [join $lines \n]
 }
 
-# ---- parameters from the block runs ------------------------------------------------------------
+# ---- parameters from the block runs --------------------------------------------------------------
 
 proc model::from_ref {path vdd} {
     variable t_read
@@ -314,7 +314,7 @@ proc model::card {p} {
     return $out
 }
 
-# ---- main ---------------------------------------------------------------------------------------
+# ---- main ----------------------------------------------------------------------------------------
 
 proc model::main {argv} {
     global env

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# ================================================================================================
+# ==================================================================================================
 # records.tcl  long records on the model, short stretches on transistors
-# ================================================================================================
+# ==================================================================================================
 set here [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here measure wave.tcl]
 source [file join $here measure duty.tcl]
@@ -13,12 +13,12 @@ namespace eval records {
     variable osdi    build/model/stavreg.osdi
     variable init    "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
     variable corners {tt ss_cold ff_hot}
-    # ---- duty: EN high 5 ms in every 500 ms (1 %), 200 pF, no load --------------------------
+    # ---- duty: EN high 5 ms in every 500 ms (1 %), 200 pF, no load -------------------------------
     variable period  0.5
     variable t_on    5e-3
     variable cycles  100
     variable tr_cyc  1              ;# transistor stretch: one period and the next wake-up
-    # ---- temp: model 0-70 C by 1 C, transistors at five points -------------------------------
+    # ---- temp: model 0-70 C by 1 C, transistors at five points -----------------------------------
     variable tr_temps {0 17.5 35 52.5 70}
     variable t_meas   {3.5e-3 4e-3}
 }
@@ -71,7 +71,7 @@ proc records::bench {corner} {
                 card $card vdd $vdd temp $temp par $p]
 }
 
-# ---- decks --------------------------------------------------------------------------------------
+# ---- decks ---------------------------------------------------------------------------------------
 
 proc records::supply {dut} {
     variable root
@@ -143,7 +143,7 @@ proc records::temp_tr_deck {b hdr rs} {
     return [join [concat $lines [list ".endc" ".end"]] \n]
 }
 
-# ---- records ------------------------------------------------------------------------------------
+# ---- records -------------------------------------------------------------------------------------
 
 proc records::duty {corner} {
     variable out

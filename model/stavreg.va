@@ -1,6 +1,6 @@
-// ================================================================================================
+// =================================================================================================
 // stavreg.va  behavioural model of the whole IP
-// ================================================================================================
+// =================================================================================================
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -10,7 +10,7 @@ module stavreg(VIN, GND, EN, VOUT, PG);
     electrical g;                          // pass gate
     electrical ks, ko, vr, pd, hy;         // states: core start, REF_OK, VREF, PG delay, PG comparator
 
-    // ---- reference: VREF(T) = v0 + a1*dT + a2*dT^2 --------------------------------------------
+    // ---- reference: VREF(T) = v0 + a1*dT + a2*dT^2 ----------------------------------------------
     parameter real v0      = 0.5;          // V, at t0
     parameter real t0      = 27;           // C
     parameter real a1      = 0;            // V/K
@@ -18,7 +18,7 @@ module stavreg(VIN, GND, EN, VOUT, PG);
     parameter real t_start = 50e-6;        // s, EN to the core's current
     parameter real tau_ref = 100e-6;       // s, VREF rise once the core runs
     parameter real t_refok = 150e-6;       // s, EN to REF_OK
-    // ---- regulator ---------------------------------------------------------------------------
+    // ---- regulator ------------------------------------------------------------------------------
     parameter real gm      = 0.17e-6;      // S, ldo_ea
     parameter real vos     = 0;            // V, ldo_ea input offset (FB where its output is zero, less REF)
     parameter real isink   = 40e-9;        // A, ldo_ea's largest pull on GATE (slew)
@@ -32,14 +32,14 @@ module stavreg(VIN, GND, EN, VOUT, PG);
     parameter real beta    = 0.5512;       // FB/VOUT
     parameter real rdiv    = 18e6;         // ohm
     parameter real cout    = 100e-12;      // F, cout_mos
-    // ---- power-good --------------------------------------------------------------------------
+    // ---- power-good -----------------------------------------------------------------------------
     parameter real t_pg    = 1e-3;         // s, RDY to the end of PG's delay
     parameter real vpg_r   = 0.845;        // V at VOUT, rising, with VREF settled
     parameter real vpg_f   = 0.73;         // V at VOUT, falling
-    // ---- currents ----------------------------------------------------------------------------
+    // ---- currents -------------------------------------------------------------------------------
     parameter real iq_on   = 150e-9;       // A, enabled, besides the pass device's current
     parameter real i_off   = 1e-9;         // A, EN low
-    // ---- smoothing (numerical, not fitted) ---------------------------------------------------
+    // ---- smoothing (numerical, not fitted) ------------------------------------------------------
     parameter real w_log   = 0.02;         // logic-level step width, V
     parameter real tau_rst = 2e-6;         // s, reset of a delay state
     parameter real tau_cmp = 5e-6;         // s, comparator

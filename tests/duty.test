@@ -1,6 +1,6 @@
-# ================================================================================================
+# ==================================================================================================
 # duty.test  measure/duty.tcl on known-answer waveforms
-# ================================================================================================
+# ==================================================================================================
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -8,7 +8,7 @@ set root [file dirname $here]
 source [file join $root measure duty.tcl]
 set dir [makeDirectory duty_cases]
 
-# ---- waveform: N periods of P s, EN high for ON s from each start + 100 us ------------------------
+# ---- waveform: N periods of P s, EN high for ON s from each start + 100 us -----------------------
 # VOUT rises linearly to 0.9 V in 0.5 ms after EN, PG rises 0.8 ms after EN (wake 0.8 ms; 3 ms in
 # the windows listed in pg_late);
 # isup 200 nA on, 2 nA off (mean over a period: (200*ON + 2*(P-ON))/P)

@@ -1,6 +1,6 @@
-# ================================================================================================
+# ==================================================================================================
 # plots.gp  the datasheet's curves from make plots and make records
-# ================================================================================================
+# ==================================================================================================
 # generated files: docs/plots/*.png except the layouts (layout_png.py)
 set terminal pngcairo size 640,420 font "DejaVu Sans,10" noenhanced
 set grid
@@ -8,7 +8,7 @@ set key top right
 set datafile separator whitespace
 B = "build/plots/"
 
-# ---- wake-up ------------------------------------------------------------------------------------
+# ---- wake-up -------------------------------------------------------------------------------------
 set output "docs/plots/wakeup_tt.png"
 set title "Wake-up, tt (1.8 V, 27 C), 1 uA, 200 pF\nextracted bandgap, schematic regulator, bench wakeup"
 set xlabel "time after EN (ms)"
@@ -19,7 +19,7 @@ plot B."wakeup/spec/wakeup/tt_iload_1u/wakeup.txt" every ::1 using (($1-100e-6)*
      "" every ::1 using (($1-100e-6)*1e3):5 with lines title "PG", \
      "" every ::1 using (($1-100e-6)*1e3):3 with lines dt 2 title "EN"
 
-# ---- model against transistors ------------------------------------------------------------------
+# ---- model against transistors -------------------------------------------------------------------
 set output "docs/plots/model_wakeup_tt.png"
 set title "Wake-up, tt, no load, 200 pF\nmodel (parameters from the block runs) against transistors, bench model"
 plot B."model/spec/model/tt/wake_tr.txt" every ::1 using (($1-100e-6)*1e3):4 with lines lw 2 title "VOUT, transistors", \
@@ -27,7 +27,7 @@ plot B."model/spec/model/tt/wake_tr.txt" every ::1 using (($1-100e-6)*1e3):4 wit
      B."model/spec/model/tt/wake_tr.txt" every ::1 using (($1-100e-6)*1e3):5 with lines title "PG, transistors", \
      B."model/spec/model/tt/wake_md.txt" every ::1 using (($1-100e-6)*1e3):5 with lines dt 2 title "PG, model"
 
-# ---- start-up on a VIN ramp ---------------------------------------------------------------------
+# ---- start-up on a VIN ramp ----------------------------------------------------------------------
 set output "docs/plots/startup_tt.png"
 set title "VIN ramp 0 -> 1.8 V in 10 ms, EN tied to VIN, tt, 1 uA\nextracted bandgap, schematic regulator, bench startup"
 set xlabel "time (ms)"
@@ -37,7 +37,7 @@ plot B."startup/spec/startup/tt_ramp_10m/startup.txt" every ::1 using ($1*1e3):2
      "" every ::1 using ($1*1e3):4 with lines lw 2 title "VOUT", \
      "" every ::1 using ($1*1e3):3 with lines title "VREF"
 
-# ---- VOUT against VIN ---------------------------------------------------------------------------
+# ---- VOUT against VIN ----------------------------------------------------------------------------
 set output "docs/plots/vout_vin.png"
 set title "VOUT against VIN falling at 40 mV/ms, 1 uA, 200 pF\nextracted bandgap, schematic regulator, bench vin_min"
 set xlabel "VIN (V)"
@@ -50,7 +50,7 @@ plot for [c in "tt ss_cold ff_hot"] B."vin_min/spec/vin_min/".c."/vin_min.txt" e
      0.873 with lines dt 2 lc rgb "gray" title "0.9 V -3 %", 0.927 with lines dt 2 lc rgb "gray" title "+3 %"
 set key top right
 
-# ---- line steps ---------------------------------------------------------------------------------
+# ---- line steps ----------------------------------------------------------------------------------
 set output "docs/plots/line_step_tt.png"
 set title "VIN 1.5 <-> 1.95 V in 10 us, tt, 1 uA, 200 pF\nextracted bandgap, schematic regulator, bench line_step"
 set xlabel "time (ms)"
@@ -66,7 +66,7 @@ unset y2tics
 unset y2label
 set y2range [*:*]
 
-# ---- load steps ---------------------------------------------------------------------------------
+# ---- load steps ----------------------------------------------------------------------------------
 set output "docs/plots/load_step_tt.png"
 set title "Load 0 -> 1 uA at 20 ms, 0 from 22 to 22.7 ms, tt, 200 pF\nextracted bandgap, schematic regulator, bench pg_dist"
 set xlabel "time (ms)"
@@ -75,7 +75,7 @@ set xrange [19.5:25]
 set yrange [0.84:0.97]
 plot B."pg_dist/spec/pg_dist/tt/pg_seq.txt" every ::1 using ($1*1e3):4 with lines lw 2 title "VOUT"
 
-# ---- rejection against frequency ----------------------------------------------------------------
+# ---- rejection against frequency -----------------------------------------------------------------
 set output "docs/plots/psrr_tt.png"
 set title "Rejection of VIN at VOUT, tt, 200 pF\nextracted bandgap, schematic regulator, bench psrr"
 set xlabel "frequency (Hz)"
@@ -89,7 +89,7 @@ plot B."psrr/spec/psrr/tt_iload_0/psrr.txt" every ::1 using 1:2 with lines lw 2 
 unset logscale x
 set format x "% h"
 
-# ---- power-good sequence ------------------------------------------------------------------------
+# ---- power-good sequence -------------------------------------------------------------------------
 set output "docs/plots/pg_seq_tt.png"
 set title "PG sequence: ramps, re-enables, EN glitches, tt, 1 uA, 200 pF\nextracted bandgap, schematic regulator, bench pg_seq"
 set xlabel "time (ms)"
@@ -101,7 +101,7 @@ plot B."pg_seq/spec/pg_seq/tt_cext_100p/pg_seq.txt" every ::1 using ($1*1e3):2 w
      "" every ::1 using ($1*1e3):4 with lines lw 2 title "VOUT", \
      "" every ::1 using ($1*1e3):($5 + 0.02) with lines title "PG (+20 mV)"
 
-# ---- VREF over temperature: mismatch samples ------------------------------------------------------
+# ---- VREF over temperature: mismatch samples -----------------------------------------------------
 set output "docs/plots/vref_temp_tt.png"
 set title "VREF over 0-70 C, kit TC restored, tt, 20 samples\nextracted bandgap, vref_temp"
 set xlabel "temperature (C)"
@@ -113,7 +113,7 @@ files = system("ls ".B."vref_temp/spec/vref_temp/tt_sample_*/spread.txt")
 mean(f) = real(system(sprintf("awk 'NR>1 {s+=$2; n++} END {print s/n}' %s", f)))
 plot for [f in files] f every ::1 using 1:(($2 - mean(f))*1e3) with linespoints pt 7 ps 0.5
 
-# ---- VREF over temperature: fine sweep (make records) ---------------------------------------------
+# ---- VREF over temperature: fine sweep (make records) --------------------------------------------
 set output "docs/plots/vref_temp_fine.png"
 set title "VREF, 0-70 C in 1 C steps\nmodel (lines) and whole circuit on transistors (points), make records"
 set ylabel "VREF (V)"

@@ -10,8 +10,10 @@ docs/datasheet.md lists each change and why.
 
 Every block is at transistor level. The bandgap's three cells (bgr_core, bgr_amp, bgr_startup)
 are drawn in Magic and every row runs on their extracted netlists; the regulator, the enable
-logic, the lock-out and power-good stay schematics. The Verilog-A model is not written yet (see
-"Open items").
+logic, the lock-out and power-good stay schematics. A Verilog-A model of the whole IP
+(model/stavreg.va, compiled by OpenVAF) takes its parameters from block runs at each corner and
+carries the records too long for transistors. stavreg has no synthesised logic: EN, RDY and PG
+gating are static CMOS at transistor level, so there is no logic bench, Liberty or OpenROAD flow.
 
 ## Block diagram
 
@@ -47,16 +49,19 @@ sources now and are edited as xschem files.
 
 ## Results
 
-The figures below come from two runs of the circuit at commit 5af83d7 (working tree, 8 cores,
-alone on the machine):
-- `signoff run signoff/stavreg.toml -j 8`, whole, 18 min 23 s, verdict SIGNOFF OPEN (open: spec,
-  only model_wakeup): bgr_core, bgr_amp and bgr_startup from their **extracted layouts**
-  (capacitance only), every other block from its **schematic**;
-- `signoff sim signoff/stavreg.toml function regulation wakeup iq ldo_loop vref_temp psrr
-  bgr_loop startup --schematic -j 8`: the locked rows with every block from its **schematic**.
+The figures below come from these runs:
+- run 4ee8dbc: `signoff run signoff/stavreg.toml -j 8`, whole, on a clean clone of commit 4ee8dbc
+  (8 cores): spec check 55 of 55 items passed in 997 s. bgr_core, bgr_amp and bgr_startup from
+  their **extracted layouts** (capacitance only), every other block from its **schematic**; the
+  row model_wakeup compares the **model** with those transistors. Every transistor figure equals
+  that of the whole run at 5af83d7 (before the house-style pass, which changed comments only);
+- the column "all schematic": `signoff sim signoff/stavreg.toml function regulation wakeup iq
+  ldo_loop vref_temp psrr bgr_loop startup --schematic -j 8` at commit 5af83d7, every block from
+  its **schematic** (the circuits have not changed since).
 
-No figure here is from the model. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, res and
-cap high), ff_hot (ff, 1.95 V, 70 C, res and cap low). The clean-clone CI run of the final commit
+Only model_wakeup compares with the model; pg_delay_margin is a figure that the model bench takes
+from its transistor block runs. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, res and cap
+high), ff_hot (ff, 1.95 V, 70 C, res and cap low). The clean-clone CI run of the final commit
 is the project's verdict (see "Benches and CI time").
 
 Locked rows, drawn bandgap extracted against all schematic:
@@ -78,7 +83,7 @@ Locked rows, drawn bandgap extracted against all schematic:
 | psrr_dc: 0 and 1 uA | >= 35 dB | 57.1 dB (ss_cold, 1 uA) | 57.0 dB | met |
 | bgr_phase_margin | >= 45 deg | 82.2 deg (tt) | 83.4 deg (ff_hot) | met |
 | bgr_startup: VREF 5 ms after a 1 us or 10 ms ramp | 0.45-0.55 V | 0.4964 V (ff_hot, 1 us) | 0.4964 V | met |
-| model_wakeup: model against transistors | <= 15 % | no model yet | | open (pending) |
+| model_wakeup: model's wake-up against the transistors', no load, 200 pF | <= 15 % | 5.47 % (tt; ss_cold 2.36 %, ff_hot 1.89 %) | | met |
 
 The project's own rows (design review findings), same whole run:
 
@@ -106,10 +111,13 @@ The project's own rows (design review findings), same whole run:
 | pg_threshold_rise / _fall (C5) | >= 0.81 V / <= 0.765 V | 0.839 V (ff_hot) / 0.741 V (ss_cold) | met |
 | pg_threshold_rise_mismatch / _fall_mismatch (C5): 30 samples at tt, 3 sigma | >= 0.81 V / <= 0.765 V | 0.8111 V / 0.7597 V | met (1.1 mV and 5.3 mV of margin) |
 | vin_min (C5): lowest VIN holding VOUT within 3 %, VIN falling at 40 mV/ms | <= 1.5 V | 1.328 V (ss_cold: the lock-out's falling point) | met |
+| pg_delay_margin (R7): PG's delay after RDY less VREF's settling to 99 %, block runs of the model bench | >= 0 ms | 0.431 ms (ff_hot) | met |
 
 Planted faults, each caught in that run: rdy_polarity (R9: the regulator given RDY_B, caught by
 vout_off), start_enable_polarity and start_enable_polarity_ac (R10: the start-up cell enabled by
-EN_B, the core never starts; caught by function and psrr_dc); in signoff/bgr_core.toml,
+EN_B, the core never starts; caught by function and psrr_dc), pg_delay_cap (R7: pg_comp's delay
+capacitor built 5 x 5 um instead of 15 x 15 um, a figure of the model bench; caught by
+pg_delay_margin at -0.38 to -0.23 ms); in signoff/bgr_core.toml,
 q2_emitter_open (one Q2 unit's emitter left off VQ2 in the layout script, caught by LVS). The
 drawn cells' own configurations each end in SIGNOFF PASS:
 
@@ -122,16 +130,17 @@ since; CI runs them again):
 | bgr_amp | 25,165 um2 | amp_gain >= 40 dB | 44.98 / 44.39 / 44.67 dB |
 | bgr_startup | 30,527 um2 | kick_released <= 20 pA | 1.01 / 0.70 / 1.37 pA |
 
-**Only SIGNOFF PASS is signed off**; stavreg is not signed off yet (the model is still missing).
+**Only SIGNOFF PASS is signed off.** The verdict of the whole configuration stays SIGNOFF OPEN
+while signoff/pending holds rows (see "Open items").
 
 ## Tools
 
 The project needs, on the machine: `signoff` (the project's sign-off command; its last line is the
 verdict, and only SIGNOFF PASS is signed off), ngspice 45, xschem, Magic, netgen and KLayout (the
 layouts, their DRC, LVS and extraction), tclsh 8.6 with tcllib (tcltest, csv), GNU make, and the
-sky130A kit under PDK_ROOT (default /opt/pdk); gnuplot only for `make plots`. `.ci/run` installs
-make, tcl and tcllib from Debian where they are missing and stops with an error if ngspice,
-xschem, Magic, netgen, KLayout, signoff or the kit is missing.
+sky130A kit under PDK_ROOT (default /opt/pdk), OpenVAF (the model); gnuplot only for `make plots`.
+`.ci/run` installs make, tcl and tcllib from Debian where they are missing and stops with an error
+if ngspice, xschem, Magic, netgen, KLayout, OpenVAF, signoff or the kit is missing.
 
 ## Set-up and use
 
@@ -145,6 +154,10 @@ empty HOME. While designing, one bench at one corner:
 `signoff sim signoff/stavreg.toml BENCH --corner tt`. Other targets:
 
     make layout       # the three Magic scripts -> build/layout/CELL.mag, CELL.gds
+    make model        # model/stavreg.va -> build/model/stavreg.osdi (OpenVAF)
+    make records      # outside CI: EN at 1 % duty over 100 periods and VREF, VOUT over 0-70 C in
+                      #   1 C steps on the model, short runs on transistors beside them
+                      #   -> docs/records.md, docs/records_temp*.csv
     make layout-png   # docs/plots/CELL.png from each GDS (KLayout; committed, generated here)
     make plots        # the datasheet's curves (gnuplot)
     make crossings    # outside CI: short benches at the six crossings of the ranges and the
@@ -197,22 +210,22 @@ configurations SIGNOFF PASS. Before: 32 min 24 s (commit dd58589).
     cells/      xschem leaf cells (.sch, .sym), the reasons for sizes beside the devices
     spice/      bgr.spice, ldo.spice, stavreg.spice (levels above; *_open variants open the loops)
     layout/     Magic Tcl, one script per drawn cell (bgr_core, bgr_amp, bgr_startup)
-    benches/    ngspice decks, vref_temp.tcl (command bench), crossings.toml (corners at the
-                ranges' crossings, for `make crossings`)
+    benches/    ngspice decks; command benches vref_temp.tcl and model.tcl; records.tcl (make
+                records); crossings.toml (corners at the ranges' crossings, for `make crossings`)
     measure/    Tcl measurement scripts (wave.tcl library; wakeup, loop, spread, pg_seq, iq,
-                startup, disturb, crossings)
+                startup, disturb, duty, crossings)
     signoff/    stavreg.toml (configuration), stavreg.limits.toml (equal copy of the lock),
                 bgr_core.toml, bgr_amp.toml, bgr_startup.toml (the drawn cells), pending
-    tests/      measure.test, vref_temp.test, run.sh; cases/ (known-answer waveforms written here,
+    tests/      measure.test, vref_temp.test, duty.test, run.sh; cases/ (known-answer waveforms written here,
                 with their generator make_cases.tcl); faults/ (planted-fault patches)
-    docs/       datasheet.md, review.md, design_review.rst, failures.md, crossings.md; plots/ (PNGs: curves by
-                `make plots` from plots.gp, layouts by `make layout-png` from layout_png.py)
-    model/      empty: the Verilog-A model is the next step
+    docs/       datasheet.md, review.md, design_review.rst, failures.md, crossings.md, records.md
+                and records_temp*.csv (make records); plots/ (PNGs: curves by `make plots` and
+                `make records` from plots.gp, layouts by `make layout-png` from layout_png.py)
+    model/      stavreg.va, the Verilog-A model of the whole IP
 
 ## Open items
 
-signoff/pending, printed by CI, lists what is not met or not built: the model (and its row
-model_wakeup, and the planted fault that must move a figure of the model), the short's release at
-two crossings of the ranges (docs/crossings.md), and the observations that have no row yet
-(kickback onto VREF, uvlo on very slow ramps, VOUT on a load release). docs/review.md has the
-state of each review finding.
+signoff/pending, printed by CI, lists what is not met or not built: the short's release at two
+crossings of the ranges (docs/crossings.md), and observations that have no row yet (kickback onto
+VREF, uvlo on very slow ramps, VOUT on a load release, VREF's dip when RDY rises). Every locked
+row is met. docs/review.md has the state of each review finding.

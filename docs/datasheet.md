@@ -1,13 +1,48 @@
-# stavreg datasheet (second cut: bandgap drawn)
+# stavreg: 0.5 V reference and 0.9 V capless LDO, SKY130
 
-Always-on 0.5 V reference and capless 0.9 V LDO for the wake domain of a power-management chip,
-SKY130 (sky130A). Status: every block at transistor level; bgr_core, bgr_amp and bgr_startup are
-drawn and run from their extracted netlists (capacitance only); the other blocks are schematics;
-no model yet. Every figure here is from the whole `signoff run signoff/stavreg.toml` at commit
-5af83d7 named in the README (extracted bandgap), unless a line names another run. Nothing here
-is from the model.
+## 1. Description
 
-## Pins
+stavreg is an always-on reference and regulator for the wake domain of a power-management chip,
+on SKY130 (sky130A). From 1.5-1.95 V it gives a 0.5 V reference inside and 0.9 V at 0-1 uA on
+VOUT, with 100 pF of MOS capacitance on chip and no external capacitor needed; it draws about
+245 nA enabled (the 18 MOhm divider's 50 nA included) and about 1 nA off, over 0-70 C. An enable
+pin powers it down; a power-good output goes high once the output has settled.
+
+The reference is a nanoamp current-mode (Banba) bandgap: about 10 nA a branch, set by
+multi-megohm res_xhigh_po resistors (9.7, 49.5 and 124 MOhm) around a 1:8 pnp_05v5 pair, its loop
+closed by a self-biased NMOS-input amplifier, started by a kick device that a core-current
+detector releases. The regulator is a single-stage NMOS-input error amplifier driving a PMOS pass
+device, compensated by 14.9 pF of cap_mim_m3_1 returned to the source of its output cascode.
+There is no synthesised logic: EN, RDY and PG gating are static CMOS at transistor level.
+
+Every figure in sections 5 and 6 is from the whole circuit at transistor level: the bandgap's
+three cells (bgr_core, bgr_amp, bgr_startup) from their extracted layouts (capacitance only), the
+other blocks from their schematics, unless the line says model. The run named throughout is
+"run 4ee8dbc": `signoff run signoff/stavreg.toml -j 8` on a clean clone of commit 4ee8dbc,
+2026-12-22 (spec check 55 of 55 items passed, 997 s).
+
+## 2. Block diagram
+
+```
+ EN ->[en_buf]-- ENI, EN_B --------------------------------+
+        |  RDY = ENI and REF_OK and UV_OK                   |
+        |  [uvlo] UV_OK: VIN above 1.385 V rising, 1.32 V falling
+        v                                                   v
+   +--------------------------- bgr -------------------------------+
+   | bgr_startup: kick from VG into VA until the core current is    |
+   |   seen; REF_OK 0.3 ms later                                    |
+   | bgr_core: P1-P7 lvt, degenerated; Q1:Q2 = 1:8; R1, R2, R3      |---> VREF 0.5 V
+   | bgr_amp:  VA, VB -> VG, tail from the core                     |---> IB_EA, IB_PG 10 nA
+   +----------------------------------------------------------------+
+   ldo: [ldo_ea] REF = VREF, FB; tail on RDY; cascode CX; current limit; CX catch
+          -- GATE --> [ldo_pass] PMOS 200/0.5, Cc 14.9 pF CX to VOUT, CG 2 pF, clamp on RDY --> VOUT
+        VOUT -> [cout_mos] 100 pF, [ldo_div] 18 MOhm: FB, PGS
+   [pg_comp] PGS against VREF, hysteresis; and RDY; and 1 ms after RDY --> PG
+```
+
+## 3. Pins
+
+The five pins are:
 
 | pin | dir | level | function |
 |---|---|---|---|
@@ -15,42 +50,153 @@ is from the model.
 | GND | supply | 0 V | ground and substrate |
 | EN | in | CMOS at VIN | high: on; no internal pull, never left floating |
 | VOUT | out | 0.9 V | 0-1 uA; 100 pF inside; 0-100 pF more outside |
-| PG | out | CMOS at VIN | high once the reference is ready, 1 ms after the regulator is released, while VOUT >= 0.81 V rising (about 0.846 V at tt) / about 0.733 V falling; low while EN is low or VIN is below the lock-out |
+| PG | out | CMOS at VIN | high once REF_OK, 1 ms after RDY, while VOUT is above about 0.843 V rising / 0.731 V falling (tt); low while EN is low or VIN is below the lock-out |
 
-## Operating conditions and characteristics
+## 4. Operating conditions
 
-Corners of the sign-off: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors
-high), ff_hot (ff, 1.95 V, 70 C, low). Worst figure over the corners and conditions each row names.
+Absolute maximum ratings are not characterised: every device is a 1.8 V device of the kit
+(pfet_01v8, nfet_01v8 and their lvt/hvt forms, pnp_05v5, res_xhigh_po, cap_mim_m3_1), and no run
+here goes beyond the recommended range below. The recommended conditions, which the sign-off
+corners bound, are:
 
-| figure | condition | value (extracted bandgap) | limit |
+| condition | min | typ | max |
 |---|---|---|---|
-| VOUT | tt, 1 uA, 10 ms after EN | 0.9011 V | 0.873-0.927 V |
-| VOUT error | 1.5/1.95 V, 0/70 C, 0 and 1 uA, every corner | 0.68 % | 3 % |
-| VOUT, mismatch | tt, 30 samples | 0.8755-0.9264 V at 3 sigma | 0.8505-0.9495 V |
-| VREF | tt / ss_cold / ff_hot (the operating point of ldo_loop, whole circuit) | 0.4986 / 0.5002 / 0.4964 V | |
-| VREF, mismatch | bgr_mm, bandgap alone, 30 samples at tt | sigma 4.3 mV | |
-| VREF spread, 0-70 C | kit resistor TC restored, every sample, every corner | 1.22 mV | 4 mV (stretch 1.5 mV) |
-| wake-up to 1 % with PG high | 200 pF, 0 and 1 uA | 1.03-1.53 ms | 10 ms (stretch 3 ms) |
-| enabled current | tt, 1.8 V, 27 C, no load, divider included | 245.5 nA | 400 nA |
-| shutdown current | ff_hot, after 12 ms off | 1.07 nA | 10 nA |
-| regulator phase margin | 0/1 uA, 100-200 pF, every corner | 76.8 deg (no load, 200 pF, ff_hot) | 50 deg |
-| rejection of VIN at DC | 0 and 1 uA, every corner | 57.1 dB | 35 dB |
-| bandgap loop margin | every corner | 82.2 deg | 45 deg |
-| VREF after start-up | 1 us and 10 ms input ramps, EN tied to VIN | 0.4964-0.5001 V | 0.45-0.55 V |
-| VOUT peak at start-up | ramps / EN edge / EN falling | 0.905 V / 0.906 V / 0.906 V | 0.927 V (project rows) |
-| line steps | 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | VOUT 0.885-0.922 V, no PG fall | 0.81-0.99 V |
-| short | 1 ohm for 2 ms | 6.8 uA from VIN; peak after release 0.956 V (1.154 V at sf, 1.8 V, 27 C with no external capacitor: see the limitations) | 50 uA; 0.99 V |
-| lowest VIN holding VOUT within 3 % | VIN falling at 40 mV/ms, 1 uA (bench vin_min) | 1.328 V (ss_cold), 1.32 V at tt and ff_hot: the lock-out's falling point | 1.5 V |
-| lock-out (uvlo) | VIN rising / falling | 1.385 V / 1.32 V (tt) | |
-| PG thresholds | pg_thr: VOUT forced at 0.1 V/ms | rises at 0.839-0.846 V, falls at 0.715-0.741 V; 30 samples at tt: rise >= 0.8111 V, fall <= 0.7597 V at 3 sigma | rise >= 0.81 V, fall <= 0.765 V |
+| VIN | 1.5 V | 1.8 V | 1.95 V |
+| load on VOUT | 0 | | 1 uA |
+| capacitance on VOUT outside | 0 | | 100 pF |
+| temperature | 0 C | 27 C | 70 C |
+| EN edge | | 10 ns (benches) | |
 
-## Curves (tt, `make plots` at commit 5af83d7: the drawn bandgap extracted, the rest schematic)
+The sign-off corners are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, resistors and capacitors
+high) and ff_hot (ff, 1.95 V, 70 C, low).
 
+## 5. Electrical characteristics
+
+The table gives, for each figure, the value at tt and the least and greatest over the corners and
+the conditions that its row names (run 4ee8dbc, extracted bandgap, the rest schematic; one line
+is from the model and says so); mismatch figures are mean -/+ 3 sigma of 30 samples at tt.
+
+| figure | condition | min | typ (tt) | max | limit |
+|---|---|---|---|---|---|
+| VOUT | 1 uA, 10 ms after EN, PG high | 0.8957 V (ff_hot) | 0.9011 V | 0.9045 V (ss_cold) | 0.873-0.927 V |
+| VOUT error from 0.9 V | VIN 1.5/1.95 V, 0/70 C, 0 and 1 uA | 0.085 % | 0.085-0.330 % | 0.682 % (ss_cold) | 3 % |
+| VOUT, mismatch | tt, 0 and 1 uA, 30 samples, 3 sigma | 0.8755 V | | 0.9264 V | 0.8505-0.9495 V |
+| VREF | after start-up, EN tied to VIN | 0.4964 V (ff_hot) | 0.4986 V | 0.5002 V (ss_cold) | 0.45-0.55 V |
+| VREF sigma, mismatch | bandgap alone, 30 samples (bench bgr_mm) | | 4.31 mV | | |
+| VREF spread, 0-70 C | kit resistor TC restored, 20 samples a corner | 0.068 mV | | 1.222 mV (ss_cold) | 4 mV (stretch 1.5 mV) |
+| wake-up: EN to VOUT within 1 % with PG high | 200 pF, 0 and 1 uA | 1.027 ms | 1.044 / 1.120 ms | 1.529 ms (ss_cold, 1 uA) | 10 ms (stretch 3 ms) |
+| wake-up on the model | no load, 200 pF (bench model; model) | 1.009 ms (ff_hot) | 1.101 ms | 1.472 ms (ss_cold) | within 15 % of the transistors: 1.9-5.5 % |
+| enabled input current | tt, 1.8 V, 27 C, no load, divider included | | 245.5 nA | | 400 nA |
+| shutdown input current | ff_hot, 12 ms after EN falls | | | 1.07 nA | 10 nA |
+| VOUT while off | ff_hot, 12 ms after EN falls | | | 8.4 mV | 50 mV (project row) |
+| regulator phase margin | 0/1 uA, 100/200 pF | 76.8 deg (ff_hot, no load, 200 pF) | 79.5-88.3 deg | 88.8 deg | 50 deg |
+| rejection of VIN at DC | 0 and 1 uA | 57.1 dB (ss_cold) | 61.8 / 61.5 dB | 61.8 dB | 35 dB |
+| bandgap loop phase margin | | 82.2 deg (tt) | 82.2 deg | 82.5 deg | 45 deg |
+| VOUT peak at wake-up / start-up | 200 pF / ramps of 1 us and 10 ms | | 0.902 / 0.903 V | 0.906 / 0.905 V | 0.927 V (project rows) |
+| line steps | VIN 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | 0.885 V (ff_hot) | 0.888-0.916 V | 0.922 V (ss_cold) | 0.81-0.99 V |
+| short, 1 ohm for 2 ms | current from VIN; PG low after | 6.70 uA | 6.70 uA; 42.8 us | 6.79 uA; 46.1 us (ss_cold) | 50 uA; 50 us |
+| lowest VIN holding VOUT within 3 % | VIN falling at 40 mV/ms, 1 uA | 1.325 V | 1.326 V | 1.328 V | 1.5 V |
+| lock-out (uvlo) | VIN rising / falling | | 1.385 / 1.32 V | | |
+| PG rising point | VOUT forced at 0.1 V/ms | 0.839 V (ff_hot) | 0.843 V | 0.846 V | 0.81 V min |
+| PG falling point | same | 0.715 V | 0.731 V | 0.741 V (ss_cold) | 0.765 V max |
+| PG points, mismatch | tt, 30 samples, 3 sigma | rise 0.8111 V | | fall 0.7597 V | rise >= 0.81 V, fall <= 0.765 V |
+| PG delay after RDY | block run of the model bench (ref run) | 0.905 ms (ss_cold) | 0.965 ms | 0.965 ms | outlasts VREF's settling: margin 0.43-0.53 ms |
+
+No output noise figure is given: res_xhigh_po makes no thermal noise in ngspice (a 737 kOhm body
+gives 1.9 nV/rtHz against 4kTR's 110.6 nV/rtHz), so .noise would leave out the dominant sources,
+and no estimate with the resistors' thermal noise added has been made.
+
+## 6. Typical curves
+
+The curves are made by `make plots` (the transistor benches at tt and vin_min at every corner, at
+commit 4ee8dbc, extracted bandgap, schematic regulator) and `make records` (the model's fine
+temperature sweep), through docs/plots/plots.gp. Each title names its bench.
+
+![VOUT against VIN](plots/vout_vin.png)
 ![wake-up at tt](plots/wakeup_tt.png)
 ![start-up on a 10 ms VIN ramp at tt](plots/startup_tt.png)
+![line steps at tt](plots/line_step_tt.png)
+![load steps at tt](plots/load_step_tt.png)
+![rejection against frequency at tt](plots/psrr_tt.png)
+![the PG sequence at tt](plots/pg_seq_tt.png)
 ![VREF over temperature, 20 mismatch samples at tt](plots/vref_temp_tt.png)
+![VREF over temperature in 1 C steps, model and transistors](plots/vref_temp_fine.png)
+![wake-up, model against transistors](plots/model_wakeup_tt.png)
 
-## Blocks and sizes
+VOUT against load is not swept as a curve: the regulation bench reads it at 0 and 1 uA (the error
+row above), and the load-step curve shows the 0 -> 1 uA step and its release.
+
+## 7. Layouts
+
+Three cells are drawn, each by one Magic Tcl script in layout/ (`make layout`, into build/layout;
+pictures by `make layout-png`). Each has its own configuration in signoff/ (kind analog: zero
+DRC errors in KLayout's and Magic's rules, an LVS match, and one row on the block alone), and
+the whole circuit's rows run on their extracted netlists (capacitance only). The table gives
+their areas and matching:
+
+| cell | area (signoff's CELL.area_um2) | matching | block row |
+|---|---|---|---|
+| bgr_core | 113,020 um2 (about 680 x 166 um) | 3x3 common-centroid pnp array, Q1 in the centre, one guard ring; 99 bars of 0.35 x 658 um (97 units, a dummy at each end), RS1-RS7 interleaved on one centroid, R1, R3, R2A, R2B on one centroid; mirror P1-P7 interleaved with dummies in one n-well with a VIN ring | core_vref_balanced: VREF where VA = VB with VG held through 1 kOhm |
+| bgr_amp | 25,165 um2 | pair ABBA in 8/16 fingers between dummies; load and tail mirrors between dummies; RL1/RL2 as 8 x 536 um segments interleaved ABBA with dummy ends; ground and n-well rings | amp_gain >= 40 dB |
+| bgr_startup | 30,527 um2 | RD, RDL and RK as serpentines with dummy strips (no matching needed); its own rings | kick_released <= 20 pA |
+
+![bgr_core](plots/bgr_core.png)
+![bgr_amp](plots/bgr_amp.png)
+![bgr_startup](plots/bgr_startup.png)
+
+## 8. Model
+
+model/stavreg.va is a behavioural model of the whole IP (ports VIN, GND, EN, VOUT, PG), compiled
+by OpenVAF into build/model/stavreg.osdi (`make model`). It is continuous-time: each delay is an
+RC state that crosses 1 - 1/e at its time constant and resets fast, and each switch is a tanh
+step. Its equations:
+
+| part | equation |
+|---|---|
+| reference | VREF(T) = v0 + a1 (T - t0) + a2 (T - t0)^2; tau_ref dVREF/dt = core x VREF(T) - VREF, the core on once its state (t_start) crosses |
+| REF_OK, RDY | REF_OK once its state (t_refok) crosses; RDY = EN and REF_OK |
+| ldo_ea | I(GATE) = RDY x Imax tanh(gm (VREF + vos - beta VOUT) / Imax), Imax = isink or isrc by sign |
+| compensation | Cc's current from VOUT into GATE through the cascode: I = cc dVOUT/dt at both ends; cg from GATE to VIN; GATE clamped to VIN while RDY is low |
+| pass device | I = (1/(1/(ip1 exp((VSG - vsg1)/(np VT))) + 1/imax)) (1 - exp(-VSD/VT)) |
+| divider, cout_mos | VOUT/rdiv; cout dVOUT/dt |
+| PG | comparator on VOUT against vpg_r (rising) and vpg_f (falling), scaled by VREF/VREF(T); AND RDY; AND its delay state (t_pg) |
+| input current | EN x iq_on + (1 - EN) x i_off, besides the pass device's current |
+
+The command bench `model` (benches/model.tcl) takes every parameter at each corner from block
+runs through the sign-off tool's header and netlists, writes the card, then runs benches/wakeup.sp
+on transistors and on the model and prints wakeup_err_pct. No number is typed in:
+
+| parameters | block run | how taken |
+|---|---|---|
+| v0, t_start, tau_ref, t_refok, t_pg | en_buf, bgr, uvlo, pg_comp, ldo_div; EN at 100 us; VOUT forced at 0.9 V | VREF's mean at 2.5-2.9 ms; tau_ref from VREF's 50 % and 90 % crossings; REF_OK and PG rises after EN and RDY |
+| vpg_r, vpg_f | the same run, VOUT forced 0.9 -> 0.6 -> 0.9 V | VOUT at PG's fall and rise |
+| a1, a2 | the bandgap alone at 0, 35 and 70 C, res_xhigh_po's TC restored | the quadratic through the three points, about the corner's temperature |
+| gm, vos, isink, isrc | ldo_ea, FB ramped REF -/+ 0.4 V over 3 ms, GATE held | slope at the zero of the output current, FB there less REF, the currents at the ramp's ends |
+| vsg1, np, imax | ldo_pass, gate ramped from VIN to 0 V | VSG at 1 uA, slope from 0.1 to 1 uA, the current at the end |
+| cc, cg, cout | ldo_pass and cout_mos on 1 V/ms ramps | current over slope |
+| beta, rdiv | ldo_div at 0.9 V | FB/VOUT, 0.9 V over the current |
+| iq_on, i_off | the runs above | supply currents, IB counted once; off: 2-2.5 ms after EN falls, IB and RDY off |
+
+The smoothing constants (step width 20 mV, delay reset 2 us, comparator 5 us, GATE clamp 0.1 mS,
+PG driver 10 kOhm) are numerical and not fitted.
+
+Agreement (run 4ee8dbc, row model_wakeup, at most 15 %): wake-up on the model against the
+transistors 1.101 against 1.044 ms at tt (5.5 %), 1.472 against 1.508 ms at ss_cold (2.4 %),
+1.009 against 1.029 ms at ff_hot (1.9 %). The row pg_delay_margin (R7) holds the figure that the
+bench prints from its block run, PG's delay after RDY less VREF's settling to 99 %: 0.44, 0.53 and
+0.43 ms; the planted fault pg_delay_cap (MCAP built 5 x 5 um instead of 15 x 15 um) drives it to
+-0.38 to -0.23 ms.
+
+Two records run on the model, with short stretches on transistors beside them (`make records`,
+docs/records.md, which names its commit): EN at 1 % duty (5 ms in every 500 ms) over 100 periods,
+and VREF and VOUT from 0 to 70 C in 1 C steps at each corner. In the duty record the model's mean
+input current is within 4 % of one transistor period at every corner (2.98 against 3.11 nA at
+tt), its wake-ups within 0.11 ms, VOUT within 3 mV, and PG had no fault in 101 windows. In the
+temperature record the model's VREF follows the transistors' within 1.1 mV and its spread within
+0.01 mV; its VOUT sits 1.8-3.7 mV above the transistors' at tt and ss_cold and 0.35-0.66 mV below
+at ff_hot (the whole loop's offset, which the block run of ldo_ea does not hold).
+
+## 9. Blocks and sizes
 
 The reasons for each size are written beside the devices in the schematics; the main ones:
 
@@ -80,7 +226,7 @@ The reasons for each size are written beside the devices in the schematics; the 
   Cc 14.9 pF (four MIM) from CX to VOUT, no Rz; CG 2 pF MIM from GATE to VIN (damps the
   cascode's local loop); clamp pfet 1/0.5 from VIN to GATE on RDY low.
 - **ldo_div.** 18 MOhm of res_xhigh_po in eight 2 MOhm units and three trimmed segments:
-  FB/VOUT = 0.5512, PGS/VOUT = 0.5/0.84 (PG rises near 0.846 V at tt, so that mean - 3 sigma
+  FB/VOUT = 0.5512, PGS/VOUT = 0.5/0.84 (PG rises near 0.843 V at tt, so that mean - 3 sigma
   of its rising point stays above 0.81 V).
 - **cout_mos.** Four nfet_01v8 168/20 (nf 4), 100 pF at 0.9 V.
 - **en_buf.** Static CMOS, L >= 0.5 um (leakage), REF_OK inputs 4 um long (crossing current);
@@ -89,35 +235,13 @@ The reasons for each size are written beside the devices in the schematics; the 
   at 1.32 V (one unit shorted while under-voltage); lvt pair biased from VIN through 100 MOhm into
   a diode (not from the core, so it still decides at 0.8 V); off with ENI.
 - **pg_comp.** lvt pair 4/4 biased from IB; hysteresis added at the output node by one ratio
-  (k = 5); delay: 2.5 nA into a 2.1 pF MOS capacitor and a Schmitt trigger (about 1 ms at tt);
-  PG = NAND3(comparator, RDY, delay) and a push-pull stage; CPGB holds the output off on fast
-  VIN ramps.
+  (k = 5); delay: 2.5 nA into a 2.1 pF MOS capacitor (MCAP, 15 x 15 um) and a Schmitt trigger
+  (about 1 ms at tt); PG = NAND3(comparator, RDY, delay) and a push-pull stage; CPGB holds the
+  output off on fast VIN ramps.
 
-## Layouts
-
-Three cells are drawn, each by one Magic Tcl script in layout/ (`make layout`, into build/layout;
-pictures by `make layout-png`). Each has its own configuration in signoff/ (kind analog: zero
-DRC errors in KLayout's and Magic's rules, an LVS match, and one row on the block alone), and
-the whole circuit's rows run on their extracted netlists (capacitance only).
-
-| cell | area (signoff's CELL.area_um2) | matching | block row |
-|---|---|---|---|
-| bgr_core | 113,020 um2 (about 680 x 166 um) | 3x3 common-centroid pnp array, Q1 in the centre, one guard ring; 99 bars of 0.35 x 658 um (97 units, a dummy at each end), RS1-RS7 interleaved on one centroid, R1, R3, R2A, R2B on one centroid; mirror P1-P7 interleaved with dummies in one n-well with a VIN ring | core_vref_balanced: VREF where VA = VB with VG held through 1 kOhm |
-| bgr_amp | 25,165 um2 | pair ABBA in 8/16 fingers between dummies; load and tail mirrors between dummies; RL1/RL2 as 8 x 536 um segments interleaved ABBA with dummy ends; ground and n-well rings | amp_gain >= 40 dB |
-| bgr_startup | 30,527 um2 | RD, RDL and RK as serpentines with dummy strips (no matching needed); its own rings | kick_released <= 20 pA |
-
-The planted layout fault, tests/faults/q2_emitter_open.patch (one Q2 unit's emitter left off VQ2
-in the script), is caught by LVS in signoff/bgr_core.toml.
-
-![bgr_core](plots/bgr_core.png)
-![bgr_amp](plots/bgr_amp.png)
-![bgr_startup](plots/bgr_startup.png)
-
-## Mismatch table (kit coefficients, per device)
-
-sigma(Vth) = A / sqrt(W L) with A = 5.46 mV um (nfet_01v8_lvt) and 5.86 mV um (pfet), as the design
-review gives them; res_xhigh_po sigma(R)/R = 4.64 % / sqrt(W L) (the kit's model card). Measured
-effect in the mismatch runs: sigma(VREF) 4.8 mV, sigma(VOUT) 10.0 mV (3 sigma 3.3 %).
+Mismatch, per device, with the kit's coefficients: sigma(Vth) = A / sqrt(W L) with A = 5.46 mV um
+(nfet_01v8_lvt) and 5.86 mV um (pfet), as the design review gives them; res_xhigh_po sigma(R)/R =
+4.64 % / sqrt(W L) (the kit's model card). The pairs that set the offsets are:
 
 | devices | W/L (um) | area (um2) | sigma(Vth) each | sigma of the pair difference |
 |---|---|---|---|---|
@@ -128,14 +252,7 @@ effect in the mismatch runs: sigma(VREF) 4.8 mV, sigma(VOUT) 10.0 mV (3 sigma 3.
 | ldo_ea MP1/MP2 (pfet_01v8_lvt, degenerated) | 16/4 | 64 | 0.73 mV | 1.04 mV |
 | pg_comp input pair (nfet_01v8_lvt) | 4/4 | 16 | 1.37 mV | 1.93 mV |
 
-The pnp pair is not in the table: the kit's pnp_05v5_W3p40L3p40 carries only a small random
-saturation-current mismatch (sigma of IS about 0.2 %; two devices at 10 nA differ by 0.07-0.11 mV of
-V_EB over three seeds), so the mismatch runs barely see Q1 and Q2, and nothing in simulation
-covers a gradient across the array or an emitter-area error. In silicon the 1:8 ratio is held by
-the layout: nine identical fixed-layout devices in a 3x3 common-centroid array with Q1 in the
-centre (a linear gradient cancels between Q1 and the ring of Q2), one guard ring around the
-array, and equal current density per unit. A 1 % ratio error would move V_T ln 8 by 0.26 mV, which
-R3/R1 scales to about 1.3 mV at VREF.
+The resistors' share is small at these lengths:
 
 | resistor (W 0.35 um) | length (um) | sigma(R)/R |
 |---|---|---|
@@ -144,10 +261,18 @@ R3/R1 scales to about 1.3 mV at VREF.
 | R3 (ten units in series, five in parallel) | about 6712 | 0.10 % |
 | mirror degeneration RS1-RS6 (four units in series each) | 2632 | 0.15 % |
 
-## Changes from the 65 nm original and why
+The pnp pair is in neither table: the kit's pnp_05v5_W3p40L3p40 carries only a small random
+saturation-current mismatch (sigma of IS about 0.2 %; two devices at 10 nA differ by 0.07-0.11 mV
+of V_EB over three seeds), so the mismatch runs barely see Q1 and Q2, and nothing in simulation
+covers a gradient across the array or an emitter-area error. In silicon the 1:8 ratio is held by
+the layout: nine identical fixed-layout devices in a 3x3 common-centroid array with Q1 in the
+centre, one guard ring around the array, and equal current density per unit. A 1 % ratio error
+would move V_T ln 8 by 0.26 mV, which R3/R1 scales to about 1.3 mV at VREF.
+
+## 10. Changes from the 65 nm original and why
 
 The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Biosensor" (sections
-3.2 Bandgap and 3.3 Voltage Regulator).
+3.2 Bandgap and 3.3 Voltage Regulator). Each change and its reason:
 
 | original | here | why |
 |---|---|---|
@@ -157,38 +282,44 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 | amplifier biased from the PMOS diode gate | tail copied from the core current; load at P1's density | a VIN - Vtp - Vtn bias varies a hundred-fold over the corners (R4) |
 | one NMOS start-up device released by its source voltage | kick through 10 MOhm released by a core-current detector; REF_OK 0.3 ms later | one device can't be both on at ss_cold and off at ff_hot (R1); the regulator must not start on an overshooting reference |
 | no enable | en_buf, RDY, GATE clamp, VG pull-up on ENI | power-down pin, 10 nA off, no overshoot while VIN ramps (R8, R9) |
-| single-stage amplifier, Cc 30 pF | degenerated pair (Gm <= 0.19 uS), Cc 14.9 pF returned to a cascode source | 50 degrees at no load with 200 pF (R5); GATE follows VIN on line steps (review of the first circuit, C1; docs/failures.md, 16-18) |
-| - | lvt mirror in ldo_ea | the regulator must hold VOUT under 0.927 V while VIN ramps (docs/failures.md, entry 7) |
-| - | current limit, undervoltage lock-out | a 1 ohm short draws microamps, brown-outs recover through the soft start (C2; failures 19, 20) |
-| - | CX catch in ldo_ea | Cc (returned to the cascode source) is left with the wrong charge by a short or a start from 0 V; without the catch the cascode cut off and VOUT relaxed 1.17 -> 0.07 V after a short's release at sf and dipped 0.67 -> 0.37 V during wake-up at tt (failures 42-47) |
+| single-stage amplifier, Cc 30 pF | degenerated pair (Gm <= 0.19 uS), Cc 14.9 pF returned to a cascode source | 50 degrees at no load with 200 pF (R5); GATE follows VIN on line steps (review of the first circuit, C1; failures notes 16-18) |
+| - | lvt mirror in ldo_ea | the regulator must hold VOUT under 0.927 V while VIN ramps (failures note 7) |
+| - | current limit, undervoltage lock-out | a 1 ohm short draws microamps, brown-outs recover through the soft start (C2; failures notes 19, 20) |
+| - | CX catch in ldo_ea | Cc (returned to the cascode source) is left with the wrong charge by a short or a start from 0 V; without the catch the cascode cut off and VOUT relaxed 1.17 -> 0.07 V after a short's release at sf and dipped 0.67 -> 0.37 V during wake-up at tt (failures notes 42-47) |
 | 9 + 11.3 MOhm divider | 18 MOhm, 50 nA standing, PGS tap, FB tap centred | the specification's standing current; power-good |
 | 210 pF MOS output capacitor | 100 pF on chip, 0-100 pF outside | the specification |
 | no power-good | pg_comp with hysteresis, RDY and a 1 ms delay | the specification; R7 |
 
-## Limitations seen and not yet closed
+## 11. Limitations
 
 - On a slow VIN ramp with EN tied to VIN, REF_OK rises near VIN = 0.75 V while VREF is still
   about 0.16 V (tt, 100 ms ramp); uvlo compares against that low VREF and reads "good", so RDY
   is high for about 1 ms there until VREF rises. VOUT stayed under 10 mV and PG low in that run
   (pg_ramp); a coarse VIN detector in uvlo, or REF_OK waiting for VREF, would remove it.
-- PG's fall after a hard short takes 38-46 us (short bench; limit 50 us): pg_comp's 5 nA
+- When RDY rises, ldo_ea's tail switching on pulls VREF down through its input pair's gate:
+  0.499 -> 0.438 V, back to 0.46 V after 100 us (pg_ramp at tt, run by hand with VREF written).
+  PG is low then (its 1 ms delay); no row bounds it yet.
+- PG's fall after a hard short takes 36-46 us (short bench; limit 50 us): pg_comp's 5 nA
   comparator against the k = 5 hysteresis current.
 - After a 1 ohm short is released with 100 pF in all, VOUT overshoots to 1.154 V at sf, 1.8 V,
   27 C and 1.077 V at ss, 1.5 V, 70 C with low resistors and capacitors (signoff sim of the short
   bench at those crossings, schematic regulator, extracted bandgap; limit 0.99 V, met at the
   sign-off corners): FB lags VOUT by about 10 us while the current limit carries VOUT on. A
   capacitor from VOUT to FB removes it in simulation but led a pg_ramp run into a false
-  res_xhigh_po solution (docs/failures.md 45).
+  res_xhigh_po solution (failures note 45).
 - Load steps in pg_dist (200 pF, step 0 -> 1 uA, then a 0.7 ms no-load pulse): VOUT dips to
   0.851-0.856 V and rises to 0.942-0.962 V when the load is released (worst ss_cold); no row
-  holds the release yet. PG stays high (its falling point is about 0.733 V).
+  holds the release yet. PG stays high (its falling point is about 0.731 V).
+- The bgr_mm stretch rows on the mirror's ratios (sigma of P2/P1 0.49 % and of P3/P1 0.47 %
+  against 0.45 %) are missed; they are printed and gate nothing.
 - ngspice facts that shape the benches: res_xhigh_po has no temperature coefficient in ngspice
-  (vref_temp restores it). Since ngspice keeps the 27 C value at every temperature, where
-  silicon's resistance is about 6 % higher at 0 C and 11 % lower at 70 C, the other benches'
-  bias currents run about 6 % high at 0 C and 11 % low at 70 C against silicon. It also admits
-  false operating points, so transient benches start from a discharged power-up and AC benches
-  take their operating point from the end of a power-up transient (optran) and check it.
-- No output noise figure is given: res_xhigh_po makes no thermal noise in ngspice (a 737 kOhm
-  body gives 1.9 nV/rtHz against 4kTR's 110.6 nV/rtHz), so a figure from .noise would leave out
-  the dominant sources. A noise figure comes only with the resistors' thermal noise added by
-  other means.
+  (vref_temp, the model bench's temperature run and the temperature record restore it). Since
+  ngspice keeps the 27 C value at every temperature, where silicon's resistance is about 6 %
+  higher at 0 C and 11 % lower at 70 C, the other benches' bias currents run about 6 % high at
+  0 C and 11 % low at 70 C against silicon. It also admits false operating points, so transient
+  benches start from a discharged power-up and AC benches take their operating point from the end
+  of a power-up transient (optran) and check it.
+- No output noise figure (section 5).
+- The model is fitted at the three sign-off corners only; it holds no mismatch, no line or load
+  transient beyond its large-signal loop, and its VOUT over temperature follows VREF through the
+  ldo_ea block's offset, not the whole loop's.

@@ -1,6 +1,12 @@
 # Plots
 
-Generated files: wakeup_tt.png, startup_tt.png and vref_temp_tt.png are written by
-docs/plots/plots.gp from the waveforms of `make plots` (benches wakeup, startup and vref_temp at
-the typical corner, on the schematic netlists). Regenerate with `make plots` (needs gnuplot).
-Every curve is from the schematic; none from the model or an extracted layout.
+Curves at the typical corner from the transistor benches: wakeup_tt, startup_tt, line_step_tt,
+load_step_tt (bench pg_dist), psrr_tt, pg_seq_tt, vref_temp_tt (20 mismatch samples), and
+vout_vin (bench vin_min at tt, ss_cold and ff_hot), each with the drawn bandgap extracted and the
+rest from the schematics; model_wakeup_tt, the model against the transistors (bench model);
+vref_temp_fine, the model's 1 C sweep with the transistor points beside it (make records, from
+docs/records_temp.csv and docs/records_temp_tr.csv). Layouts: bgr_core, bgr_amp, bgr_startup.
+
+Generated files: the curves are written by plots.gp from the runs of `make plots` (and the
+records' CSV files), the layouts by layout_png.py (`make layout-png`). The committed curves were
+made at commit 4ee8dbc.

@@ -130,8 +130,9 @@ since; CI runs them again):
 | bgr_amp | 25,165 um2 | amp_gain >= 40 dB | 44.98 / 44.39 / 44.67 dB |
 | bgr_startup | 30,527 um2 | kick_released <= 20 pA | 1.01 / 0.70 / 1.37 pA |
 
-**Only SIGNOFF PASS is signed off.** The verdict of the whole configuration stays SIGNOFF OPEN
-while signoff/pending holds rows (see "Open items").
+**Only SIGNOFF PASS is signed off.** Run 4ee8dbc ended SIGNOFF PASS (spec 55 of 55 items, faults
+4 of 4). signoff/pending still holds the project's own open items, which have no row that the
+sign-off tool judges (see "Open items").
 
 ## Tools
 
@@ -203,7 +204,8 @@ configurations SIGNOFF PASS. Before: 32 min 24 s (commit dd58589).
 | pg_thr | VOUT forced down and up at 0.1 V/ms, 7.5 ms (10 us steps) | 15 | 49 | 36 (6 + 30 samples) |
 | vref_temp | bandgap, 5 temperatures x corrected and plain, 4 ms each from a power-up | 24 | 54 | 60 (20 samples x 3 corners) |
 | vref_kick | bandgap, 5 temperatures, corrected, with the kick and with an ideal switch in its place | 22 | | 6 (2 inputs x 3 corners) |
-| **total** | | | | **374**, plus the planted faults' reruns |
+| model | block runs (reference path, regulator blocks, bandgap at 0/35/70 C), then wake-up on transistors (30 ms) and on the model; read from run 4ee8dbc | 72-78 | | 3 |
+| **total** | | | | **377**, plus the planted faults' reruns |
 
 ## Tree
 

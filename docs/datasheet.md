@@ -103,8 +103,9 @@ is from the model and says so); mismatch figures are mean -/+ 3 sigma of 30 samp
 | PG delay after RDY | block run of the model bench (ref run) | 0.905 ms (ss_cold) | 0.965 ms | 0.965 ms | outlasts VREF's settling: margin 0.43-0.53 ms |
 
 No output noise figure is given: res_xhigh_po makes no thermal noise in ngspice (a 737 kOhm body
-gives 1.9 nV/rtHz against 4kTR's 110.6 nV/rtHz), so .noise would leave out the dominant sources,
-and no estimate with the resistors' thermal noise added has been made.
+gives 1.9 nV/rtHz against 4kTR's 110.6 nV/rtHz), so .noise alone leaves those sources out. One
+estimate with the resistors' thermal noise added (failures note 53) passed its known-answer check
+but gave less output noise at 10 Hz with the added sources than without, so it is not used.
 
 ## 6. Typical curves
 

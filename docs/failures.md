@@ -349,3 +349,13 @@ the sign-off bench.
 52. **Duty record counted a cut-off window.** measure/duty.tcl first took the off current over
     every off-window, the last one too, which the run ends 1 ms after EN's fall, while VOUT is
     still discharging. Fix: only off-windows that end at the next EN rise.
+53. **Output noise with the resistors' thermal noise added: not trusted, not given.** Tried by hand
+    at tt on the model bench's netlists (psrr's deck, operating point from an 8 ms power-up):
+    every res_xhigh_po wrapped with a plain resistor rn of its body value from an inner node to
+    ground and a VCCS of 1/rn across it (4kT/R as a current, no DC change). The known answer held
+    (one 0.35 x 100 um device at 1 uA: 110.59 nV/rtHz against 4kTR's 110.56), and the AC transfer
+    from VIN to VOUT matched the plain netlist within 1.3 % at 10 Hz-10 kHz. But the output noise at
+    10 Hz came out lower with the added sources than without (127 against 186 uV/rtHz, 10 Hz-100
+    kHz 0.83 against 1.17 mV rms), the pnp Q1's flicker term moving from 165 to 99 uV/rtHz; a 30 ms
+    power-up changed neither. Both are dominated by the kit's pnp flicker noise, and a sum that
+    falls when sources are added is not a figure: the datasheet gives none, and says so.

@@ -4,6 +4,7 @@
 # ==================================================================================================
 set here [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here measure wave.tcl]
+source [file join $here benches ngrun.tcl]
 source [file join $here measure wakeup.tcl]
 source [file join $here benches vref_temp.tcl]
 
@@ -23,33 +24,7 @@ namespace eval model {
     variable tc_temps {0 35 70}
 }
 
-proc model::fail {msg} {
-    puts stderr "model: $msg"
-    exit 1
-}
-
-proc model::slurp {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set f [open $path r]; set t [read $f]; close $f
-    return $t
-}
-
-proc model::spit {path text} {
-    set f [open $path w]; puts $f $text; close $f
-}
-
-proc model::run {dir name text} {
-    spit [file join $dir $name.sp] $text
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} err]
-    cd $here
-    if {$status} { fail "ngspice failed on $name ($err); see [file join $dir $name.log]" }
-    set log [slurp [file join $dir $name.log]]
-    if {[regexp -line -nocase {^.*(error|failed|aborted|too small).*$} $log bad]} {
-        fail "ngspice on $name: $bad"
-    }
-}
+ngrun::use model model
 
 proc model::first {list what} {
     if {![llength $list]} { error "no $what" }

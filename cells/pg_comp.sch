@@ -104,7 +104,8 @@ T {hysteresis: mult of MPOH = k = 5, units as MPOA
 (nA mirrors match only in one W bin)
 while PG is high it adds k*I(INP side) to OUTA:
 PG falls at INP-INN = -n*VT*ln(1+k), n*VT = 32 mV
-k = 5: about -65 mV at INP, PG falls near VOUT 0.73 V
+k = 5: -57 mV by this formula; about -63 mV at tt in pg_thr
+(PG falls at VOUT 0.731 V, PGS = VOUT * 0.5/0.84)
 (k = 2 left the fall at 0.773 V at mean + 3 sigma, C5)} 510 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MSH L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

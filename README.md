@@ -176,10 +176,11 @@ became three long devices (no matching needed; every whole-circuit run about 14 
 res_xhigh_po being a behavioural element) and pg_thr went from 2 us to 10 us steps (its points
 moved by under 0.1 mV at tt). The CX catch added 11 transistors to every whole-circuit run, the
 loop benches' power-up went to 10 us steps (docs/failures.md 46), and vref_kick is new.
-`.ci/run` on a clean clone of commit 289e6ec (`git clone`, `env -i` with an empty HOME,
-CI=true) passed in 21 min 55 s on 8 cores: `test: 149 passed, 0 failed`, signoff's spec check
-1213 s, the faults 54 s, verdict SIGNOFF OPEN (open: model_wakeup only); the three drawn cells'
-configurations SIGNOFF PASS. Before: 32 min 24 s (commit dd58589).
+`.ci/run` on a clean clone of commit 88b86fa (`git clone`, `env -i` with an empty HOME,
+CI=true) passed in 20 min 26 s on 8 cores: `test: 157 passed, 0 failed`, signoff's spec check
+1050 s (the model bench included), the four faults 135 s, verdict SIGNOFF PASS on stavreg and on
+the three drawn cells' configurations. Before: 21 min 55 s (commit 289e6ec, no model bench),
+32 min 24 s (commit dd58589).
 
 | bench | what it runs | s a run | s a run, before | runs in CI |
 |---|---|---|---|---|

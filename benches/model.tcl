@@ -16,10 +16,12 @@ namespace eval model {
     variable t_read   {2.5e-3 2.9e-3}
     variable t_off    {11.5e-3 12e-3}
     variable dip      {3e-3 9e-3}
-    # reg run: FB ramp, gate ramp, cap ramps (1 V/ms), RDY and IB off from 4.5 ms, GATE to VIN as the clamp holds it
-    variable fb_ramp  {1e-3 4e-3}
+    # reg run: FB ramp up and down, gate ramp, cap ramps (1 V/ms); RDY and IB off from 7.5 ms,
+    # GATE to VIN as the clamp holds it
+    variable fb_up    {1e-3 4e-3}
+    variable fb_down  {4e-3 7e-3}
     variable cap_win  {1.02e-3 1.08e-3}
-    variable ea_off   {5.5e-3 6e-3}
+    variable ea_off   {8.5e-3 9e-3}
     # tc run: the bandgap alone at three temperatures, res_xhigh_po's tempco restored
     variable tc_temps {0 35 70}
 }
@@ -33,7 +35,7 @@ proc model::first {list what} {
 
 # ---- decks ---------------------------------------------------------------------------------------
 
-# reference path: en_buf, bgr, uvlo, pg_comp and ldo_div, VOUT from a source
+# reference path: en_buf, bgr, uvlo, pg_comp and ldo_div, VOUT from a source through 1 kOhm
 proc model::ref_deck {hdr net} {
     variable root
     return [join [list \
@@ -56,47 +58,62 @@ proc model::ref_deck {hdr net} {
         "Cw1    VREF  0     10f" \
         "Cw2    RDY   0     10f" \
         "Cw3    PGS   0     5f" \
+        "Cw4    FB    0     10f" \
         "Cpg    PG    0     5f" \
         ".control" "set num_threads=1" "tran 5u 12m uic" \
         "let vin = v(vin)" "let en = v(en)" "let vref = v(vref)" "let refok = v(ref_ok)" \
         "let rdy = v(rdy)" "let pg = v(pg)" "let vout = v(vout)" "let isup = -i(vsup)" \
-        "let ib = i(vib)" \
+        "let ib = i(vib)" "let fb = v(fb)" "let idiv = -i(vo)" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata ref.txt vin en vref refok rdy pg vout isup ib" ".endc" ".end"] \n]
+        "wrdata ref.txt vin en vref refok rdy pg vout isup ib fb idiv" ".endc" ".end"] \n]
 }
 
 # regulator blocks: ldo_ea on an FB ramp, ldo_pass on a gate ramp, Cc, gate and cout_mos on
-# 1 V/ms ramps, ldo_div at 0.9 V
-proc model::reg_deck {hdr net vref ib} {
-    set lo [expr {$vref - 0.4}]
-    set hi [expr {$vref + 0.4}]
+# 1 V/ms ramps
+proc model::reg_deck {hdr net vref ib beta} {
+    set lo [expr {($vref - 0.4) / $beta}]
+    set hi [expr {($vref + 0.4) / $beta}]
     return [join [list \
         "* reg: regulator blocks" \
         ".include $hdr" ".include $net" \
-        "* ldo_ea" \
+        "* ldo_ea: FB from ldo_div on a VOUT ramp, REF through VREF's source (R3 in the core, CREF);" \
+        "* GATE held by an ammeter, ldo_pass on GATE and CX as in the regulator (its own supply)" \
         "Vs1    VS1   0     pwl(0 0 10u {vdd})" \
         "Rs1    VS1   VIN1  10" \
-        "Vr1    RS1   0     pwl(0 0 10u {vdd} 4.5m {vdd} 4.50001m 0)" \
+        "Vr1    RS1   0     pwl(0 0 10u {vdd} 7.5m {vdd} 7.50001m 0)" \
         "Rr1    RS1   RDY1  1k" \
-        "Iib    VIN1  IB1   pwl(0 0 10u $ib 4.5m $ib 4.50001m 0)" \
-        "Vref1  REF1  0     $vref" \
-        "Vfb1   FB1   0     pwl(0 $lo 1m $lo 4m $hi)" \
-        "Vg1    GATE1 0     pwl(0 {vdd-0.6} 4.5m {vdd-0.6} 4.6m {vdd})" \
+        "Iib    VIN1  IB1   pwl(0 0 10u $ib 7.5m $ib 7.50001m 0)" \
+        "Vref1  REFS  0     $vref" \
+        "Rref1  REFS  REF1  49.5meg" \
+        "Cref1  REF1  0     1.8p" \
+        "* up and down: the average of the two crossings cancels Cc's and the inputs' charging currents" \
+        "Vd1    VD1   0     pwl(0 $lo 1m $lo 4m $hi 7m $lo)" \
+        "Rd1    VD1   VOUTD 1k" \
+        "Xdiv1  VOUTD FB1 PGS1 0 ldo_div" \
+        "Cw1    PGS1  0     5f" \
+        "Vg1    GATE1 0     pwl(0 {vdd-0.6} 7.5m {vdd-0.6} 7.6m {vdd})" \
         "Xea    VIN1 0 RDY1 IB1 REF1 FB1 GATE1 CX1 ldo_ea" \
-        "Cx1    CX1   0     10f" \
+        "Vsp    VSP   0     pwl(0 0 10u {vdd})" \
+        "Rsp    VSP   VINP  10" \
+        "Vop    VOP   0     0.9" \
+        "Rop    VOP   VOUTP 1k" \
+        "Xp1    VINP RDY1 GATE1 VOUTP CX1 ldo_pass" \
         "* ldo_pass, gate ramp VIN -> 0 V" \
-        "Vs2    VIN2  0     pwl(0 0 10u {vdd})" \
+        "Vs2    VS2   0     pwl(0 0 10u {vdd})" \
+        "Rs2    VS2   VIN2  10" \
         "Vg2    GATE2 0     pwl(0 0 10u {vdd} 0.5m {vdd} 4.5m 0)" \
         "Vo2    VOUT2 0     0.9" \
         "Vx2    CX2   0     0.9" \
         "Xp2    VIN2 VIN2 GATE2 VOUT2 CX2 ldo_pass" \
         "* Cc: VOUT ramp with CX held" \
-        "Vs3    VIN3  0     pwl(0 0 10u {vdd})" \
+        "Vs3    VS3   0     pwl(0 0 10u {vdd})" \
+        "Rs3    VS3   VIN3  10" \
         "Vo3    VOUT3 0     pwl(0 0.85 1m 0.85 1.1m 0.95)" \
         "Vx3    CX3   0     0.5" \
         "Xp3    VIN3 VIN3 VIN3 VOUT3 CX3 ldo_pass" \
         "* gate: gate ramp with the pass off" \
-        "Vs4    VIN4  0     pwl(0 0 10u {vdd})" \
+        "Vs4    VS4   0     pwl(0 0 10u {vdd})" \
+        "Rs4    VS4   VIN4  10" \
         "Vg4    GATE4 0     pwl(0 0 10u {vdd} 1m {vdd} 1.1m {vdd-0.1})" \
         "Vo4    VOUT4 0     0.9" \
         "Vx4    CX4   0     0.9" \
@@ -104,42 +121,12 @@ proc model::reg_deck {hdr net vref ib} {
         "* cout_mos" \
         "Vo5    VOUT5 0     pwl(0 0.85 1m 0.85 1.1m 0.95)" \
         "Xco    VOUT5 0 cout_mos" \
-        "* ldo_div" \
-        "Vo6    VOUT6 0     pwl(0 0 10u 0.9)" \
-        "Xdiv   VOUT6 FB6 PGS6 0 ldo_div" \
-        ".control" "set num_threads=1" "tran 2u 6m uic" \
-        "let fb = v(fb1)" "let iea = -i(vg1)" "let iea_sup = -i(vs1)" \
+        ".control" "set num_threads=1" "tran 2u 9m uic" \
+        "let fb = v(fb1)" "let ref = v(ref1)" "let iea = -i(vg1)" "let iea_sup = -i(vs1)" \
         "let vsg = v(vin2) - v(gate2)" "let ipass = i(vo2)" \
         "let icc = -i(vx3)" "let igate = i(vg4)" "let icout = -i(vo5)" \
-        "let idiv = -i(vo6)" "let fbdiv = v(fb6)" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata reg.txt fb iea iea_sup vsg ipass icc igate icout idiv fbdiv" ".endc" ".end"] \n]
-}
-
-# VREF against temperature: the bandgap alone, the kit's res_xhigh_po tempco restored as in
-# benches/vref_temp.tcl (ngspice drops it)
-proc model::tc_deck {hdr net rs} {
-    variable root
-    variable tc_temps
-    set lines [list "* tc: bandgap alone, three temperatures" \
-        ".include $hdr" ".include $net" ".include $root/spice/bgr.spice" \
-        "Vsup   VSUP  0     {vdd}" \
-        "Rsup   VSUP  VIN   10" \
-        "Veni   ENS   0     pwl(0 0 10u 0 10.01u {vdd})" \
-        "Reni   ENS   ENI   1k" \
-        "Venb   ENBS  0     pwl(0 {vdd} 10u {vdd} 10.01u 0)" \
-        "Renb   ENBS  EN_B  1k" \
-        "Xbgr   VIN 0 ENI EN_B VREF IB_EA IB_PG REF_OK bgr" \
-        "XDEA   IB_EA IB_EA 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
-        "XDPG   IB_PG IB_PG 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
-        "Cref   VREF  0     1p" \
-        ".control" "set num_threads=1" "echo temp vref > tc.txt"]
-    foreach t $tc_temps {
-        lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = [vref_temp::rs_at $rs $t]" "reset" \
-            "option temp=$t" "tran 20u 4m uic" "meas tran vcor find v(vref) at=4m" \
-            "echo $t \$&vcor >> tc.txt"
-    }
-    return [join [concat $lines [list ".endc" ".end"]] \n]
+        "wrdata reg.txt fb ref iea iea_sup vsg ipass icc igate icout" ".endc" ".end"] \n]
 }
 
 # wake-up on transistors: benches/wakeup.sp as it is, at no load
@@ -177,7 +164,7 @@ proc model::from_ref {path vdd} {
     variable t_read
     variable t_off
     variable dip
-    set w [wave::load $path {time vin en vref refok rdy pg vout isup ib}]
+    set w [wave::load $path {time vin en vref refok rdy pg vout isup ib fb idiv}]
     set xs [wave::col $w time]
     set half [expr {$vdd / 2.0}]
     set t_en    [first [wave::crossings $xs [wave::col $w en] $half rise] "EN rise in the ref run"]
@@ -207,26 +194,40 @@ proc model::from_ref {path vdd} {
         iq_ref [wave::mean $xs [wave::col $w isup] {*}$t_read] \
         ioff_ref [wave::mean $xs [wave::col $w isup] {*}$t_off] \
         ib [wave::mean $xs [wave::col $w ib] {*}$t_read] \
+        beta [expr {[wave::mean $xs [wave::col $w fb] {*}$t_read] / [wave::mean $xs $vout {*}$t_read]}] \
+        rdiv [expr {[wave::mean $xs $vout {*}$t_read] / [wave::mean $xs [wave::col $w idiv] {*}$t_read]}] \
         margin [expr {$t_pg - $t99}] t_vref99 [expr {$t99 - $t_en}]]
 }
 
-proc model::from_reg {path vdd vref} {
-    variable fb_ramp
+proc model::from_reg {path vdd} {
+    variable fb_up
+    variable fb_down
     variable cap_win
     variable ea_off
-    set w [wave::load $path {time fb iea iea_sup vsg ipass icc igate icout idiv fbdiv}]
+    set w [wave::load $path {time fb ref iea iea_sup vsg ipass icc igate icout}]
     set xs [wave::col $w time]
-    lassign $fb_ramp r1 r2
-    lassign [wave::window $xs [wave::col $w fb] $r1 $r2] fx fbs
-    lassign [wave::window $xs [wave::col $w iea] $r1 $r2] fx ieas
-    # ldo_ea: zero crossing of its output current, slope there, limits at the ramp's ends
-    set tz [first [wave::crossings $fx $ieas 0.0] "zero of ldo_ea's output current"]
-    set fbz [wave::at $fx $fbs $tz]
+    # ldo_ea: the input difference at the pins (FB - REF) where its output current crosses zero,
+    # and the slope there, on the ramp up and on the ramp down, averaged
+    set vd [wave::minus [wave::col $w fb] [wave::col $w ref]]
+    set iea [wave::col $w iea]
     set dt 20e-6
-    set gm [expr {abs(([wave::at $fx $ieas [expr {$tz + $dt}]] - [wave::at $fx $ieas [expr {$tz - $dt}]]) \
-                  / ([wave::at $fx $fbs [expr {$tz + $dt}]] - [wave::at $fx $fbs [expr {$tz - $dt}]]))}]
-    set i_lo [wave::at $fx $ieas $r1]
-    set i_hi [wave::at $fx $ieas $r2]
+    set zs {}
+    set gs {}
+    foreach win [list $fb_up $fb_down] what {"ramp up" "ramp down"} {
+        lassign [wave::window $xs $vd {*}$win] fx ds
+        lassign [wave::window $xs $iea {*}$win] fx is
+        set tz [first [wave::crossings $fx $is 0.0] "zero of ldo_ea's output current, $what"]
+        lappend zs [wave::at $fx $ds $tz]
+        lappend gs [expr {abs(([wave::at $fx $is [expr {$tz + $dt}]] - [wave::at $fx $is [expr {$tz - $dt}]]) \
+                            / ([wave::at $fx $ds [expr {$tz + $dt}]] - [wave::at $fx $ds [expr {$tz - $dt}]]))}]
+        if {$what eq "ramp up"} { set tz_up $tz }
+    }
+    set tz  $tz_up
+    set fbz [expr {([lindex $zs 0] + [lindex $zs 1]) / 2.0}]
+    set gm  [expr {([lindex $gs 0] + [lindex $gs 1]) / 2.0}]
+    lassign $fb_up r1 r2
+    set i_lo [wave::at $xs $iea $r1]
+    set i_hi [wave::at $xs $iea $r2]
     # positive: ldo_ea sinks from GATE (FB below REF)
     set sgn [expr {$i_lo > 0 ? 1.0 : -1.0}]
     set isink [expr {abs($i_lo)}]
@@ -250,11 +251,9 @@ proc model::from_reg {path vdd vref} {
     set cc   [expr {abs([wave::mean $xs [wave::col $w icc] $c1 $c2]) / 1e3}]
     set cg   [expr {abs([wave::mean $xs [wave::col $w igate] $c1 $c2]) / 1e3}]
     set cout [expr {abs([wave::mean $xs [wave::col $w icout] $c1 $c2]) / 1e3}]
-    set idiv [wave::at $xs [wave::col $w idiv] 3e-3]
-    set beta [expr {[wave::at $xs [wave::col $w fbdiv] 3e-3] / 0.9}]
-    return [dict create gm $gm vos [expr {$fbz - $vref}] isink $isink isrc $isrc sgn $sgn \
+    return [dict create gm $gm vos $fbz isink $isink isrc $isrc sgn $sgn \
         iq_ea $iq_ea ioff_ea $ioff_ea ip1 1e-6 vsg1 $vb np $np imax $imax leak $leak \
-        cc $cc cg $cg cout $cout rdiv [expr {0.9 / $idiv}] beta $beta]
+        cc $cc cg $cg cout $cout]
 }
 
 # a1, a2 about t0 from the quadratic through the tc run's three points
@@ -295,6 +294,7 @@ proc model::main {argv} {
     global env
     variable osdi
     variable init
+    variable tc_temps
     foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_TEMP} {
         if {![info exists env($v)] || $env($v) eq ""} { fail "$v is not set (run me from signoff)" }
     }
@@ -309,12 +309,13 @@ proc model::main {argv} {
 
     run $dir ref [ref_deck $hdr $net]
     if {[catch {from_ref [file join $dir ref.txt] $vdd} r]} { fail "ref run: $r" }
-    run $dir reg [reg_deck $hdr $net [dict get $r v0] [dict get $r ib]]
-    if {[catch {from_reg [file join $dir reg.txt] $vdd [dict get $r v0]} g]} { fail "reg run: $g" }
+    run $dir reg [reg_deck $hdr $net [dict get $r v0] [dict get $r ib] [dict get $r beta]]
+    if {[catch {from_reg [file join $dir reg.txt] $vdd} g]} { fail "reg run: $g" }
     if {[dict get $g sgn] < 0} { fail "reg run: ldo_ea sources current into GATE with FB below REF" }
     if {[catch {vref_temp::plain_header $hdr $dir} got]} { fail "tc run: $got" }
     lassign $got plain rs
-    run $dir tc [tc_deck $plain $net $rs]
+    # the bandgap alone, res_xhigh_po's tempco restored (vref_temp's deck)
+    run $dir tc [vref_temp::deck $plain $net $rs corrected tc.txt $tc_temps]
     if {[catch {from_tc [file join $dir tc.txt] $temp} c]} { fail "tc run: $c" }
 
     set p [dict merge $r $g $c]

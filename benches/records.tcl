@@ -7,6 +7,7 @@ source [file join $here measure wave.tcl]
 source [file join $here benches ngrun.tcl]
 source [file join $here measure duty.tcl]
 source [file join $here benches vref_temp.tcl]
+source [file join $here benches model.tcl]
 
 namespace eval records {
     variable root    $::here
@@ -48,44 +49,34 @@ proc records::bench {corner} {
 
 # ---- decks ---------------------------------------------------------------------------------------
 
-proc records::supply {dut} {
-    variable root
-    return [list \
-        ".include $root/benches/wake_load.inc" \
-        "Vsup   VSUP  0     pwl(0 0 10u {vdd})" \
-        "Rsup   VSUP  VIN   10" \
-        $dut \
-        "Iload  0     LD    0" \
-        "Xload  VOUT  LD    wake_load" \
-        "Cext   VOUT  0     100p" \
-        "Cpg    PG    0     5f"]
-}
-
-proc records::transistors {b hdr} {
-    variable root
-    return [list ".include $hdr" ".include [dict get $b cells]" ".include $root/spice/bgr.spice" \
-                ".include $root/spice/ldo.spice" ".include $root/spice/stavreg.spice"]
+# benches/wakeup.sp as the model bench adapts it (transistors or the model), with its EN source
+# and its run replaced
+proc records::from_wakeup {deck ven control} {
+    set lines {}
+    set n 0
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\s*\.control\s*$} $line]} { break }
+        if {[regexp -nocase {^\s*Ven\s} $line]} { set line $ven; incr n }
+        lappend lines $line
+    }
+    if {$n != 1} { error "benches/wakeup.sp: $n EN sources (Ven), not one" }
+    return [join [concat $lines $control] \n]
 }
 
 # EN: 1 kOhm, 10 ns edges, high t_on in every period from 100 us
 proc records::duty_deck {b model n} {
     variable period
     variable t_on
-    set vdd  [dict get $b vdd]
     set stop [expr {$n * $period + 100e-6 + $t_on + 1e-3}]
     if {$model} {
-        set head [list "* duty on the model" ".temp [dict get $b temp]" ".param vdd=$vdd" [dict get $b card]]
-        set dut  "Ndut   VIN   0 EN VOUT PG stavreg_model"
+        set deck [model::model_deck [dict get $b card] [dict get $b vdd] [dict get $b temp]]
     } else {
-        set head [concat [list "* duty on transistors"] [transistors $b [dict get $b header]]]
-        set dut  "Xdut   VIN   0 EN VOUT PG stavreg"
+        set deck [model::wake_deck [dict get $b header] [dict get $b cells]]
     }
-    return [join [concat $head [supply $dut] [list \
-        "Ven    ENS   0     pulse(0 {vdd} 100u 10n 10n $t_on $period)" \
-        "Ren    ENS   EN    1k" \
+    return [from_wakeup $deck "Ven    ENS   0    pulse(0 {vdd} 100u 10n 10n $t_on $period)" [list \
         ".control" "set num_threads=1" "tran 10u $stop 0 0.2m uic" \
         "let vin = v(vin)" "let en = v(en)" "let vout = v(vout)" "let pg = v(pg)" "let isup = -i(vsup)" \
-        "set wr_singlescale" "set wr_vecnames" "wrdata duty.txt vin en vout pg isup" ".endc" ".end"]] \n]
+        "set wr_singlescale" "set wr_vecnames" "wrdata duty.txt vin en vout pg isup" ".endc" ".end"]]
 }
 
 proc records::temp_model_deck {b} {
@@ -98,24 +89,23 @@ proc records::temp_model_deck {b} {
         "set wr_singlescale" "set wr_vecnames" "wrdata temp.txt vout pg" ".endc" ".end"] \n]
 }
 
-# whole circuit from power-up at each temperature, res_xhigh_po's tempco restored
+# whole circuit from power-up at each temperature (the wake-up bench, EN at 100 us), res_xhigh_po's
+# tempco restored
 proc records::temp_tr_deck {b hdr rs} {
     variable tr_temps
     variable t_meas
     lassign $t_meas m1 m2
-    set lines [concat [list "* VREF and VOUT against temperature on transistors"] [transistors $b $hdr] \
-        [supply "Xdut   VIN   0 EN VOUT PG stavreg"] [list \
-        "Ven    ENS   0     pwl(0 0 100u 0 100.01u {vdd})" \
-        "Ren    ENS   EN    1k" \
-        ".control" "set num_threads=1" "echo temp vref vout > temp_tr.txt"]]
+    set control [list ".control" "set num_threads=1" "echo temp vref vout > temp_tr.txt"]
     foreach t $tr_temps {
-        lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = [vref_temp::rs_at $rs $t]" "reset" \
+        lappend control "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = [vref_temp::rs_at $rs $t]" "reset" \
             "option temp=$t" "tran 10u $m2 uic" \
             "meas tran vr avg v(xdut.xs.vref) from=$m1 to=$m2" \
             "meas tran vo avg v(vout) from=$m1 to=$m2" \
             "echo $t \$&vr \$&vo >> temp_tr.txt"
     }
-    return [join [concat $lines [list ".endc" ".end"]] \n]
+    lappend control ".endc" ".end"
+    set ven "Ven    ENS   0    pwl(0 0 100u 0 100.01u {vdd})"
+    return [from_wakeup [model::wake_deck $hdr [dict get $b cells]] $ven $control]
 }
 
 # ---- records -------------------------------------------------------------------------------------

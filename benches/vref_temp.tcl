@@ -91,10 +91,11 @@ proc vref_temp::nokick_netlist {netlist dir} {
     return $path
 }
 
-# mode spread: corrected and plain at each temperature into spread.txt;
-# mode kick: corrected only, "temp vref" rows into the file named by out.
-proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt}} {
+# mode spread: corrected and plain rows into spread.txt; corrected: "temp vref" rows into out;
+# kick: as corrected, with the kick switch's model; at_temps: the temperatures, else temps
+proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt} {at_temps {}}} {
     variable temps
+    if {![llength $at_temps]} { set at_temps $temps }
     set root [pwd]
     # bandgap alone, enabled through 1 kOhm, bias copies into NMOS diodes like the stages they feed
     set lines [list "* vref_temp: bandgap alone, kit resistor temperature coefficient restored" \
@@ -109,10 +110,12 @@ proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt}} {
         ".control" "set num_threads=1"]
     # each temperature from a power-up (uic): a Newton operating point blew up in one mismatch
     # sample (design review C4); alterparam and reset keep the sample's mismatch draw
-    if {$mode eq "kick"} {
-        set lines [linsert $lines 4 ".model kick_sw sw vt=0.6 vh=0.1 ron=1e5 roff=1e16"]
+    if {$mode in {kick corrected}} {
+        if {$mode eq "kick"} {
+            set lines [linsert $lines 4 ".model kick_sw sw vt=0.6 vh=0.1 ron=1e5 roff=1e16"]
+        }
         lappend lines "echo > $out"
-        foreach t $temps {
+        foreach t $at_temps {
             lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = [rs_at $rs $t]" "reset" \
                 "option temp=$t" "tran 20u 4m uic" "meas tran vcor find v(vref) at=4m" \
                 "echo $t \$&vcor >> $out"
@@ -121,7 +124,7 @@ proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt}} {
         return [join $lines \n]
     }
     lappend lines "echo temp vref vref_raw > spread.txt"
-    foreach t $temps {
+    foreach t $at_temps {
         set rc [rs_at $rs $t]
         lappend lines "alterparam sw_sky130_fd_pr__res_xhigh_po_rs = $rc" "reset" "option temp=$t" \
             "tran 20u 4m uic" "meas tran vcor find v(vref) at=4m" "set vcors = \$&vcor" \

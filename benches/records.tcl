@@ -74,7 +74,9 @@ proc records::duty_deck {b model n} {
         set deck [model::wake_deck [dict get $b header] [dict get $b cells]]
     }
     return [from_wakeup $deck "Ven    ENS   0    pulse(0 {vdd} 100u 10n 10n $t_on $period)" [list \
-        ".control" "set num_threads=1" "tran 10u $stop 0 0.2m uic" \
+        ".control" "set num_threads=1" \
+        "* gear: with trapezoidal steps of 0.2 ms the off-state currents rang +-30 nA about their mean" \
+        "option method=gear" "tran 10u $stop 0 0.2m uic" \
         "let vin = v(vin)" "let en = v(en)" "let vout = v(vout)" "let pg = v(pg)" "let isup = -i(vsup)" \
         "set wr_singlescale" "set wr_vecnames" "wrdata duty.txt vin en vout pg isup" ".endc" ".end"]]
 }

@@ -83,7 +83,7 @@ Locked rows, drawn bandgap extracted against all schematic:
 | psrr_dc: 0 and 1 uA | >= 35 dB | 57.1 dB (ss_cold, 1 uA) | 57.0 dB | met |
 | bgr_phase_margin | >= 45 deg | 82.2 deg (tt) | 83.4 deg (ff_hot) | met |
 | bgr_startup: VREF 5 ms after a 1 us or 10 ms ramp | 0.45-0.55 V | 0.4964 V (ff_hot, 1 us) | 0.4964 V | met |
-| model_wakeup: model's wake-up against the transistors', no load, 200 pF | <= 15 % | 5.47 % (tt; ss_cold 2.36 %, ff_hot 1.89 %) | | met |
+| model_wakeup: model's wake-up against the transistors', no load, 200 pF | <= 15 % | 5.53 % (tt; ss_cold 2.45 %, ff_hot 2.00 %; model bench on the code of d493651) | | met |
 
 The project's own rows (design review findings), same whole run:
 
@@ -111,13 +111,13 @@ The project's own rows (design review findings), same whole run:
 | pg_threshold_rise / _fall (C5) | >= 0.81 V / <= 0.765 V | 0.839 V (ff_hot) / 0.741 V (ss_cold) | met |
 | pg_threshold_rise_mismatch / _fall_mismatch (C5): 30 samples at tt, 3 sigma | >= 0.81 V / <= 0.765 V | 0.8111 V / 0.7597 V | met (1.1 mV and 5.3 mV of margin) |
 | vin_min (C5): lowest VIN holding VOUT within 3 %, VIN falling at 40 mV/ms | <= 1.5 V | 1.328 V (ss_cold: the lock-out's falling point) | met |
-| pg_delay_margin (R7): PG's delay after RDY less VREF's settling to 99 %, block runs of the model bench | >= 0 ms | 0.431 ms (ff_hot) | met |
+| pg_delay_margin (R7): PG's delay after RDY less VREF's settling to 99 %, block runs of the model bench (code of d493651) | >= 0 ms | 0.430 ms (ff_hot) | met |
 
 Planted faults, each caught in that run: rdy_polarity (R9: the regulator given RDY_B, caught by
 vout_off), start_enable_polarity and start_enable_polarity_ac (R10: the start-up cell enabled by
 EN_B, the core never starts; caught by function and psrr_dc), pg_delay_cap (R7: pg_comp's delay
 capacitor built 5 x 5 um instead of 15 x 15 um, a figure of the model bench; caught by
-pg_delay_margin at -0.38 to -0.23 ms); in signoff/bgr_core.toml,
+pg_delay_margin at -0.39 to -0.23 ms); in signoff/bgr_core.toml,
 q2_emitter_open (one Q2 unit's emitter left off VQ2 in the layout script, caught by LVS). The
 drawn cells' own configurations each end in SIGNOFF PASS:
 

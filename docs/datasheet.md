@@ -73,8 +73,10 @@ high) and ff_hot (ff, 1.95 V, 70 C, low).
 ## 5. Electrical characteristics
 
 The table gives, for each figure, the value at tt and the least and greatest over the corners and
-the conditions that its row names (run 4ee8dbc, extracted bandgap, the rest schematic; one line
-is from the model and says so); mismatch figures are mean -/+ 3 sigma of 30 samples at tt.
+the conditions that its row names (run 4ee8dbc, extracted bandgap, the rest schematic; the two
+lines from the model bench name its run, `signoff sim signoff/stavreg.toml model` at the three
+corners on the code of d493651, and one of them is from the model); mismatch figures are mean -/+
+3 sigma of 30 samples at tt.
 
 | figure | condition | min | typ (tt) | max | limit |
 |---|---|---|---|---|---|
@@ -85,7 +87,7 @@ is from the model and says so); mismatch figures are mean -/+ 3 sigma of 30 samp
 | VREF sigma, mismatch | bandgap alone, 30 samples (bench bgr_mm) | | 4.31 mV | | |
 | VREF spread, 0-70 C | kit resistor TC restored, 20 samples a corner | 0.068 mV | | 1.222 mV (ss_cold) | 4 mV (stretch 1.5 mV) |
 | wake-up: EN to VOUT within 1 % with PG high | 200 pF, 0 and 1 uA | 1.027 ms | 1.044 / 1.120 ms | 1.529 ms (ss_cold, 1 uA) | 10 ms (stretch 3 ms) |
-| wake-up on the model | no load, 200 pF (bench model; model) | 1.009 ms (ff_hot) | 1.101 ms | 1.472 ms (ss_cold) | within 15 % of the transistors: 1.9-5.5 % |
+| wake-up on the model | no load, 200 pF (bench model at d493651; model) | 1.008 ms (ff_hot) | 1.102 ms | 1.471 ms (ss_cold) | within 15 % of the transistors: 2.0-5.5 % |
 | enabled input current | tt, 1.8 V, 27 C, no load, divider included | | 245.5 nA | | 400 nA |
 | shutdown input current | ff_hot, 12 ms after EN falls | | | 1.07 nA | 10 nA |
 | VOUT while off | ff_hot, 12 ms after EN falls | | | 8.4 mV | 50 mV (project row) |
@@ -100,7 +102,7 @@ is from the model and says so); mismatch figures are mean -/+ 3 sigma of 30 samp
 | PG rising point | VOUT forced at 0.1 V/ms | 0.839 V (ff_hot) | 0.843 V | 0.846 V | 0.81 V min |
 | PG falling point | same | 0.715 V | 0.731 V | 0.741 V (ss_cold) | 0.765 V max |
 | PG points, mismatch | tt, 30 samples, 3 sigma | rise 0.8111 V | | fall 0.7597 V | rise >= 0.81 V, fall <= 0.765 V |
-| PG delay after RDY | block run of the model bench (ref run) | 0.905 ms (ss_cold) | 0.965 ms | 0.965 ms | outlasts VREF's settling: margin 0.43-0.53 ms |
+| PG delay after RDY | block run of the model bench at d493651 (ref run) | 0.906 ms (ff_hot) | 0.965 ms | 0.965 ms | outlasts VREF's settling: margin 0.43-0.53 ms |
 
 No output noise figure is given: res_xhigh_po makes no thermal noise in ngspice (a 737 kOhm body
 gives 1.9 nV/rtHz against 4kTR's 110.6 nV/rtHz), so .noise alone leaves those sources out. One
@@ -169,33 +171,34 @@ on transistors and on the model and prints wakeup_err_pct. No number is typed in
 
 | parameters | block run | how taken |
 |---|---|---|
-| v0, t_start, tau_ref, t_refok, t_pg | en_buf, bgr, uvlo, pg_comp, ldo_div; EN at 100 us; VOUT forced at 0.9 V | VREF's mean at 2.5-2.9 ms; tau_ref from VREF's 50 % and 90 % crossings; REF_OK and PG rises after EN and RDY |
+| v0, t_start, tau_ref, t_refok, t_pg | en_buf, bgr, uvlo, pg_comp, ldo_div; EN at 100 us; VOUT forced at 0.9 V through 1 kOhm | VREF's mean at 2.5-2.9 ms; tau_ref from VREF's 50 % and 90 % crossings; REF_OK and PG rises after EN and RDY |
+| beta, rdiv | the same run | FB/VOUT and VOUT over the divider's current, at 2.5-2.9 ms |
 | vpg_r, vpg_f | the same run, VOUT forced 0.9 -> 0.6 -> 0.9 V | VOUT at PG's fall and rise |
 | a1, a2 | the bandgap alone at 0, 35 and 70 C, res_xhigh_po's TC restored | the quadratic through the three points, about the corner's temperature |
-| gm, vos, isink, isrc | ldo_ea, FB ramped REF -/+ 0.4 V over 3 ms, GATE held | slope at the zero of the output current, FB there less REF, the currents at the ramp's ends |
+| gm, vos, isink, isrc | ldo_ea: FB from ldo_div on a ramp of REF -/+ 0.4 V over 3 ms and back, REF through VREF's source impedance (49.5 MOhm, 1.8 pF), ldo_pass on GATE and CX, GATE held by an ammeter | FB - REF at the pins where the output current crosses zero, and the slope there, each averaged over the ramp up and down; the currents at the ramp's ends |
 | vsg1, np, imax | ldo_pass, gate ramped from VIN to 0 V | VSG at 1 uA, slope from 0.1 to 1 uA, the current at the end |
 | cc, cg, cout | ldo_pass and cout_mos on 1 V/ms ramps | current over slope |
-| beta, rdiv | ldo_div at 0.9 V | FB/VOUT, 0.9 V over the current |
 | iq_on, i_off | the runs above | supply currents, IB counted once; off: 2-2.5 ms after EN falls, IB and RDY off |
 
 The smoothing constants (step width 20 mV, delay reset 2 us, comparator 5 us, GATE clamp 0.1 mS,
 PG driver 10 kOhm) are numerical and not fitted.
 
-Agreement (run 4ee8dbc, row model_wakeup, at most 15 %): wake-up on the model against the
-transistors 1.101 against 1.044 ms at tt (5.5 %), 1.472 against 1.508 ms at ss_cold (2.4 %),
-1.009 against 1.029 ms at ff_hot (1.9 %). The row pg_delay_margin (R7) holds the figure that the
+Agreement (the model bench on the code of d493651, row model_wakeup, at most 15 %): wake-up on
+the model against the transistors 1.102 against 1.044 ms at tt (5.5 %), 1.471 against 1.508 ms
+at ss_cold (2.5 %), 1.008 against 1.029 ms at ff_hot (2.0 %). The row pg_delay_margin (R7) holds the figure that the
 bench prints from its block run, PG's delay after RDY less VREF's settling to 99 %: 0.44, 0.53 and
 0.43 ms; the planted fault pg_delay_cap (MCAP built 5 x 5 um instead of 15 x 15 um) drives it to
--0.38 to -0.23 ms.
+-0.39 to -0.23 ms.
 
 Two records run on the model, with short stretches on transistors beside them (`make records`,
 docs/records.md, which names its commit): EN at 1 % duty (5 ms in every 500 ms) over 100 periods,
 and VREF and VOUT from 0 to 70 C in 1 C steps at each corner. In the duty record the model's mean
 input current is within 4 % of one transistor period at every corner (2.98 against 3.11 nA at
-tt), its wake-ups within 0.11 ms, VOUT within 3 mV, and PG had no fault in 101 windows. In the
+tt), its largest wake-ups within 0.07 ms, VOUT within 0.8 mV, and PG had no fault in 101 windows. In the
 temperature record the model's VREF follows the transistors' within 1.1 mV and its spread within
-0.01 mV; its VOUT sits 1.8-3.7 mV above the transistors' at tt and ss_cold and 0.35-0.66 mV below
-at ff_hot (the whole loop's offset, which the block run of ldo_ea does not hold).
+0.01 mV; its VOUT is within 0.24 mV of the transistors' at tt, 1.0-1.4 mV above at ss_cold and
+2.9-3.2 mV below at ff_hot, where its VREF, taken at 70 C from a run without the resistor's
+temperature coefficient, sits 1.1 mV low.
 
 ## 9. Blocks and sizes
 
@@ -322,5 +325,5 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
   of a power-up transient (optran) and check it.
 - No output noise figure (section 5).
 - The model is fitted at the three sign-off corners only; it holds no mismatch, no line or load
-  transient beyond its large-signal loop, and its VOUT over temperature follows VREF through the
-  ldo_ea block's offset, not the whole loop's.
+  transient beyond its large-signal loop, and its VOUT over temperature follows VREF through
+  ldo_ea's offset at the corner's temperature.

@@ -359,3 +359,19 @@ the sign-off bench.
     kHz 0.83 against 1.17 mV rms), the pnp Q1's flicker term moving from 165 to 99 uV/rtHz; a 30 ms
     power-up changed neither. Both are dominated by the kit's pnp flicker noise, and a sum that
     falls when sources are added is not a figure: the datasheet gives none, and says so.
+54. **ldo_ea's offset from a one-way ramp, once the block had its real load.** Review of the model
+    bench: its ldo_ea run fed FB and REF from ideal sources and left GATE and CX without
+    ldo_pass. With FB from ldo_div, REF through VREF's source impedance and ldo_pass on GATE and CX
+    (model bench at tt), the FB - REF at which the output current crossed zero on the 0.27 V/ms
+    ramp moved from -0.02 to +2.8 mV; without ldo_pass it stayed at -0.02 mV, so the shift is the
+    current that Cc (CX to VOUT) carries while CX follows the ramp, not an offset. Fix: the ramp
+    goes up and back down and the two crossings are averaged: -1.15 mV at tt, which puts the
+    model's VOUT at 0.9023 V against the transistors' 0.9021-0.9025 V over 0-70 C (it was 2 mV
+    high before).
+55. **Off-state currents that rang in the duty record.** Reading the transistor stretch of make
+    records (tt): with trapezoidal steps of up to 0.2 ms through the 495 ms off-window, the input
+    current alternated between about +31 and -31 nA from one sample to the next (EN and PG by
+    +-80 nV and +-20 uV) about a mean of 0.29 nA; the model's run showed the same on PG. The means
+    held, but the waveform was not a circuit's, and it spread the transistors' two wake-ups at
+    ff_hot over 0.95-1.13 ms. Fix: Gear integration in both duty runs: 0.289 nA flat, wake-ups
+    1.019 and 1.023 ms at ff_hot.

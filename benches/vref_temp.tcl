@@ -2,6 +2,7 @@
 # ==================================================================================================
 # vref_temp.tcl  VREF spread over 0-70 C, resistor tempco restored (R6)
 # ==================================================================================================
+source [file join [file dirname [file normalize [info script]]] ngrun.tcl]
 
 namespace eval vref_temp {
     variable temps {0 17.5 35 52.5 70}
@@ -9,16 +10,8 @@ namespace eval vref_temp {
     variable line_re {^\.param\s+sw_sky130_fd_pr__res_xhigh_po_rs\s*=\s*\{\s*([-0-9.eE+]+)\s*\+\s*corner_factor\s*\*\s*([-0-9.eE+]+)\s*\}(.*)$}
 }
 
-proc vref_temp::fail {msg} {
-    puts stderr "vref_temp: $msg"
-    exit 1
-}
-
-proc vref_temp::slurp {path} {
-    if {![file readable $path]} { error "cannot read $path" }
-    set f [open $path r]; set t [read $f]; close $f
-    return $t
-}
+ngrun::use vref_temp vref_temp
+interp alias {} ::vref_temp::run_deck {} ::ngrun::run
 
 # The value of `.param NAME=VALUE` in a header, or the default.
 proc vref_temp::header_param {text name default} {
@@ -134,18 +127,6 @@ proc vref_temp::deck {hdr netlist rs {mode spread} {out spread.txt} {at_temps {}
     }
     lappend lines ".endc" ".end"
     return [join $lines \n]
-}
-
-# Run one deck in dir; fail on an ngspice error.
-proc vref_temp::run_deck {dir name text} {
-    set f [open [file join $dir $name.sp] w]; puts $f $text; close $f
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} err]
-    cd $here
-    if {$status} { fail "ngspice failed ($err); see [file join $dir $name.log]" }
-    set log [slurp [file join $dir $name.log]]
-    if {[regexp -line -nocase {^.*(error|failed).*$} $log bad]} { fail "ngspice reported: $bad" }
 }
 
 # The "temp value" rows of a file written by a kick deck, as a dict temp -> value.

@@ -179,8 +179,10 @@ loop benches' power-up went to 10 us steps (docs/failures.md 46), and vref_kick 
 `.ci/run` on a clean clone of commit 88b86fa (`git clone`, `env -i` with an empty HOME,
 CI=true) passed in 20 min 26 s on 8 cores: `test: 157 passed, 0 failed`, signoff's spec check
 1050 s (the model bench included), the four faults 135 s, verdict SIGNOFF PASS on stavreg and on
-the three drawn cells' configurations. Before: 21 min 55 s (commit 289e6ec, no model bench),
-32 min 24 s (commit dd58589).
+the three drawn cells' configurations. `bash .ci/run` on a clean clone of 7c7d8ef (after the
+review of the model bench) passed in 23 min 26 s while other simulations shared the cores: 157
+passed, spec check 1198 s, faults 146 s, SIGNOFF PASS on all four. Before: 21 min 55 s (commit
+289e6ec, no model bench), 32 min 24 s (commit dd58589).
 
 | bench | what it runs | s a run | s a run, before | runs in CI |
 |---|---|---|---|---|
@@ -205,7 +207,7 @@ the three drawn cells' configurations. Before: 21 min 55 s (commit 289e6ec, no m
 | pg_thr | VOUT forced down and up at 0.1 V/ms, 7.5 ms (10 us steps) | 15 | 49 | 36 (6 + 30 samples) |
 | vref_temp | bandgap, 5 temperatures x corrected and plain, 4 ms each from a power-up | 24 | 54 | 60 (20 samples x 3 corners) |
 | vref_kick | bandgap, 5 temperatures, corrected, with the kick and with an ideal switch in its place | 22 | | 6 (2 inputs x 3 corners) |
-| model | block runs (reference path, regulator blocks, bandgap at 0/35/70 C), then wake-up on transistors (30 ms) and on the model; read from run 4ee8dbc | 72-78 | | 3 |
+| model | block runs (reference path, regulator blocks with the FB ramp up and down, bandgap at 0/35/70 C), then wake-up on transistors (30 ms) and on the model; read from the CI of 7c7d8ef, cores shared | 80-100 | 72-78 (run 4ee8dbc, one-way ramp) | 3 |
 | **total** | | | | **377**, plus the planted faults' reruns |
 
 ## Tree

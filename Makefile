@@ -55,8 +55,8 @@ docs/plots/%.png: build/layout/%.gds docs/plots/layout_png.py
 	klayout -zz -r docs/plots/layout_png.py -rd cell=$* -rd gds=$< -rd out=$@ -rd lyp=$(KLAYOUT_LYP)
 	@test -s $@ || { echo "no picture of $* was written" >&2; exit 1; }
 
-# ---- main: function and quiescent current at tt --------------------------------------------------
-main: netlist
+# ---- main: function and quiescent current at tt, on the netlists and layouts they simulate -------
+main: netlist layout
 	signoff sim signoff/stavreg.toml function --corner tt
 	signoff sim signoff/stavreg.toml iq --corner tt
 

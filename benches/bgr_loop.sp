@@ -49,11 +49,11 @@ set num_threads=1
 optran 0 0 0 10u 8m 0
 op
 let opvout = v(vout)
-let opvref = v(xdut.vref)
+let opvref = v(xdut.xs.vref)
 echo "op_vout_v = $&opvout"
 echo "op_vref_v = $&opvref"
 let rl    = 0.12/abs(i(Vrr))
-let itail = 1e9*(2*v(vin) - v(xdut.xbgr.xamp.sl1) - v(xdut.xbgr.xamp.sl2))/rl
+let itail = 1e9*(2*v(vin) - v(xdut.xs.xbgr.xamp.sl1) - v(xdut.xs.xbgr.xamp.sl2))/rl
 echo "amp_tail_na = $&itail"
 * alive (R10): VREF 0.45-0.55 V, VOUT 0.873-0.927 V; else the loop data is scaled to -120 dB,
 * which measure/loop.tcl reads as a failure

@@ -11,7 +11,14 @@ Vsup   VSUP  0    pwl(0 0 10u {vdd})
 Rsup   VSUP  VIN  10
 Ven    ENS   0    pwl(0 0 100u 0 100.01u {vdd} 10m {vdd} 10.00001m 0)
 Ren    ENS   EN   1k
-Xdut   VIN   0    EN  VOUT  PG  stavreg
+
+* ---- each block's supply through its own ammeter: the shares of the input current ----------------
+Vmen   VIN   VEN  0
+Vmbgr  VIN   VBG  0
+Vmldo  VIN   VLD  0
+Vmuv   VIN   VUV  0
+Vmpg   VIN   VPG  0
+Xdut   VEN   VBG  VLD  VUV  VPG  0  EN  VOUT  PG  VG  VG  FB  FB  stavreg_split
 Cext   VOUT  0    {cext}
 Cpg    PG    0    5f
 
@@ -24,10 +31,15 @@ tran 5u 22m uic
 let iin  = -i(vsup)
 let en   = v(en)
 let vout = v(vout)
-let vref = v(xdut.xs.vref)
+let vref = v(xdut.vref)
+let i_en_buf  = i(vmen)
+let i_bgr     = i(vmbgr)
+let i_ldo     = i(vmldo)
+let i_uvlo    = i(vmuv)
+let i_pg_comp = i(vmpg)
 set wr_singlescale
 set wr_vecnames
 * for measure/iq.tcl
-wrdata iq.txt iin en vout vref
+wrdata iq.txt iin en vout vref i_en_buf i_bgr i_ldo i_uvlo i_pg_comp
 .endc
 .end

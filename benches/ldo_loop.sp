@@ -36,7 +36,7 @@ set num_threads=1
 optran 0 0 0 10u 8m 0
 op
 let opvout = v(vout)
-let opvref = v(xdut.vref)
+let opvref = v(xdut.xs.vref)
 echo "op_vout_v = $&opvout"
 echo "op_vref_v = $&opvref"
 * alive (R10): VREF 0.45-0.55 V, VOUT 0.873-0.927 V; else the loop data is scaled to -120 dB,

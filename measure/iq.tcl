@@ -36,6 +36,25 @@ proc iq::fall_alive {xs en vdd tlimit vout vref nofall} {
     return $why
 }
 
+# each block's mean supply current over t1..t2, from the columns i_BLOCK, as a dict BLOCK -> A;
+# shares that do not add up to the input current mean a supply the bench does not meter: an error
+proc iq::shares {w xs t1 t2 total} {
+    set out [dict create]
+    foreach col [dict get $w names] {
+        if {[regexp {^i_(.+)$} $col -> name]} {
+            dict set out $name [wave::mean $xs [wave::col $w $col] $t1 $t2]
+        }
+    }
+    if {[dict size $out]} {
+        set sum [tcl::mathop::+ {*}[dict values $out]]
+        if {abs($sum - $total) > 0.01 * abs($total) + 0.1e-9} {
+            error "[dict get $w file]: the blocks' currents add up to [wave::fmt [expr {$sum * 1e9}]]\
+                   nA, the input current is [wave::fmt [expr {$total * 1e9}]] nA"
+        }
+    }
+    return $out
+}
+
 # figures and notes of a file; opts: on_window, off_window, pd_window, vdd
 proc iq::measure {path {opts {}}} {
     variable fail
@@ -81,6 +100,9 @@ proc iq::measure {path {opts {}}} {
             dict set figures on_na $fail
         } else {
             dict set figures on_na [expr {$mean * 1e9}]
+        }
+        dict for {name share} [shares $w $xs $t1 $t2 $mean] {
+            dict set figures on_${name}_na [expr {$dead ? $fail : $share * 1e9}]
         }
     }
 

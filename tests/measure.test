@@ -614,6 +614,19 @@ test iq-9 {power-down kick on a stuck reference: failing} -body {
     figs [iq::measure [case iq_stuck.txt] {pd_window {10e-3 16e-3}}] vout_pd_max_v
 } -match near -result {{1e6 0}}
 
+test iq-10 {shares of the input current: a quarter and three quarters of 200 nA} -body {
+    figs [iq::measure [case iq_shares.txt] {on_window {5e-3 9e-3}}] on_na on_core_na on_reg_na
+} -match near -result {{200.0 1e-6} {50.0 1e-6} {150.0 1e-6}}
+
+test iq-11 {shares on a dead circuit: failing} -body {
+    figs [iq::measure [case iq_shares.txt] {on_window {2e-3 9e-3}}] on_core_na on_reg_na
+} -match near -result {{1e6 0} {1e6 0}}
+
+test iq-12 {shares that miss a tenth of the input current: a bench error} -body {
+    list [catch {iq::measure [case iq_shares_short.txt] {on_window {5e-3 9e-3}}} msg] \
+        [string match "*add up to 180 nA, the input current is 200 nA" $msg]
+} -result {1 1}
+
 test iq-cli-1 {command line: both windows} -body {
     set r [run iq.tcl [case iq_steps.txt] -on_window 5m 9m -off_window 15m 16m -vdd 1.8]
     list [lindex $r 0] [lindex $r 1] [form iq.tcl $r]

@@ -413,6 +413,15 @@ write iq_stuck.txt {time iin en vout vref} \
 write iq_zeros.txt {time iin en vout vref} \
     [lmap t [grid [range 0 16e-3 0.5e-3]] {list $t 0 0 0 0}]
 
+# shares: a quarter and three quarters of iin; the bad case meters nine tenths of it
+proc iq_part {k t} {
+    return [expr {$k * [iq_iin $t]}]
+}
+write iq_shares.txt {time iin en vout vref i_core i_reg} \
+    [sample $iq_times {iq_iin iq_en iq_vout {iq_vref 0.5} {iq_part 0.25} {iq_part 0.75}}]
+write iq_shares_short.txt {time iin en vout vref i_core i_reg} \
+    [sample $iq_times {iq_iin iq_en iq_vout {iq_vref 0.5} {iq_part 0.25} {iq_part 0.65}}]
+
 # ---- startup: time vin vref vout -----------------------------------------------------------------
 # VIN 0 -> 1.8 V in 1 us; VREF 0.52 V at 0.6 ms, 0.5 V at 1.6 ms, drifting to 0.501 V
 # over 2..8 ms; VOUT peaks at 0.905 V

@@ -83,7 +83,7 @@ Temperatures as for spread; vref is the parabola above.
 | pg_seq_ramp_mid.txt | as pg_seq_ramp.txt with the pulse at 5-5.3 ms (VIN 0.9 V) | vout_pg_rise_min_v 0.4500006 (VOUT at 5.000005 ms); pg_rises_max 2; pg_rises_long_min 2; pg_rises_en_low 0 |
 | pg_seq_zeros.txt | all 0 but time | 0, 1000 (no enable), 0, 0 |
 
-## iq.tcl (time iin en vout vref)
+## iq.tcl (time iin en vout vref, and a column i_BLOCK a block where given)
 
 EN high 1-10 ms; a 0.25 ms grid, 10 us over 15-16 ms; files end at 16 ms.
 
@@ -92,6 +92,8 @@ EN high 1-10 ms; a 0.25 ms grid, 10 us over 15-16 ms; files end at 16 ms.
 | iq_steps.txt | iin 1 nA, a 2 uA spike at 1-1.05 ms, 190 nA, a ramp 190 -> 210 nA over 4-10 ms, then 2 + 18 exp(-(t - 10 ms)/1 ms) nA; VOUT 0.9 V from 2.5 ms, then 0.9 exp(-(t - 10 ms)/2 ms); VREF 0.5 V 1.5-10 ms | on 5-9 ms: on_na 200; off 15-16 ms: off_na = 2 + 18 (e^-5 - e^-6) = 2.076664; vout_off_v = 0.9 e^-3 = 0.0448084; on window 2-9 ms: 1e6 (VOUT still rising); off window 9.5-10.5 ms: exit 1; off window 0.2-0.8 ms: 1e6 (EN never fell before it); pd window 10-16 ms: vout_pd_max_v 0.9 |
 | iq_stuck.txt | as steps, VREF 0.2 V, VOUT 0.36 V | on_na, off_na, vout_off_v 1e6 (off window alone too) |
 | iq_zeros.txt | all 0 but time | 1e6 |
+| iq_shares.txt | as steps, with columns i_core = iin/4 and i_reg = 3 iin/4 | on 5-9 ms: on_core_na 50, on_reg_na 150; on window 2-9 ms: both 1e6 |
+| iq_shares_short.txt | as shares, i_reg = 0.65 iin (the shares miss a tenth of iin) | on 5-9 ms: exit 1 (the blocks' currents add up to 180 nA, the input current is 200 nA) |
 
 ## startup.tcl (time vin vref vout; files end at 8 ms)
 

@@ -117,10 +117,10 @@ set nets {VIN SL1 SL2 DIO OUT INP INN TAIL IB EN_B GND}
 set yrow  5.0                       ;# device row
 set ybus  -3.0                      ;# top track of the channel
 
-# ---- load M3, M4 and dummies in an n-well with its own ring (D A B D) ----------------------------
+# ---- load M3, M4 and dummies in an n-well with its own ring (D A B D), sources on the left --------
 set x 6.0
 set px0 $x
-foreach {n g s d} {P0 VIN VIN VIN  M3 DIO SL1 DIO  M4 DIO OUT SL2  P3 VIN VIN VIN} {
+foreach {n g s d} {P0 VIN VIN VIN  M3 DIO SL1 DIO  M4 DIO SL2 OUT  P3 VIN VIN VIN} {
     set x [expr {$x + 10.47}]
     mos $plvt X$n $x $yrow [list $g $s $d]
     set x [expr {$x + 10.47 + 1.6}]

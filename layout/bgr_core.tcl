@@ -197,18 +197,26 @@ rect m2 [expr {$cx + 299.87}] $yg [expr {$cx + 300.13}] [expr {$band(GND) + 0.2}
 via2 [expr {$cx + 300}] $band(GND)
 lappend reach(GND) [expr {$cx + 300}]
 
-# ---- mirror P1-P7: one row, interdigitated, dummies at the ends ----------------------------------
-# slot: device, source, drain; P1/P2 in the middle, P7's two units at the ends, dummies outside
+# ---- mirror P1-P7: one common-centroid row of 2/20 units, dummies at the ends -------------------
+# slot: unit, source, drain; the row is symmetric about its middle, every source on the left
 set slots {
     D   VIN  VIN
-    P7A S7   IB_DET
+    P7  S7   IB_DET
+    P7  S7   IB_DET
+    P6  S6   IB_AMP
     P5  S5   IB_PG
+    P4  S4   IB_EA
     P3  S3   VREF
+    P2  S2   VB
+    P1  S1   VA
     P1  S1   VA
     P2  S2   VB
+    P3  S3   VREF
     P4  S4   IB_EA
+    P5  S5   IB_PG
     P6  S6   IB_AMP
-    P7B S7   IB_DET
+    P7  S7   IB_DET
+    P7  S7   IB_DET
     D   VIN  VIN
 }
 set mpitch 22.0
@@ -216,25 +224,33 @@ set xm0    -270.0       ;# centre of the first slot
 set ym     [expr {$yrow + 4.5}]
 set s 0
 foreach {dev src drn} $slots {
+    lappend slot($dev) $s
     set xc [expr {$xm0 + $s * $mpitch}]
-    place m$s sky130::sky130_fd_pr__pfet_01v8_lvt [expr {$xc - 10.47}] [expr {$ym - 2.5}] \
-        w 4 l 20 nf 1 guard 0
+    place m$s sky130::sky130_fd_pr__pfet_01v8_lvt [expr {$xc - 10.47}] [expr {$ym - 1.5}] \
+        w 2 l 20 nf 1 guard 0
     foreach {net xs} [list $src [expr {$xc - 10.145}] $drn [expr {$xc + 10.145}]] {
-        rect m1 [expr {$xs - 0.18}] [expr {$ym - 1.6}] [expr {$xs + 0.18}] [expr {$ym + 1.6}]
-        via1 $xs [expr {$ym - 1.2}]
-        sink $net $xs [expr {$ym - 1.07}]
+        rect m1 [expr {$xs - 0.18}] [expr {$ym - 0.9}] [expr {$xs + 0.18}] [expr {$ym + 0.9}]
+        via1 $xs [expr {$ym - 0.6}]
+        sink $net $xs [expr {$ym - 0.47}]
     }
     incr s
 }
+# every device on the row's centre
+foreach dev [array names slot] {
+    if {2 * [tcl::mathop::+ {*}$slot($dev)] != [llength $slot($dev)] * ($s - 1)} {
+        error "$dev is off the row's centre"
+    }
+}
 set xlast [expr {$xm0 + ($s - 1) * $mpitch}]
 # gates: the upper gate contacts joined into VG
-set yvg [expr {$ym + 2.32}]
+set yvg [expr {$ym + 1.32}]
 rect m1 [expr {$xm0 + $mpitch - 9.98}] [expr {$yvg - 0.115}] [expr {$xlast - $mpitch + 9.98}] [expr {$yvg + 0.115}]
 # dummies: gate to the VIN ring
 foreach xd [list $xm0 $xlast] {
     rect m1 [expr {$xd - 0.5}] [expr {$yvg - 0.115}] [expr {$xd + 0.5}] [expr {$ym + 4.0}]
 }
-set xvg [expr {$xm0 + 4 * $mpitch + 11.0}]
+# VG leaves between the two P1 units
+set xvg [expr {$xm0 + ($s / 2 - 1) * $mpitch + 11.0}]
 rect m1 [expr {$xvg - 0.18}] [expr {$yvg - 0.18}] [expr {$xvg + 0.18}] [expr {$yvg + 0.18}]
 via1 $xvg $yvg
 sink VG $xvg $yvg
@@ -263,36 +279,37 @@ set ytop [expr {$yrow + 60.0}]
 rect m2 [expr {$xp - 0.13}] [expr {$ym + 0.7}] [expr {$xp + 0.13}] $ytop
 pin ENI m2 [expr {$xp - 0.13}] [expr {$ytop - 0.3}] [expr {$xp + 0.13}] $ytop
 
-# ---- Q1 and Q2: 3x3 common centroid, Q1 in the middle --------------------------------------------
+# ---- Q1 and Q2: 3x3 common centroid, Q1 in the middle, a ring of dummy units ---------------------
 set qstep 6.44
-set xq    -318.0
+set xq    -340.0
 set yq    [expr {$yrow + 1.0}]
-for {set i 0} {$i < 3} {incr i} {
-    for {set k 0} {$k < 3} {incr k} {
+for {set i 0} {$i < 5} {incr i} {
+    for {set k 0} {$k < 5} {incr k} {
         set x0 [expr {$xq + $i * $qstep}]; set y0 [expr {$yq + $k * $qstep}]
         place q$i$k sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $x0 $y0
-        # base tied to the collector ring (both GND)
-        rect li [expr {$x0 + 0.4}] [expr {$y0 + 3.13}] [expr {$x0 + 1.1}] [expr {$y0 + 3.41}]
+        # base tied to the collector ring (both GND); a dummy's emitter to its base as well
+        set xe [expr {$i % 4 && $k % 4 ? 1.1 : 1.8}]
+        rect li [expr {$x0 + 0.4}] [expr {$y0 + 3.13}] [expr {$x0 + $xe}] [expr {$y0 + 3.41}]
         set ex($i,$k) [expr {$x0 + 3.35}]; set ey($i,$k) [expr {$y0 + 3.35}]
     }
 }
-# Q2: the eight outer emitters joined on m1 around the middle
-foreach {a b c d} {0 0 2 0  0 2 2 2  0 0 0 2  2 0 2 2} {
+# Q2: the eight emitters around the middle joined on m1
+foreach {a b c d} {1 1 3 1  1 3 3 3  1 1 1 3  3 1 3 3} {
     rect m1 [expr {$ex($a,$b) - 0.5}] [expr {$ey($a,$b) - 0.5}] [expr {$ex($c,$d) + 0.5}] [expr {$ey($c,$d) + 0.5}]
 }
-via1 $ex(2,0) $ey(2,0)
-sink VQ2 $ex(2,0) $ey(2,0)
-via1 $ex(1,1) $ey(1,1)
-sink VA $ex(1,1) $ey(1,1)
+via1 $ex(3,1) $ey(3,1)
+sink VQ2 $ex(3,1) $ey(3,1)
+via1 $ex(2,2) $ey(2,2)
+sink VA $ex(2,2) $ey(2,2)
 # p-tap guard ring on GND around the array
 set gx1 [expr {$xq - 1.0}];               set gy1 [expr {$yq - 1.0}]
-set gx2 [expr {$xq + 2 * $qstep + 7.7}];  set gy2 [expr {$yq + 2 * $qstep + 7.7}]
+set gx2 [expr {$xq + 4 * $qstep + 7.7}];  set gy2 [expr {$yq + 4 * $qstep + 7.7}]
 ring psubdiff psubdiffcont $gx1 $gy1 $gx2 $gy2
 via1 [expr {$gx1 + 1.0}] $gy1
 sink GND [expr {$gx1 + 1.0}] $gy1
 
 # ---- CVG (VG to VIN, 4 x 25 x 25 um) and CREF (VREF to GND, 30 x 30 um) --------------------------
-lassign [place cvg sky130::sky130_fd_pr__cap_mim_m3_1 -2.0 [expr {$yrow + 27.2}] \
+lassign [place cvg sky130::sky130_fd_pr__cap_mim_m3_1 158.0 [expr {$yrow + 27.2}] \
     w 25 l 25 nx 2 ny 2] - - gx1 gy1
 # origin of the array (its centre): 27.46 um in from its metal3 edge, 26.6 um from its lowest m4
 set ox [expr {$gx1 + 27.46}]; set oy [expr {$gy1 + 26.6}]
@@ -313,7 +330,7 @@ rect m3 [expr {$ox + 10.0}] [expr {$oy - 28.6}] [expr {$ox + 10.6}] [expr {$oy -
 via2 [expr {$ox + 10.3}] [expr {$oy - 28.3}]
 sink VIN [expr {$ox + 10.3}] [expr {$oy - 28.3}]
 
-lassign [place cref sky130::sky130_fd_pr__cap_mim_m3_1 40.0 $yrow w 30 l 30] rxc ryc
+lassign [place cref sky130::sky130_fd_pr__cap_mim_m3_1 200.0 $yrow w 30 l 30] rxc ryc
 # top plate: m4 out over the upper edge, down the left side
 rect m4 [expr {$rxc - 1.0}]  [expr {$ryc + 14.8}] [expr {$rxc + 1.0}]  [expr {$ryc + 17.0}]
 rect m4 [expr {$rxc - 17.5}] [expr {$ryc + 16.4}] [expr {$rxc + 1.0}]  [expr {$ryc + 17.0}]

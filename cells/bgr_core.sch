@@ -18,66 +18,206 @@ C {opin.sym} -200 -220 0 0 {name=p8 lab=IB_EA}
 C {opin.sym} -200 -190 0 0 {name=p9 lab=IB_PG}
 C {opin.sym} -200 -160 0 0 {name=p10 lab=IB_AMP}
 C {opin.sym} -200 -130 0 0 {name=p11 lab=IB_DET}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=P1 W=4 L=20 nf=1 mult=1
+T {Mirror: every unit 2/20, the drawn finger; one common-centroid row, P1 in the middle} -20 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=P1A W=2 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=VA}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VIN}
-T {P1: 80 um2; lvt: headroom at ss_cold (R2)} 60 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=P2 W=4 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 1 {name=P1B W=2 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 30 0 1 {name=l5 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 320 -30 0 1 {name=l7 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=VIN}
-T {P2: as P1, own instance (own mismatch draw)} 360 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=P3 W=4 L=20 nf=1 mult=1
+N 20 -30 80 -30 {lab=S1}
+N 80 -30 140 -30 {lab=S1}
+C {lab_pin.sym} 80 -30 0 0 {name=lm1 sig_type=std_logic lab=S1}
+N 20 0 80 0 {lab=VIN}
+N 80 0 140 0 {lab=VIN}
+C {lab_pin.sym} 80 0 0 0 {name=lm2 sig_type=std_logic lab=VIN}
+N 20 30 80 30 {lab=VA}
+N 80 30 140 30 {lab=VA}
+C {lab_pin.sym} 80 30 0 0 {name=lm3 sig_type=std_logic lab=VA}
+N -20 0 -20 -60 {lab=VG}
+N -20 -60 80 -60 {lab=VG}
+N 80 -60 180 -60 {lab=VG}
+N 180 -60 180 0 {lab=VG}
+C {lab_pin.sym} 80 -60 0 0 {name=lm4 sig_type=std_logic lab=VG}
+T {P1A, P1B: 2/20 units, 80 um2 in all; lvt: headroom at ss_cold (R2)} -20 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=P2A W=2 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l9 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 620 -30 0 1 {name=l11 sig_type=std_logic lab=S3}
-C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=VIN}
-T {P3: copy into R3 gives VREF} 660 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=P4 W=4 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 0 0 1 {name=P2B W=2 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 30 0 1 {name=l13 sig_type=std_logic lab=IB_EA}
-C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 920 -30 0 1 {name=l15 sig_type=std_logic lab=S4}
-C {lab_pin.sym} 920 0 0 1 {name=l16 sig_type=std_logic lab=VIN}
-T {P4: bias copy for ldo_ea (about 10 nA)} 960 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=P5 W=4 L=20 nf=1 mult=1
+N 320 -30 380 -30 {lab=S2}
+N 380 -30 440 -30 {lab=S2}
+C {lab_pin.sym} 380 -30 0 0 {name=lm5 sig_type=std_logic lab=S2}
+N 320 0 380 0 {lab=VIN}
+N 380 0 440 0 {lab=VIN}
+C {lab_pin.sym} 380 0 0 0 {name=lm6 sig_type=std_logic lab=VIN}
+N 320 30 380 30 {lab=VB}
+N 380 30 440 30 {lab=VB}
+C {lab_pin.sym} 380 30 0 0 {name=lm7 sig_type=std_logic lab=VB}
+N 280 0 280 -60 {lab=VG}
+N 280 -60 380 -60 {lab=VG}
+N 380 -60 480 -60 {lab=VG}
+N 480 -60 480 0 {lab=VG}
+C {lab_pin.sym} 380 -60 0 0 {name=lm8 sig_type=std_logic lab=VG}
+T {P2A, P2B: as P1; own instances (own mismatch draws)} 280 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=P3A W=2 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l17 sig_type=std_logic lab=IB_PG}
-C {lab_pin.sym} -20 260 0 0 {name=l18 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 20 230 0 1 {name=l19 sig_type=std_logic lab=S5}
-C {lab_pin.sym} 20 260 0 1 {name=l20 sig_type=std_logic lab=VIN}
-T {P5: bias copy for pg_comp} 60 300 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=P6 W=4 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 1 {name=P3B W=2 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 290 0 1 {name=l21 sig_type=std_logic lab=IB_AMP}
-C {lab_pin.sym} 280 260 0 0 {name=l22 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 320 230 0 1 {name=l23 sig_type=std_logic lab=S6}
-C {lab_pin.sym} 320 260 0 1 {name=l24 sig_type=std_logic lab=VIN}
-T {P6: tail of bgr_amp from the core (R4)} 360 300 0 0 0.15 0.15 {}
+N 620 -30 680 -30 {lab=S3}
+N 680 -30 740 -30 {lab=S3}
+C {lab_pin.sym} 680 -30 0 0 {name=lm9 sig_type=std_logic lab=S3}
+N 620 0 680 0 {lab=VIN}
+N 680 0 740 0 {lab=VIN}
+C {lab_pin.sym} 680 0 0 0 {name=lm10 sig_type=std_logic lab=VIN}
+N 620 30 680 30 {lab=VREF}
+N 680 30 740 30 {lab=VREF}
+C {lab_pin.sym} 680 30 0 0 {name=lm11 sig_type=std_logic lab=VREF}
+N 580 0 580 -60 {lab=VG}
+N 580 -60 680 -60 {lab=VG}
+N 680 -60 780 -60 {lab=VG}
+N 780 -60 780 0 {lab=VG}
+C {lab_pin.sym} 680 -60 0 0 {name=lm12 sig_type=std_logic lab=VG}
+T {P3A, P3B: copy into R3 gives VREF} 580 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=P4A W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 0 0 1 {name=P4B W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+N 920 -30 980 -30 {lab=S4}
+N 980 -30 1040 -30 {lab=S4}
+C {lab_pin.sym} 980 -30 0 0 {name=lm13 sig_type=std_logic lab=S4}
+N 920 0 980 0 {lab=VIN}
+N 980 0 1040 0 {lab=VIN}
+C {lab_pin.sym} 980 0 0 0 {name=lm14 sig_type=std_logic lab=VIN}
+N 920 30 980 30 {lab=IB_EA}
+N 980 30 1040 30 {lab=IB_EA}
+C {lab_pin.sym} 980 30 0 0 {name=lm15 sig_type=std_logic lab=IB_EA}
+N 880 0 880 -60 {lab=VG}
+N 880 -60 980 -60 {lab=VG}
+N 980 -60 1080 -60 {lab=VG}
+N 1080 -60 1080 0 {lab=VG}
+C {lab_pin.sym} 980 -60 0 0 {name=lm16 sig_type=std_logic lab=VG}
+T {P4A, P4B: bias copy for ldo_ea (about 10 nA)} 880 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=P5A W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 260 0 1 {name=P5B W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+N 20 230 80 230 {lab=S5}
+N 80 230 140 230 {lab=S5}
+C {lab_pin.sym} 80 230 0 0 {name=lm17 sig_type=std_logic lab=S5}
+N 20 260 80 260 {lab=VIN}
+N 80 260 140 260 {lab=VIN}
+C {lab_pin.sym} 80 260 0 0 {name=lm18 sig_type=std_logic lab=VIN}
+N 20 290 80 290 {lab=IB_PG}
+N 80 290 140 290 {lab=IB_PG}
+C {lab_pin.sym} 80 290 0 0 {name=lm19 sig_type=std_logic lab=IB_PG}
+N -20 260 -20 200 {lab=VG}
+N -20 200 80 200 {lab=VG}
+N 80 200 180 200 {lab=VG}
+N 180 200 180 260 {lab=VG}
+C {lab_pin.sym} 80 200 0 0 {name=lm20 sig_type=std_logic lab=VG}
+T {P5A, P5B: bias copy for pg_comp} -20 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=P6A W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 260 0 1 {name=P6B W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+N 320 230 380 230 {lab=S6}
+N 380 230 440 230 {lab=S6}
+C {lab_pin.sym} 380 230 0 0 {name=lm21 sig_type=std_logic lab=S6}
+N 320 260 380 260 {lab=VIN}
+N 380 260 440 260 {lab=VIN}
+C {lab_pin.sym} 380 260 0 0 {name=lm22 sig_type=std_logic lab=VIN}
+N 320 290 380 290 {lab=IB_AMP}
+N 380 290 440 290 {lab=IB_AMP}
+C {lab_pin.sym} 380 290 0 0 {name=lm23 sig_type=std_logic lab=IB_AMP}
+N 280 260 280 200 {lab=VG}
+N 280 200 380 200 {lab=VG}
+N 380 200 480 200 {lab=VG}
+N 480 200 480 260 {lab=VG}
+C {lab_pin.sym} 380 200 0 0 {name=lm24 sig_type=std_logic lab=VG}
+T {P6A, P6B: tail of bgr_amp from the core (R4)} 280 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 260 0 0 {name=P7A W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 260 0 1 {name=P7B W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+N 620 230 680 230 {lab=S7}
+N 680 230 740 230 {lab=S7}
+C {lab_pin.sym} 680 230 0 0 {name=lm25 sig_type=std_logic lab=S7}
+N 620 260 680 260 {lab=VIN}
+N 680 260 740 260 {lab=VIN}
+C {lab_pin.sym} 680 260 0 0 {name=lm26 sig_type=std_logic lab=VIN}
+N 620 290 680 290 {lab=IB_DET}
+N 680 290 740 290 {lab=IB_DET}
+C {lab_pin.sym} 680 290 0 0 {name=lm27 sig_type=std_logic lab=IB_DET}
+N 580 260 580 200 {lab=VG}
+N 580 200 680 200 {lab=VG}
+N 680 200 780 200 {lab=VG}
+N 780 200 780 260 {lab=VG}
+C {lab_pin.sym} 680 200 0 0 {name=lm28 sig_type=std_logic lab=VG}
+T {P7A-P7D: four units, 20 nA into the start-up detector} 580 310 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=P7C W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 260 0 1 {name=P7D W=2 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+N 920 230 980 230 {lab=S7}
+N 980 230 1040 230 {lab=S7}
+C {lab_pin.sym} 980 230 0 0 {name=lm29 sig_type=std_logic lab=S7}
+N 920 260 980 260 {lab=VIN}
+N 980 260 1040 260 {lab=VIN}
+C {lab_pin.sym} 980 260 0 0 {name=lm30 sig_type=std_logic lab=VIN}
+N 920 290 980 290 {lab=IB_DET}
+N 980 290 1040 290 {lab=IB_DET}
+C {lab_pin.sym} 980 290 0 0 {name=lm31 sig_type=std_logic lab=IB_DET}
+N 880 260 880 200 {lab=VG}
+N 880 200 980 200 {lab=VG}
+N 980 200 1080 200 {lab=VG}
+N 1080 200 1080 260 {lab=VG}
+C {lab_pin.sym} 980 200 0 0 {name=lm32 sig_type=std_logic lab=VG}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=PEN W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -105,25 +245,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=CREF model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 600 1270 0 0 {name=l74 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 600 1330 0 0 {name=l75 sig_type=std_logic lab=GND}
 T {CREF: 1.8 pF, holds VREF against kickback from the gates it feeds} 660 1340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 260 0 0 {name=P7A W=4 L=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 290 0 1 {name=lx1 sig_type=std_logic lab=IB_DET}
-C {lab_pin.sym} 580 260 0 0 {name=lx2 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 620 230 0 1 {name=lx3 sig_type=std_logic lab=S7}
-C {lab_pin.sym} 620 260 0 1 {name=lx4 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=P7B W=4 L=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 290 0 1 {name=lx5 sig_type=std_logic lab=IB_DET}
-C {lab_pin.sym} 880 260 0 0 {name=lx6 sig_type=std_logic lab=VG}
-C {lab_pin.sym} 920 230 0 1 {name=lx7 sig_type=std_logic lab=S7}
-C {lab_pin.sym} 920 260 0 1 {name=lx8 sig_type=std_logic lab=VIN}
-T {P7A, P7B: two units in parallel, 20 nA into the start-up detector} 660 300 0 0 0.15 0.15 {}
 T {---- resistors: unit res_xhigh_po 0.35 x 658 um (4.85 MOhm), the drawn segment; whole units only ----} 0 1600 0 0 0.2 0.2 {}
 T {RS1-RS6: 4 units each, 19.4 MOhm: I*Rs about 0.19 V cuts mirror mismatch fivefold (R3)} 0 1630 0 0 0.15 0.15 {}
 T {RS7: 2 units (half of RS1) for P7A+P7B at twice the current} 0 2470 0 0 0.15 0.15 {}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 320 230 0 1 {name=l13 sig_type=std_logic lab=DIO}
 C {lab_pin.sym} 280 260 0 0 {name=l14 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 320 290 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 320 260 0 1 {name=l16 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M3 W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M3 W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -61,8 +61,8 @@ C {lab_pin.sym} 20 550 0 1 {name=l17 sig_type=std_logic lab=DIO}
 C {lab_pin.sym} -20 520 0 0 {name=l18 sig_type=std_logic lab=DIO}
 C {lab_pin.sym} 20 490 0 1 {name=l19 sig_type=std_logic lab=SL1}
 C {lab_pin.sym} 20 520 0 1 {name=l20 sig_type=std_logic lab=VIN}
-T {M3: load at the density of P1: DIO at VG, no systematic offset; one 2/20 gate (a 1 um finger moves DIO 13 mV)} 60 560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=M4 W=2 L=20 nf=1 mult=1
+T {M3: load at the density of P1: DIO at VG, no systematic offset; one 4/20 gate, a P1 unit (a 1 um finger moves DIO 13 mV)} 60 560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=M4 W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

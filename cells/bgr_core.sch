@@ -18,13 +18,13 @@ C {opin.sym} -200 -220 0 0 {name=p8 lab=IB_EA}
 C {opin.sym} -200 -190 0 0 {name=p9 lab=IB_PG}
 C {opin.sym} -200 -160 0 0 {name=p10 lab=IB_AMP}
 C {opin.sym} -200 -130 0 0 {name=p11 lab=IB_DET}
-T {Mirror: every unit 2/20, the drawn finger; one common-centroid row, P1 in the middle} -20 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=P1A W=2 L=20 nf=1 mult=1
+T {Mirror: every unit 4/20, the drawn finger; one common-centroid row, P1 in the middle} -20 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=P1A W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 1 {name=P1B W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 1 {name=P1B W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -43,13 +43,13 @@ N -20 -60 80 -60 {lab=VG}
 N 80 -60 180 -60 {lab=VG}
 N 180 -60 180 0 {lab=VG}
 C {lab_pin.sym} 80 -60 0 0 {name=lm4 sig_type=std_logic lab=VG}
-T {P1A, P1B: 2/20 units, 80 um2 in all; lvt: headroom at ss_cold (R2)} -20 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=P2A W=2 L=20 nf=1 mult=1
+T {P1A, P1B: 4/20 units, 160 um2 in all: P2/P1 and P3/P1 within 0.45 % (R3); lvt: headroom at ss_cold (R2)} -20 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=P2A W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 0 0 1 {name=P2B W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 0 0 1 {name=P2B W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -69,12 +69,12 @@ N 380 -60 480 -60 {lab=VG}
 N 480 -60 480 0 {lab=VG}
 C {lab_pin.sym} 380 -60 0 0 {name=lm8 sig_type=std_logic lab=VG}
 T {P2A, P2B: as P1; own instances (own mismatch draws)} 280 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=P3A W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=P3A W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 1 {name=P3B W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 0 0 1 {name=P3B W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -94,12 +94,12 @@ N 680 -60 780 -60 {lab=VG}
 N 780 -60 780 0 {lab=VG}
 C {lab_pin.sym} 680 -60 0 0 {name=lm12 sig_type=std_logic lab=VG}
 T {P3A, P3B: copy into R3 gives VREF} 580 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=P4A W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=P4A W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 0 0 1 {name=P4B W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 0 0 1 {name=P4B W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -119,12 +119,12 @@ N 980 -60 1080 -60 {lab=VG}
 N 1080 -60 1080 0 {lab=VG}
 C {lab_pin.sym} 980 -60 0 0 {name=lm16 sig_type=std_logic lab=VG}
 T {P4A, P4B: bias copy for ldo_ea (about 10 nA)} 880 50 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=P5A W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=P5A W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 260 0 1 {name=P5B W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 260 0 1 {name=P5B W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -144,12 +144,12 @@ N 80 200 180 200 {lab=VG}
 N 180 200 180 260 {lab=VG}
 C {lab_pin.sym} 80 200 0 0 {name=lm20 sig_type=std_logic lab=VG}
 T {P5A, P5B: bias copy for pg_comp} -20 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=P6A W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=P6A W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 260 0 1 {name=P6B W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 260 0 1 {name=P6B W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -169,12 +169,12 @@ N 380 200 480 200 {lab=VG}
 N 480 200 480 260 {lab=VG}
 C {lab_pin.sym} 380 200 0 0 {name=lm24 sig_type=std_logic lab=VG}
 T {P6A, P6B: tail of bgr_amp from the core (R4)} 280 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 260 0 0 {name=P7A W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 260 0 0 {name=P7A W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 260 0 1 {name=P7B W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 260 0 1 {name=P7B W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -194,12 +194,12 @@ N 680 200 780 200 {lab=VG}
 N 780 200 780 260 {lab=VG}
 C {lab_pin.sym} 680 200 0 0 {name=lm28 sig_type=std_logic lab=VG}
 T {P7A-P7D: four units, 20 nA into the start-up detector} 580 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=P7C W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=P7C W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 260 0 1 {name=P7D W=2 L=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 260 0 1 {name=P7D W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

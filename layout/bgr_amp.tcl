@@ -108,7 +108,7 @@ proc route {} {
 
 # ---- unit devices, nets of the channel -----------------------------------------------------------
 set nlvt  [mkdev nfet_01v8_lvt      w 8     l 16   nf 1 guard 0 topc 1 botc 0]  ;# input pair
-set plvt  [mkdev pfet_01v8_lvt      w 2     l 20   nf 1 guard 0 topc 1 botc 0]  ;# load
+set plvt  [mkdev pfet_01v8_lvt      w 4     l 20   nf 1 guard 0 topc 1 botc 0]  ;# load
 set ntail [mkdev nfet_01v8          w 2     l 20   nf 1 guard 0 topc 1 botc 0]  ;# tail mirror
 set noff  [mkdev nfet_01v8          w 0.42  l 1    nf 1 guard 0 topc 1 botc 0]  ;# off switch
 set runit [mkdev res_xhigh_po_0p35          l 536       guard 0]                ;# load resistor segment
@@ -126,9 +126,9 @@ foreach {n g s d} {P0 VIN VIN VIN  M3 DIO SL1 DIO  M4 DIO SL2 OUT  P3 VIN VIN VI
     set x [expr {$x + 10.47 + 1.6}]
 }
 set px1 [expr {$x - 1.6}]
-r nwell [expr {$px0 - 1.8}] [expr {$yrow - 3.2}] [expr {$px1 + 1.8}] [expr {$yrow + 3.1}]
-ring nsd nsc [expr {$px0 - 1.3}] [expr {$yrow - 2.7}] [expr {$px1 + 1.3}] [expr {$yrow + 2.6}]
-lappend terms [list VIN [expr {$px0 - 1.0}] [expr {$yrow - 2.4}]]
+r nwell [expr {$px0 - 1.8}] [expr {$yrow - 4.2}] [expr {$px1 + 1.8}] [expr {$yrow + 4.1}]
+ring nsd nsc [expr {$px0 - 1.3}] [expr {$yrow - 3.7}] [expr {$px1 + 1.3}] [expr {$yrow + 3.6}]
+lappend terms [list VIN [expr {$px0 - 1.0}] [expr {$yrow - 3.4}]]
 
 # ---- input pair M1 (A), M2 (B): D ABBA D ---------------------------------------------------------
 set x [expr {$px1 + 4.0}]

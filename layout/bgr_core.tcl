@@ -197,7 +197,7 @@ rect m2 [expr {$cx + 299.87}] $yg [expr {$cx + 300.13}] [expr {$band(GND) + 0.2}
 via2 [expr {$cx + 300}] $band(GND)
 lappend reach(GND) [expr {$cx + 300}]
 
-# ---- mirror P1-P7: one common-centroid row of 2/20 units, dummies at the ends -------------------
+# ---- mirror P1-P7: one common-centroid row of 4/20 units, dummies at the ends -------------------
 # slot: unit, source, drain; the row is symmetric about its middle, every source on the left
 set slots {
     D   VIN  VIN
@@ -219,6 +219,7 @@ set slots {
     P7  S7   IB_DET
     D   VIN  VIN
 }
+set wunit  4.0         ;# unit width: P1 is two units, 160 um2
 set mpitch 22.0
 set xm0    -270.0       ;# centre of the first slot
 set ym     [expr {$yrow + 4.5}]
@@ -226,12 +227,13 @@ set s 0
 foreach {dev src drn} $slots {
     lappend slot($dev) $s
     set xc [expr {$xm0 + $s * $mpitch}]
-    place m$s sky130::sky130_fd_pr__pfet_01v8_lvt [expr {$xc - 10.47}] [expr {$ym - 1.5}] \
-        w 2 l 20 nf 1 guard 0
+    place m$s sky130::sky130_fd_pr__pfet_01v8_lvt [expr {$xc - 10.47}] [expr {$ym - ($wunit + 1) / 2}] \
+        w $wunit l 20 nf 1 guard 0
     foreach {net xs} [list $src [expr {$xc - 10.145}] $drn [expr {$xc + 10.145}]] {
-        rect m1 [expr {$xs - 0.18}] [expr {$ym - 0.9}] [expr {$xs + 0.18}] [expr {$ym + 0.9}]
-        via1 $xs [expr {$ym - 0.6}]
-        sink $net $xs [expr {$ym - 0.47}]
+        set yc [expr {$wunit / 2 - 0.1}]
+        rect m1 [expr {$xs - 0.18}] [expr {$ym - $yc}] [expr {$xs + 0.18}] [expr {$ym + $yc}]
+        via1 $xs [expr {$ym - $yc + 0.3}]
+        sink $net $xs [expr {$ym - $yc + 0.43}]
     }
     incr s
 }
@@ -243,7 +245,7 @@ foreach dev [array names slot] {
 }
 set xlast [expr {$xm0 + ($s - 1) * $mpitch}]
 # gates: the upper gate contacts joined into VG
-set yvg [expr {$ym + 1.32}]
+set yvg [expr {$ym + $wunit / 2 + 0.32}]
 rect m1 [expr {$xm0 + $mpitch - 9.98}] [expr {$yvg - 0.115}] [expr {$xlast - $mpitch + 9.98}] [expr {$yvg + 0.115}]
 # dummies: gate to the VIN ring
 foreach xd [list $xm0 $xlast] {

@@ -43,7 +43,9 @@ N -20 -60 80 -60 {lab=VG}
 N 80 -60 180 -60 {lab=VG}
 N 180 -60 180 0 {lab=VG}
 C {lab_pin.sym} 80 -60 0 0 {name=lm4 sig_type=std_logic lab=VG}
-T {P1A, P1B: 4/20 units, 160 um2 in all: P2/P1 and P3/P1 within 0.45 % (R3); lvt: headroom at ss_cold (R2)} -20 50 0 0 0.15 0.15 {}
+T {P1A, P1B: 4/20 units, 160 um2 in all:
+P2/P1 and P3/P1 within 0.45 % (R3);
+lvt: headroom at ss_cold (R2)} -20 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=P2A W=4 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -11,6 +11,7 @@ namespace eval disturb {
     variable vref_alive {0.45 0.55}     ;# VREF alive, V
     variable vnom       0.9             ;# VOUT nominal, V
     variable pg_band    {0.765 0.99}    ;# VOUT band for PG high, V
+    variable settle_tol 0.01            ;# settling band, a fraction of the final VOUT
 }
 
 # ---- measure -------------------------------------------------------------------------------------
@@ -27,6 +28,34 @@ proc disturb::time_true {xs flags t1 t2} {
         set fp $f
     }
     return $total
+}
+
+# time from t1 until VOUT stays within the band about its value at t2, s; -1 if not settled
+# within the window: out of the band in its last tenth, or drifting there by over a tenth of the band
+proc disturb::settle_time {xs ys t1 t2} {
+    variable settle_tol
+    lassign [wave::window $xs $ys $t1 $t2] wx wy
+    set final [lindex $wy end]
+    set band [expr {$settle_tol * abs($final)}]
+    set last $t1
+    set xp ""
+    foreach x $wx y $wy {
+        if {abs($y - $final) > $band} {
+            set last $x
+        } elseif {$xp ne "" && abs($yp - $final) > $band} {
+            # band entry between the two samples
+            set edge [expr {$y > $final ? $final + $band : $final - $band}]
+            set last [expr {$xp + ($x - $xp) * ($edge - $yp) / double($y - $yp)}]
+        }
+        set xp $x
+        set yp $y
+    }
+    set tail [expr {$t2 - 0.1 * ($t2 - $t1)}]
+    set drift [expr {abs($final - [wave::at $xs $ys $tail])}]
+    if {$last > $tail || $drift > 0.1 * $band} {
+        return -1
+    }
+    return [expr {$last - $t1}]
 }
 
 # figures and notes of a file; opts: alive and a window for each figure asked for
@@ -125,6 +154,22 @@ proc disturb::measure {path {opts {}}} {
         dict set figs pg_bad_us [expr {$dead ? $fail_high : 1e6 * $bad}]
     }
 
+    # settling to 1 % after each event: the longest, in us
+    if {[dict exists $opts settle]} {
+        set worst 0.0
+        foreach span [dict get $opts settle] {
+            lassign $span t1 t2
+            set ts [settle_time $xs $vout $t1 $t2]
+            if {$ts < 0} {
+                lappend notes "failing settle_us: VOUT still moving at [wave::fmt $t2] s"
+                set worst $fail_high
+            } else {
+                set worst [expr {max($worst, 1e6 * $ts)}]
+            }
+        }
+        dict set figs settle_us [expr {$dead ? $fail_high : $worst}]
+    }
+
     # VOUT at PG's first falling and first rising edge
     foreach {opt dir fig bad} [list pgfall fall vout_pg_fall_v $fail_high \
                                     pgrise rise vout_pg_rise_v $fail_low] {
@@ -145,17 +190,19 @@ proc disturb::measure {path {opts {}}} {
 
     if {![dict size $figs]} {
         error "no figure asked for: give -steps, -ramps, -pgfalls, -peak, -iin, -pgbad,\
-               -pgfall or -pgrise"
+               -settle, -pgfall or -pgrise"
     }
     return [dict create figures $figs notes $notes]
 }
 
 # ---- command line --------------------------------------------------------------------------------
-# tclsh measure/disturb.tcl ?FILE? -alive T ?-steps T1 T2? ?-ramps T1 T2? ...   (a window a figure)
+# tclsh measure/disturb.tcl ?FILE? -alive T ?-steps T1 T2? ?-ramps T1 T2? ...   (a window a figure;
+# -settle T1 T2 may be given again, one for each event)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main disturb.tcl {
         set opts [wave::cli_args $argv disturb {-alive 1 -steps 2 -ramps 2 -pgfalls 2 -peak 2 \
-                                                -iin 2 -pgbad 2 -pgfall 2 -pgrise 2}]
+                                                -iin 2 -pgbad 2 -pgfall 2 -pgrise 2 \
+                                                -settle 2} {-settle}]
         disturb::measure [dict get $opts file] $opts
     }
 }

@@ -682,6 +682,41 @@ test disturb-8 {no -alive, or no figure asked for: a bench error} -body {
          [string match "give -alive*" $m1] [string match "no figure asked for*" $m2]
 } -result {1 1 1 1}
 
+# settle: VOUT - F = 0.05 exp(-x/0.1 ms) after the step, F + 0.06 exp(-x/0.2 ms) after the release;
+# F the value at the window's end, the band 1 % of F; entry by interpolation on a 1 us grid
+proc settle_answer {} {
+    set f1 [expr {0.9 - 0.05 * exp(-15.0)}]
+    set x1 [expr {-0.1e-3 * log(0.01 * $f1 / 0.05)}]
+    set f2 [expr {0.9 - 0.05 * exp(-30.0) + 0.06 * exp(-7.5)}]
+    set x2 [expr {-0.2e-3 * log((0.01 * $f2 + 0.06 * exp(-7.5) - 0.05 * exp(-15.0)) / 0.06)}]
+    return [list [expr {1e6 * $x1}] [expr {1e6 * $x2}]]
+}
+
+test disturb-settle-1 {settling to 1 %: each event alone, then the longer of the two} -body {
+    set a [figs [disturb::measure [case disturb_settle.txt] {alive 2.99e-3 settle {{3e-3 4.5e-3}}}] \
+               settle_us]
+    set b [figs [disturb::measure [case disturb_settle.txt] {alive 2.99e-3 settle {{4.5e-3 6e-3}}}] \
+               settle_us]
+    set c [figs [disturb::measure [case disturb_settle.txt] \
+                     {alive 2.99e-3 settle {{3e-3 4.5e-3} {4.5e-3 6e-3}}}] settle_us]
+    concat $a $b $c
+} -match near -result [list [list [lindex [settle_answer] 0] 0.05] [list [lindex [settle_answer] 1] 0.05] \
+                           [list [lindex [settle_answer] 1] 0.05]]
+
+test disturb-settle-2 {still moving at the window's end, or a dead circuit: failing} -body {
+    list [figs [disturb::measure [case disturb_settle.txt] {alive 2.99e-3 settle {{4.5e-3 4.6e-3}}}] \
+              settle_us] \
+         [figs [disturb::measure [case disturb_dead.txt] {alive 3.99e-3 settle {{4e-3 6e-3}}}] settle_us]
+} -result {1000000.0 1000000.0}
+
+test disturb-settle-cli {command line: -settle given twice, the longer printed} -body {
+    set r [run disturb.tcl [case disturb_settle.txt] -alive 2.99m -steps 3m 6m -settle 3m 4.5m \
+               -settle 4.5m 6m]
+    lassign [lindex $r 1] n1 e1 lo n2 e2 hi n3 e3 us
+    list [lindex $r 0] $n1 $n2 $n3 [expr {abs($us - [lindex [settle_answer] 1]) < 0.05}] \
+        [form disturb.tcl $r]
+} -result {0 vout_min_v vout_max_v settle_us 1 ok}
+
 test disturb-cli-1 {command line: figures in order, forms} -body {
     set r [run disturb.tcl [case disturb_good.txt] -alive 3.99m -steps 4m 6m -pgbad 3.99m 10m]
     list [lindex $r 0] [lindex $r 1] [form disturb.tcl $r]

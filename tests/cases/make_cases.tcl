@@ -462,6 +462,25 @@ disturb_case disturb_thr.txt {0 0  1.0 0.9  3.0 0.9  5.0 0.7  5.2 0.7  7.2 0.9  
 write disturb_zeros.txt {time vin en vout pg vref iin} \
     [lmap t [grid [range 0 10e-3 0.5e-3]] {list $t 0 0 0 0 0 0}]
 
+# settle: VIN 1.8 V, PG high from 1 ms; VOUT 0.9 V, a load step at 3 ms gives
+# 0.9 - 0.05 exp(-(t - 3 ms)/0.1 ms), its release at 4.5 ms adds 0.06 exp(-(t - 4.5 ms)/0.2 ms);
+# 1 us grid over 3..4 and 4.5..5.5 ms, 10 us elsewhere, to 6 ms
+proc settle_vout {t} {
+    set v 0.9
+    if {$t > 3e-3} {
+        set v [expr {$v - 0.05 * exp(-($t - 3e-3) / 0.1e-3)}]
+    }
+    if {$t > 4.5e-3} {
+        set v [expr {$v + 0.06 * exp(-($t - 4.5e-3) / 0.2e-3)}]
+    }
+    return $v
+}
+set settle_times [grid [range 0 6e-3 10e-6] [range 3e-3 4e-3 1e-6] [range 4.5e-3 5.5e-3 1e-6]]
+write disturb_settle.txt {time vin en vout pg vref iin} [lmap t $settle_times {
+    set pg [expr {$t >= 1e-3 ? 1.8 : 0.0}]
+    list $t 1.8 1.8 [settle_vout $t] $pg 0.5 1e-6
+}]
+
 # ---- files that reading must refuse, and one it must accept --------------------------------------
 set good [list {0 1.8 0 0 0} {1e-3 1.8 1.8 0.5 0} {2e-3 1.8 1.8 0.9 1.8} {3e-3 1.8 1.8 0.9 1.8}]
 set head "[header {time vin en vout pg}]\n"

@@ -133,3 +133,10 @@ VIN 1.5 V, 1.95 V over 4.01..5.0 ms (10 us edges). 10 us grid, 1 us from 4 to
 | disturb_dead.txt | VREF 0.2 V, VOUT 0.36 V, PG low | every figure failing (0 for minimum rows, 1e6 for maximum rows) |
 | disturb_thr.txt | VOUT 0.9 -> 0.7 V over 3..5 ms, back over 5.2..7.2 ms; PG falls at 4.35 ms, rises at 6.6 ms | vout_pg_fall_v 0.765 V, vout_pg_rise_v 0.84 V (-alive 2.99 ms); with -alive 3.99 ms not alive: failing |
 | disturb_zeros.txt | all columns 0 but time | every figure failing |
+
+disturb_settle.txt has its own form: VIN and EN 1.8 V throughout, PG high from
+1 ms, VREF 0.5 V, iin 1 uA; 10 us grid to 6 ms, 1 us over 3..4 and 4.5..5.5 ms.
+
+| file | made | answer |
+|---|---|---|
+| disturb_settle.txt | VOUT 0.9 V; from 3 ms 0.9 - 0.05 exp(-(t - 3 ms)/0.1 ms); from 4.5 ms plus 0.06 exp(-(t - 4.5 ms)/0.2 ms) | settle_us: 3..4.5 ms, x = -0.1 ms ln(0.01 F/0.05) = 171.5 us with F = VOUT(4.5 ms); 4.5..6 ms, x = -0.2 ms ln((0.01 F + 0.06 e^-7.5 - 0.05 e^-15)/0.06) = 378.7 us with F = VOUT(6 ms); both windows: the longer (+-0.05 us); window 4.5..4.6 ms: still drifting, failing |

@@ -25,17 +25,17 @@ C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=R3 W=0.35 L=271 model=res_xhig
 C {lab_pin.sym} 300 -30 0 0 {name=l7 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 300 30 0 0 {name=l8 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 280 0 0 0 {name=l9 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 450 0 0 0 {name=R4 W=0.35 L=174.3 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 450 0 0 0 {name=R4 W=0.35 L=187.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 450 -30 0 0 {name=l10 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 450 30 0 0 {name=l11 sig_type=std_logic lab=PGS}
 C {lab_pin.sym} 430 0 0 0 {name=l12 sig_type=std_logic lab=GND}
-T {Rb: 1.286 MOhm (L in proportion)} 510 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 0 0 0 {name=R5 W=0.35 L=107.3 model=res_xhigh_po spiceprefix=X mult=1}
-T {PGS = 0.5/0.84 VOUT: PG near 0.845 V, 3 sigma above 0.81 V (C5)} 660 -60 0 0 0.2 0.2 {}
+T {Rb: 1.387 MOhm (L in proportion)} 510 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 0 0 0 {name=R5 W=0.35 L=93.7 model=res_xhigh_po spiceprefix=X mult=1}
+T {PGS = 0.5/0.848 VOUT: PG rises near 0.853 V, 3 sigma above 0.81 V at every corner (C5, D4; 0.5/0.84 left 0.806 V at ff_hot)} 660 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=PGS}
 C {lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 580 0 0 0 {name=l15 sig_type=std_logic lab=GND}
-T {Ra: 0.792 MOhm, PGS - FB} 660 -40 0 0 0.2 0.2 {}
+T {Ra: 0.691 MOhm, PGS - FB} 660 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 750 0 0 0 {name=R6 W=0.35 L=271 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 750 -30 0 0 {name=l16 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 750 30 0 0 {name=l17 sig_type=std_logic lab=N5}

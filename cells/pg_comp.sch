@@ -91,7 +91,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 20 270 0 1 {name=l27 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VIN}
 T {mirror of I(INP side) into OUTA, 1:1} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 300 0 0 {name=MPOH L=8 W=2 nf=1 mult=5
+C {sky130_fd_pr/pfet_01v8.sym} 450 300 0 0 {name=MPOH L=5.7 W=2 nf=1 mult=5
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -100,13 +100,15 @@ C {lab_pin.sym} 470 330 0 1 {name=l29 sig_type=std_logic lab=DH}
 C {lab_pin.sym} 430 300 0 0 {name=l30 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 470 270 0 1 {name=l31 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 470 300 0 1 {name=l32 sig_type=std_logic lab=VIN}
-T {hysteresis: mult of MPOH = k = 5, units as MPOA
-(nA mirrors match only in one W bin)
+T {hysteresis: k = 5 x 8/5.7 = 7, five units of MPOA's width, shorter
+(nA mirrors match only in one W bin; L, not mult, sets k: each added unit loads DA
+and slowed PG's fall on a short, 43 -> 63 us at tt with seven)
 while PG is high it adds k*I(INP side) to OUTA:
 PG falls at INP-INN = -n*VT*ln(1+k), n*VT = 32 mV
-k = 5: -57 mV by this formula; about -63 mV at tt in pg_thr
-(PG falls at VOUT 0.731 V, PGS = VOUT * 0.5/0.84)
-(k = 2 left the fall at 0.773 V at mean + 3 sigma, C5)} 510 240 0 0 0.2 0.2 {}
+k = 7: -67 mV by this formula (k = 5: -57 mV, about -63 mV at tt in pg_thr)
+(k = 5: PG fell at VOUT 0.731 V at tt with PGS = VOUT * 0.5/0.84)
+(k = 2 left the fall at 0.773 V at mean + 3 sigma at tt, C5;
+k = 5 left it at 0.769 V at ss_cold, D4; k = 8 put the nominal fall at 0.700 V at ff_hot)} 510 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=MSH L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

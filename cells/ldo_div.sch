@@ -129,3 +129,8 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 320 270 0 0 {name=l49 sig_type=std_logic lab=N8}
 C {lab_pin.sym} 320 330 0 0 {name=l50 sig_type=std_logic lab=GND}
 T {wire load estimate (each Cw)} -400 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 200 0 0 {name=CFF model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {lab_pin.sym} 750 170 0 0 {name=l_cff_t sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 750 230 0 0 {name=l_cff_b sig_type=std_logic lab=FB}
+T {CFF 2.9 pF, VOUT to FB: compensates the divider (CFF x 8.1 MOhm = C(FB) x 9.9 MOhm, C(FB) about 2.4 pF, most of it M2's gate);
+without it FB lags VOUT by about 10 us and a released short overshoots to 1.15 V at sf, 27 C (D3)} 810 160 0 0 0.2 0.2 {}

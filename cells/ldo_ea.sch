@@ -382,7 +382,7 @@ C {lab_pin.sym} 1620 1220 0 1 {name=l_MTT_d sig_type=std_logic lab=QD}
 C {lab_pin.sym} 1580 1250 0 0 {name=l_MTT_g sig_type=std_logic lab=IBM}
 C {lab_pin.sym} 1620 1280 0 1 {name=l_MTT_s sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1620 1250 0 1 {name=l_MTT_b sig_type=std_logic lab=GND}
-T {catch tail, 10 nA (a tail unit); through MSC} 1660 1210 0 0 0.2 0.2 {}
+T {catch tail, 10 nA (a tail unit); through MSC and MHS} 1660 1210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1550 0 0 {name=MPA L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -435,7 +435,68 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1520 0 1 {name=l_MSC_d sig_type=std_logic lab=QT}
 C {lab_pin.sym} 1980 1550 0 0 {name=l_MSC_g sig_type=std_logic lab=RDY}
-C {lab_pin.sym} 2020 1580 0 1 {name=l_MSC_s sig_type=std_logic lab=QD}
+C {lab_pin.sym} 2020 1580 0 1 {name=l_MSC_s sig_type=std_logic lab=QE}
 C {lab_pin.sym} 2020 1550 0 1 {name=l_MSC_b sig_type=std_logic lab=GND}
 T {RDY switch of the catch, as MS; RDY low: catch off, else it pulls GATE down through MC1
 against the RDY clamp while CX floats up (pass on, VOUT = VIN at low VIN)} 2060 1510 0 0 0.2 0.2 {}
+T {---- catch hold: the catch runs for about 1 ms after RDY rises and after the current limit acts (D8) ----
+its tail is off in regulation; a start from 0 V, a brown-out and a released short are covered} -400 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1850 0 0 {name=MHU L=2 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1820 0 1 {name=l_MHU_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} -20 1850 0 0 {name=l_MHU_g sig_type=std_logic lab=Z}
+C {lab_pin.sym} 20 1880 0 1 {name=l_MHU_d sig_type=std_logic lab=H}
+C {lab_pin.sym} 20 1850 0 1 {name=l_MHU_b sig_type=std_logic lab=VIN}
+T {copy of the limit's excess (as MPD): H charged within about 20 us once the limit acts} 60 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1850 0 0 {name=MHD L=8 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1820 0 1 {name=l_MHD_d sig_type=std_logic lab=H}
+C {lab_pin.sym} 380 1850 0 0 {name=l_MHD_g sig_type=std_logic lab=IBM}
+C {lab_pin.sym} 420 1880 0 1 {name=l_MHD_s sig_type=std_logic lab=GND}
+C {lab_pin.sym} 420 1850 0 1 {name=l_MHD_b sig_type=std_logic lab=GND}
+T {about 1 nA: H back below MHS's threshold about 1 ms after the limit lets go} 460 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1850 0 0 {name=MHC L=10 W=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1820 0 1 {name=l_MHC_d sig_type=std_logic lab=GND}
+C {lab_pin.sym} 780 1850 0 0 {name=l_MHC_g sig_type=std_logic lab=H}
+C {lab_pin.sym} 820 1880 0 1 {name=l_MHC_s sig_type=std_logic lab=GND}
+C {lab_pin.sym} 820 1850 0 1 {name=l_MHC_b sig_type=std_logic lab=GND}
+T {hold capacitor on H, about 0.85 pF (MOS, in inversion while H is high)} 860 1810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1850 0 0 {name=MHS L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1820 0 1 {name=l_MHS_d sig_type=std_logic lab=QE}
+C {lab_pin.sym} 1180 1850 0 0 {name=l_MHS_g sig_type=std_logic lab=H}
+C {lab_pin.sym} 1220 1880 0 1 {name=l_MHS_s sig_type=std_logic lab=QD}
+C {lab_pin.sym} 1220 1850 0 1 {name=l_MHS_b sig_type=std_logic lab=GND}
+T {catch tail switch: on while H is high, off in regulation (saves the tail and its x5 copy, about 15 nA)} 1260 1810 0 0 0.2 0.2 {}
+C {capa.sym} 1200 900 0 0 {name=Cw27
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1200 870 0 0 {name=l_Cw27_p sig_type=std_logic lab=H}
+C {lab_pin.sym} 1200 930 0 0 {name=l_Cw27_n sig_type=std_logic lab=GND}
+C {capa.sym} 1280 900 0 0 {name=Cw28
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1280 870 0 0 {name=l_Cw28_p sig_type=std_logic lab=QE}
+C {lab_pin.sym} 1280 930 0 0 {name=l_Cw28_n sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1850 0 0 {name=MHR L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1820 0 1 {name=l_MHR_s sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1580 1850 0 0 {name=l_MHR_g sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 1620 1880 0 1 {name=l_MHR_d sig_type=std_logic lab=H}
+C {lab_pin.sym} 1620 1850 0 1 {name=l_MHR_b sig_type=std_logic lab=VIN}
+T {RDY low: H at VIN, so the catch is ready when RDY rises (the limit alone missed the wake-up: VOUT dipped 0.63 -> 0.57 V, tt)} 1660 1810 0 0 0.2 0.2 {}

@@ -132,5 +132,6 @@ T {wire load estimate (each Cw)} -400 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 200 0 0 {name=CFF model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 170 0 0 {name=l_cff_t sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 750 230 0 0 {name=l_cff_b sig_type=std_logic lab=FB}
-T {CFF 2.9 pF, VOUT to FB: compensates the divider (CFF x 8.1 MOhm = C(FB) x 9.9 MOhm, C(FB) about 2.4 pF, most of it M2's gate);
-without it FB lags VOUT by about 10 us and a released short overshoots to 1.15 V at sf, 27 C (D3)} 810 160 0 0 0.2 0.2 {}
+T {CFF 2.9 pF, VOUT to FB: FB no longer lags VOUT by about 10 us, and a released short peaks at 0.968 V, not 1.154 V, at sf, 27 C (D3)
+C(FB) about 1.6 pF at 1 kHz, nearly all of it M2's gate (Cgg 2.75 pF, its source following through RS2, tt): CFF x 8.08 MOhm
+is 1.5 times C(FB) x 9.92 MOhm, so FB leads VOUT on fast edges and the EA acts before the limit carries VOUT on} 810 160 0 0 0.2 0.2 {}

@@ -25,17 +25,17 @@ C {sky130_fd_pr/res_xhigh_po.sym} 300 0 0 0 {name=R3 W=0.35 L=271 model=res_xhig
 C {lab_pin.sym} 300 -30 0 0 {name=l7 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 300 30 0 0 {name=l8 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 280 0 0 0 {name=l9 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 450 0 0 0 {name=R4 W=0.35 L=174.3 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 450 0 0 0 {name=R4 W=0.35 L=187.9 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 450 -30 0 0 {name=l10 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 450 30 0 0 {name=l11 sig_type=std_logic lab=PGS}
 C {lab_pin.sym} 430 0 0 0 {name=l12 sig_type=std_logic lab=GND}
-T {Rb: 1.286 MOhm (L in proportion)} 510 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 0 0 0 {name=R5 W=0.35 L=107.3 model=res_xhigh_po spiceprefix=X mult=1}
-T {PGS = 0.5/0.84 VOUT: PG near 0.845 V, 3 sigma above 0.81 V (C5)} 660 -60 0 0 0.2 0.2 {}
+T {Rb: 1.387 MOhm (L in proportion)} 510 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 0 0 0 {name=R5 W=0.35 L=93.7 model=res_xhigh_po spiceprefix=X mult=1}
+T {PGS = 0.5/0.848 VOUT: PG rises near 0.853 V, 3 sigma above 0.81 V at every corner (C5, D4; 0.5/0.84 left 0.806 V at ff_hot)} 660 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=PGS}
 C {lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 580 0 0 0 {name=l15 sig_type=std_logic lab=GND}
-T {Ra: 0.792 MOhm, PGS - FB} 660 -40 0 0 0.2 0.2 {}
+T {Ra: 0.691 MOhm, PGS - FB} 660 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 750 0 0 0 {name=R6 W=0.35 L=271 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 750 -30 0 0 {name=l16 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 750 30 0 0 {name=l17 sig_type=std_logic lab=N5}
@@ -129,3 +129,9 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 320 270 0 0 {name=l49 sig_type=std_logic lab=N8}
 C {lab_pin.sym} 320 330 0 0 {name=l50 sig_type=std_logic lab=GND}
 T {wire load estimate (each Cw)} -400 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 200 0 0 {name=CFF model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {lab_pin.sym} 750 170 0 0 {name=l_cff_t sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 750 230 0 0 {name=l_cff_b sig_type=std_logic lab=FB}
+T {CFF 2.9 pF, VOUT to FB: FB no longer lags VOUT by about 10 us, and a released short peaks at 0.968 V, not 1.154 V, at sf, 27 C (D3)
+C(FB) about 1.6 pF at 1 kHz, nearly all of it M2's gate (Cgg 2.75 pF, its source following through RS2, tt): CFF x 8.08 MOhm
+is 1.5 times C(FB) x 9.92 MOhm, so FB leads VOUT on fast edges and the EA acts before the limit carries VOUT on} 810 160 0 0 0.2 0.2 {}

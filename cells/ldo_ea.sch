@@ -15,6 +15,7 @@ C {ipin.sym} -400 -40 0 0 {name=p5 lab=REF}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=FB}
 C {opin.sym} -400 40 0 0 {name=p7 lab=GATE}
 C {iopin.sym} -400 80 0 0 {name=p8 lab=CX}
+C {ipin.sym} -400 120 0 0 {name=p9 lab=ENI}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MB L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,10 +66,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l21 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 380 400 0 0 {name=l22 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 380 400 0 0 {name=l22 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 420 430 0 1 {name=l23 sig_type=std_logic lab=TD}
 C {lab_pin.sym} 420 400 0 1 {name=l24 sig_type=std_logic lab=GND}
-T {RDY switch in the drain (a few mV, tail mirror unshifted); RDY low: tail off} 460 360 0 0 0.2 0.2 {}
+T {ENI switch in the drain (a few mV, tail mirror unshifted). On with the reference, not with RDY:
+M1's channel charge is then drawn while VREF still rises, not from a settled VREF at RDY} 460 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 200 0 0 {name=RS1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 170 0 0 {name=l25 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 300 230 0 0 {name=l26 sig_type=std_logic lab=TS}
@@ -216,6 +218,13 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 560 870 0 0 {name=l77 sig_type=std_logic lab=P2S}
 C {lab_pin.sym} 560 930 0 0 {name=l78 sig_type=std_logic lab=GND}
+C {capa.sym} 1040 900 0 0 {name=Cw25
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1040 870 0 0 {name=l_Cw25_a sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1040 930 0 0 {name=l_Cw25_b sig_type=std_logic lab=GND}
 T {wire load estimate (each Cw)} -400 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MB2 L=2 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

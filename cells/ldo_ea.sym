@@ -31,5 +31,8 @@ B 5 77.5 27.5 82.5 32.5 {name=GATE dir=out}
 L 4 60 70 80 70 {}
 T {CX} 55 64 0 1 0.15 0.15 {}
 B 5 77.5 67.5 82.5 72.5 {name=CX dir=inout}
+L 4 -80 90 -60 90 {}
+T {ENI} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 87.5 -77.5 92.5 {name=ENI dir=in}
 T {@symname} -60 -30 0 0 0.2 0.2 {}
 T {@name} -60 125 0 0 0.2 0.2 {}

@@ -5,10 +5,10 @@
 
 * ---- loop opened at FB: FBD divider tap, FBE amplifier input -------------------------------------
 * loop benches join FBD and FBE through their probe; ldo below ties them
-.subckt ldo_open VIN GND RDY IB VREF VOUT PGS FBD FBE
+.subckt ldo_open VIN GND RDY IB VREF VOUT PGS FBD FBE ENI
 * Gm 0.15-0.18 uS by source degeneration (R5): crossover 0.75-1.2 kHz, 76-89 deg
 * a released short or a start from 0 V drives CX up through Cc; the CX catch keeps MC1 on
-XEA   VIN GND RDY IB VREF FBE GATE CX ldo_ea
+XEA   VIN GND RDY IB VREF FBE GATE CX ENI ldo_ea
 * Cc 14.9 pF VOUT to CX (cascode compensation): no RHP zero, no Rz; CG holds GATE to VIN
 XPASS VIN RDY GATE VOUT CX ldo_pass
 * FB = 0.5512 VOUT (0.9 V with ldo_ea's offset at tt); PGS = VOUT 0.5/0.84
@@ -31,6 +31,6 @@ Cwp   PGS   GND  5f
 .ends ldo_open
 
 * ---- loop closed: FBD and FBE on one net FB ------------------------------------------------------
-.subckt ldo VIN GND RDY IB VREF VOUT PGS
-XL VIN GND RDY IB VREF VOUT PGS FB FB ldo_open
+.subckt ldo VIN GND RDY IB VREF VOUT PGS ENI
+XL VIN GND RDY IB VREF VOUT PGS FB FB ENI ldo_open
 .ends ldo

@@ -9,7 +9,7 @@ Xen VIN GND EN REF_OK ENI EN_B RDY RDY_B UV_OK en_buf
 * VREF 0.5 V; bias copies IB_EA, IB_PG
 Xbgr VIN GND ENI EN_B VREF IB_EA IB_PG REF_OK VGA VGB bgr_open
 * VOUT 0.9 V, 0-1 uA, 100 pF inside; PGS tap for power-good
-Xldo VIN GND RDY IB_EA VREF VOUT PGS FBD FBE ldo_open
+Xldo VIN GND RDY IB_EA VREF VOUT PGS FBD FBE ENI ldo_open
 * UV_OK above 1.385 V rising, 1.32 V falling
 Xuv VIN GND ENI VREF UV_OK uvlo
 * PG: PGS above VREF, and RDY, and a delay after RDY

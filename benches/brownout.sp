@@ -30,9 +30,10 @@ let en   = v(en)
 let vout = v(vout)
 let pg   = v(pg)
 let vref = v(xdut.xs.vref)
+let rdy  = v(xdut.xs.rdy)
 set wr_singlescale
 set wr_vecnames
 * for measure/disturb.tcl
-wrdata brownout.txt vin iin en vout pg vref
+wrdata brownout.txt vin iin en vout pg vref rdy
 .endc
 .end

@@ -44,6 +44,9 @@ proc disturb::measure {path {opts {}}} {
     if {[dict exists $opts iin]} {
         lappend want iin
     }
+    if {[dict exists $opts held] || [dict exists $opts vrefdip]} {
+        lappend want rdy
+    }
     set w    [wave::load $path $want]
     set xs   [wave::col $w time]
     set vin  [wave::col $w vin]
@@ -143,19 +146,64 @@ proc disturb::measure {path {opts {}}} {
         }
     }
 
+    # supply held under the lock-out: RDY's high time, in us, and VOUT's peak
+    if {[dict exists $opts held]} {
+        lassign [dict get $opts held] t1 t2
+        set rdyl  [wave::logic [wave::col $w rdy] $vin]
+        set flags [lmap r $rdyl {expr {$r > 0}}]
+        set high  [time_true $xs $flags $t1 $t2]
+        lassign [wave::minmax $xs $vout $t1 $t2] lo hi
+        dict set figs rdy_high_us     [expr {$dead ? $fail_high : 1e6 * $high}]
+        dict set figs vout_held_max_v [expr {$dead ? $fail_high : $hi}]
+    }
+
+    # VREF's largest excursion, in mV, from its value at t2, after RDY's last rise in t1..t2
+    # (from t1 if RDY is high throughout)
+    if {[dict exists $opts vrefdip]} {
+        lassign [dict get $opts vrefdip] t1 t2
+        set rdyl [wave::logic [wave::col $w rdy] $vin]
+        set ts [lmap t [wave::crossings $xs $rdyl 0.0 rise] {
+            expr {$t >= $t1 && $t <= $t2 ? $t : [continue]}
+        }]
+        if {[llength $ts]} {
+            set from [lindex $ts end]
+        } elseif {[wave::at $xs $rdyl $t1] > 0} {
+            set from $t1
+        } else {
+            set from ""
+        }
+        if {$from eq "" || [wave::at $xs $rdyl $t2] <= 0} {
+            lappend notes "failing vref_dip_mv: RDY is not high from [wave::fmt $t1] to\
+                           [wave::fmt $t2] s after a rise"
+            dict set figs vref_dip_mv $fail_high
+        } else {
+            set final [wave::at $xs $vref $t2]
+            lassign [wave::minmax $xs $vref $from $t2] lo hi
+            set dip [expr {1e3 * max($final - $lo, $hi - $final)}]
+            dict set figs vref_dip_mv [expr {$dead ? $fail_high : $dip}]
+        }
+    }
+
+    # VOUT at a time
+    if {[dict exists $opts vout]} {
+        set v [wave::at $xs $vout [dict get $opts vout]]
+        dict set figs vout_end_v [expr {$dead ? $fail_low : $v}]
+    }
+
     if {![dict size $figs]} {
         error "no figure asked for: give -steps, -ramps, -pgfalls, -peak, -iin, -pgbad,\
-               -pgfall or -pgrise"
+               -pgfall, -pgrise, -held, -vrefdip or -vout"
     }
     return [dict create figures $figs notes $notes]
 }
 
 # ---- command line --------------------------------------------------------------------------------
-# tclsh measure/disturb.tcl ?FILE? -alive T ?-steps T1 T2? ?-ramps T1 T2? ...   (a window a figure)
+# tclsh measure/disturb.tcl ?FILE? -alive T ?-steps T1 T2? ?-ramps T1 T2? ... ?-vout T?   (a window a figure)
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main disturb.tcl {
         set opts [wave::cli_args $argv disturb {-alive 1 -steps 2 -ramps 2 -pgfalls 2 -peak 2 \
-                                                -iin 2 -pgbad 2 -pgfall 2 -pgrise 2}]
+                                                -iin 2 -pgbad 2 -pgfall 2 -pgrise 2 \
+                                                -held 2 -vrefdip 2 -vout 1}]
         disturb::measure [dict get $opts file] $opts
     }
 }

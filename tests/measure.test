@@ -703,6 +703,45 @@ test disturb-cli-3 {command line: a window beyond the data exits 1} -body {
     lrange [run disturb.tcl [case disturb_good.txt] -alive 3.99m -steps 4m 12m] 0 1
 } -result {1 {}}
 
+# held supply: RDY over 1.0..1.2 ms with 10 ns edges, a sample on each (exact);
+# VREF 0.503 V at 5.1 ms after RDY's rise at 5 ms, 0.5 V at the end
+
+set hold_all {alive 8e-3 held {10e-6 4e-3} vrefdip {4e-3 8e-3} vout 8e-3}
+
+test disturb-hold-1 {held supply: RDY never high, VOUT's peak, VREF's excursion, VOUT at the end} -body {
+    figs [disturb::measure [case hold_good.txt] $hold_all] \
+        rdy_high_us vout_held_max_v vref_dip_mv vout_end_v
+} -match near -result {{0 1e-9} {0.03 1e-9} {3 1e-6} {0.9 1e-9}}
+
+test disturb-hold-2 {RDY high for 200 us while held; the excursion counts from the last rise only} -body {
+    figs [disturb::measure [case hold_bad.txt] $hold_all] rdy_high_us vout_held_max_v vref_dip_mv
+} -match near -result {{200 1e-6} {0.5 1e-9} {3 1e-6}}
+
+test disturb-hold-3 {reference stuck at 0.2 V: every figure failing} -body {
+    figs [disturb::measure [case hold_dead.txt] $hold_all] \
+        rdy_high_us vout_held_max_v vref_dip_mv vout_end_v
+} -result {1000000.0 1000000.0 1000000.0 0.0}
+
+test disturb-hold-4 {RDY low through the window: excursion failing, with a reason} -body {
+    set r [disturb::measure [case hold_good.txt] {alive 8e-3 vrefdip {1e-3 4e-3}}]
+    list [expr {[dict get $r figures vref_dip_mv] == 1e6}] \
+        [string match "*RDY is not high*" [dict get $r notes]]
+} -result {1 1}
+
+test disturb-hold-5 {no rdy column: a bench error} -body {
+    list [catch {disturb::measure [case disturb_good.txt] {alive 3.99e-3 held {4e-3 6e-3}}} msg] \
+        [string match "*rdy*" $msg]
+} -result {1 1}
+
+test disturb-hold-cli-1 {command line: held-supply figures in order} -body {
+    set r [run disturb.tcl [case hold_good.txt] -alive 8m -held 10u 4m -vrefdip 4m 8m -vout 8m]
+    list [lindex $r 0] [lindex $r 1] [form disturb.tcl $r]
+} -result [list 0 "rdy_high_us = 0\nvout_held_max_v = 0.03\nvref_dip_mv = 3\nvout_end_v = 0.9\n" ok]
+
+test disturb-hold-cli-2 {command line: an option short of its values exits 1} -body {
+    lrange [run disturb.tcl [case hold_good.txt] -alive 8m -held 10u] 0 1
+} -result {1 {}}
+
 # ---- startup.tcl ---------------------------------------------------------------------------------
 # VREF drifts 0.5 -> 0.501 V over 2..8 ms: at 5.001 ms 0.5 + 0.001 * 3.001/6
 

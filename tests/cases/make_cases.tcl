@@ -462,6 +462,33 @@ disturb_case disturb_thr.txt {0 0  1.0 0.9  3.0 0.9  5.0 0.7  5.2 0.7  7.2 0.9  
 write disturb_zeros.txt {time vin en vout pg vref iin} \
     [lmap t [grid [range 0 10e-3 0.5e-3]] {list $t 0 0 0 0 0 0}]
 
+# ---- disturb, supply held under the lock-out: time vin en vout pg vref iin rdy -------------------
+# EN tied to VIN; VIN 1.35 V from 10 us, 1.8 V from 4.01 ms; RDY (at VIN) rises at 5 ms, PG at
+# 6 ms; VOUT from 5 ms to 0.9 V at 5.3 ms; VREF 0.5 V from 0.5 ms, 0.503 V at 5.1 ms, back at
+# 5.4 ms; 10 ns edges; 10 us grid, 1 us over 4.9..5.5 ms
+
+proc hold_case {name vout rdy vref} {
+    set vin {0 0  0.01 1.35  4.0 1.35  4.01 1.8  8.0 1.8}
+    set pg  {0 0  6.0 0  6.00001 1  8.0 1}
+    set times [grid [range 0 8e-3 10e-6] [range 4.9e-3 5.5e-3 1e-6] [corners [ms $vin]] \
+                   [corners [ms $vout]] [corners [ms $rdy]] [corners [ms $vref]] [corners [ms $pg]]]
+    write $name {time vin en vout pg vref iin rdy} [lmap t $times {
+        set v [pwl [ms $vin] $t]
+        list $t $v $v [pwl [ms $vout] $t] [expr {[pwl [ms $pg] $t] * $v}] [pwl [ms $vref] $t] \
+            1e-6 [expr {[pwl [ms $rdy] $t] * $v}]
+    }]
+}
+# good: RDY low while held, VOUT 30 mV at most (2 ms)
+hold_case hold_good.txt {0 0  2.0 0.03  4.0 0.02  5.0 0.02  5.3 0.9  8.0 0.9} \
+    {0 0  5.0 0  5.00001 1  8.0 1} {0 0  0.5 0.5  5.0 0.5  5.1 0.503  5.4 0.5  8.0 0.5}
+# bad: RDY high over 1.0..1.2 ms, VOUT to 0.5 V meanwhile, VREF down to 0.45 V at 1.1 ms
+hold_case hold_bad.txt {0 0  1.0 0.02  1.2 0.5  1.5 0.02  5.0 0.02  5.3 0.9  8.0 0.9} \
+    {0 0  1.0 0  1.00001 1  1.2 1  1.20001 0  5.0 0  5.00001 1  8.0 1} \
+    {0 0  0.5 0.5  1.0 0.5  1.1 0.45  1.2 0.5  5.0 0.5  5.1 0.503  5.4 0.5  8.0 0.5}
+# dead: VREF stuck at 0.2 V, VOUT at 0.36 V from 5.3 ms
+hold_case hold_dead.txt {0 0  5.0 0  5.3 0.36  8.0 0.36} {0 0  5.0 0  5.00001 1  8.0 1} \
+    {0 0  0.5 0.2  8.0 0.2}
+
 # ---- files that reading must refuse, and one it must accept --------------------------------------
 set good [list {0 1.8 0 0 0} {1e-3 1.8 1.8 0.5 0} {2e-3 1.8 1.8 0.9 1.8} {3e-3 1.8 1.8 0.9 1.8}]
 set head "[header {time vin en vout pg}]\n"

@@ -133,3 +133,15 @@ VIN 1.5 V, 1.95 V over 4.01..5.0 ms (10 us edges). 10 us grid, 1 us from 4 to
 | disturb_dead.txt | VREF 0.2 V, VOUT 0.36 V, PG low | every figure failing (0 for minimum rows, 1e6 for maximum rows) |
 | disturb_thr.txt | VOUT 0.9 -> 0.7 V over 3..5 ms, back over 5.2..7.2 ms; PG falls at 4.35 ms, rises at 6.6 ms | vout_pg_fall_v 0.765 V, vout_pg_rise_v 0.84 V (-alive 2.99 ms); with -alive 3.99 ms not alive: failing |
 | disturb_zeros.txt | all columns 0 but time | every figure failing |
+
+## disturb.tcl, supply held under the lock-out (time vin en vout pg vref iin rdy)
+
+EN tied to VIN; VIN 1.35 V from 10 us, 1.8 V from 4.01 ms; RDY rises at 5 ms, PG at 6 ms;
+VOUT from 5 ms to 0.9 V at 5.3 ms; VREF 0.503 V at 5.1 ms, 0.5 V from 5.4 ms. Windows:
+-held 10 us..4 ms, -vrefdip 4..8 ms, -vout 8 ms.
+
+| file | made | answer |
+|---|---|---|
+| hold_good.txt | RDY low while held; VOUT 30 mV at 2 ms | rdy_high_us 0; vout_held_max_v 0.03; vref_dip_mv 3; vout_end_v 0.9 |
+| hold_bad.txt | as good, with RDY high over 1.0..1.2 ms, VOUT to 0.5 V and VREF to 0.45 V meanwhile | rdy_high_us 200 (10 ns edges, a sample on each); vout_held_max_v 0.5; vref_dip_mv 3 (from the last rise, at 5 ms) |
+| hold_dead.txt | VREF 0.2 V, VOUT 0.36 V from 5.3 ms | every figure failing; with -vrefdip 1..4 ms on hold_good, RDY is never high: failing |

@@ -35,7 +35,7 @@ proc model::first {list what} {
 
 # ---- decks ---------------------------------------------------------------------------------------
 
-# reference path: en_buf, bgr, uvlo, pg_comp and ldo_div, VOUT from a source through 1 kOhm
+# reference path: en_buf, bgr, uvlo, pg_comp, ldo_div and ldo_ea, VOUT from a source through 1 kOhm
 proc model::ref_deck {hdr net} {
     variable root
     return [join [list \
@@ -49,12 +49,19 @@ proc model::ref_deck {hdr net} {
         "Ro     VOS   VOUT  1k" \
         "Xen    VIN 0 EN REF_OK ENI EN_B RDY RDY_B UV_OK en_buf" \
         "Xbgr   VIN 0 ENI EN_B VREF IB_EA IB_PG REF_OK bgr" \
-        "Xuv    VIN 0 ENI VREF UV_OK uvlo" \
+        "Xuv    VIN 0 ENI VREF UV_OK REF_OK IB_PG uvlo" \
         "Xpg    VIN 0 RDY IB_PG PGS VREF PG pg_comp" \
         "Xdiv   VOUT FB PGS 0 ldo_div" \
-        "* ldo_ea's bias input: the IB diode of its netlist, through an ammeter" \
+        "* ldo_ea on VREF (its input charge) and its bias through an ammeter, on a supply of its own;" \
+        "* GATE held as in the reg run, ldo_pass on GATE and CX" \
         "Vib    IB_EA IBD  0" \
-        "XDEA   IBD IBD 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4" \
+        "Vse    VSE   0     pwl(0 0 10u {vdd})" \
+        "Rse    VSE   VINE  10" \
+        "Vg     GATE  0     {vdd-0.6}" \
+        "Xea    VINE 0 RDY IBD VREF FB GATE CX ENI ldo_ea" \
+        "Vop    VOP   0     0.9" \
+        "Rop    VOP   VOUTP 1k" \
+        "Xp     VINE RDY GATE VOUTP CX ldo_pass" \
         "Cw1    VREF  0     10f" \
         "Cw2    RDY   0     10f" \
         "Cw3    PGS   0     5f" \
@@ -92,7 +99,7 @@ proc model::reg_deck {hdr net vref ib beta} {
         "Xdiv1  VOUTD FB1 PGS1 0 ldo_div" \
         "Cw1    PGS1  0     5f" \
         "Vg1    GATE1 0     pwl(0 {vdd-0.6} 7.5m {vdd-0.6} 7.6m {vdd})" \
-        "Xea    VIN1 0 RDY1 IB1 REF1 FB1 GATE1 CX1 ldo_ea" \
+        "Xea    VIN1 0 RDY1 IB1 REF1 FB1 GATE1 CX1 RDY1 ldo_ea" \
         "Vsp    VSP   0     pwl(0 0 10u {vdd})" \
         "Rsp    VSP   VINP  10" \
         "Vop    VOP   0     0.9" \
@@ -188,7 +195,7 @@ proc model::from_ref {path vdd} {
     set t_f     [first $falls "PG fall in the VOUT dip"]
     set t_r     [first $rises "PG rise after the VOUT dip"]
     return [dict create \
-        v0 $v0 t_start $t_start tau_ref $tau t_refok [expr {$t_ok - $t_en}] \
+        v0 $v0 t_start $t_start tau_ref $tau t_refok [expr {$t_rdy - $t_en}] \
         t_pg [expr {$t_pg - $t_rdy}] \
         vpg_f [wave::at $xs $vout $t_f] vpg_r [wave::at $xs $vout $t_r] \
         iq_ref [wave::mean $xs [wave::col $w isup] {*}$t_read] \

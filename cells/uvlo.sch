@@ -301,6 +301,16 @@ C {lab_pin.sym} 2780 1750 0 0 {name=l_MS6_g sig_type=std_logic lab=UV_OK}
 C {lab_pin.sym} 2820 1780 0 1 {name=l_MS6_b sig_type=std_logic lab=SY}
 C {lab_pin.sym} 2820 1750 0 1 {name=l_MS6_w sig_type=std_logic lab=GND}
 T {feedback} 2860 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1750 0 0 {name=MNF L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1720 0 1 {name=l_MNF_t sig_type=std_logic lab=UV_OK}
+C {lab_pin.sym} 780 1750 0 0 {name=l_MNF_g sig_type=std_logic lab=OA}
+C {lab_pin.sym} 820 1780 0 1 {name=l_MNF_b sig_type=std_logic lab=GND}
+C {lab_pin.sym} 820 1750 0 1 {name=l_MNF_w sig_type=std_logic lab=GND}
+T {fast fall: OA pulls UV_OK down at once (TAP < VREF);
+through DC and the Schmitt trigger a dip to 0.8 V took 40 us, the PMOS resets being weak at 0.8 V} 860 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1750 0 0 {name=MN2 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

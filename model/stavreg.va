@@ -17,7 +17,7 @@ module stavreg(VIN, GND, EN, VOUT, PG);
     parameter real a2      = 0;            // V/K^2
     parameter real t_start = 50e-6;        // s, EN to the core's current
     parameter real tau_ref = 100e-6;       // s, VREF rise once the core runs
-    parameter real t_refok = 150e-6;       // s, EN to REF_OK
+    parameter real t_refok = 150e-6;       // s, EN to RDY (REF_OK, then UV_OK)
     // ---- regulator ------------------------------------------------------------------------------
     parameter real gm      = 0.17e-6;      // S, ldo_ea
     parameter real vos     = 0;            // V, ldo_ea input offset (FB where its output is zero, less REF)

@@ -29,9 +29,10 @@ let vin  = v(vin)
 let en   = v(en)
 let vout = v(vout)
 let pg   = v(pg)
+let rdy  = v(xdut.xs.rdy)
 set wr_singlescale
 set wr_vecnames
 * for measure/pg_seq.tcl
-wrdata pg_ramp.txt vin en vout pg
+wrdata pg_ramp.txt vin en vout pg rdy
 .endc
 .end

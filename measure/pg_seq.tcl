@@ -20,10 +20,15 @@ proc pg_seq::inside {t intervals} {
     return 0
 }
 
-# figures and notes of a file; opts: min_on, fall_window, hold_window (a list of windows)
+# figures and notes of a file; opts: min_on, fall_window, hold_window (a list of windows),
+# rdy_below
 proc pg_seq::measure {path {opts {}}} {
     variable min_on_default
-    set w [wave::load $path {time vin en vout pg}]
+    set want {time vin en vout pg}
+    if {[dict exists $opts rdy_below]} {
+        lappend want rdy
+    }
+    set w [wave::load $path $want]
     set xs [wave::col $w time]
     set vin [wave::col $w vin]
     set vout [wave::col $w vout]
@@ -162,15 +167,29 @@ proc pg_seq::measure {path {opts {}}} {
         }
         dict set figures pg_falls_hold $count
     }
+
+    # rdy_rises_low: RDY's rising edges while VIN is below a level (the lock-out's rising point)
+    if {[dict exists $opts rdy_below]} {
+        set level [dict get $opts rdy_below]
+        set rdyd [wave::logic [wave::col $w rdy] $vin]
+        set low 0
+        foreach t [wave::crossings $xs $rdyd 0.0 rise] {
+            if {[wave::at $xs $vin $t] < $level} {
+                incr low
+            }
+        }
+        dict set figures rdy_rises_low $low
+    }
     return [dict create figures $figures notes $notes]
 }
 
 # ---- command line --------------------------------------------------------------------------------
 # tclsh measure/pg_seq.tcl ?FILE? ?-min_on S? ?-fall_window T1 T2? ?-hold_window T1 T2? ...
+#   ?-rdy_below V?
 if {[file normalize [info script]] eq [file normalize $::argv0]} {
     wave::main pg_seq.tcl {
         set opts [wave::cli_args $argv pg_seq \
-                      {-min_on 1 -fall_window 2 -hold_window 2} {-hold_window}]
+                      {-min_on 1 -fall_window 2 -hold_window 2 -rdy_below 1} {-hold_window}]
         pg_seq::measure [dict get $opts file] $opts
     }
 }

@@ -556,6 +556,23 @@ test pg-cli-2 {command line: a window with one value exits 1} -body {
     lrange [run pg_seq.tcl [case pg_seq_good.txt] -fall_window 1m] 0 1
 } -result {1 {}}
 
+# RDY pulses at VIN 0.72 and 1.08 V, high from VIN 1.44 V
+test pg-15 {RDY's rises under a VIN level: both pulses under 1.385 V, one under 1.0 V} -body {
+    list [figs [pg_seq::measure [case pg_seq_rdy.txt] {rdy_below 1.385}] rdy_rises_low] \
+         [figs [pg_seq::measure [case pg_seq_rdy.txt] {rdy_below 1.0}] rdy_rises_low] \
+         [figs [pg_seq::measure [case pg_seq_rdy.txt] {rdy_below 1.5}] rdy_rises_low]
+} -result {2 1 3}
+
+test pg-16 {-rdy_below on a file without RDY: a bench error} -body {
+    list [catch {pg_seq::measure [case pg_seq_ramp.txt] {rdy_below 1.385}} msg] \
+        [string match "*column 'rdy' absent*" $msg]
+} -result {1 1}
+
+test pg-cli-3 {command line: -rdy_below adds its figure last} -body {
+    set r [run pg_seq.tcl [case pg_seq_rdy.txt] -rdy_below 1.385]
+    list [lindex $r 0] [lindex [split [string trim [lindex $r 1]] \n] end]
+} -result {0 {rdy_rises_low = 2}}
+
 # ---- iq.tcl --------------------------------------------------------------------------------------
 # on: 190 -> 210 nA over 4..10 ms, mean 200 nA over 5..9 ms (exact)
 # off: 2 + 18 exp(-(t - 10 ms)/1 ms) nA every 10 us; trapezoid error 1e-6 nA: tolerance 1e-4 nA

@@ -375,6 +375,17 @@ proc pg_ramp_case {file t0} {
 }
 pg_ramp_case pg_seq_ramp.txt 3.0
 pg_ramp_case pg_seq_ramp_mid.txt 5.0
+# RDY (at VIN) on the same ramp: pulses over 4.0..4.3 ms (VIN 0.72 V) and 6.0..6.2 ms (1.08 V),
+# high from 8 ms (1.44 V)
+set rdy [list 0 0  4.0 0  4.00001 [vin_ramp 4.00001]  4.3 [vin_ramp 4.3]  4.30001 0  6.0 0 \
+             6.00001 [vin_ramp 6.00001]  6.2 [vin_ramp 6.2]  6.20001 0  8.0 0 \
+             8.00001 [vin_ramp 8.00001]  10.0 1.8  15 1.8]
+set pg [list 0 0  9.0 0  9.00001 [vin_ramp 9.00001]  10.0 1.8  15 1.8]
+write pg_seq_rdy.txt {time vin en vout pg rdy} [pwl_case 15 [list \
+    {0 0  10.0 1.8  15 1.8} \
+    {0 0  10.0 1.8  15 1.8} \
+    {0 0  1.0 0  9.0 0.9  15 0.9} \
+    $pg $rdy]]
 write pg_seq_zeros.txt {time vin en vout pg} \
     [lmap t [grid [range 0 10e-3 0.5e-3]] {list $t 0 0 0 0}]
 

@@ -81,6 +81,7 @@ Temperatures as for spread; vref is the parabola above.
 | pg_seq_never.txt | EN high from 1 ms, VOUT 0.9 V, PG 0 | 0, 0, 0, 0; hold 5-6 ms: 1000 |
 | pg_seq_ramp.txt | VIN (and EN tied to it) 0 -> 1.8 V over 10 ms; PG = VIN 3-3.3 ms and from 8 ms; VOUT 0 -> 0.9 V over 1-9 ms | levels against VIN/2, all low under 0.7 V of VIN: the pulse at VIN 0.54 V is not a rise; vout_pg_rise_min_v 0.7875006 (VOUT at 8.000005 ms); pg_rises_max 1; pg_rises_long_min 1; pg_rises_en_low 0 (first written when the pulse counted: 0.2250006, 2, 2, 0) |
 | pg_seq_ramp_mid.txt | as pg_seq_ramp.txt with the pulse at 5-5.3 ms (VIN 0.9 V) | vout_pg_rise_min_v 0.4500006 (VOUT at 5.000005 ms); pg_rises_max 2; pg_rises_long_min 2; pg_rises_en_low 0 |
+| pg_seq_rdy.txt | the ramp of pg_seq_ramp.txt with a column rdy (at VIN): pulses over 4.0-4.3 ms (VIN 0.72 V) and 6.0-6.2 ms (1.08 V), high from 8 ms (1.44 V); PG high from 9 ms | rdy_rises_low 2 under 1.385 V, 1 under 1.0 V, 3 under 1.5 V |
 | pg_seq_zeros.txt | all 0 but time | 0, 1000 (no enable), 0, 0 |
 
 ## iq.tcl (time iin en vout vref)

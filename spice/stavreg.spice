@@ -10,7 +10,7 @@ Xen VIN GND EN REF_OK ENI EN_B RDY RDY_B UV_OK en_buf
 Xbgr VIN GND ENI EN_B VREF IB_EA IB_PG REF_OK VGA VGB bgr_open
 * VOUT 0.9 V, 0-1 uA, 100 pF inside; PGS tap for power-good
 Xldo VIN GND RDY IB_EA VREF VOUT PGS FBD FBE ENI ldo_open
-* UV_OK above 1.385 V rising, 1.32 V falling
+* UV_OK above 1.385 V rising, 1.32 V falling, once REF_OK and VIN have held for about 1 ms
 Xuv VIN GND ENI VREF UV_OK REF_OK IB_PG uvlo
 * PG: PGS above VREF, and RDY, and a delay after RDY
 Xpg VIN GND RDY IB_PG PGS VREF PG pg_comp

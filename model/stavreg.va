@@ -42,6 +42,7 @@ module stavreg(VIN, GND, EN, VOUT, PG);
     // ---- smoothing (numerical, not fitted) ------------------------------------------------------
     parameter real w_log   = 0.02;         // logic-level step width, V
     parameter real tau_rst = 2e-6;         // s, reset of a delay state
+    parameter real w_rdy   = 2e-6;         // s, RDY's step width at its delay state's crossing
     parameter real tau_cmp = 5e-6;         // s, comparator
     parameter real g_clamp = 1e-4;         // S, GATE clamp while RDY is low
     parameter real r_pg    = 10e3;         // ohm, PG driver
@@ -69,7 +70,9 @@ module stavreg(VIN, GND, EN, VOUT, PG);
         e      = sstep(V(EN, GND) - 0.5 * vin, w_log * max(vin, 0.5));
         I(ks, GND) <+ V(ks, GND) - e + rc_tau(e, t_start, tau_rst) * ddt(V(ks, GND));
         I(ko, GND) <+ V(ko, GND) - e + rc_tau(e, t_refok, tau_rst) * ddt(V(ko, GND));
-        refok  = sstep(V(ko, GND) - (1 - exp(-1)), w_log);
+        // RDY's step is set in time, not in volts: the clamp holds GATE until rdy is nearly 1, and
+        // with the lock-out's timer in t_refok (1.2-1.35 ms) a 20 mV width held it 0.3 ms longer
+        refok  = sstep(V(ko, GND) - (1 - exp(-1)), exp(-1) * w_rdy / t_refok);
         rdy    = e * refok;
 
         // VREF: tau_ref * dVREF/dt = core * VREF(T) - VREF

@@ -206,6 +206,19 @@ proc model::from_ref {path vdd} {
         margin [expr {$t_pg - $t99}] t_vref99 [expr {$t99 - $t_en}]]
 }
 
+# VOUT's last entry into 1 % of its final value, after RDY (EN's rise plus t_rdy), in s
+proc model::vout_settle {path vdd t_rdy} {
+    set w [wave::load $path {time vin en vout pg}]
+    set xs [wave::col $w time]
+    set vout [wave::col $w vout]
+    set t_en [first [wave::crossings $xs [wave::col $w en] [expr {$vdd / 2.0}] rise] "EN rise"]
+    set final [lindex $vout end]
+    if {$final < 0.873 || $final > 0.927} { error "VOUT ends at $final V, not regulating" }
+    set t [wave::last_entry $xs [list [list band $vout [expr {0.99 * $final}] [expr {1.01 * $final}]]]]
+    if {$t eq ""} { error "VOUT does not settle" }
+    return [expr {$t - $t_en - $t_rdy}]
+}
+
 proc model::from_reg {path vdd} {
     variable fb_up
     variable fb_down
@@ -345,6 +358,17 @@ proc model::main {argv} {
     foreach note [concat [dict get $tr notes] [dict get $md notes]] { puts stderr "model: $note" }
     set t_tr [dict get $tr figures t_ms]
     set t_md [dict get $md figures t_ms]
+
+    # PG's delay margin: PG's delay after RDY less the later of VREF's settling to 99 % (ref run)
+    # and VOUT's entry into 1 % of its final value (transistor wake-up), both after RDY; RDY now
+    # waits for a settled VREF, so VOUT's soft start is the race that the delay must cover
+    set vref_after [expr {[dict get $p t_pg] - [dict get $p margin]}]
+    if {[catch {vout_settle [file join $dir wake_tr.txt] $vdd [dict get $p t_refok]} vout_after]} {
+        puts stderr "model: failing pg_delay_margin_ms: $vout_after"
+        set vout_after 1.0
+    }
+    dict set p t_vout99 $vout_after
+    dict set p margin [expr {[dict get $p t_pg] - max($vref_after, $vout_after)}]
     if {$t_tr >= 1000 || $t_md >= 1000} {
         set err 1000
     } else {
@@ -357,6 +381,7 @@ proc model::main {argv} {
             vout_max_model_v   [dict get $md figures vout_max_v] \
             t_refok_ms         [expr {[dict get $p t_refok] * 1e3}] \
             t_vref99_ms        [expr {[dict get $p t_vref99] * 1e3}] \
+            t_vout99_ms        [expr {[dict get $p t_vout99] * 1e3}] \
             t_pg_ms            [expr {[dict get $p t_pg] * 1e3}] \
             pg_delay_margin_ms [expr {[dict get $p margin] * 1e3}] \
             gm_ns              [expr {[dict get $p gm] * 1e9}] \

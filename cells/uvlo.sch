@@ -132,7 +132,7 @@ C {lab_pin.sym} 780 900 0 0 {name=l_MPC1_g sig_type=std_logic lab=CA}
 C {lab_pin.sym} 820 930 0 1 {name=l_MPC1_b sig_type=std_logic lab=CA}
 C {lab_pin.sym} 820 900 0 1 {name=l_MPC1_w sig_type=std_logic lab=VIN}
 T {coarse detector: two source-gate drops against a small copy of IB;
-CD rises at VIN = 1.02 V (tt), 1.28 V (ss, 0 C), 0.70 V (ff, 70 C), where VREF may still be low} 860 860 0 0 0.2 0.2 {}
+CDQ rises at VIN = 0.97 V (tt), 1.20 V (ss, 0 C), 0.67 V (ff, 70 C), above the VIN where a sagging VREF falls under TAP} 860 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MPC2 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -35,7 +35,7 @@ proc model::first {list what} {
 
 # ---- decks ---------------------------------------------------------------------------------------
 
-# reference path: en_buf, bgr, uvlo, pg_comp and ldo_div, VOUT from a source through 1 kOhm
+# reference path: en_buf, bgr, uvlo, pg_comp, ldo_div and ldo_ea, VOUT from a source through 1 kOhm
 proc model::ref_deck {hdr net} {
     variable root
     return [join [list \
@@ -49,12 +49,19 @@ proc model::ref_deck {hdr net} {
         "Ro     VOS   VOUT  1k" \
         "Xen    VIN 0 EN REF_OK ENI EN_B RDY RDY_B UV_OK en_buf" \
         "Xbgr   VIN 0 ENI EN_B VREF IB_EA IB_PG REF_OK bgr" \
-        "Xuv    VIN 0 ENI VREF UV_OK uvlo" \
+        "Xuv    VIN 0 ENI VREF UV_OK REF_OK IB_PG uvlo" \
         "Xpg    VIN 0 RDY IB_PG PGS VREF PG pg_comp" \
         "Xdiv   VOUT FB PGS 0 ldo_div" \
-        "* ldo_ea's bias input: the IB diode of its netlist, through an ammeter" \
+        "* ldo_ea on VREF (its input charge) and its bias through an ammeter, on a supply of its own;" \
+        "* GATE held as in the reg run, ldo_pass on GATE and CX" \
         "Vib    IB_EA IBD  0" \
-        "XDEA   IBD IBD 0 0 sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4" \
+        "Vse    VSE   0     pwl(0 0 10u {vdd})" \
+        "Rse    VSE   VINE  10" \
+        "Vg     GATE  0     {vdd-0.6}" \
+        "Xea    VINE 0 RDY IBD VREF FB GATE CX ENI ldo_ea" \
+        "Vop    VOP   0     0.9" \
+        "Rop    VOP   VOUTP 1k" \
+        "Xp     VINE RDY GATE VOUTP CX ldo_pass" \
         "Cw1    VREF  0     10f" \
         "Cw2    RDY   0     10f" \
         "Cw3    PGS   0     5f" \
@@ -92,7 +99,7 @@ proc model::reg_deck {hdr net vref ib beta} {
         "Xdiv1  VOUTD FB1 PGS1 0 ldo_div" \
         "Cw1    PGS1  0     5f" \
         "Vg1    GATE1 0     pwl(0 {vdd-0.6} 7.5m {vdd-0.6} 7.6m {vdd})" \
-        "Xea    VIN1 0 RDY1 IB1 REF1 FB1 GATE1 CX1 ldo_ea" \
+        "Xea    VIN1 0 RDY1 IB1 REF1 FB1 GATE1 CX1 RDY1 ldo_ea" \
         "Vsp    VSP   0     pwl(0 0 10u {vdd})" \
         "Rsp    VSP   VINP  10" \
         "Vop    VOP   0     0.9" \
@@ -188,7 +195,7 @@ proc model::from_ref {path vdd} {
     set t_f     [first $falls "PG fall in the VOUT dip"]
     set t_r     [first $rises "PG rise after the VOUT dip"]
     return [dict create \
-        v0 $v0 t_start $t_start tau_ref $tau t_refok [expr {$t_ok - $t_en}] \
+        v0 $v0 t_start $t_start tau_ref $tau t_refok [expr {$t_rdy - $t_en}] \
         t_pg [expr {$t_pg - $t_rdy}] \
         vpg_f [wave::at $xs $vout $t_f] vpg_r [wave::at $xs $vout $t_r] \
         iq_ref [wave::mean $xs [wave::col $w isup] {*}$t_read] \
@@ -197,6 +204,19 @@ proc model::from_ref {path vdd} {
         beta [expr {[wave::mean $xs [wave::col $w fb] {*}$t_read] / [wave::mean $xs $vout {*}$t_read]}] \
         rdiv [expr {[wave::mean $xs $vout {*}$t_read] / [wave::mean $xs [wave::col $w idiv] {*}$t_read]}] \
         margin [expr {$t_pg - $t99}] t_vref99 [expr {$t99 - $t_en}]]
+}
+
+# VOUT's last entry into 1 % of its final value, after RDY (EN's rise plus t_rdy), in s
+proc model::vout_settle {path vdd t_rdy} {
+    set w [wave::load $path {time vin en vout pg}]
+    set xs [wave::col $w time]
+    set vout [wave::col $w vout]
+    set t_en [first [wave::crossings $xs [wave::col $w en] [expr {$vdd / 2.0}] rise] "EN rise"]
+    set final [lindex $vout end]
+    if {$final < 0.873 || $final > 0.927} { error "VOUT ends at $final V, not regulating" }
+    set t [wave::last_entry $xs [list [list band $vout [expr {0.99 * $final}] [expr {1.01 * $final}]]]]
+    if {$t eq ""} { error "VOUT does not settle" }
+    return [expr {$t - $t_en - $t_rdy}]
 }
 
 proc model::from_reg {path vdd} {
@@ -338,6 +358,17 @@ proc model::main {argv} {
     foreach note [concat [dict get $tr notes] [dict get $md notes]] { puts stderr "model: $note" }
     set t_tr [dict get $tr figures t_ms]
     set t_md [dict get $md figures t_ms]
+
+    # PG's delay margin: PG's delay after RDY less the later of VREF's settling to 99 % (ref run)
+    # and VOUT's entry into 1 % of its final value (transistor wake-up), both after RDY; RDY now
+    # waits for a settled VREF, so VOUT's soft start is the race that the delay must cover
+    set vref_after [expr {[dict get $p t_pg] - [dict get $p margin]}]
+    if {[catch {vout_settle [file join $dir wake_tr.txt] $vdd [dict get $p t_refok]} vout_after]} {
+        puts stderr "model: failing pg_delay_margin_ms: $vout_after"
+        set vout_after 1.0
+    }
+    dict set p t_vout99 $vout_after
+    dict set p margin [expr {[dict get $p t_pg] - max($vref_after, $vout_after)}]
     if {$t_tr >= 1000 || $t_md >= 1000} {
         set err 1000
     } else {
@@ -350,6 +381,7 @@ proc model::main {argv} {
             vout_max_model_v   [dict get $md figures vout_max_v] \
             t_refok_ms         [expr {[dict get $p t_refok] * 1e3}] \
             t_vref99_ms        [expr {[dict get $p t_vref99] * 1e3}] \
+            t_vout99_ms        [expr {[dict get $p t_vout99] * 1e3}] \
             t_pg_ms            [expr {[dict get $p t_pg] * 1e3}] \
             pg_delay_margin_ms [expr {[dict get $p margin] * 1e3}] \
             gm_ns              [expr {[dict get $p gm] * 1e9}] \

@@ -556,6 +556,23 @@ test pg-cli-2 {command line: a window with one value exits 1} -body {
     lrange [run pg_seq.tcl [case pg_seq_good.txt] -fall_window 1m] 0 1
 } -result {1 {}}
 
+# RDY pulses at VIN 0.72 and 1.08 V, high from VIN 1.44 V
+test pg-15 {RDY's rises under a VIN level: both pulses under 1.385 V, one under 1.0 V} -body {
+    list [figs [pg_seq::measure [case pg_seq_rdy.txt] {rdy_below 1.385}] rdy_rises_low] \
+         [figs [pg_seq::measure [case pg_seq_rdy.txt] {rdy_below 1.0}] rdy_rises_low] \
+         [figs [pg_seq::measure [case pg_seq_rdy.txt] {rdy_below 1.5}] rdy_rises_low]
+} -result {2 1 3}
+
+test pg-16 {-rdy_below on a file without RDY: a bench error} -body {
+    list [catch {pg_seq::measure [case pg_seq_ramp.txt] {rdy_below 1.385}} msg] \
+        [string match "*column 'rdy' absent*" $msg]
+} -result {1 1}
+
+test pg-cli-3 {command line: -rdy_below adds its figure last} -body {
+    set r [run pg_seq.tcl [case pg_seq_rdy.txt] -rdy_below 1.385]
+    list [lindex $r 0] [lindex [split [string trim [lindex $r 1]] \n] end]
+} -result {0 {rdy_rises_low = 2}}
+
 # ---- iq.tcl --------------------------------------------------------------------------------------
 # on: 190 -> 210 nA over 4..10 ms, mean 200 nA over 5..9 ms (exact)
 # off: 2 + 18 exp(-(t - 10 ms)/1 ms) nA every 10 us; trapezoid error 1e-6 nA: tolerance 1e-4 nA
@@ -749,6 +766,45 @@ foreach {i file} {1 missing.txt 2 bad_no_pg.txt 3 bad_text.txt 4 bad_empty.txt} 
 
 test disturb-cli-3 {command line: a window beyond the data exits 1} -body {
     lrange [run disturb.tcl [case disturb_good.txt] -alive 3.99m -steps 4m 12m] 0 1
+} -result {1 {}}
+
+# held supply: RDY over 1.0..1.2 ms with 10 ns edges, a sample on each (exact);
+# VREF 0.503 V at 5.1 ms after RDY's rise at 5 ms, 0.5 V at the end
+
+set hold_all {alive 8e-3 held {10e-6 4e-3} vrefdip {4e-3 8e-3} vout 8e-3}
+
+test disturb-hold-1 {held supply: RDY never high, VOUT's peak, VREF's excursion, VOUT at the end} -body {
+    figs [disturb::measure [case hold_good.txt] $hold_all] \
+        rdy_high_us vout_held_max_v vref_dip_mv vout_end_v
+} -match near -result {{0 1e-9} {0.03 1e-9} {3 1e-6} {0.9 1e-9}}
+
+test disturb-hold-2 {RDY high for 200 us while held; the excursion counts from the last rise only} -body {
+    figs [disturb::measure [case hold_bad.txt] $hold_all] rdy_high_us vout_held_max_v vref_dip_mv
+} -match near -result {{200 1e-6} {0.5 1e-9} {3 1e-6}}
+
+test disturb-hold-3 {reference stuck at 0.2 V: every figure failing} -body {
+    figs [disturb::measure [case hold_dead.txt] $hold_all] \
+        rdy_high_us vout_held_max_v vref_dip_mv vout_end_v
+} -result {1000000.0 1000000.0 1000000.0 0.0}
+
+test disturb-hold-4 {RDY low through the window: excursion failing, with a reason} -body {
+    set r [disturb::measure [case hold_good.txt] {alive 8e-3 vrefdip {1e-3 4e-3}}]
+    list [expr {[dict get $r figures vref_dip_mv] == 1e6}] \
+        [string match "*RDY is not high*" [dict get $r notes]]
+} -result {1 1}
+
+test disturb-hold-5 {no rdy column: a bench error} -body {
+    list [catch {disturb::measure [case disturb_good.txt] {alive 3.99e-3 held {4e-3 6e-3}}} msg] \
+        [string match "*rdy*" $msg]
+} -result {1 1}
+
+test disturb-hold-cli-1 {command line: held-supply figures in order} -body {
+    set r [run disturb.tcl [case hold_good.txt] -alive 8m -held 10u 4m -vrefdip 4m 8m -vout 8m]
+    list [lindex $r 0] [lindex $r 1] [form disturb.tcl $r]
+} -result [list 0 "rdy_high_us = 0\nvout_held_max_v = 0.03\nvref_dip_mv = 3\nvout_end_v = 0.9\n" ok]
+
+test disturb-hold-cli-2 {command line: an option short of its values exits 1} -body {
+    lrange [run disturb.tcl [case hold_good.txt] -alive 8m -held 10u] 0 1
 } -result {1 {}}
 
 # ---- startup.tcl ---------------------------------------------------------------------------------

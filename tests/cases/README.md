@@ -81,6 +81,7 @@ Temperatures as for spread; vref is the parabola above.
 | pg_seq_never.txt | EN high from 1 ms, VOUT 0.9 V, PG 0 | 0, 0, 0, 0; hold 5-6 ms: 1000 |
 | pg_seq_ramp.txt | VIN (and EN tied to it) 0 -> 1.8 V over 10 ms; PG = VIN 3-3.3 ms and from 8 ms; VOUT 0 -> 0.9 V over 1-9 ms | levels against VIN/2, all low under 0.7 V of VIN: the pulse at VIN 0.54 V is not a rise; vout_pg_rise_min_v 0.7875006 (VOUT at 8.000005 ms); pg_rises_max 1; pg_rises_long_min 1; pg_rises_en_low 0 (first written when the pulse counted: 0.2250006, 2, 2, 0) |
 | pg_seq_ramp_mid.txt | as pg_seq_ramp.txt with the pulse at 5-5.3 ms (VIN 0.9 V) | vout_pg_rise_min_v 0.4500006 (VOUT at 5.000005 ms); pg_rises_max 2; pg_rises_long_min 2; pg_rises_en_low 0 |
+| pg_seq_rdy.txt | the ramp of pg_seq_ramp.txt with a column rdy (at VIN): pulses over 4.0-4.3 ms (VIN 0.72 V) and 6.0-6.2 ms (1.08 V), high from 8 ms (1.44 V); PG high from 9 ms | rdy_rises_low 2 under 1.385 V, 1 under 1.0 V, 3 under 1.5 V |
 | pg_seq_zeros.txt | all 0 but time | 0, 1000 (no enable), 0, 0 |
 
 ## iq.tcl (time iin en vout vref, and a column i_BLOCK a block where given)
@@ -142,3 +143,15 @@ disturb_settle.txt has its own form: VIN and EN 1.8 V throughout, PG high from
 | file | made | answer |
 |---|---|---|
 | disturb_settle.txt | VOUT 0.9 V; from 3 ms 0.9 - 0.05 exp(-(t - 3 ms)/0.1 ms); from 4.5 ms plus 0.06 exp(-(t - 4.5 ms)/0.2 ms) | settle_us: 3..4.5 ms, x = -0.1 ms ln(0.01 F/0.05) = 171.5 us with F = VOUT(4.5 ms); 4.5..6 ms, x = -0.2 ms ln((0.01 F + 0.06 e^-7.5 - 0.05 e^-15)/0.06) = 378.7 us with F = VOUT(6 ms); both windows: the longer (+-0.05 us); window 4.5..4.6 ms: still drifting, failing |
+
+## disturb.tcl, supply held under the lock-out (time vin en vout pg vref iin rdy)
+
+EN tied to VIN; VIN 1.35 V from 10 us, 1.8 V from 4.01 ms; RDY rises at 5 ms, PG at 6 ms;
+VOUT from 5 ms to 0.9 V at 5.3 ms; VREF 0.503 V at 5.1 ms, 0.5 V from 5.4 ms. Windows:
+-held 10 us..4 ms, -vrefdip 4..8 ms, -vout 8 ms.
+
+| file | made | answer |
+|---|---|---|
+| hold_good.txt | RDY low while held; VOUT 30 mV at 2 ms | rdy_high_us 0; vout_held_max_v 0.03; vref_dip_mv 3; vout_end_v 0.9 |
+| hold_bad.txt | as good, with RDY high over 1.0..1.2 ms, VOUT to 0.5 V and VREF to 0.45 V meanwhile | rdy_high_us 200 (10 ns edges, a sample on each); vout_held_max_v 0.5; vref_dip_mv 3 (from the last rise, at 5 ms) |
+| hold_dead.txt | VREF 0.2 V, VOUT 0.36 V from 5.3 ms | every figure failing; with -vrefdip 1..4 ms on hold_good, RDY is never high: failing |

@@ -14,6 +14,9 @@ comma    := ,
 # xschem's settings: a HOME that exists, also when HOME is empty
 XHOME    := $(CURDIR)/build/xhome
 
+# a recipe that fails leaves no target behind
+.DELETE_ON_ERROR:
+
 .PHONY: all netlist layout layout-png model main test signoff plots records crossings r10 clean
 
 all: main

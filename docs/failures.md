@@ -375,3 +375,71 @@ the sign-off bench.
     held, but the waveform was not a circuit's, and it spread the transistors' two wake-ups at
     ff_hot over 0.95-1.13 ms. Fix: Gear integration in both duty runs: 0.289 nA flat, wake-ups
     1.019 and 1.023 ms at ff_hot.
+
+## Repairs of the transients and the drawn core (design review D1-D8)
+
+56. **Unit fingers alone did not move the mirror's ratios.** bgr_mm on the extracted core, 100
+    samples at tt: the mirror redrawn as 2/20 units in one common-centroid row, at the old 80 um2 a
+    device, gave sigma of P2/P1 and P3/P1 0.477 / 0.589 % against 0.543 / 0.501 % before. Cause: the
+    kit's mismatch is drawn per device and scales as 1/sqrt(WL), and the simulation has no
+    gradients, so splitting a device into units of the same area leaves its sigma where it was; the
+    common centroid guards only against gradients, which no run here sees. Fix: 4/20 units (P1 160
+    um2), bgr_amp's M3 and M4 4/20 to keep P1's current density: 0.421 / 0.360 %.
+57. **Thirty samples are too few to judge a budget row.** A sigma from 30 samples carries about 13 %
+    standard error: at af761c4, 30 samples read sigma(VREF) 4.31 mV (met) where 100 read 5.07 mV.
+    Fix: layouts compared at 100 samples; the 30-sample rows stay printed (stretch) and are read
+    with that error in mind.
+58. **A tail that follows the pass current made the opened loop unstable.** Load-step attempt 1
+    (a 1/20 sense of the pass device mirrored x2 into ldo_ea's tail, capped at 120 nA) met the
+    load-step rows in scratch runs, but ldo_loop at ff_hot, 1 uA read a loop gain of -2.2e4 at
+    0.01 Hz. Cause: the tail current moves GATE's net current through the mirror's small ratio
+    error, times the amplifier's gigaohm output resistance: a DC local loop above unity whose sign
+    changes with the corner. Not kept.
+59. **A smaller CG trades the dip for ringing.** Load-step attempts 2 and 3: CG 0.5 pF in place of
+    2 pF lifted the dip by about 25 mV, but the loop VOUT-Cc-CX-MC1-GATE rang to 0.948 V at ss_cold,
+    and at 0.3 pF oscillated at about 100 kHz at ff_hot, 1 uA. A series RC on GATE (3 MOhm with
+    2 pF beside CG 0.5 pF) damped it but deepened the dip to 0.844 V. Not kept: D7 stays pending.
+60. **Hysteresis units slowed PG's fall on a short.** Raising pg_comp's hysteresis from k = 5 to 7
+    as seven MPOH units raised short_pg_bad from 42.8 to 63.3 us (tt) and 68.6 us (ss_cold), the
+    extra gates loading DA. Fix: five units at L 5.7, k about 7 with less gate area: 44.3 / 47.6 us.
+61. **PG's fall point reached the bench's floor.** pg_thr forced VOUT only down to 0.7 V; with
+    k = 8 the nominal fall at ff_hot was 0.700 V, and some ff_hot samples fell at the floor. Fix:
+    k = 7, and the force goes down to 0.65 V, where pg_falls_when_low already requires PG low.
+62. **False points in pg_thr's power-up.** ss_cold sample 22 (trapezoidal): at 0.366 ms VOUT
+    jumped to VIN in one 1.6 us step, GATE to -0.16 V, CX to 1.8 V, the supply sinking 0.45 mA while
+    RDY was still low; ff_hot sample 10 (Gear, 10 us steps): VOUT jumped to 2.56 V at 0.749 ms.
+    Fix: Gear with steps of at most 5 us; both samples run clean (28 s a run instead of 16 s).
+63. **A catch held on by the limit alone missed the wake-up.** With the CX catch's tail switched on
+    only after the current limit acts, the wake-up at tt (which never trips the limit) left the
+    catch off and VOUT dipped 0.629 -> 0.575 V while CX rose to 0.80 V. Fix: MHR holds the hold node
+    H at VIN while RDY is low, so the tail is on at every start and for about 1 ms after RDY: 1.116
+    ms at tt with no dip, 230.8 nA.
+64. **The lock-out read good on a rising reference (D1).** uvlo compared its VIN tap with a VREF
+    still near zero when ENI enabled it, and on a slow ramp with a VREF that sagged at low VIN; RDY
+    was high for 298-3798 us at tt with VIN held at 1.0-1.35 V. Fix: UV_OK waits until REF_OK, a
+    coarse two-drop VIN detector and TAP > VREF have held together for about 1 ms (the timer also
+    waits out VREF's 14 mV bump after a supply step): RDY never high while held (uvlo_hold).
+65. **One NMOS size stopped every ss_cold run at its first time point.** With the coarse detector's
+    load as one 0.42/20 nfet, every ss_cold run ended with "timestep too small; initial timepoint"
+    (the message named a pnp of the core); found by removing devices one at a time. Fix: two
+    0.42/8 devices in series. The size's model bin is the likely cause; it was not pinned down.
+66. **The lock-out took 40 us to fall on a dip to 0.8 V.** Its reset ran through PMOS switches that
+    are weak at 0.8 V, on a 2.3 pF timer capacitor; PG stayed high 41 us with VOUT out of band
+    (brownout, tt). Fix: MNF, an NMOS that lets the comparator pull UV_OK down directly: PG bad
+    1.8 us (tt), 11.6 us (ss_cold).
+67. **VREF dipped at RDY (D2).** ldo_ea's tail switch on RDY pulled S1, S2 and TS down on a
+    settled reference, drawing M1's inversion charge from 49.5 MOhm: 46-54 mV. Fix: the switch on
+    ENI, so that M1 takes its charge while VREF still rises. Left: VREF rises by 3.7-8.1 mV as the
+    loop closes, M1's share of the tail halving as FB reaches REF (with ldo_ea on an ideal
+    reference the same run gives 0.17 mV). Open (pending).
+68. **The model's RDY came 0.3-0.4 ms late.** Its step had a fixed 20 mV width; with the lock-out's
+    timer inside t_refok (1.2-1.35 ms) the state crossed slowly and the GATE clamp held until RDY
+    was nearly 1: wake-up 24 % off at ss_cold. Fix: the width set in time (w_rdy = 2 us); errors
+    0.13-9.9 %.
+69. **pg_delay_margin no longer saw its fault.** Once RDY waits for a settled VREF, "PG's delay
+    less VREF's settling to 99 %" stays positive even with the 5 x 5 um delay capacitor. Fix: the
+    margin is PG's delay after RDY less the later of VREF's 99 % and VOUT's 1 % entry after RDY;
+    clean +0.16 to +0.56 ms, the fault -0.60 and -0.22 ms.
+70. **A failed netlist left its target behind.** When xschem exited non-zero (two overlapping pins
+    in ldo_ea netlisted as a short), the Makefile kept build/cells/ldo_ea.spice and the next make
+    called it up to date. Fix: .DELETE_ON_ERROR in the Makefile.

@@ -22,7 +22,7 @@ gating are static CMOS at transistor level, so there is no logic bench, Liberty 
            |
  EN ->[en_buf]-- ENI, EN_B ----------------------+
            |   RDY = ENI and REF_OK and UV_OK     |
-           |   uvlo: UV_OK while VIN > 1.385 V (rising) / 1.32 V (falling)
+           |   uvlo: UV_OK while VIN > about 1.40 V (rising) / 1.33 V (falling), 1 ms after REF_OK
            |                                      v
            |        +------------------ bgr ---------------------------+
            |        | bgr_startup: kick NK (through RK) from VG into VA |
@@ -32,9 +32,9 @@ gating are static CMOS at transistor level, so there is no logic bench, Liberty 
            |        | bgr_amp: VA, VB -> VG, tail from the core (IB_AMP)|
            |        +---------------------------------------------------+
            |
-           |   ldo: ldo_ea (REF = VREF, FB; tail on RDY; cascoded output CX; current limit; CX catch)
+           |   ldo: ldo_ea (REF = VREF, FB; tail on ENI; cascoded output CX; current limit; CX catch)
            |          -- GATE --> ldo_pass (PMOS 200/0.5, Cc 15 pF CX to VOUT, CG 2 pF, clamp on RDY) --> VOUT 0.9 V
-           |        VOUT -> cout_mos (100 pF), ldo_div (18 MOhm: FB, PGS)
+           |        VOUT -> cout_mos (100 pF), ldo_div (18 MOhm: FB, PGS; CFF to FB)
            |
            |   pg_comp: PGS against VREF, hysteresis, and RDY, and 1 ms after RDY --> PG
           GND

@@ -26,7 +26,7 @@ other blocks from their schematics, unless the line says model. The run named th
 ```
  EN ->[en_buf]-- ENI, EN_B --------------------------------+
         |  RDY = ENI and REF_OK and UV_OK                   |
-        |  [uvlo] UV_OK: VIN above 1.385 V rising, 1.32 V falling
+        |  [uvlo] UV_OK: VIN above about 1.40 V rising, 1.33 V falling, held 1 ms after REF_OK
         v                                                   v
    +--------------------------- bgr -------------------------------+
    | bgr_startup: kick from VG into VA until the core current is    |
@@ -34,9 +34,9 @@ other blocks from their schematics, unless the line says model. The run named th
    | bgr_core: P1-P7 lvt, degenerated; Q1:Q2 = 1:8; R1, R2, R3      |---> VREF 0.5 V
    | bgr_amp:  VA, VB -> VG, tail from the core                     |---> IB_EA, IB_PG 10 nA
    +----------------------------------------------------------------+
-   ldo: [ldo_ea] REF = VREF, FB; tail on RDY; cascode CX; current limit; CX catch
+   ldo: [ldo_ea] REF = VREF, FB; tail on ENI; cascode CX; current limit; CX catch on RDY
           -- GATE --> [ldo_pass] PMOS 200/0.5, Cc 14.9 pF CX to VOUT, CG 2 pF, clamp on RDY --> VOUT
-        VOUT -> [cout_mos] 100 pF, [ldo_div] 18 MOhm: FB, PGS
+        VOUT -> [cout_mos] 100 pF, [ldo_div] 18 MOhm: FB, PGS; CFF VOUT to FB
    [pg_comp] PGS against VREF, hysteresis; and RDY; and 1 ms after RDY --> PG
 ```
 
@@ -225,21 +225,31 @@ The reasons for each size are written beside the devices in the schematics; the 
   through MYD/MY and MPD/MPU: 6.7-6.8 uA into a 1 ohm short. CX catch: a copy of MC1 at 2 nA
   sets the level R at which MC1 is nearly cut off; a 10 nA pair on CX and R and mirrors x5 and x40
   sink up to 1 uA from CX above R, so the charge that Cc brings when VOUT rises fast (a released
-  short, a start from 0 V) no longer cuts MC1 off and leaves GATE undriven; off with RDY; 18 nA.
+  short, a start from 0 V) no longer cuts MC1 off and leaves GATE undriven. The catch's 10 nA
+  tail is on while RDY is low and for about 1 ms after RDY rises or the current limit acts (hold
+  node H on a 10 x 10 um MOS capacitor), and off in regulation, where the catch draws about 2 nA.
+  The tail switch MS is driven by ENI, not RDY, so that the pair takes its gate charge while VREF
+  is still rising; RDY keeps the GATE clamp and the catch.
 - **ldo_pass.** pfet_01v8 200/0.5 (leaks 77 pA at ff_hot, 1 uA at V_SG 0.84 V at ss_cold);
   Cc 14.9 pF (four MIM) from CX to VOUT, no Rz; CG 2 pF MIM from GATE to VIN (damps the
   cascode's local loop); clamp pfet 1/0.5 from VIN to GATE on RDY low.
 - **ldo_div.** 18 MOhm of res_xhigh_po in eight 2 MOhm units and three trimmed segments:
-  FB/VOUT = 0.5512, PGS/VOUT = 0.5/0.84 (PG rises near 0.843 V at tt, so that mean - 3 sigma
-  of its rising point stays above 0.81 V).
+  FB/VOUT = 0.5512, PGS/VOUT = 0.5/0.848 (PG rises near 0.850 V at tt, so that mean - 3 sigma
+  of its rising point stays above 0.81 V at every corner). CFF, 2.9 pF of MIM from VOUT to FB,
+  lets FB follow VOUT on a released short (FB holds about 1.6 pF, nearly all ldo_ea's M2 gate).
 - **cout_mos.** Four nfet_01v8 168/20 (nf 4), 100 pF at 0.9 V.
 - **en_buf.** Static CMOS, L >= 0.5 um (leakage), REF_OK inputs 4 um long (crossing current);
   RDY = ENI and REF_OK and UV_OK (NAND3).
-- **uvlo.** 137 MOhm res_xhigh_po divider (13 nA) against VREF: UV_OK rises at 1.385 V and falls
-  at 1.32 V (one unit shorted while under-voltage); lvt pair biased from VIN through 100 MOhm into
-  a diode (not from the core, so it still decides at 0.8 V); off with ENI.
+- **uvlo.** 137 MOhm res_xhigh_po divider (13 nA) against VREF, the comparator reading good at
+  VIN = 0.5 V x 36/13 (about 1.40 V) and under-voltage at 0.5 V x 37/14 (about 1.33 V; one unit
+  shorted while under-voltage). UV_OK rises only once REF_OK, a coarse VIN detector (two
+  source-gate drops against a small copy of IB, 0.67-1.20 V over the corners) and TAP > VREF
+  have held together for about 1 ms (a copy of IB discharging a 2.3 pF MOS capacitor into a
+  Schmitt trigger), so RDY never rises on a reference that is still starting; the comparator pulls
+  UV_OK down at once. The tail, the coarse detector's load and the timer are copies of IB_PG taken
+  from pg_comp's bias diode, so uvlo has no bias branch of its own (15.4 nA at tt); off with ENI.
 - **pg_comp.** lvt pair 4/4 biased from IB; hysteresis added at the output node by one ratio
-  (k = 5); delay: 2.5 nA into a 2.1 pF MOS capacitor (MCAP, 15 x 15 um) and a Schmitt trigger
+  (k = 7, five MPOH units at L 5.7 against 8, so that the extra gates do not slow PG's fall); delay: 2.5 nA into a 2.1 pF MOS capacitor (MCAP, 15 x 15 um) and a Schmitt trigger
   (about 1 ms at tt); PG = NAND3(comparator, RDY, delay) and a push-pull stage; CPGB holds the
   output off on fast VIN ramps.
 
@@ -284,7 +294,7 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 | plain PMOS mirror | pfet_01v8_lvt, degenerated by res_xhigh_po | headroom at 1.5 V, 0 C (design review R2); mismatch of a weak-inversion mirror (R3) |
 | 5 nA unit current, 12.66 and 118 MOhm | about 10 nA a branch; R1 9.7, R2 124, R3 49.5 MOhm | the bias copies feed three more blocks; R2/R1 set for a flat VREF with the kit's resistor TC restored (R6) |
 | amplifier biased from the PMOS diode gate | tail copied from the core current; load at P1's density | a VIN - Vtp - Vtn bias varies a hundred-fold over the corners (R4) |
-| one NMOS start-up device released by its source voltage | kick through 10 MOhm released by a core-current detector; REF_OK 0.3 ms later | one device can't be both on at ss_cold and off at ff_hot (R1); the regulator must not start on an overshooting reference |
+| one NMOS start-up device released by its source voltage | kick through 10 MOhm released by a core-current detector; REF_OK 0.3 ms later; RDY about 1 ms after REF_OK (uvlo's timer) | one device can't be both on at ss_cold and off at ff_hot (R1); the regulator must not start on an overshooting reference: RDY comes 1.23-1.35 ms after EN, VREF is within 1 % of its value 0.33-1.20 ms after EN (helper runs at the three corners, extracted bandgap) |
 | no enable | en_buf, RDY, GATE clamp, VG pull-up on ENI | power-down pin, 10 nA off, no overshoot while VIN ramps (R8, R9) |
 | single-stage amplifier, Cc 30 pF | degenerated pair (Gm <= 0.19 uS), Cc 14.9 pF returned to a cascode source | 50 degrees at no load with 200 pF (R5); GATE follows VIN on line steps (review of the first circuit, C1; failures notes 16-18) |
 | - | lvt mirror in ldo_ea | the regulator must hold VOUT under 0.927 V while VIN ramps (failures note 7) |

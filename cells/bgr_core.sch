@@ -195,31 +195,7 @@ N 580 200 680 200 {lab=VG}
 N 680 200 780 200 {lab=VG}
 N 780 200 780 260 {lab=VG}
 C {lab_pin.sym} 680 200 0 0 {name=lm28 sig_type=std_logic lab=VG}
-T {P7A-P7D: four units, 20 nA into the start-up detector} 580 310 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 260 0 0 {name=P7C W=4 L=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 260 0 1 {name=P7D W=4 L=20 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-N 920 230 980 230 {lab=S7}
-N 980 230 1040 230 {lab=S7}
-C {lab_pin.sym} 980 230 0 0 {name=lm29 sig_type=std_logic lab=S7}
-N 920 260 980 260 {lab=VIN}
-N 980 260 1040 260 {lab=VIN}
-C {lab_pin.sym} 980 260 0 0 {name=lm30 sig_type=std_logic lab=VIN}
-N 920 290 980 290 {lab=IB_DET}
-N 980 290 1040 290 {lab=IB_DET}
-C {lab_pin.sym} 980 290 0 0 {name=lm31 sig_type=std_logic lab=IB_DET}
-N 880 260 880 200 {lab=VG}
-N 880 200 980 200 {lab=VG}
-N 980 200 1080 200 {lab=VG}
-N 1080 200 1080 260 {lab=VG}
-C {lab_pin.sym} 980 200 0 0 {name=lm32 sig_type=std_logic lab=VG}
+T {P7A, P7B: two units, 10 nA into the start-up detector (RD 105 MOhm)} 580 310 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=PEN W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -249,7 +225,7 @@ C {lab_pin.sym} 600 1330 0 0 {name=l75 sig_type=std_logic lab=GND}
 T {CREF: 1.8 pF, holds VREF against kickback from the gates it feeds} 660 1340 0 0 0.15 0.15 {}
 T {---- resistors: unit res_xhigh_po 0.35 x 658 um (4.85 MOhm), the drawn segment; whole units only ----} 0 1600 0 0 0.2 0.2 {}
 T {RS1-RS6: 4 units each, 19.4 MOhm: I*Rs about 0.19 V cuts mirror mismatch fivefold (R3)} 0 1630 0 0 0.15 0.15 {}
-T {RS7: 2 units (half of RS1) for P7A+P7B at twice the current} 0 2470 0 0 0.15 0.15 {}
+T {RS7: 4 units like RS1-RS6: P7 is two units at 10 nA like the others} 0 2470 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 1700 0 0 {name=RS1_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 1670 0 0 {name=lx901 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 60 1730 0 0 {name=lx902 sig_type=std_logic lab=RS1_1}
@@ -352,8 +328,16 @@ C {lab_pin.sym} 60 2570 0 0 {name=lx974 sig_type=std_logic lab=RS7_1}
 C {lab_pin.sym} 40 2540 0 0 {name=lx975 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po.sym} 150 2540 0 0 {name=RS7_2 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 150 2510 0 0 {name=lx976 sig_type=std_logic lab=RS7_1}
-C {lab_pin.sym} 150 2570 0 0 {name=lx977 sig_type=std_logic lab=S7}
+C {lab_pin.sym} 150 2570 0 0 {name=lx977 sig_type=std_logic lab=RS7_2}
 C {lab_pin.sym} 130 2540 0 0 {name=lx978 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 240 2540 0 0 {name=RS7_3 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 2510 0 0 {name=lx979 sig_type=std_logic lab=RS7_2}
+C {lab_pin.sym} 240 2570 0 0 {name=lx980 sig_type=std_logic lab=RS7_3}
+C {lab_pin.sym} 220 2540 0 0 {name=lx981 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/res_xhigh_po.sym} 330 2540 0 0 {name=RS7_4 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 330 2510 0 0 {name=lx982 sig_type=std_logic lab=RS7_3}
+C {lab_pin.sym} 330 2570 0 0 {name=lx983 sig_type=std_logic lab=S7}
+C {lab_pin.sym} 310 2540 0 0 {name=lx984 sig_type=std_logic lab=GND}
 T {R1: 2 units, 9.7 MOhm, VT ln8 / R1 = 5.5 nA PTAT} 0 2610 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 60 2680 0 0 {name=R1_1 W=0.35 L=658 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 60 2650 0 0 {name=lx72 sig_type=std_logic lab=VB}

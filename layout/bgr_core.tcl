@@ -79,7 +79,7 @@ proc pin {net layer x1 y1 x2 y2} {
 
 # ---- floor plan ----------------------------------------------------------------------------------
 
-set nbar    99          ;# 97 unit segments and two dummies
+set nbar    101         ;# 99 unit segments and two dummies
 set pitch   0.83        ;# bar pitch of the generator
 set lunit   658         ;# unit length: R1 = 2 units
 set band0   44.0        ;# lowest band line (m3)
@@ -91,20 +91,20 @@ foreach n $nets { set band($n) [expr {$band0 + $j * $bstep}]; set reach($n) {}; 
 
 # ---- resistor field: one array of equal unit bars, from the bottom -------------------------------
 set order {D}                       ;# dummy
-# RS1-RS7 on one centroid: 7, 1..6, 6..1, 1..6, 6..1, 7
-foreach k {7 1 2 3 4 5 6 6 5 4 3 2 1 1 2 3 4 5 6 6 5 4 3 2 1 7} { lappend order RS$k }
+# RS1-RS7 on one centroid: 7 7, 1..6, 6..1, 1..6, 6..1, 7 7
+foreach k {7 7 1 2 3 4 5 6 6 5 4 3 2 1 1 2 3 4 5 6 6 5 4 3 2 1 7 7} { lappend order RS$k }
 # R2A/R2B alternating, R1 within R3, R2B/R2A alternating
 for {set i 0} {$i < 27} {incr i} { lappend order [expr {$i % 2 ? "R2B" : "R2A"}] }
 lappend order R3 R3 R3 R3 R3 R3p R3p R1 R3p R1 R3p R3p R3 R3 R3 R3 R3
 for {set i 0} {$i < 27} {incr i} { lappend order [expr {$i % 2 ? "R2A" : "R2B"}] }
 lappend order D                     ;# dummy
-lset order 53 R2B                   ;# one A/B pair, 22 bars apart, swapped
-lset order 75 R2A
+lset order 55 R2B                   ;# one A/B pair, 22 bars apart, swapped
+lset order 77 R2A
 if {[llength $order] != $nbar} { error "bar order holds [llength $order] bars, not $nbar" }
-# one common centroid, bar 62: R1, R2A, R2B checked here; R3 symmetric about R1
+# one common centroid, bar 64: R1, R2A, R2B checked here; R3 symmetric about R1
 foreach r {R1 R2A R2B} {
     set at [lsearch -all $order $r]
-    if {[tcl::mathop::+ {*}$at] != 62 * [llength $at]} {
+    if {[tcl::mathop::+ {*}$at] != 64 * [llength $at]} {
         error "$r is off the common centroid"
     }
 }
@@ -112,7 +112,7 @@ foreach r {R1 R2A R2B} {
 # resistor: start net, end net, series bars, parallel bars
 array set chain {
     RS1 {VIN S1 4 0}   RS2 {VIN S2 4 0}   RS3 {VIN S3 4 0}   RS4 {VIN S4 4 0}
-    RS5 {VIN S5 4 0}   RS6 {VIN S6 4 0}   RS7 {VIN S7 2 0}
+    RS5 {VIN S5 4 0}   RS6 {VIN S6 4 0}   RS7 {VIN S7 4 0}
     R1  {VB VQ2 2 0}   R3  {VREF GND 10 5}
     R2A {VA GND 25 2}  R2B {VB GND 25 2}
 }
@@ -193,7 +193,8 @@ set yg [expr {$cy + ($nbar - 1) / 2.0 * $pitch + 0.74}]
 rect mcon [expr {$cx - 300}] [expr {$yg - 0.085}] [expr {$cx + 300}] [expr {$yg + 0.085}]
 rect m1   [expr {$cx - 300}] [expr {$yg - 0.16}]  [expr {$cx + 300}] [expr {$yg + 0.16}]
 via1 [expr {$cx + 300}] $yg
-rect m2 [expr {$cx + 299.87}] $yg [expr {$cx + 300.13}] [expr {$band(GND) + 0.2}]
+# the ring's top now lies above the ground band: the drop ends on the band's via, not past it
+rect m2 [expr {$cx + 299.87}] $yg [expr {$cx + 300.13}] $band(GND)
 via2 [expr {$cx + 300}] $band(GND)
 lappend reach(GND) [expr {$cx + 300}]
 
@@ -202,7 +203,6 @@ lappend reach(GND) [expr {$cx + 300}]
 set slots {
     D   VIN  VIN
     P7  S7   IB_DET
-    P7  S7   IB_DET
     P6  S6   IB_AMP
     P5  S5   IB_PG
     P4  S4   IB_EA
@@ -215,7 +215,6 @@ set slots {
     P4  S4   IB_EA
     P5  S5   IB_PG
     P6  S6   IB_AMP
-    P7  S7   IB_DET
     P7  S7   IB_DET
     D   VIN  VIN
 }

@@ -6,8 +6,8 @@ Vsup   VSUP  0     pwl(0 0 1u {vdd})
 Rsup   VSUP  VIN   10
 Ven    ENS   0     pwl(0 0 5u 0 5.01u {vdd})
 Ren    ENS   ENI   1k
-* ---- IB_DET: the core's 20 nA copy, off until 50 us, through an lvt mirror -----------------------
-Iref   RD    0     pwl(0 0 50u 0 51u 20n)
+* ---- IB_DET: the core's 10 nA copy, off until 50 us, through an lvt mirror -----------------------
+Iref   RD    0     pwl(0 0 50u 0 51u 10n)
 XPD    RD    RD    VIN   VIN   sky130_fd_pr__pfet_01v8_lvt  W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPC    IB_DET RD   VIN   VIN   sky130_fd_pr__pfet_01v8_lvt  W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- VG: the amplifier's output, about a V_SG below VIN, through 100 kOhm ------------------------

@@ -14,11 +14,11 @@ C {iopin.sym} -200 -220 0 0 {name=p4 lab=VG}
 C {iopin.sym} -200 -190 0 0 {name=p5 lab=VA}
 C {ipin.sym} -200 -160 0 0 {name=p6 lab=IB_DET}
 C {opin.sym} -200 -130 0 0 {name=p7 lab=REF_OK}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=RD W=0.35 L=7112 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=RD W=0.35 L=14223 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=IB_DET}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=GND}
-T {RD: 52 MOhm sink, ten-strip serpentine; 1 V at 20 nA in regulation, under 0.3 V in the resistor-only state (R1)} 60 40 0 0 0.15 0.15 {}
+T {RD: 105 MOhm sink, 48-strip serpentine; 1 V at 10 nA in regulation, under 0.3 V in the resistor-only state (R1)} 60 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l4 sig_type=std_logic lab=IB_DET}
 C {lab_pin.sym} 300 30 0 0 {name=l5 sig_type=std_logic lab=GND}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=l6 sig_type=std_logic lab=X}
 C {lab_pin.sym} 580 0 0 0 {name=l7 sig_type=std_logic lab=IB_DET}
 C {lab_pin.sym} 620 30 0 1 {name=l8 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 620 0 0 1 {name=l9 sig_type=std_logic lab=GND}
-T {N1: standard Vt, trips at about 0.6 V, i.e. 12 nA into RD} 660 40 0 0 0.15 0.15 {}
+T {N1: standard Vt, trips at about 0.6 V, i.e. 6 nA into RD} 660 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 0 0 0 {name=P1 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -141,11 +141,11 @@ set ncap [mkdev nfet_01v8         viali         w 10    l 20       nf 1  guard 0
 set cd   [mkdev cap_mim_m3_1      mimcapcontact w 5     l 5]
 set cx   [mkdev cap_mim_m3_1      mimcapcontact w 10    l 10]
 # strip lengths: the extracted length, bends included, equals the schematic's
-set rd   [mkdev res_xhigh_po_0p35 xpolycontact          l 296.16   nx 24 snake 1 guard 0]
+set rd   [mkdev res_xhigh_po_0p35 xpolycontact          l 296.16   nx 48 snake 1 guard 0]
 set rdl  [mkdev res_xhigh_po_0p35 xpolycontact          l 307.78   nx 22 snake 1 guard 0]
 set rk   [mkdev res_xhigh_po_0p35 xpolycontact          l 338.265  nx 4  snake 1 guard 0]
 set rlo  [mkdev res_xhigh_po_0p35 viali                 l 296                guard 0]  ;# dummy strip 0
-set rhi  [mkdev res_xhigh_po_0p35 viali                 l 338                guard 0]  ;# dummy strip 51
+set rhi  [mkdev res_xhigh_po_0p35 viali                 l 338                guard 0]  ;# dummy strip 75
 
 set nets {VIN GND ENI IB_DET X XP XB KB N3 K OKB N6 DC DL DLB N8S P8S REF_OK KD VG VA}
 set ybus -3.0                       ;# top track of the channel
@@ -197,8 +197,8 @@ mim $cx XCX [expr {$x + 20.0}] 6.0 VIN X
 set xrow1 [expr {$x + 28.0}]
 
 # ---- resistors: RD, RDL and RK as serpentines of unit strips, a dummy strip at each end ----------
-# strips: 0 dummy, RD 1-24, RDL 25-46, RK 47-50, 51 dummy; the left ends line up
-set by [expr {$ybus - [llength $nets] - 0.83 * 52 - 1.0}]
+# strips: 0 dummy, RD 1-48, RDL 49-70, RK 71-74, 75 dummy; the left ends line up
+set by [expr {$ybus - [llength $nets] - 0.83 * 76 - 1.0}]
 set bl 4.0
 proc sy {i} { expr {$::by + 0.83 * $i} }
 proc snake {dev name first n} {
@@ -219,17 +219,17 @@ proc snake {dev name first n} {
     }
     return [lsort -integer $heads]
 }
-foreach {dev name first n} [list $rd XRD 1 24  $rdl XRDL 25 22  $rk XRK 47 4] {
+foreach {dev name first n} [list $rd XRD 1 48  $rdl XRDL 49 22  $rk XRK 71 4] {
     set heads [snake $dev $name $first $n]
     if {$heads ne [list $first [expr {$first + $n - 1}]]} {
         error "$name: contacts on strips $heads, not on $first and [expr {$first + $n - 1}]"
     }
 }
 res $rlo XR0 [expr {$bl + 296 / 2.0 + 2.05}] [sy 0]
-res $rhi XR51 [expr {$bl + 338 / 2.0 + 2.05}] [sy 51]
+res $rhi XR75 [expr {$bl + 338 / 2.0 + 2.05}] [sy 75]
 set right0  [expr {$bl + 296 + 4.1}]
-set right51 [expr {$bl + 338 + 4.1}]
-foreach {i net k} {24 IB_DET 1  25 DC 2  46 DL 3  47 VG 4  50 KD 5} {
+set right75 [expr {$bl + 338 + 4.1}]
+foreach {i net k} {48 IB_DET 1  49 DC 2  70 DL 3  71 VG 4  74 KD 5} {
     set xe [expr {$bl - 0.9 * $k}]
     r metal1 [expr {$xe - 0.16}] [expr {[sy $i] - 0.125}] [expr {$bl + 0.1}] [expr {[sy $i] + 0.125}]
     lappend terms [list $net $xe [sy $i] m1]
@@ -237,11 +237,11 @@ foreach {i net k} {24 IB_DET 1  25 DC 2  46 DL 3  47 VG 4  50 KD 5} {
 # RD's grounded end and the dummies: to the ring or the ground track
 r metal1 [expr {$bl + 0.3}] [expr {$by - 2.0}] [expr {$bl + 0.7}] [expr {[sy 1] + 0.125}]
 r metal1 [expr {$right0 - 0.7}] [expr {$by - 2.0}] [expr {$right0 - 0.3}] [sy 0]
-lappend terms [list GND [expr {$bl + 1.5}] [sy 51] m1] [list GND [expr {$right51 - 1.5}] [sy 51] m1]
+lappend terms [list GND [expr {$bl + 1.5}] [sy 75] m1] [list GND [expr {$right75 - 1.5}] [sy 75] m1]
 
 # ---- outer substrate ring (ground) and the channel -----------------------------------------------
 set gx0 [expr {$bl - 6.0}]
-set gx1 [expr {max($right51, $xrow1) + 2.5}]
+set gx1 [expr {max($right75, $xrow1) + 2.5}]
 ring psd psc $gx0 [expr {$by - 2.6}] $gx1 16.0
 lappend terms [list GND [expr {$gx0 + 0.3}] [track GND] m1]
 route

@@ -443,3 +443,11 @@ the sign-off bench.
 70. **A failed netlist left its target behind.** When xschem exited non-zero (two overlapping pins
     in ldo_ea netlisted as a short), the Makefile kept build/cells/ldo_ea.spice and the next make
     called it up to date. Fix: .DELETE_ON_ERROR in the Makefile.
+71. **False points in the loop benches' power-up at two crossings.** make crossings on the merged
+    circuit (commit 7790e5d): ldo_loop at ss_hot_low (no load, 100 pF in all) took its operating
+    point at VOUT = -195 V and psrr at ff_cold_high (1 uA) at VOUT = 2.87 V, both res_xhigh_po
+    solutions that no circuit reaches; each bench printed its failing value. Their optran starts
+    every node at 0 V with the supplies already at full value. Tried: the supplies ramped over
+    10 us inside optran. Both crossing points were then live (VOUT 0.900 and 0.909 V), but at tt
+    the power-up stopped with "timestep too small" and at ff_hot, 1 uA it ended unsettled (VOUT
+    0.920 V). Not kept; open (signoff/pending, crossing-loop-start).

@@ -39,3 +39,21 @@ named in the README (drawn bandgap extracted, the rest schematic), unless a line
 | C5 sign of the resistor-temperature bias error | | docs/datasheet.md | corrected: simulated bias currents run about 6 % high at 0 C and 11 % low at 70 C against silicon |
 | C5 measured lowest VIN | | bench vin_min, row vin_min (<= 1.5 V): VIN falling at 40 mV/ms, the highest VIN at which VOUT leaves 0.9 V +-3 % | met: 1.33 V at ss_cold (uvlo's falling point), 1.32 V elsewhere; datasheet updated |
 | C5 no noise figure without the resistors' thermal noise | | docs/datasheet.md | no noise figure is given, and the datasheet says why |
+
+## Review of the transients and the drawn core (D1-D8)
+
+The findings of the review held once every locked row was met ("stavreg — design review of the
+plan", section "Review of the transients and the drawn core"). Figures are from the clean-clone
+CI run named in the README (drawn bandgap extracted, the rest schematic) unless a line names
+another run.
+
+| finding | what the project does | test or run | state |
+|---|---|---|---|
+| D1 lock-out open at start-up below its threshold | uvlo's UV_OK rises only once REF_OK, a coarse VIN detector that needs no VREF (two source-gate drops, 0.67-1.20 V over the corners) and TAP > VREF have held together for about 1 ms; the comparator pulls UV_OK down at once | bench uvlo_hold (EN tied to VIN, VIN held at 1.0, 1.2 and 1.35 V for 4 ms, then stepped to the corner's supply, 100 and 200 pF, every corner): rows uvlo_hold_rdy, uvlo_hold_vout, uvlo_hold_vout_end; pg_ramp's row pg_ramp_rdy_low (RDY's rises below 1.3 V on the 100 ms ramp) | D1_STATE |
+| D2 VREF dips when RDY rises on a settled reference | ldo_ea's tail switch on ENI, so that the pair takes its gate charge while VREF still rises; RDY keeps the GATE clamp and the CX catch; pg_delay_margin taken with ldo_ea on VREF in the model bench's reference run, and the model's RDY includes UV_OK | row uvlo_hold_vref_dip (VREF's largest excursion after RDY rises, <= 5 mV); brownout prints vref_dip_mv; row pg_delay_margin | D2_STATE |
+| D3 the short's release at the skewed corners | CFF, 2.9 pF of MIM from VOUT to FB in ldo_div (FB holds about 1.6 pF, nearly all M2's gate) | the short bench at the six crossings (`make crossings`, docs/crossings.md) and at the sign-off corners | D3_STATE |
+| D4 PG's mismatch margin known at tt only | PGS tap 0.5/0.848, hysteresis k = 7 (five MPOH units at L 5.7); pg_thr forces VOUT to 0.65 V, Gear with 5 us steps | rows pg_threshold_rise_mismatch_corners and pg_threshold_fall_mismatch_corners (30 samples at ss_cold and ff_hot, 3 sigma), beside the tt rows | D4_STATE |
+| D5 the drawn mirror not matched | P1-P7 as 4/20 units in one common-centroid row (dummy, P7 P6 P5 P4 P3 P2 P1, the same in reverse, dummy), every source on the left; bgr_amp's M3 and M4 4/20 with their sources on one side; the 3x3 pnp array inside a ring of 16 dummy units | signoff/bgr_core.toml and bgr_amp.toml (DRC, LVS, the block rows, fault q2_emitter_open); bench bgr_mm, 30 samples at tt on the extracted core | D5_STATE |
+| D6 `make` fails on a fresh clone | the main target builds the netlists and the layouts that its benches simulate; .ci/run runs `make` on the clean clone before `make test`; a failed recipe leaves no target behind | .ci/run | D6_STATE |
+| D7 a 1 uA load step leaves +-5 % | bench load_step (0 -> 1 uA and back, 100 ns edges, 100 and 200 pF, every corner) with rows load_step_vout_min/max and load_step_pg_hold; three attempts on the circuit, none kept (docs/failures.md 58, 59) | load_step | D7_STATE |
+| D8 the quiescent budget grew by a third | the iq bench prints each block's share (stavreg_split keeps the blocks' supplies apart); attempt 1: uvlo biased from the core's copies, no bias branch of its own (39.6 -> 15.4 nA); attempt 2: the CX catch's tail off in regulation (-14.7 nA); attempt 3: the start-up detector's copy halved (P7 two units, RD 105 MOhm, -10.1 nA) | project row iq_enabled_budget (<= 200 nA at tt) | D8_STATE |

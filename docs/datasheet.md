@@ -5,7 +5,7 @@
 stavreg is an always-on reference and regulator for the wake domain of a power-management chip,
 on SKY130 (sky130A). From 1.5-1.95 V it gives a 0.5 V reference inside and 0.9 V at 0-1 uA on
 VOUT, with 100 pF of MOS capacitance on chip and no external capacitor needed; it draws about
-245 nA enabled (the 18 MOhm divider's 50 nA included) and about 1 nA off, over 0-70 C. An enable
+197 nA enabled (the 18 MOhm divider's 50 nA included) and about 1 nA off, over 0-70 C. An enable
 pin powers it down; a power-good output goes high once the output has settled.
 
 The reference is a nanoamp current-mode (Banba) bandgap: about 10 nA a branch, set by
@@ -15,11 +15,12 @@ detector releases. The regulator is a single-stage NMOS-input error amplifier dr
 device, compensated by 14.9 pF of cap_mim_m3_1 returned to the source of its output cascode.
 There is no synthesised logic: EN, RDY and PG gating are static CMOS at transistor level.
 
-Every figure in sections 5 and 6 is from the whole circuit at transistor level: the bandgap's
-three cells (bgr_core, bgr_amp, bgr_startup) from their extracted layouts (capacitance only), the
-other blocks from their schematics, unless the line says model. The run named throughout is
-"run 4ee8dbc": `signoff run signoff/stavreg.toml -j 8` on a clean clone of commit 4ee8dbc,
-2026-12-22 (spec check 55 of 55 items passed, 997 s).
+Every figure in section 5 is from the whole circuit at transistor level: the bandgap's three
+cells (bgr_core, bgr_amp, bgr_startup) from their extracted layouts (capacitance only), the other
+blocks from their schematics, unless the line says model. The run named there is "run 929dd9b":
+`bash .ci/run` on a clean clone of commit 929dd9b, 2026-12-23, whose `signoff run
+signoff/stavreg.toml` passed 63 of 66 spec items (the three open ones are project rows listed in
+signoff/pending; every locked row met). The curves of section 6 are older and name their run.
 
 ## 2. Block diagram
 
@@ -50,7 +51,7 @@ The five pins are:
 | GND | supply | 0 V | ground and substrate |
 | EN | in | CMOS at VIN | high: on; no internal pull, never left floating |
 | VOUT | out | 0.9 V | 0-1 uA; 100 pF inside; 0-100 pF more outside |
-| PG | out | CMOS at VIN | high once REF_OK, 1 ms after RDY, while VOUT is above about 0.843 V rising / 0.731 V falling (tt); low while EN is low or VIN is below the lock-out |
+| PG | out | CMOS at VIN | high 1 ms after RDY while VOUT is above about 0.851 V rising / 0.722 V falling (tt); low while EN is low or VIN is below the lock-out |
 
 ## 4. Operating conditions
 
@@ -73,36 +74,36 @@ high) and ff_hot (ff, 1.95 V, 70 C, low).
 ## 5. Electrical characteristics
 
 The table gives, for each figure, the value at tt and the least and greatest over the corners and
-the conditions that its row names (run 4ee8dbc, extracted bandgap, the rest schematic; the two
-lines from the model bench name its run, `signoff sim signoff/stavreg.toml model` at the three
-corners on the code of d493651, and one of them is from the model); mismatch figures are mean -/+
-3 sigma of 30 samples at tt.
+the conditions that its row names (run 929dd9b, extracted bandgap, the rest schematic; the model
+bench's lines are from the same run, and the wake-up line on the model is from the model);
+mismatch figures are mean -/+ 3 sigma of 30 samples.
 
 | figure | condition | min | typ (tt) | max | limit |
 |---|---|---|---|---|---|
-| VOUT | 1 uA, 10 ms after EN, PG high | 0.8957 V (ff_hot) | 0.9011 V | 0.9045 V (ss_cold) | 0.873-0.927 V |
-| VOUT error from 0.9 V | VIN 1.5/1.95 V, 0/70 C, 0 and 1 uA | 0.085 % | 0.085-0.330 % | 0.682 % (ss_cold) | 3 % |
-| VOUT, mismatch | tt, 0 and 1 uA, 30 samples, 3 sigma | 0.8755 V | | 0.9264 V | 0.8505-0.9495 V |
-| VREF | after start-up, EN tied to VIN | 0.4964 V (ff_hot) | 0.4986 V | 0.5002 V (ss_cold) | 0.45-0.55 V |
-| VREF sigma, mismatch | bandgap alone, 30 samples (bench bgr_mm) | | 4.31 mV | | |
-| VREF spread, 0-70 C | kit resistor TC restored, 20 samples a corner | 0.068 mV | | 1.222 mV (ss_cold) | 4 mV (stretch 1.5 mV) |
-| wake-up: EN to VOUT within 1 % with PG high | 200 pF, 0 and 1 uA | 1.027 ms | 1.044 / 1.120 ms | 1.529 ms (ss_cold, 1 uA) | 10 ms (stretch 3 ms) |
-| wake-up on the model | no load, 200 pF (bench model at d493651; model) | 1.008 ms (ff_hot) | 1.102 ms | 1.471 ms (ss_cold) | within 15 % of the transistors: 2.0-5.5 % |
-| enabled input current | tt, 1.8 V, 27 C, no load, divider included | | 245.5 nA | | 400 nA |
-| shutdown input current | ff_hot, 12 ms after EN falls | | | 1.07 nA | 10 nA |
-| VOUT while off | ff_hot, 12 ms after EN falls | | | 8.4 mV | 50 mV (project row) |
-| regulator phase margin | 0/1 uA, 100/200 pF | 76.8 deg (ff_hot, no load, 200 pF) | 79.5-88.3 deg | 88.8 deg | 50 deg |
-| rejection of VIN at DC | 0 and 1 uA | 57.1 dB (ss_cold) | 61.8 / 61.5 dB | 61.8 dB | 35 dB |
-| bandgap loop phase margin | | 82.2 deg (tt) | 82.2 deg | 82.5 deg | 45 deg |
-| VOUT peak at wake-up / start-up | 200 pF / ramps of 1 us and 10 ms | | 0.902 / 0.903 V | 0.906 / 0.905 V | 0.927 V (project rows) |
-| line steps | VIN 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | 0.885 V (ff_hot) | 0.888-0.916 V | 0.922 V (ss_cold) | 0.81-0.99 V |
-| short, 1 ohm for 2 ms | current from VIN; PG low after | 6.70 uA | 6.70 uA; 42.8 us | 6.79 uA; 46.1 us (ss_cold) | 50 uA; 50 us |
-| lowest VIN holding VOUT within 3 % | VIN falling at 40 mV/ms, 1 uA | 1.325 V | 1.326 V | 1.328 V | 1.5 V |
-| lock-out (uvlo) | VIN rising / falling | | 1.385 / 1.32 V | | |
-| PG rising point | VOUT forced at 0.1 V/ms | 0.839 V (ff_hot) | 0.843 V | 0.846 V | 0.81 V min |
-| PG falling point | same | 0.715 V | 0.731 V | 0.741 V (ss_cold) | 0.765 V max |
-| PG points, mismatch | tt, 30 samples, 3 sigma | rise 0.8111 V | | fall 0.7597 V | rise >= 0.81 V, fall <= 0.765 V |
-| PG delay after RDY | block run of the model bench at d493651 (ref run) | 0.906 ms (ff_hot) | 0.965 ms | 0.965 ms | outlasts VREF's settling: margin 0.43-0.53 ms |
+| VOUT | 1 uA, 10 ms after EN, PG high | 0.8962 V (ff_hot) | 0.9017 V | 0.9050 V (ss_cold) | 0.873-0.927 V |
+| VOUT error from 0.9 V | VIN 1.5/1.95 V, 0/70 C, 0 and 1 uA | 0.076 % | 0.076-0.395 % | 0.733 % (ss_cold) | 3 % |
+| VOUT, mismatch | tt, 0 and 1 uA, 30 samples, 3 sigma | 0.8735 V | | 0.9303 V | 0.8505-0.9495 V |
+| VREF | after start-up, EN tied to VIN | 0.4967 V (ff_hot) | 0.4989 V | 0.5004 V (ss_cold) | 0.45-0.55 V |
+| VREF sigma, mismatch | bandgap alone, 30 samples (bench bgr_mm) | | 5.05 mV | | 4.4 mV (stretch budget) |
+| VREF spread, 0-70 C | kit resistor TC restored, 20 samples a corner | 0.108 mV | | 1.351 mV (ss_cold) | 4 mV (stretch 1.5 mV) |
+| wake-up: EN to VOUT within 1 % with PG high | 200 pF, 0 and 1 uA | 2.163 ms (ff_hot) | 2.232-2.304 ms | 2.311 ms (ss_cold, 1 uA) | 10 ms (stretch 3 ms) |
+| wake-up on the model | no load, 200 pF (bench model; model) | 2.157 ms (ff_hot) | 2.289 ms | 2.508 ms (ss_cold) | within 15 % of the transistors: 0.3-9.6 % |
+| enabled input current | tt, 1.8 V, 27 C, no load, divider included | | 196.7 nA | | 400 nA (project budget 200 nA) |
+| shutdown input current | ff_hot, 12 ms after EN falls | | | 1.52 nA | 10 nA |
+| VOUT while off | ff_hot, 12 ms after EN falls | | | 8.6 mV | 50 mV (project row) |
+| regulator phase margin | 0/1 uA, 100/200 pF | 80.2 deg (ff_hot, no load, 200 pF) | 83.0-91.9 deg | 92.5 deg | 50 deg |
+| rejection of VIN at DC | 0 and 1 uA | 58.5 dB (ss_cold) | 62.4 dB | 62.4 dB | 35 dB |
+| bandgap loop phase margin | | 81.2 deg (ss_cold) | 81.5 deg | 81.5 deg | 45 deg |
+| VOUT peak at wake-up / start-up | 200 pF / ramps of 1 us and 10 ms | | 0.903 / 0.904 V | 0.906 / 0.905 V | 0.927 V (project rows) |
+| line steps | VIN 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | 0.886 V (ff_hot) | 0.892-0.912 V | 0.917 V (ss_cold) | 0.81-0.99 V |
+| load step | 0 -> 1 uA and back, 100 ns edges, 100/200 pF | 0.835 V (ff_hot, 100 pF) | 0.840-0.972 V | 0.987 V (ss_cold, 100 pF) | 0.855-0.945 V (project rows, open) |
+| short, 1 ohm for 2 ms | current from VIN; PG bad after | 6.69 uA | 6.69 uA; 44.3 us | 6.77 uA; 47.5 us (ss_cold) | 50 uA; 50 us |
+| lowest VIN holding VOUT within 3 % | VIN falling at 40 mV/ms, 1 uA | 1.327 V | 1.327 V | 1.329 V | 1.5 V |
+| lock-out (uvlo) | VIN rising / falling, 50 mV/ms (runs of 4fbca65) | | 1.404 / 1.326 V; RDY at 1.449 V | | |
+| PG rising point | VOUT forced at 0.1 V/ms | 0.847 V (ff_hot) | 0.851 V | 0.854 V | 0.81 V min |
+| PG falling point | same | 0.704 V | 0.722 V | 0.733 V (ss_cold) | 0.765 V max |
+| PG points, mismatch | 30 samples a corner, 3 sigma | rise 0.8158 V (ff_hot) | rise 0.8202 V, fall 0.7502 V | fall 0.7612 V (ss_cold) | rise >= 0.81 V, fall <= 0.765 V |
+| PG delay after RDY | block run of the model bench | 0.917 ms (ss_cold) | 0.991 ms | 0.991 ms | outlasts VREF's and VOUT's settling: margin 0.065-0.50 ms |
 
 No output noise figure is given: res_xhigh_po makes no thermal noise in ngspice (a 737 kOhm body
 gives 1.9 nV/rtHz against 4kTR's 110.6 nV/rtHz), so .noise alone leaves those sources out. One
@@ -113,7 +114,10 @@ but gave less output noise at 10 Hz with the added sources than without, so it i
 
 The curves are made by `make plots` (the transistor benches at tt and vin_min at every corner, at
 commit 4ee8dbc, extracted bandgap, schematic regulator) and `make records` (the model's fine
-temperature sweep), through docs/plots/plots.gp. Each title names its bench.
+temperature sweep), through docs/plots/plots.gp. Each title names its bench. They predate the
+repairs of the last review (D1-D8) and have not been made again: the wake-up, start-up and PG
+curves show RDY rising before VREF has settled (wake-up about 1.1 ms, now 2.2-2.3 ms), and the
+model curves the model before its RDY included UV_OK.
 
 ![VOUT against VIN](plots/vout_vin.png)
 ![wake-up at tt](plots/wakeup_tt.png)
@@ -139,9 +143,9 @@ their areas and matching:
 
 | cell | area (signoff's CELL.area_um2) | matching | block row |
 |---|---|---|---|
-| bgr_core | 113,016 um2 (about 680 x 166 um) | 3x3 common-centroid pnp array, Q1 in the centre, inside a ring of 16 dummy units (emitter, base and collector on GND) and one guard ring; 99 bars of 0.35 x 658 um (97 units, a dummy at each end), RS1-RS7 interleaved on one centroid, R1, R3, R2A, R2B on one centroid; mirror P1-P7 as eighteen 4/20 units in one common-centroid row (dummy, P7 P7 P6 P5 P4 P3 P2 P1, the same in reverse, dummy), every source on the left, in one n-well with a VIN ring | core_vref_balanced: VREF where VA = VB with VG held through 1 kOhm |
+| bgr_core | 112,916 um2 (about 680 x 166 um) | 3x3 common-centroid pnp array, Q1 in the centre, inside a ring of 16 dummy units (emitter, base and collector on GND) and one guard ring; 101 bars of 0.35 x 658 um (99 units, a dummy at each end), RS1-RS7 interleaved on one centroid, R1, R3, R2A, R2B on one centroid; mirror P1-P7 as fourteen 4/20 units in one common-centroid row (dummy, P7 P6 P5 P4 P3 P2 P1, the same in reverse, dummy), every source on the left, in one n-well with a VIN ring | core_vref_balanced: VREF where VA = VB with VG held through 1 kOhm |
 | bgr_amp | 25,165 um2 | pair ABBA in 8/16 fingers between dummies; load M3, M4 (4/20) between dummies with their sources on the same side; tail mirror between dummies; RL1/RL2 as 8 x 536 um segments interleaved ABBA with dummy ends; ground and n-well rings | amp_gain >= 40 dB |
-| bgr_startup | 30,527 um2 | RD, RDL and RK as serpentines with dummy strips (no matching needed); its own rings | kick_released <= 20 pA |
+| bgr_startup | 37,516 um2 | RD, RDL and RK as serpentines with dummy strips (no matching needed); its own rings | kick_released <= 20 pA |
 
 ![bgr_core](plots/bgr_core.png)
 ![bgr_amp](plots/bgr_amp.png)
@@ -157,7 +161,7 @@ step. Its equations:
 | part | equation |
 |---|---|
 | reference | VREF(T) = v0 + a1 (T - t0) + a2 (T - t0)^2; tau_ref dVREF/dt = core x VREF(T) - VREF, the core on once its state (t_start) crosses |
-| REF_OK, RDY | REF_OK once its state (t_refok) crosses; RDY = EN and REF_OK |
+| REF_OK, RDY | RDY once its state (t_refok, EN to RDY with the lock-out's timer) crosses; RDY = EN and REF_OK and UV_OK |
 | ldo_ea | I(GATE) = RDY x Imax tanh(gm (VREF + vos - beta VOUT) / Imax), Imax = isink or isrc by sign |
 | compensation | Cc's current from VOUT into GATE through the cascode: I = cc dVOUT/dt at both ends; cg from GATE to VIN; GATE clamped to VIN while RDY is low |
 | pass device | I = (1/(1/(ip1 exp((VSG - vsg1)/(np VT))) + 1/imax)) (1 - exp(-VSD/VT)) |
@@ -171,7 +175,7 @@ on transistors and on the model and prints wakeup_err_pct. No number is typed in
 
 | parameters | block run | how taken |
 |---|---|---|
-| v0, t_start, tau_ref, t_refok, t_pg | en_buf, bgr, uvlo, pg_comp, ldo_div; EN at 100 us; VOUT forced at 0.9 V through 1 kOhm | VREF's mean at 2.5-2.9 ms; tau_ref from VREF's 50 % and 90 % crossings; REF_OK and PG rises after EN and RDY |
+| v0, t_start, tau_ref, t_refok, t_pg | en_buf, bgr, uvlo, pg_comp, ldo_div, and ldo_ea on VREF; EN at 100 us; VOUT forced at 0.9 V through 1 kOhm | VREF's mean at 2.5-2.9 ms; tau_ref from VREF's 50 % and 90 % crossings; RDY's rise after EN, PG's after RDY |
 | beta, rdiv | the same run | FB/VOUT and VOUT over the divider's current, at 2.5-2.9 ms |
 | vpg_r, vpg_f | the same run, VOUT forced 0.9 -> 0.6 -> 0.9 V | VOUT at PG's fall and rise |
 | a1, a2 | the bandgap alone at 0, 35 and 70 C, res_xhigh_po's TC restored | the quadratic through the three points, about the corner's temperature |
@@ -183,12 +187,15 @@ on transistors and on the model and prints wakeup_err_pct. No number is typed in
 The smoothing constants (step width 20 mV, delay reset 2 us, comparator 5 us, GATE clamp 0.1 mS,
 PG driver 10 kOhm) are numerical and not fitted.
 
-Agreement (the model bench on the code of d493651, row model_wakeup, at most 15 %): wake-up on
-the model against the transistors 1.102 against 1.044 ms at tt (5.5 %), 1.471 against 1.508 ms
-at ss_cold (2.5 %), 1.008 against 1.029 ms at ff_hot (2.0 %). The row pg_delay_margin (R7) holds the figure that the
-bench prints from its block run, PG's delay after RDY less VREF's settling to 99 %: 0.44, 0.53 and
-0.43 ms; the planted fault pg_delay_cap (MCAP built 5 x 5 um instead of 15 x 15 um) drives it to
--0.39 to -0.23 ms.
+Agreement (run 929dd9b, row model_wakeup, at most 15 %): wake-up on the model against the
+transistors 2.289 against 2.232 ms at tt (2.5 %), 2.508 against 2.289 ms at ss_cold (9.6 %),
+2.157 against 2.164 ms at ff_hot (0.3 %). The model's RDY now includes UV_OK (its t_refok is the
+time from EN to RDY, 1.22-1.36 ms), and its step is set in time, not in volts (failures note 68).
+The row pg_delay_margin (R7) holds the figure that the bench prints from its block run, in which
+ldo_ea now loads VREF: PG's delay after RDY less the later of VREF's settling to 99 % and VOUT's
+entry within 1 % after RDY, 0.42, 0.065 and 0.50 ms at tt, ss_cold and ff_hot; the planted fault
+pg_delay_cap (MCAP built 5 x 5 um instead of 15 x 15 um) drives it below zero (-0.60 ms at ss_cold
+and -0.22 ms at ff_hot in the runs of f17be44) and is caught in run 929dd9b.
 
 Two records run on the model, with short stretches on transistors beside them (`make records`,
 docs/records.md, which names its commit): EN at 1 % duty (5 ms in every 500 ms) over 100 periods,
@@ -204,8 +211,8 @@ temperature coefficient, sits 1.1 mV low.
 
 The reasons for each size are written beside the devices in the schematics; the main ones:
 
-- **bgr_core.** Mirror P1-P7, pfet_01v8_lvt, each two separate 4/20 units (P7 four), each degenerated by
-  four 658 um units of res_xhigh_po, 19.4 MOhm (I*Rs about 0.19 V; P7 two units). Q1 one
+- **bgr_core.** Mirror P1-P7, pfet_01v8_lvt, each two separate 4/20 units, each degenerated by
+  four 658 um units of res_xhigh_po, 19.4 MOhm (I*Rs about 0.19 V). Q1 one
   pnp_05v5_W3p40L3p40, Q2 eight separate units. Every resistor is built of the same unit, 0.35 x
   658 um (4.85 MOhm): R1 two units in series (9.7 MOhm), R3 ten plus five in parallel (R3/R1 =
   5.1), R2A and R2B 25 units plus two in parallel (R2/R1 = 12.75). About 10 nA a branch. CVG 5 pF
@@ -214,7 +221,7 @@ The reasons for each size are written beside the devices in the schematics; the 
 - **bgr_amp.** nfet_01v8_lvt pair 16/16, each side two 8/16 fingers; pfet_01v8_lvt load 4/20 (one P1 unit)
   degenerated by eight 536 um segments (31.6 MOhm) at P1's current density, tail 1:1 from IB_AMP
   (the core's copy P6), each side two fingers.
-- **bgr_startup.** Detector: P7's 20 nA into RD (52 MOhm); N1 (standard Vt) against a 40 um hvt
+- **bgr_startup.** Detector: P7's 10 nA into RD (105 MOhm, a 48-strip serpentine); N1 (standard Vt) against a 40 um hvt
   pull-up, CX from VIN for low VIN. Kick NK 0.42/8 through RK (10 MOhm) from VG into VA.
   REF_OK 0.3 ms after the current is seen (RDL 50 MOhm into CDL 7 pF), and only with ENI high.
 - **ldo_ea.** nfet_01v8_lvt pair 160/6 degenerated by 3.7 MOhm a side (Gm 0.15-0.18 uS), lvt
@@ -273,7 +280,7 @@ The resistors' share is small at these lengths:
 | R1 (two units) | 1316 | 0.22 % |
 | R2A, R2B (25 units in series, two in parallel) | about 16780 | 0.06 % |
 | R3 (ten units in series, five in parallel) | about 6712 | 0.10 % |
-| mirror degeneration RS1-RS6 (four units in series each) | 2632 | 0.15 % |
+| mirror degeneration RS1-RS7 (four units in series each) | 2632 | 0.15 % |
 
 The pnp pair is in neither table: the kit's pnp_05v5_W3p40L3p40 carries only a small random
 saturation-current mismatch (sigma of IS about 0.2 %; two devices at 10 nA differ by 0.07-0.11 mV
@@ -306,26 +313,24 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 
 ## 11. Limitations
 
-- On a slow VIN ramp with EN tied to VIN, REF_OK rises near VIN = 0.75 V while VREF is still
-  about 0.16 V (tt, 100 ms ramp); uvlo compares against that low VREF and reads "good", so RDY
-  is high for about 1 ms there until VREF rises. VOUT stayed under 10 mV and PG low in that run
-  (pg_ramp); a coarse VIN detector in uvlo, or REF_OK waiting for VREF, would remove it.
-- When RDY rises, ldo_ea's tail switching on pulls VREF down through its input pair's gate:
-  0.499 -> 0.438 V, back to 0.46 V after 100 us (pg_ramp at tt, run by hand with VREF written).
-  PG is low then (its 1 ms delay); no row bounds it yet.
-- PG's fall after a hard short takes 36-46 us (short bench; limit 50 us): pg_comp's 5 nA
-  comparator against the k = 5 hysteresis current.
-- After a 1 ohm short is released with 100 pF in all, VOUT overshoots to 1.154 V at sf, 1.8 V,
-  27 C and 1.077 V at ss, 1.5 V, 70 C with low resistors and capacitors (signoff sim of the short
-  bench at those crossings, schematic regulator, extracted bandgap; limit 0.99 V, met at the
-  sign-off corners): FB lags VOUT by about 10 us while the current limit carries VOUT on. A
-  capacitor from VOUT to FB removes it in simulation but led a pg_ramp run into a false
-  res_xhigh_po solution (failures note 45).
-- Load steps in pg_dist (200 pF, step 0 -> 1 uA, then a 0.7 ms no-load pulse): VOUT dips to
-  0.851-0.856 V and rises to 0.942-0.962 V when the load is released (worst ss_cold); no row
-  holds the release yet. PG stays high (its falling point is about 0.731 V).
-- The bgr_mm stretch rows on the mirror's ratios (sigma of P2/P1 0.49 % and of P3/P1 0.47 %
-  against 0.45 %) are missed; they are printed and gate nothing.
+- When RDY rises on a settled reference, VREF rises by 3.4-7.6 mV for a few hundred microseconds
+  as ldo_ea's input pair balances and its gate charge returns into the 49.5 MOhm reference
+  (uvlo_hold, run 929dd9b; project row 5 mV, open). The 46-54 mV dip of the earlier circuit is
+  gone. PG is low then (its 1 ms delay).
+- A 1 uA load step with 100 ns edges takes VOUT to 0.835-0.853 V and, on its release, to
+  0.940-0.987 V (load_step, run 929dd9b; project rows 0.855-0.945 V, open after three attempts,
+  failures notes 58 and 59). PG stays high (its falling point is about 0.72 V).
+- PG's fall after a hard short takes 38-48 us at the sign-off corners (limit 50 us) and 50.2 us
+  at ff, 1.95 V, 0 C, res and cap high with 200 pF (make crossings at 7790e5d): pg_comp's 5 nA
+  comparator against the k = 7 hysteresis current.
+- The wake-up includes the lock-out's 1 ms timer after REF_OK, so it takes 2.2-2.3 ms where the
+  circuit before the last review took 1.0-1.5 ms.
+- At two crossings (ss, 1.5 V, 70 C, low resistors and capacitors; ff, 1.95 V, 0 C, high) the
+  loop benches' power-up took false operating points of the kit's res_xhigh_po (make crossings at
+  7790e5d); each printed its failing value, so those two points give no figure.
+- The bgr_mm stretch row on VREF's sigma (5.05 mV against 4.4 mV, 30 samples) is missed; the
+  mirror's ratios now meet their 0.45 % budget (0.353 % and 0.440 %). The rows are printed and
+  gate nothing.
 - ngspice facts that shape the benches: res_xhigh_po has no temperature coefficient in ngspice
   (vref_temp, the model bench's temperature run and the temperature record restore it). Since
   ngspice keeps the 27 C value at every temperature, where silicon's resistance is about 6 %

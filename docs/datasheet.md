@@ -198,7 +198,8 @@ pg_delay_cap (MCAP built 5 x 5 um instead of 15 x 15 um) drives it below zero (-
 and -0.22 ms at ff_hot in the runs of f17be44) and is caught in run 929dd9b.
 
 Two records run on the model, with short stretches on transistors beside them (`make records`,
-docs/records.md, which names its commit): EN at 1 % duty (5 ms in every 500 ms) over 100 periods,
+docs/records.md, which names its commit; they were made before the repairs of the last review
+and have not been made again): EN at 1 % duty (5 ms in every 500 ms) over 100 periods,
 and VREF and VOUT from 0 to 70 C in 1 C steps at each corner. In the duty record the model's mean
 input current is within 4 % of one transistor period at every corner (2.98 against 3.11 nA at
 tt), its largest wake-ups within 0.07 ms, VOUT within 0.8 mV, and PG had no fault in 101 windows. In the

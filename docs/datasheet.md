@@ -112,12 +112,10 @@ but gave less output noise at 10 Hz with the added sources than without, so it i
 
 ## 6. Typical curves
 
-The curves are made by `make plots` (the transistor benches at tt and vin_min at every corner, at
-commit 4ee8dbc, extracted bandgap, schematic regulator) and `make records` (the model's fine
-temperature sweep), through docs/plots/plots.gp. Each title names its bench. They predate the
-repairs of the last review (D1-D8) and have not been made again: the wake-up, start-up and PG
-curves show RDY rising before VREF has settled (wake-up about 1.1 ms, now 2.2-2.3 ms), and the
-model curves the model before its RDY included UV_OK.
+The curves are made by `make plots` (the transistor benches at tt and vin_min at every corner,
+run on the circuit of run 929dd9b after the repairs of the last review, extracted bandgap,
+schematic regulator) and `make records` (the model's fine temperature sweep, made before those
+repairs and not made again), through docs/plots/plots.gp. Each title names its bench.
 
 ![VOUT against VIN](plots/vout_vin.png)
 ![wake-up at tt](plots/wakeup_tt.png)

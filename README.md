@@ -45,9 +45,9 @@ ldo_pass, ldo_div, cout_mos, pg_comp); the levels above are hand-written SPICE i
 (bgr.spice, ldo.spice, stavreg.spice). bgr_core, bgr_amp and bgr_startup have layouts, one
 Magic Tcl script each in `layout/`. The schematics were first laid out (devices with a label
 on each pin, no drawn wires) by scratch scripts that are not part of the project; they are the
-sources now and are edited as xschem files. uvlo, ldo_div, pg_comp and ldo_ea have since been
-redrawn with wires (their netlists unchanged), as has bgr_core's mirror; the other six still
-carry a label on each pin.
+sources now and are edited as xschem files. uvlo, ldo_div, pg_comp, ldo_ea and bgr_amp have
+since been redrawn with wires (their netlists unchanged), as has bgr_core's mirror; en_buf,
+bgr_startup, ldo_pass, cout_mos and the rest of bgr_core still carry a label on each pin.
 
 ## Results
 
@@ -57,8 +57,8 @@ and `signoff run` on every configuration. bgr_core, bgr_amp and bgr_startup are 
 their **extracted layouts** (capacitance only), every other block from its **schematic**; the row
 model_wakeup compares the **model** with those transistors, and pg_delay_margin is a figure that
 the model bench takes from its transistor block runs. Since 929dd9b only the drawing of four
-schematics (uvlo, ldo_div, pg_comp, ldo_ea: wires in place of pin labels, netlists identical) and
-documents have changed. An all-schematic run of this circuit has not been made. Corners: tt
+schematics (uvlo, ldo_div, pg_comp, ldo_ea and bgr_amp: wires in place of pin labels, netlists
+identical), the datasheet's curves and documents have changed. An all-schematic run of this circuit has not been made. Corners: tt
 (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, res and cap high), ff_hot (ff, 1.95 V, 70 C, res and cap
 low).
 

@@ -56,11 +56,11 @@ The figures below come from run 929dd9b: `bash .ci/run` on a clean clone of comm
 and `signoff run` on every configuration. bgr_core, bgr_amp and bgr_startup are simulated from
 their **extracted layouts** (capacitance only), every other block from its **schematic**; the row
 model_wakeup compares the **model** with those transistors, and pg_delay_margin is a figure that
-the model bench takes from its transistor block runs. Since 929dd9b only the drawing of four
+the model bench takes from its transistor block runs. Since 929dd9b only the drawing of five
 schematics (uvlo, ldo_div, pg_comp, ldo_ea and bgr_amp: wires in place of pin labels, netlists
-identical), the datasheet's curves and documents have changed. An all-schematic run of this circuit has not been made. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, res and cap high), ff_hot (ff, 1.95 V, 70 C, res and cap
-low).
+identical), the datasheet's curves and documents have changed. An all-schematic run of this
+circuit has not been made. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, res and cap high),
+ff_hot (ff, 1.95 V, 70 C, res and cap low).
 
 Locked rows:
 

@@ -7,6 +7,8 @@ E {}
 T {======================================================================
 bgr_startup  start-up kick, core-current detector and REF_OK delay (R1)
 ======================================================================} 0 -230 0 0 0.35 0.35 {}
+T {---- core-current detector and kick ----} 60 -110 0 0 0.2 0.2 {}
+T {---- REF_OK delay ----} 60 890 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -310 0 0 {name=p1 lab=VIN}
 C {iopin.sym} -200 -280 0 0 {name=p2 lab=GND}
 C {ipin.sym} -200 -250 0 0 {name=p3 lab=ENI}
@@ -267,12 +269,15 @@ N 1720 1580 1740 1580 {lab=GND}
 N 1740 1580 1740 1700 {lab=GND}
 N 60 300 140 300 {lab=IB_DET}
 N 140 300 260 300 {lab=IB_DET}
-N 260 300 380 300 {lab=IB_DET}
+N 260 300 360 300 {lab=IB_DET}
 N 140 370 140 300 {lab=IB_DET}
 N 260 370 260 300 {lab=IB_DET}
-N 380 120 380 240 {lab=IB_DET}
-N 380 240 380 300 {lab=IB_DET}
-N 380 300 380 580 {lab=IB_DET}
+N 360 120 360 240 {lab=IB_DET}
+N 360 240 360 300 {lab=IB_DET}
+N 360 300 360 580 {lab=IB_DET}
+N 380 120 360 120 {lab=IB_DET}
+N 380 240 360 240 {lab=IB_DET}
+N 380 580 360 580 {lab=IB_DET}
 N 420 150 420 180 {lab=XP}
 N 420 180 420 210 {lab=XP}
 N 420 270 420 400 {lab=X}
@@ -335,15 +340,19 @@ N 900 1440 980 1440 {lab=DL}
 N 980 1440 1100 1440 {lab=DL}
 N 1100 1440 1220 1440 {lab=DL}
 N 1220 1440 1340 1440 {lab=DL}
-N 1340 1440 1480 1440 {lab=DL}
+N 1340 1440 1460 1440 {lab=DL}
 N 980 1440 980 1580 {lab=DL}
 N 1100 1440 1100 1580 {lab=DL}
 N 1220 1440 1220 1580 {lab=DL}
 N 1340 1440 1340 1580 {lab=DL}
-N 1480 1120 1480 1240 {lab=DL}
-N 1480 1240 1480 1440 {lab=DL}
-N 1480 1440 1480 1460 {lab=DL}
-N 1480 1460 1480 1580 {lab=DL}
+N 1460 1120 1460 1240 {lab=DL}
+N 1460 1240 1460 1440 {lab=DL}
+N 1460 1440 1460 1460 {lab=DL}
+N 1460 1460 1460 1580 {lab=DL}
+N 1480 1120 1460 1120 {lab=DL}
+N 1480 1240 1460 1240 {lab=DL}
+N 1480 1460 1460 1460 {lab=DL}
+N 1480 1580 1460 1580 {lab=DL}
 N 1520 1150 1520 1180 {lab=P8S}
 N 1520 1180 1520 1210 {lab=P8S}
 N 1520 1270 1520 1350 {lab=DLB}

@@ -110,7 +110,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 T {PC, RDL, CDL: REF_OK about 0.3 ms after the current: VREF settled from the kick before the release (R8)} 780 950 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 820 1300 0 1 {name=RDL W=0.35 L=6775 model=res_xhigh_po spiceprefix=X mult=1}
-T {RDL: 50 MOhm, a serpentine of ten strips} 780 1720 0 0 0.15 0.15 {}
+T {RDL: 50 MOhm, a serpentine of 22 strips} 780 1720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1580 0 0 {name=NC W=0.42 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -156,7 +156,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {NK: the kick, VG into VA through RK; in regulation Vgs = -VA, so it passes pA (R1)} 1180 720 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1220 300 0 1 {name=RK W=0.35 L=1355 model=res_xhigh_po spiceprefix=X mult=1}
-T {RK: 10 MOhm, two-strip serpentine: kick under 0.2 uA (NK alone pulled VG 1 V down in the 13 us detection, VREF to 0.86 V at ff_hot)} 1180 745 0 0 0.15 0.15 {}
+T {RK: 10 MOhm, four-strip serpentine: kick under 0.2 uA (NK alone pulled VG 1 V down in the 13 us detection, VREF to 0.86 V at ff_hot)} 1180 745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1580 0 0 {name=CDLA W=10 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

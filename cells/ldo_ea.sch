@@ -740,114 +740,12 @@ C {lab_pin.sym} 1700 3000 0 1 {name=lw92 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2420 750 0 1 {name=lw93 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1800 3000 0 1 {name=lw94 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 2760 1900 0 0 {name=lw95 sig_type=std_logic lab=Z}
-T {RF: 35 units of 3.7 MOhm in series, 130 MOhm (RS1's unit). M1's gate charge, taken as FB reaches REF,
-stays on M1's own gate capacitance and leaks back slowly: VREF moves 2-3 mV as the loop closes, not 5-8 (D2)} -1840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} -1840 800 0 0 {name=RF1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1860 800 0 0 {name=lrf1 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1780 800 0 0 {name=RF2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1800 800 0 0 {name=lrf2 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1720 800 0 0 {name=RF3 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1740 800 0 0 {name=lrf3 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1660 800 0 0 {name=RF4 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1680 800 0 0 {name=lrf4 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1600 800 0 0 {name=RF5 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1620 800 0 0 {name=lrf5 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1540 800 0 0 {name=RF6 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1560 800 0 0 {name=lrf6 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1480 800 0 0 {name=RF7 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1500 800 0 0 {name=lrf7 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1420 800 0 0 {name=RF8 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1440 800 0 0 {name=lrf8 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1360 800 0 0 {name=RF9 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1380 800 0 0 {name=lrf9 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1300 800 0 0 {name=RF10 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1320 800 0 0 {name=lrf10 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1240 800 0 0 {name=RF11 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1260 800 0 0 {name=lrf11 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1180 800 0 0 {name=RF12 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1200 800 0 0 {name=lrf12 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1120 800 0 0 {name=RF13 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1140 800 0 0 {name=lrf13 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1060 800 0 0 {name=RF14 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1080 800 0 0 {name=lrf14 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -1000 800 0 0 {name=RF15 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -1020 800 0 0 {name=lrf15 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -940 800 0 0 {name=RF16 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -960 800 0 0 {name=lrf16 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -880 800 0 0 {name=RF17 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -900 800 0 0 {name=lrf17 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -820 800 0 0 {name=RF18 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -840 800 0 0 {name=lrf18 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -760 800 0 0 {name=RF19 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -780 800 0 0 {name=lrf19 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -700 800 0 0 {name=RF20 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -720 800 0 0 {name=lrf20 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -640 800 0 0 {name=RF21 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -660 800 0 0 {name=lrf21 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -580 800 0 0 {name=RF22 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -600 800 0 0 {name=lrf22 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -520 800 0 0 {name=RF23 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -540 800 0 0 {name=lrf23 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -460 800 0 0 {name=RF24 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -480 800 0 0 {name=lrf24 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -400 800 0 0 {name=RF25 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -420 800 0 0 {name=lrf25 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -340 800 0 0 {name=RF26 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -360 800 0 0 {name=lrf26 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -280 800 0 0 {name=RF27 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -300 800 0 0 {name=lrf27 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -220 800 0 0 {name=RF28 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -240 800 0 0 {name=lrf28 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -160 800 0 0 {name=RF29 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -180 800 0 0 {name=lrf29 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -100 800 0 0 {name=RF30 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -120 800 0 0 {name=lrf30 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} -40 800 0 0 {name=RF31 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} -60 800 0 0 {name=lrf31 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 20 800 0 0 {name=RF32 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 800 0 0 {name=lrf32 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 80 800 0 0 {name=RF33 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 60 800 0 0 {name=lrf33 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 140 800 0 0 {name=RF34 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 120 800 0 0 {name=lrf34 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po.sym} 200 800 0 0 {name=RF35 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-C {lab_pin.sym} 180 800 0 0 {name=lrf35 sig_type=std_logic lab=GND}
-C {lab_pin.sym} -1840 770 0 0 {name=lrf0 sig_type=std_logic lab=REF}
-N -1840 830 -1780 830 {}
-N -1780 770 -1720 770 {}
-N -1720 830 -1660 830 {}
-N -1660 770 -1600 770 {}
-N -1600 830 -1540 830 {}
-N -1540 770 -1480 770 {}
-N -1480 830 -1420 830 {}
-N -1420 770 -1360 770 {}
-N -1360 830 -1300 830 {}
-N -1300 770 -1240 770 {}
-N -1240 830 -1180 830 {}
-N -1180 770 -1120 770 {}
-N -1120 830 -1060 830 {}
-N -1060 770 -1000 770 {}
-N -1000 830 -940 830 {}
-N -940 770 -880 770 {}
-N -880 830 -820 830 {}
-N -820 770 -760 770 {}
-N -760 830 -700 830 {}
-N -700 770 -640 770 {}
-N -640 830 -580 830 {}
-N -580 770 -520 770 {}
-N -520 830 -460 830 {}
-N -460 770 -400 770 {}
-N -400 830 -340 830 {}
-N -340 770 -280 770 {}
-N -280 830 -220 830 {}
-N -220 770 -160 770 {}
-N -160 830 -100 830 {}
-N -100 770 -40 770 {}
-N -40 830 20 830 {}
-N 20 770 80 770 {}
-N 80 830 140 830 {}
-N 140 770 200 770 {}
-N 200 830 230 830 {}
+T {RF 130 MOhm (35 strips of RS1's 500 um): M1's gate charge, taken as FB reaches REF,
+stays on M1's own gate capacitance and leaks back slowly; VREF moves 2-3 mV as the loop closes, not 5-8 (D2)} -760 860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 160 800 0 0 {name=RF W=0.35 L=17500 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 140 800 0 0 {name=lrf1 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 160 770 0 0 {name=lrf0 sig_type=std_logic lab=REF}
+N 160 830 230 830 {}
 N 230 830 230 800 {}
 N 230 800 260 800 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 480 0 0 {name=MIP L=0.5 W=0.42 nf=1 mult=1
@@ -880,3 +778,23 @@ N -280 530 -280 550 {}
 N -280 530 100 530 {}
 N 140 560 230 560 {}
 N 230 560 230 800 {}
+C {lab_pin.sym} 230 830 0 1 {name=lrg sig_type=std_logic lab=RG}
+C {lab_pin.sym} 40 530 0 1 {name=lrdyb sig_type=std_logic lab=RDYB}
+C {capa.sym} 2100 3050 0 0 {name=Cw29
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {capa.sym} 2200 3050 0 0 {name=Cw30
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2100 3000 0 1 {name=lw80 sig_type=std_logic lab=RG}
+C {lab_pin.sym} 2200 3000 0 1 {name=lw81 sig_type=std_logic lab=RDYB}
+N 2100 3020 2100 3000 {}
+N 2200 3020 2200 3000 {}
+N 2100 3080 2100 3100 {}
+N 2200 3080 2200 3100 {}
+N 2000 3100 2100 3100 {}
+N 2100 3100 2200 3100 {}

@@ -451,3 +451,16 @@ the sign-off bench.
     10 us inside optran. Both crossing points were then live (VOUT 0.900 and 0.909 V), but at tt
     the power-up stopped with "timestep too small" and at ff_hot, 1 uA it ended unsettled (VOUT
     0.920 V). Not kept; open (signoff/pending, crossing-loop-start).
+72. **A capacitor or a bare series resistor on REF opened the lock-out (D2, attempt 2).** Runs by
+    hand on uvlo_hold's netlist (VIN held at 1.2 V, 100 pF): 4 pF from REF to ground cut VREF's rise
+    after RDY from 7.1 to 4.5 mV at ff_hot, 8 pF to 3.8 mV, but 8 pF let RDY rise for 0.26-0.50 ms
+    while VIN was held; 65-130 MOhm between REF and M1's gate cut it to 2.1-4.3 mV, yet with 130
+    MOhm and VIN held at 1.35 V (tt) RDY stayed high for 2.9 ms. Both slow VREF's rise (its 49.5
+    MOhm is charged by a few nA), and the lock-out compares its VIN tap with VREF for about 1 ms
+    after REF_OK, which holds at 1.35 V only while VREF settles in time. Fix: RF (130 MOhm) with a
+    switch across it while RDY is low, so that M1's gate follows VREF at start-up as before and is
+    cut off once the loop closes.
+73. **A false point in one regulation sample.** With RF in, ff_hot mismatch sample 27 of regulation
+    (trapezoidal, 10 us steps) put the divider's inner nodes at -4900 V in one step as VOUT rose
+    through 0.64 V after RDY, and read VOUT = 2.43 V; the other 29 samples were live. The same
+    sample on Gear is live. Fix: regulation runs on Gear, as pg_thr.

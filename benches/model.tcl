@@ -18,10 +18,10 @@ namespace eval model {
     variable dip      {3e-3 9e-3}
     # reg run: FB ramp up and down, gate ramp, cap ramps (1 V/ms); RDY and IB off from 7.5 ms,
     # GATE to VIN as the clamp holds it
-    variable fb_up    {1e-3 4e-3}
-    variable fb_down  {4e-3 7e-3}
+    variable fb_up    {2e-3 5e-3}
+    variable fb_down  {5e-3 8e-3}
     variable cap_win  {1.02e-3 1.08e-3}
-    variable ea_off   {8.5e-3 9e-3}
+    variable ea_off   {9.5e-3 10e-3}
     # tc run: the bandgap alone at three temperatures, res_xhigh_po's tempco restored
     variable tc_temps {0 35 70}
 }
@@ -87,18 +87,19 @@ proc model::reg_deck {hdr net vref ib beta} {
         "* GATE held by an ammeter, ldo_pass on GATE and CX as in the regulator (its own supply)" \
         "Vs1    VS1   0     pwl(0 0 10u {vdd})" \
         "Rs1    VS1   VIN1  10" \
-        "Vr1    RS1   0     pwl(0 0 10u {vdd} 7.5m {vdd} 7.50001m 0)" \
+        "* RDY once REF has settled, as in the IP: from RDY on, M1's gate sees REF through RF only" \
+        "Vr1    RS1   0     pwl(0 0 0.6m 0 0.60001m {vdd} 8.5m {vdd} 8.50001m 0)" \
         "Rr1    RS1   RDY1  1k" \
-        "Iib    VIN1  IB1   pwl(0 0 10u $ib 7.5m $ib 7.50001m 0)" \
+        "Iib    VIN1  IB1   pwl(0 0 10u $ib 8.5m $ib 8.50001m 0)" \
         "Vref1  REFS  0     $vref" \
         "Rref1  REFS  REF1  49.5meg" \
         "Cref1  REF1  0     1.8p" \
         "* up and down: the average of the two crossings cancels Cc's and the inputs' charging currents" \
-        "Vd1    VD1   0     pwl(0 $lo 1m $lo 4m $hi 7m $lo)" \
+        "Vd1    VD1   0     pwl(0 $lo 2m $lo 5m $hi 8m $lo)" \
         "Rd1    VD1   VOUTD 1k" \
         "Xdiv1  VOUTD FB1 PGS1 0 ldo_div" \
         "Cw1    PGS1  0     5f" \
-        "Vg1    GATE1 0     pwl(0 {vdd-0.6} 7.5m {vdd-0.6} 7.6m {vdd})" \
+        "Vg1    GATE1 0     pwl(0 {vdd-0.6} 8.5m {vdd-0.6} 8.6m {vdd})" \
         "Xea    VIN1 0 RDY1 IB1 REF1 FB1 GATE1 CX1 RDY1 ldo_ea" \
         "Vsp    VSP   0     pwl(0 0 10u {vdd})" \
         "Rsp    VSP   VINP  10" \
@@ -128,7 +129,7 @@ proc model::reg_deck {hdr net vref ib beta} {
         "* cout_mos" \
         "Vo5    VOUT5 0     pwl(0 0.85 1m 0.85 1.1m 0.95)" \
         "Xco    VOUT5 0 cout_mos" \
-        ".control" "set num_threads=1" "tran 2u 9m uic" \
+        ".control" "set num_threads=1" "tran 2u 10m uic" \
         "let fb = v(fb1)" "let ref = v(ref1)" "let iea = -i(vg1)" "let iea_sup = -i(vs1)" \
         "let vsg = v(vin2) - v(gate2)" "let ipass = i(vo2)" \
         "let icc = -i(vx3)" "let igate = i(vg4)" "let icout = -i(vo5)" \

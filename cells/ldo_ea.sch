@@ -741,7 +741,7 @@ C {lab_pin.sym} 2420 750 0 1 {name=lw93 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1800 3000 0 1 {name=lw94 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 2760 1900 0 0 {name=lw95 sig_type=std_logic lab=Z}
 T {RF 130 MOhm (35 strips of RS1's 500 um): M1's gate charge, taken as FB reaches REF,
-stays on M1's own gate capacitance and leaks back slowly; VREF moves 2-3 mV as the loop closes, not 5-8 (D2)} -760 860 0 0 0.2 0.2 {}
+stays on M1's own gate capacitance and leaks back slowly; VREF moves 1.6-2.9 mV as the loop closes, not 3.4-7.6 (D2)} -760 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 160 800 0 0 {name=RF W=0.35 L=17500 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 140 800 0 0 {name=lrf1 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 160 770 0 0 {name=lrf0 sig_type=std_logic lab=REF}

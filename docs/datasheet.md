@@ -17,9 +17,9 @@ There is no synthesised logic: EN, RDY and PG gating are static CMOS at transist
 
 Every figure in section 5 is from the whole circuit at transistor level: the bandgap's three
 cells (bgr_core, bgr_amp, bgr_startup) from their extracted layouts (capacitance only), the other
-blocks from their schematics, unless the line says model. The run named there is "run 929dd9b":
-`bash .ci/run` on a clean clone of commit 929dd9b, 2026-12-23, whose `signoff run
-signoff/stavreg.toml` passed 63 of 66 spec items (the three open ones are project rows listed in
+blocks from their schematics, unless the line says model. The run named there is "run 503b1ea":
+`bash .ci/run` on a clean clone of commit 503b1ea, 2026-12-23, whose `signoff run
+signoff/stavreg.toml` passed 64 of 66 spec items (the two open ones are project rows listed in
 signoff/pending; every locked row met). The curves of section 6 are older and name their run.
 
 ## 2. Block diagram
@@ -27,7 +27,7 @@ signoff/pending; every locked row met). The curves of section 6 are older and na
 ```
  EN ->[en_buf]-- ENI, EN_B --------------------------------+
         |  RDY = ENI and REF_OK and UV_OK                   |
-        |  [uvlo] UV_OK: VIN above about 1.40 V rising, 1.33 V falling, held 1 ms after REF_OK
+        |  [uvlo] UV_OK: VIN above about 1.40 V rising, 1.33 V falling, held 1.3 ms after REF_OK
         v                                                   v
    +--------------------------- bgr -------------------------------+
    | bgr_startup: kick from VG into VA until the core current is    |
@@ -35,7 +35,8 @@ signoff/pending; every locked row met). The curves of section 6 are older and na
    | bgr_core: P1-P7 lvt, degenerated; Q1:Q2 = 1:8; R1, R2, R3      |---> VREF 0.5 V
    | bgr_amp:  VA, VB -> VG, tail from the core                     |---> IB_EA, IB_PG 10 nA
    +----------------------------------------------------------------+
-   ldo: [ldo_ea] REF = VREF, FB; tail on ENI; cascode CX; current limit; CX catch on RDY
+   ldo: [ldo_ea] REF = VREF (through RF once RDY is high), FB; tail on ENI; cascode CX;
+        current limit; CX catch on RDY
           -- GATE --> [ldo_pass] PMOS 200/0.5, Cc 14.9 pF CX to VOUT, CG 2 pF, clamp on RDY --> VOUT
         VOUT -> [cout_mos] 100 pF, [ldo_div] 18 MOhm: FB, PGS; CFF VOUT to FB
    [pg_comp] PGS against VREF, hysteresis; and RDY; and 1 ms after RDY --> PG
@@ -74,36 +75,36 @@ high) and ff_hot (ff, 1.95 V, 70 C, low).
 ## 5. Electrical characteristics
 
 The table gives, for each figure, the value at tt and the least and greatest over the corners and
-the conditions that its row names (run 929dd9b, extracted bandgap, the rest schematic; the model
+the conditions that its row names (run 503b1ea, extracted bandgap, the rest schematic; the model
 bench's lines are from the same run, and the wake-up line on the model is from the model);
 mismatch figures are mean -/+ 3 sigma of 30 samples.
 
 | figure | condition | min | typ (tt) | max | limit |
 |---|---|---|---|---|---|
-| VOUT | 1 uA, 10 ms after EN, PG high | 0.8962 V (ff_hot) | 0.9017 V | 0.9050 V (ss_cold) | 0.873-0.927 V |
-| VOUT error from 0.9 V | VIN 1.5/1.95 V, 0/70 C, 0 and 1 uA | 0.076 % | 0.076-0.395 % | 0.733 % (ss_cold) | 3 % |
-| VOUT, mismatch | tt, 0 and 1 uA, 30 samples, 3 sigma | 0.8735 V | | 0.9303 V | 0.8505-0.9495 V |
+| VOUT | 1 uA, 10 ms after EN, PG high | 0.8960 V (ff_hot) | 0.9014 V | 0.9047 V (ss_cold) | 0.873-0.927 V |
+| VOUT error from 0.9 V | VIN 1.5/1.95 V, 0/70 C, 0 and 1 uA | 0.085 % | 0.085-0.372 % | 0.707 % (ss_cold) | 3 % |
+| VOUT, mismatch | tt, 0 and 1 uA, 30 samples, 3 sigma | 0.8736 V | | 0.9324 V | 0.8505-0.9495 V |
 | VREF | after start-up, EN tied to VIN | 0.4967 V (ff_hot) | 0.4989 V | 0.5004 V (ss_cold) | 0.45-0.55 V |
 | VREF sigma, mismatch | bandgap alone, 30 samples (bench bgr_mm) | | 5.05 mV | | 4.4 mV (stretch budget) |
 | VREF spread, 0-70 C | kit resistor TC restored, 20 samples a corner | 0.108 mV | | 1.351 mV (ss_cold) | 4 mV (stretch 1.5 mV) |
-| wake-up: EN to VOUT within 1 % with PG high | 200 pF, 0 and 1 uA | 2.163 ms (ff_hot) | 2.232-2.304 ms | 2.311 ms (ss_cold, 1 uA) | 10 ms (stretch 3 ms) |
-| wake-up on the model | no load, 200 pF (bench model; model) | 2.157 ms (ff_hot) | 2.289 ms | 2.508 ms (ss_cold) | within 15 % of the transistors: 0.3-9.6 % |
-| enabled input current | tt, 1.8 V, 27 C, no load, divider included | | 196.7 nA | | 400 nA (project budget 200 nA) |
-| shutdown input current | ff_hot, 12 ms after EN falls | | | 1.52 nA | 10 nA |
+| wake-up: EN to VOUT within 1 % with PG high | 200 pF, 0 and 1 uA | 2.518 ms (ff_hot) | 2.609-2.669 ms | 2.669 ms (tt, no load) | 10 ms (stretch 3 ms) |
+| wake-up on the model | no load, 200 pF (bench model; model) | 2.512 ms (ff_hot) | 2.665 ms | 2.848 ms (ss_cold) | within 15 % of the transistors: 0.15-8.5 % |
+| enabled input current | tt, 1.8 V, 27 C, no load, divider included | | 196.8 nA | | 400 nA (project budget 200 nA) |
+| shutdown input current | ff_hot, 12 ms after EN falls | | | 1.43 nA | 10 nA |
 | VOUT while off | ff_hot, 12 ms after EN falls | | | 8.6 mV | 50 mV (project row) |
-| regulator phase margin | 0/1 uA, 100/200 pF | 80.2 deg (ff_hot, no load, 200 pF) | 83.0-91.9 deg | 92.5 deg | 50 deg |
-| rejection of VIN at DC | 0 and 1 uA | 58.5 dB (ss_cold) | 62.4 dB | 62.4 dB | 35 dB |
-| bandgap loop phase margin | | 81.2 deg (ss_cold) | 81.5 deg | 81.5 deg | 45 deg |
-| VOUT peak at wake-up / start-up | 200 pF / ramps of 1 us and 10 ms | | 0.903 / 0.904 V | 0.906 / 0.905 V | 0.927 V (project rows) |
-| line steps | VIN 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | 0.886 V (ff_hot) | 0.892-0.912 V | 0.917 V (ss_cold) | 0.81-0.99 V |
-| load step | 0 -> 1 uA and back, 100 ns edges, 100/200 pF | 0.835 V (ff_hot, 100 pF) | 0.840-0.972 V | 0.987 V (ss_cold, 100 pF) | 0.855-0.945 V (project rows, open) |
-| short, 1 ohm for 2 ms | current from VIN; PG bad after | 6.69 uA | 6.69 uA; 44.3 us | 6.77 uA; 47.5 us (ss_cold) | 50 uA; 50 us |
+| regulator phase margin | 0/1 uA, 100/200 pF | 79.9 deg (ff_hot, no load, 200 pF) | 82.5-90.9 deg | 91.4 deg | 50 deg |
+| rejection of VIN at DC | 0 and 1 uA | 58.8 dB (ss_cold) | 62.6-62.8 dB | 62.8 dB | 35 dB |
+| bandgap loop phase margin | | 81.0 deg (tt) | 81.0 deg | 81.9 deg (ss_cold) | 45 deg |
+| VOUT peak at wake-up / start-up | 200 pF / ramps of 1 us and 10 ms | | 0.908 / 0.908 V | 0.909 V (ss_cold) / 0.908 V (tt) | 0.927 V (project rows) |
+| line steps | VIN 1.5 <-> 1.95 V in 10 us, 0/1 uA, 100/200 pF | 0.889 V (ff_hot) | 0.894-0.913 V | 0.920 V (ss_cold) | 0.81-0.99 V |
+| load step | 0 -> 1 uA and back, 100 ns edges, 100/200 pF | 0.837 V (ff_hot, 100 pF) | 0.843-0.972 V | 0.987 V (ss_cold, 100 pF) | 0.855-0.945 V (project rows, open) |
+| short, 1 ohm for 2 ms | current from VIN; PG bad after | 6.76 uA | 6.76 uA; 44.2 us | 6.88 uA; 47.5 us (ss_cold) | 50 uA; 50 us |
 | lowest VIN holding VOUT within 3 % | VIN falling at 40 mV/ms, 1 uA | 1.327 V | 1.327 V | 1.329 V | 1.5 V |
 | lock-out (uvlo) | VIN rising / falling, 50 mV/ms (runs of 4fbca65) | | 1.404 / 1.326 V; RDY at 1.449 V | | |
 | PG rising point | VOUT forced at 0.1 V/ms | 0.847 V (ff_hot) | 0.851 V | 0.854 V | 0.81 V min |
 | PG falling point | same | 0.704 V | 0.722 V | 0.733 V (ss_cold) | 0.765 V max |
-| PG points, mismatch | 30 samples a corner, 3 sigma | rise 0.8158 V (ff_hot) | rise 0.8202 V, fall 0.7502 V | fall 0.7612 V (ss_cold) | rise >= 0.81 V, fall <= 0.765 V |
-| PG delay after RDY | block run of the model bench | 0.917 ms (ss_cold) | 0.991 ms | 0.991 ms | outlasts VREF's and VOUT's settling: margin 0.065-0.50 ms |
+| PG points, mismatch | 30 samples a corner, 3 sigma | rise 0.8153 V (ff_hot) | rise 0.8193 V, fall 0.7539 V | fall 0.7648 V (ss_cold) | rise >= 0.81 V, fall <= 0.765 V |
+| PG delay after RDY | block run of the model bench | 0.916 ms (ss_cold) | 0.994 ms | 0.994 ms | outlasts VREF's and VOUT's settling: margin 0.160-0.58 ms |
 
 No output noise figure is given: res_xhigh_po makes no thermal noise in ngspice (a 737 kOhm body
 gives 1.9 nV/rtHz against 4kTR's 110.6 nV/rtHz), so .noise alone leaves those sources out. One
@@ -185,15 +186,17 @@ on transistors and on the model and prints wakeup_err_pct. No number is typed in
 The smoothing constants (step width 20 mV, delay reset 2 us, comparator 5 us, GATE clamp 0.1 mS,
 PG driver 10 kOhm) are numerical and not fitted.
 
-Agreement (run 929dd9b, row model_wakeup, at most 15 %): wake-up on the model against the
-transistors 2.289 against 2.232 ms at tt (2.5 %), 2.508 against 2.289 ms at ss_cold (9.6 %),
-2.157 against 2.164 ms at ff_hot (0.3 %). The model's RDY now includes UV_OK (its t_refok is the
-time from EN to RDY, 1.22-1.36 ms), and its step is set in time, not in volts (failures note 68).
-The row pg_delay_margin (R7) holds the figure that the bench prints from its block run, in which
-ldo_ea now loads VREF: PG's delay after RDY less the later of VREF's settling to 99 % and VOUT's
-entry within 1 % after RDY, 0.42, 0.065 and 0.50 ms at tt, ss_cold and ff_hot; the planted fault
-pg_delay_cap (MCAP built 5 x 5 um instead of 15 x 15 um) drives it below zero (-0.60 ms at ss_cold
-and -0.22 ms at ff_hot in the runs of f17be44) and is caught in run 929dd9b.
+Agreement (run 503b1ea, row model_wakeup, at most 15 %): wake-up on the model against the
+transistors 2.665 against 2.669 ms at tt (0.15 %), 2.848 against 2.624 ms at ss_cold (8.5 %),
+2.512 against 2.518 ms at ff_hot (0.24 %). The model's RDY includes UV_OK (its t_refok is the
+time from EN to RDY, 1.58-1.70 ms), and its step is set in time, not in volts (failures note 68).
+The regulator block run raises ldo_ea's RDY at 0.6 ms, once REF has settled, because M1's gate
+sees REF only through RF once RDY is high (failures note 75). The row pg_delay_margin (R7) holds
+the figure that the bench prints from its block run, in which ldo_ea loads VREF: PG's delay after
+RDY less the later of VREF's settling to 99 % and VOUT's entry within 1 % after RDY, 0.51, 0.160
+and 0.58 ms at tt, ss_cold and ff_hot; the planted fault pg_delay_cap (MCAP built 5 x 5 um instead
+of 15 x 15 um) drives it below zero (-0.60 ms at ss_cold and -0.22 ms at ff_hot in the runs of
+f17be44) and is caught in run 503b1ea.
 
 Two records run on the model, with short stretches on transistors beside them (`make records`,
 docs/records.md, which names its commit; they were made before the repairs of the last review
@@ -224,7 +227,7 @@ The reasons for each size are written beside the devices in the schematics; the 
   pull-up, CX from VIN for low VIN. Kick NK 0.42/8 through RK (10 MOhm) from VG into VA.
   REF_OK 0.3 ms after the current is seen (RDL 50 MOhm into CDL 7 pF), and only with ENI high.
 - **ldo_ea.** nfet_01v8_lvt pair 160/6 degenerated by 3.7 MOhm a side (Gm 0.15-0.18 uS), lvt
-  mirror 16/4 degenerated by 3.7 MOhm, tail four 2/4 units from IB (about 40 nA) switched by RDY.
+  mirror 16/4 degenerated by 3.7 MOhm, tail four 2/4 units from IB (about 40 nA) switched by ENI.
   Output cascode MC1 (lvt 4/2, matched MC2 on the mirror side) biased by a second IB diode MB2;
   Cc returns to its source CX (cascode compensation), so GATE follows VIN on line steps both
   ways. Current limit: MSN (1/1000 of the pass) against a 10 nA unit; the excess lifts GATE
@@ -235,7 +238,11 @@ The reasons for each size are written beside the devices in the schematics; the 
   tail is on while RDY is low and for about 1 ms after RDY rises or the current limit acts (hold
   node H on a 10 x 10 um MOS capacitor), and off in regulation, where the catch draws about 2 nA.
   The tail switch MS is driven by ENI, not RDY, so that the pair takes its gate charge while VREF
-  is still rising; RDY keeps the GATE clamp and the catch.
+  is still rising; RDY keeps the GATE clamp and the catch. M1's gate sees REF through RF, 130 MOhm
+  of res_xhigh_po (17.5 mm, 0.35 um wide), with a small NMOS switch across it while RDY is low:
+  at start-up M1's gate follows VREF, and once the loop closes the gate charge that M1 gives up
+  as FB reaches REF stays on M1's own gate and leaks back slowly through RF, in place of lifting
+  VREF.
 - **ldo_pass.** pfet_01v8 200/0.5 (leaks 77 pA at ff_hot, 1 uA at V_SG 0.84 V at ss_cold);
   Cc 14.9 pF (four MIM) from CX to VOUT, no Rz; CG 2 pF MIM from GATE to VIN (damps the
   cascode's local loop); clamp pfet 1/0.5 from VIN to GATE on RDY low.
@@ -250,7 +257,7 @@ The reasons for each size are written beside the devices in the schematics; the 
   VIN = 0.5 V x 36/13 (about 1.40 V) and under-voltage at 0.5 V x 37/14 (about 1.33 V; one unit
   shorted while under-voltage). UV_OK rises only once REF_OK, a coarse VIN detector (two
   source-gate drops against a small copy of IB, 0.67-1.20 V over the corners) and TAP > VREF
-  have held together for about 1 ms (a copy of IB discharging a 2.3 pF MOS capacitor into a
+  have held together for about 1.3 ms (a copy of IB discharging a 3 pF MOS capacitor into a
   Schmitt trigger), so RDY never rises on a reference that is still starting; the comparator pulls
   UV_OK down at once. The tail, the coarse detector's load and the timer are copies of IB_PG taken
   from pg_comp's bias diode, so uvlo has no bias branch of its own (15.4 nA at tt); off with ENI.
@@ -300,7 +307,7 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 | plain PMOS mirror | pfet_01v8_lvt, degenerated by res_xhigh_po | headroom at 1.5 V, 0 C (design review R2); mismatch of a weak-inversion mirror (R3) |
 | 5 nA unit current, 12.66 and 118 MOhm | about 10 nA a branch; R1 9.7, R2 124, R3 49.5 MOhm | the bias copies feed three more blocks; R2/R1 set for a flat VREF with the kit's resistor TC restored (R6) |
 | amplifier biased from the PMOS diode gate | tail copied from the core current; load at P1's density | a VIN - Vtp - Vtn bias varies a hundred-fold over the corners (R4) |
-| one NMOS start-up device released by its source voltage | kick through 10 MOhm released by a core-current detector; REF_OK 0.3 ms later; RDY about 1 ms after REF_OK (uvlo's timer) | one device can't be both on at ss_cold and off at ff_hot (R1); the regulator must not start on an overshooting reference: RDY comes 1.23-1.35 ms after EN, VREF is within 1 % of its value 0.33-1.20 ms after EN (wake-up runs of the circuit of 4fbca65 at the three corners, extracted bandgap) |
+| one NMOS start-up device released by its source voltage | kick through 10 MOhm released by a core-current detector; REF_OK 0.3 ms later; RDY about 1.3 ms after REF_OK (uvlo's timer) | one device can't be both on at ss_cold and off at ff_hot (R1); the regulator must not start on an overshooting reference: RDY comes 1.23-1.35 ms after EN, VREF is within 1 % of its value 0.33-1.20 ms after EN (wake-up runs of the circuit of 4fbca65 at the three corners, extracted bandgap) |
 | no enable | en_buf, RDY, GATE clamp, VG pull-up on ENI | power-down pin, 10 nA off, no overshoot while VIN ramps (R8, R9) |
 | single-stage amplifier, Cc 30 pF | degenerated pair (Gm <= 0.19 uS), Cc 14.9 pF returned to a cascode source | 50 degrees at no load with 200 pF (R5); GATE follows VIN on line steps (review of the first circuit, C1; failures notes 16-18) |
 | - | lvt mirror in ldo_ea | the regulator must hold VOUT under 0.927 V while VIN ramps (failures note 7) |
@@ -312,17 +319,15 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 
 ## 11. Limitations
 
-- When RDY rises on a settled reference, VREF rises by 3.4-7.6 mV for a few hundred microseconds
-  as ldo_ea's input pair balances and its gate charge returns into the 49.5 MOhm reference
-  (uvlo_hold, run 929dd9b; project row 5 mV, open). The 46-54 mV dip of the earlier circuit is
-  gone. PG is low then (its 1 ms delay).
-- A 1 uA load step with 100 ns edges takes VOUT to 0.835-0.853 V and, on its release, to
-  0.940-0.987 V (load_step, run 929dd9b; project rows 0.855-0.945 V, open after three attempts,
+- When RDY rises, VREF moves by 1.6-2.9 mV as ldo_ea's loop closes (uvlo_hold, run 503b1ea;
+  project row 5 mV): M1's gate charge now stays behind RF. PG is low then (its 1 ms delay).
+- A 1 uA load step with 100 ns edges takes VOUT to 0.837-0.855 V and, on its release, to
+  0.940-0.987 V (load_step, run 503b1ea; project rows 0.855-0.945 V, open after three attempts,
   failures notes 58 and 59). PG stays high (its falling point is about 0.72 V).
 - PG's fall after a hard short takes 38-48 us at the sign-off corners (limit 50 us) and 50.2 us
   at ff, 1.95 V, 0 C, res and cap high with 200 pF (make crossings at 7790e5d): pg_comp's 5 nA
   comparator against the k = 7 hysteresis current.
-- The wake-up includes the lock-out's 1 ms timer after REF_OK, so it takes 2.2-2.3 ms where the
+- The wake-up includes the lock-out's 1.3 ms timer after REF_OK, so it takes 2.5-2.7 ms where the
   circuit before the last review took 1.0-1.5 ms.
 - At two crossings (ss, 1.5 V, 70 C, low resistors and capacitors; ff, 1.95 V, 0 C, high) the
   loop benches' power-up took false operating points of the kit's res_xhigh_po (make crossings at

@@ -464,3 +464,17 @@ the sign-off bench.
     (trapezoidal, 10 us steps) put the divider's inner nodes at -4900 V in one step as VOUT rose
     through 0.64 V after RDY, and read VOUT = 2.43 V; the other 29 samples were live. The same
     sample on Gear is live. Fix: regulation runs on Gear, as pg_thr.
+74. **RDY came before VREF had settled after a 1.0 V hold (ss_cold).** Held at 1.0 V the core runs
+    at part current, VREF at 0.30 V. On the step to 1.5 V the lock-out's TAP is above VREF at once,
+    and RDY rose 1.03 ms after the step with VREF still 6.3 mV low (uvlo_hold, ss_cold, 100 pF).
+    RF's own capacitance to the substrate slows VREF: the model bench's tau_ref went from 177 to 220
+    us at ss_cold. Before RF, M1's kick lifted VREF after RDY and hid part of this (3.5 mV). Fix:
+    the timer's capacitor 24/15 in place of 18/15 (about 1.3 ms); VREF is then 2.0 mV from its value
+    at RDY, and the wake-up grows by 0.34 ms (2.29 to 2.62 ms at ss_cold, the model bench's
+    transistor run).
+75. **The model bench's ldo_ea read a wrong offset and slew once RF was in.** Its regulator block
+    run raised RDY at 10 us, while REF still charged through 49.5 MOhm and 1.8 pF; RF then cut M1's
+    gate off at 0.05 V and it took about 0.5 ms to follow, so the ramps from 1 ms read isink 22.6 nA
+    in place of 30.2 nA (ss_cold) and model_wakeup rose to 15.6 % (limit 15). Fix: RDY at 0.6 ms,
+    once REF has settled, as in the IP, and the ramps 1 ms later; isink 30.1 nA and model_wakeup 8.5
+    % at ss_cold.

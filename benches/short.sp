@@ -21,14 +21,15 @@ Xload  VOUT  LD   wake_load
 Cext   VOUT  0    {cext}
 Cpg    PG    0    5f
 
-* ---- the short: 1 ohm from 3 to 5 ms, 1 us edges (SH is its conductance in siemens) --------------
-Vsh    SH    0    pwl(0 0  3m 0  3.001m 1  5m 1  5.001m 0)
+* ---- the short: 1 ohm from 4 to 6 ms, 1 us edges (SH is its conductance in siemens) --------------
+* from 4 ms: the wake-up takes 3.3 ms at ff, 1.95 V, 0 C, res high (make crossings)
+Vsh    SH    0    pwl(0 0  4m 0  4.001m 1  6m 1  6.001m 0)
 Bsh    VOUT  0    I = v(VOUT)*v(SH)
 
 * ---- run -----------------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 5u 8m uic
+tran 5u 9m uic
 let vin  = v(vin)
 let iin  = -i(vsup)
 let en   = v(en)

@@ -236,8 +236,7 @@ times here are from earlier runs.
 
 signoff/pending, printed by CI, lists what is not met or not built. From the review of the
 transients and the drawn core: the 1 uA load step (D7, 0.837-0.987 V against 0.855-0.945 V; three
-attempts recorded), PG's fall after the short at one crossing (50.24 us against 50 us), and false
-operating points of two loop benches at two crossings (docs/crossings.md). Older observations with
-no row: kickback onto VREF through pg_comp's pair. Every locked row is met. Two figures sit close
+attempts recorded) and PG's fall after the short at one crossing (50.21 us against 50 us,
+docs/crossings.md). Older observations with no row: kickback onto VREF through pg_comp's pair. Every locked row is met. Two figures sit close
 to their limits: pg_threshold_fall_mismatch_corners (0.7648 V against 0.765 V at ss_cold) and
 CI's time (28 min 27 s against 30 min). docs/review.md has the state of each review finding.

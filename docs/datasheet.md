@@ -325,13 +325,15 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
   0.940-0.987 V (load_step, run 503b1ea; project rows 0.855-0.945 V, open after three attempts,
   failures notes 58 and 59). PG stays high (its falling point is about 0.72 V).
 - PG's fall after a hard short takes 38-48 us at the sign-off corners (limit 50 us) and 50.2 us
-  at ff, 1.95 V, 0 C, res and cap high with 200 pF (make crossings at 7790e5d): pg_comp's 5 nA
-  comparator against the k = 7 hysteresis current.
-- The wake-up includes the lock-out's 1.3 ms timer after REF_OK, so it takes 2.5-2.7 ms where the
-  circuit before the last review took 1.0-1.5 ms.
-- At two crossings (ss, 1.5 V, 70 C, low resistors and capacitors; ff, 1.95 V, 0 C, high) the
-  loop benches' power-up took false operating points of the kit's res_xhigh_po (make crossings at
-  7790e5d); each printed its failing value, so those two points give no figure.
+  at ff, 1.95 V, 0 C, res and cap high with 100 pF in all (make crossings at 844763f): pg_comp's
+  5 nA comparator against the k = 7 hysteresis current.
+- The wake-up includes the lock-out's 1.3 ms timer after REF_OK, so it takes 2.5-2.7 ms at the
+  sign-off corners (run 503b1ea) and 3.3 ms at ff, 1.95 V, 0 C, res and cap high (wakeup at that
+  crossing, by hand at 503b1ea), where the circuit before the last review took 1.0-1.5 ms.
+- The loop benches take their operating point from a power-up transient. At 7790e5d two of them
+  took false operating points of the kit's res_xhigh_po at two crossings; on the circuit of
+  844763f every crossing is live with the same power-up, and each bench prints a failing value if
+  such a point comes back.
 - The bgr_mm stretch row on VREF's sigma (5.05 mV against 4.4 mV, 30 samples) is missed; the
   mirror's ratios now meet their 0.45 % budget (0.353 % and 0.440 %). The rows are printed and
   gate nothing.

@@ -478,3 +478,8 @@ the sign-off bench.
     in place of 30.2 nA (ss_cold) and model_wakeup rose to 15.6 % (limit 15). Fix: RDY at 0.6 ms,
     once REF has settled, as in the IP, and the ramps 1 ms later; isink 30.1 nA and model_wakeup 8.5
     % at ss_cold.
+76. **The short bench found no live circuit at one crossing.** With the lock-out's timer at about
+    1.3 ms the wake-up takes 3.31 ms at ff, 1.95 V, 0 C, res and cap high (wakeup at that crossing,
+    by hand), and the short bench checked for PG high at 2.99 ms, before its short at 3 ms: make
+    crossings at 503b1ea printed its failing values there. Fix: the short from 4 to 6 ms, the check
+    at 3.99 ms.

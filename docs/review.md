@@ -53,7 +53,7 @@ another run.
 |---|---|---|---|
 | D1 lock-out open at start-up below its threshold | uvlo's UV_OK rises only once REF_OK, a coarse VIN detector that needs no VREF (two source-gate drops, 0.67-1.20 V over the corners) and TAP > VREF have held together for about 1.3 ms (1 ms before D2's second attempt, docs/failures.md 74); the comparator pulls UV_OK down at once | bench uvlo_hold (EN tied to VIN, VIN held at 1.0, 1.2 and 1.35 V for 4 ms, then stepped to the corner's supply, 100 and 200 pF, every corner): rows uvlo_hold_rdy, uvlo_hold_vout, uvlo_hold_vout_end; pg_ramp's row pg_ramp_rdy_low (RDY's rises below 1.3 V on the 100 ms ramp) | met: RDY high 0 us with VIN held at 1.0, 1.2 and 1.35 V at every corner, VOUT at most 42.1 mV while held (ff_hot), 0.8960-0.9050 V 4 ms after the step; no RDY rise below 1.3 V on the 100 ms ramp. The wake-up grew by the lock-out's timer: 2.52-2.67 ms (stretch 3 ms) |
 | D2 VREF dips when RDY rises on a settled reference | attempt 1: ldo_ea's tail switch on ENI, so that the pair takes its gate charge while VREF still rises; RDY keeps the GATE clamp and the CX catch. Attempt 2: M1's gate sees REF through RF (130 MOhm of res_xhigh_po), with a switch across RF while RDY is low, so that the charge M1 gives up as the loop closes stays on its own gate (a capacitor on REF, or RF without the switch, slowed VREF and opened the lock-out, docs/failures.md 72); uvlo's timer lengthened to about 1.3 ms so that RDY waits for VREF after a 1.0 V hold (74); regulation on Gear (73); the model bench's regulator block run raises RDY once REF has settled (75). pg_delay_margin taken with ldo_ea on VREF in the model bench's reference run, and the model's RDY includes UV_OK | row uvlo_hold_vref_dip (VREF's largest excursion after RDY rises, <= 5 mV); brownout prints vref_dip_mv; row pg_delay_margin | met by the second attempt: VREF within 1.55-2.89 mV after RDY (ff_hot worst; 3.4-7.6 mV after attempt 1, 46-54 mV before). brownout's vref_dip_mv 1.2-9.0 mV, the largest at the 1.4 V dip, where RDY stays high and VREF follows VIN's step. pg_delay_margin 0.160-0.58 ms (least at ss_cold); the fault pg_delay_cap still caught. The items stavreg:spec:uvlo_hold_vref_dip and vref-enable-dip left signoff/pending |
-| D3 the short's release at the skewed corners | CFF, 2.9 pF of MIM from VOUT to FB in ldo_div (FB holds about 1.6 pF, nearly all M2's gate) | the short bench at the six crossings (`make crossings`, docs/crossings.md) and at the sign-off corners | met at the crossings (make crossings at 7790e5d): peak 0.969 V and PG bad 44.5 us at sf_27, 0.930 V and 37.1 us at ss_hot_low; at the sign-off corners short_peak 0.905 V, short_pg_bad 47.5 us (ss_cold). At ff_cold_high PG bad is 50.24 us with 200 pF (pending crossing-short-pg), and two loop benches took false operating points at crossings (pending crossing-loop-start) |
+| D3 the short's release at the skewed corners | CFF, 2.9 pF of MIM from VOUT to FB in ldo_div (FB holds about 1.6 pF, nearly all M2's gate) | the short bench at the six crossings (`make crossings`, docs/crossings.md) and at the sign-off corners | met at the crossings (make crossings at 844763f): peak 0.981 V and PG bad 44.4 us at sf_27, 0.939 V and 37.2 us at ss_hot_low (0.969 and 0.930 V at 7790e5d, before RF); at the sign-off corners short_peak 0.907 V, short_pg_bad 47.5 us (ss_cold). At ff_cold_high PG bad is 50.21 us with 100 pF in all (pending crossing-short-pg). The two loop benches that took false operating points at 7790e5d are live at every crossing at 844763f (their power-up unchanged; docs/crossings.md) |
 | D4 PG's mismatch margin known at tt only | PGS tap 0.5/0.848, hysteresis k = 7 (five MPOH units at L 5.7); pg_thr forces VOUT to 0.65 V, Gear with 5 us steps | rows pg_threshold_rise_mismatch_corners and pg_threshold_fall_mismatch_corners (30 samples at ss_cold and ff_hot, 3 sigma), beside the tt rows | met: rising point mean - 3 sigma 0.8153 V (ff_hot), falling point mean + 3 sigma 0.7648 V (ss_cold, 0.2 mV inside its limit: the samples' draws moved with ldo_ea's new devices; 0.7612 V before); at tt 0.8193 / 0.7539 V |
 | D5 the drawn mirror not matched | P1-P7 as 4/20 units in one common-centroid row (dummy, P7 P6 P5 P4 P3 P2 P1, the same in reverse, dummy), every source on the left; bgr_amp's M3 and M4 4/20 with their sources on one side; the 3x3 pnp array inside a ring of 16 dummy units | signoff/bgr_core.toml and bgr_amp.toml (DRC, LVS, the block rows, fault q2_emitter_open); bench bgr_mm, 30 samples at tt on the extracted core | met: both cells SIGNOFF PASS in the CI run, the fault caught by LVS. bgr_mm: sigma of P2/P1 0.353 % and P3/P1 0.440 % (budget 0.45 %, were 0.49 / 0.47 %); sigma(VREF) 5.05 mV against 4.4 mV (stretch, missed: the draws changed with the device list; 100 samples read 4.56 mV on the layout before the detector change, 5.07 mV before the redraw) |
 | D6 `make` fails on a fresh clone | the main target builds the netlists and the layouts that its benches simulate; .ci/run runs `make` on the clean clone before `make test`; a failed recipe leaves no target behind | .ci/run | met: `make` passes on a fresh clone with an empty HOME (function and iq at tt), and in every CI run since |

@@ -57,9 +57,10 @@ The figures below come from run 503b1ea: `bash .ci/run` on a clean clone of comm
 and `signoff run` on every configuration. bgr_core, bgr_amp and bgr_startup are simulated from
 their **extracted layouts** (capacitance only), every other block from its **schematic**; the row
 model_wakeup compares the **model** with those transistors, and pg_delay_margin is a figure that
-the model bench takes from its transistor block runs. Since 503b1ea only documents and the drawing
-of the schematic texts have changed; the final commit's own CI run is named in the closing note
-of its issue. An all-schematic run of this circuit has not been made. Corners: tt (1.8 V, 27 C),
+the model bench takes from its transistor block runs. Since 503b1ea the short bench's short
+starts at 4 ms, not 3 ms (docs/failures.md 76; the short rows' figures at the sign-off corners
+moved by under 0.1 %), and documents, schematic texts and the datasheet's curves have changed;
+the final commit's own CI run is named in the closing note of its issue. An all-schematic run of this circuit has not been made. Corners: tt (1.8 V, 27 C),
 ss_cold (ss, 1.5 V, 0 C, res and cap high), ff_hot (ff, 1.95 V, 70 C, res and cap low).
 
 Locked rows:

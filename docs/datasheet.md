@@ -20,7 +20,7 @@ cells (bgr_core, bgr_amp, bgr_startup) from their extracted layouts (capacitance
 blocks from their schematics, unless the line says model. The run named there is "run 503b1ea":
 `bash .ci/run` on a clean clone of commit 503b1ea, 2026-12-23, whose `signoff run
 signoff/stavreg.toml` passed 64 of 66 spec items (the two open ones are project rows listed in
-signoff/pending; every locked row met). The curves of section 6 are older and name their run.
+signoff/pending; every locked row met). The curves of section 6 name their run.
 
 ## 2. Block diagram
 
@@ -114,8 +114,8 @@ but gave less output noise at 10 Hz with the added sources than without, so it i
 ## 6. Typical curves
 
 The curves are made by `make plots` (the transistor benches at tt and vin_min at every corner,
-run on the circuit of run 929dd9b after the repairs of the last review, extracted bandgap,
-schematic regulator) and `make records` (the model's fine temperature sweep, made before those
+run on the circuit of commit 50d9925, with D2's second attempt, extracted bandgap, schematic
+regulator) and `make records` (the model's fine temperature sweep, made before those
 repairs and not made again), through docs/plots/plots.gp. Each title names its bench.
 
 ![VOUT against VIN](plots/vout_vin.png)

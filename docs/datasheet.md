@@ -115,8 +115,8 @@ but gave less output noise at 10 Hz with the added sources than without, so it i
 
 The curves are made by `make plots` (the transistor benches at tt and vin_min at every corner,
 run on the circuit of commit 50d9925, with D2's second attempt, extracted bandgap, schematic
-regulator) and `make records` (the model's fine temperature sweep, made before those
-repairs and not made again), through docs/plots/plots.gp. Each title names its bench.
+regulator) and `make records` (the model's fine temperature sweep, made before the repairs of
+the last review and not made again), through docs/plots/plots.gp. Each title names its bench.
 
 ![VOUT against VIN](plots/vout_vin.png)
 ![wake-up at tt](plots/wakeup_tt.png)
@@ -327,6 +327,9 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
 - PG's fall after a hard short takes 38-48 us at the sign-off corners (limit 50 us) and 50.2 us
   at ff, 1.95 V, 0 C, res and cap high with 100 pF in all (make crossings at 844763f): pg_comp's
   5 nA comparator against the k = 7 hysteresis current.
+- As the regulator starts after RDY, VOUT rings by a few tens of millivolts for about 0.3 ms on
+  its way up (the wake-up curve at tt); PG is low then and rises about 0.5 ms after VOUT has
+  settled.
 - The wake-up includes the lock-out's 1.3 ms timer after REF_OK, so it takes 2.5-2.7 ms at the
   sign-off corners (run 503b1ea) and 3.3 ms at ff, 1.95 V, 0 C, res and cap high (wakeup at that
   crossing, by hand at 503b1ea), where the circuit before the last review took 1.0-1.5 ms.

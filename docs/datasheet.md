@@ -328,8 +328,7 @@ The original is the regulator of "A Sub-Microwatt Implantable Alcohol and pH Bio
   at ff, 1.95 V, 0 C, res and cap high with 100 pF in all (make crossings at 844763f): pg_comp's
   5 nA comparator against the k = 7 hysteresis current.
 - As the regulator starts after RDY, VOUT rings by a few tens of millivolts for about 0.3 ms on
-  its way up (the wake-up curve at tt); PG is low then and rises about 0.5 ms after VOUT has
-  settled.
+  its way up (the wake-up curve at tt); PG is low then and rises 2.6 ms after EN.
 - The wake-up includes the lock-out's 1.3 ms timer after REF_OK, so it takes 2.5-2.7 ms at the
   sign-off corners (run 503b1ea) and 3.3 ms at ff, 1.95 V, 0 C, res and cap high (wakeup at that
   crossing, by hand at 503b1ea), where the circuit before the last review took 1.0-1.5 ms.

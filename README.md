@@ -65,7 +65,7 @@ ss_cold (ss, 1.5 V, 0 C, res and cap high), ff_hot (ff, 1.95 V, 70 C, res and ca
 
 Locked rows:
 
-| row | limit | run 929dd9b (worst, where) | state |
+| row | limit | run 503b1ea (worst, where) | state |
 |---|---|---|---|
 | function_tt: VOUT 10 ms after EN, 1 uA, PG high | 0.873-0.927 V | 0.9014 V (tt) | met |
 | function: the same at every corner | 0.873-0.927 V | 0.8960-0.9047 V (ff_hot low, ss_cold high) | met |

@@ -177,7 +177,9 @@ empty HOME. While designing, one bench at one corner:
 
 `bash .ci/run` on a clean clone of 503b1ea (`env -i`, empty HOME, CI=true, 8 cores) passed in
 28 min 27 s (1707 s), within the 30 min aim: `test: 173 passed, 0 failed`, signoff's spec check
-1425 s, the four faults 180 s. The table gives the median seconds for one run of each bench, read
+1425 s, the four faults 180 s. The same command on 935a251 (documents and the short bench's start
+changed) passed in 30 min 50 s (1850 s; spec check 1568 s, faults 168 s), over the aim: the aim is
+met in one run and missed in the other (signoff/pending, ci-time). The table gives the median seconds for one run of each bench, read
 from the run folders' file times of that run, beside the medians of run 929dd9b (34 min 37 s,
 spec check 1727 s) in the column "before". The largest share is still pg_thr: the D4 sample rows
 at ss_cold and ff_hot add 60 runs, and Gear with 5 us steps (against false points,
@@ -240,4 +242,4 @@ transients and the drawn core: the 1 uA load step (D7, 0.837-0.987 V against 0.8
 attempts recorded) and PG's fall after the short at one crossing (50.21 us against 50 us,
 docs/crossings.md). Older observations with no row: kickback onto VREF through pg_comp's pair. Every locked row is met. Two figures sit close
 to their limits: pg_threshold_fall_mismatch_corners (0.7648 V against 0.765 V at ss_cold) and
-CI's time (28 min 27 s against 30 min). docs/review.md has the state of each review finding.
+CI's time (28 min 27 s and 30 min 50 s in two clean-clone runs against 30 min; pending ci-time). docs/review.md has the state of each review finding.

@@ -19,7 +19,7 @@ signoff/pending under the key named.
 | R8 overshoot with EN tied high | GATE clamp on RDY; lvt mirror and ramp feed-forward in ldo_ea; REF_OK delay | rows vout_max_startup (ramps 1 us and 10 ms), vout_max_wakeup | met: 0.905 V and 0.906 V worst |
 | R9 power-down polarity | ldo_pass clamp is a PMOS with its gate on RDY; bgr_core's VG pull-up is a PMOS on ENI (the plan's EN_B would have been the same slip) | row vout_off (iq.vout_off_v <= 50 mV at ff_hot), iq_shutdown; planted fault rdy_polarity | met: 8.4 mV, 1.07 nA; the fault (RDY_B for RDY at the regulator) is caught by vout_off |
 | R10 figures that read good on a dead circuit | every bench checks VREF, VOUT, PG or the loop's operating point in the same run and prints a failing value | tests/measure.test (must-fail cases: missing, garbled, all zeros, overshoot, no crossover, VREF at 0.2 V); `make r10`: every bench at tt on a copy with tests/faults/start_enable_polarity.patch (the start-up cell enabled by EN_B, so the core stays at zero current); faults start_enable_polarity and start_enable_polarity_ac (rows function, psrr_dc) | met: in `make r10` every row read failing except pg_rises_per_enable and pg_low_while_off (0 rises is right for a dead PG; pg_rises_long_enable catches it). The run found two unguarded figures, mirror headroom and the kick's current (docs/failures.md, 41), now guarded. The AC benches no longer solve a Newton operating point (optran, C4), so the `.nodeset` form of this test has nothing left to force: the dead-core patch takes its place |
-| R11 CI time | unit resistors only where matching needs them (99 in bgr_core, 16 in bgr_amp, serpentines in bgr_startup); bandgap-only sample runs; settled readings at 10 us steps | the README's table of seconds per bench and the runs CI makes | see the README: signoff's spec check took 17.5 min in the whole run at 5af83d7 (30.3 min in the clean-clone CI of dd58589) after uvlo's unit resistors became three long devices and pg_thr went to 10 us steps; the clean-clone CI of 88b86fa, with the model bench, took 20 min 26 s in all; that of 929dd9b, with the benches of D1-D8, 34 min 37 s, over the 30 min aim; that of 503b1ea, with D2's second attempt, 28 min 27 s, within it (ci-time left signoff/pending) |
+| R11 CI time | unit resistors only where matching needs them (99 in bgr_core, 16 in bgr_amp, serpentines in bgr_startup); bandgap-only sample runs; settled readings at 10 us steps | the README's table of seconds per bench and the runs CI makes | see the README: signoff's spec check took 17.5 min in the whole run at 5af83d7 (30.3 min in the clean-clone CI of dd58589) after uvlo's unit resistors became three long devices and pg_thr went to 10 us steps; the clean-clone CI of 88b86fa, with the model bench, took 20 min 26 s in all; that of 929dd9b, with the benches of D1-D8, 34 min 37 s, over the 30 min aim; that of 503b1ea, with D2's second attempt, 28 min 27 s, within it, and that of 935a251 30 min 50 s, over it (signoff/pending, ci-time) |
 | suspicion: GATE below 0.5 V at ss_cold, 1 uA | pass device pfet_01v8 200/0.5 | the LDO block run at ss_cold: GATE 0.655 V (block run, ideal 0.5 V reference); not a row yet | held in the block run |
 | suspicion: VREF overshoot on the 1 us ramp | kick 0.42/8, REF_OK delay | startup prints vref_max_v at every corner (0.5-0.86 V) | VREF overshoots; VOUT does not (vout_max_startup) |
 

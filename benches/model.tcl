@@ -16,8 +16,8 @@ namespace eval model {
     variable t_read   {2.5e-3 2.9e-3}
     variable t_off    {11.5e-3 12e-3}
     variable dip      {3e-3 9e-3}
-    # reg run: FB ramp up and down, gate ramp, cap ramps (1 V/ms); RDY and IB off from 7.5 ms,
-    # GATE to VIN as the clamp holds it
+    # reg run: RDY at 0.6 ms, FB ramp up and down, gate ramp, cap ramps (1 V/ms); RDY and IB off
+    # from 8.5 ms, GATE to VIN as the clamp holds it
     variable fb_up    {2e-3 5e-3}
     variable fb_down  {5e-3 8e-3}
     variable cap_win  {1.02e-3 1.08e-3}

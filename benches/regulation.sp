@@ -30,7 +30,7 @@ Xrk    RK0   0    0    sky130_fd_pr__res_xhigh_po  W=0.35 L=1355
 
 * ---- run: readings at 6 ms (no load) and 10 ms (1 uA) --------------------------------------------
 * Gear: with the trapezoidal rule one ff_hot sample left the divider at -4900 V in one step as
-* VOUT rose through 0.64 V (docs/failures.md 72)
+* VOUT rose through 0.64 V (docs/failures.md 73)
 .option method=gear
 .control
 set num_threads=1

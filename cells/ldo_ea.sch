@@ -756,13 +756,14 @@ C {sky130_fd_pr/nfet_01v8.sym} -300 580 0 0 {name=MIN L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {RDY inverter for MRS, no static current} -560 420 0 0 0.2 0.2 {}
+T {RDY inverter for MRS, no static current; L 0.5 as en_buf's gates (leakage)} -560 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 530 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {RF bypass while RDY is low: M1's gate follows VREF at start-up, so VREF rises as fast as before
-(a 130 MOhm RF alone slowed it and opened the lock-out at 1.35 V, tt); off once RDY rises} 180 440 0 0 0.2 0.2 {}
+(a 130 MOhm RF alone slowed it and opened the lock-out at 1.35 V, tt); off once RDY rises.
+Smallest NMOS: its channel charge at turn-off steps VREF down by about 0.45 mV (ff_hot)} 180 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 450 0 0 {name=lrs1 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -280 480 0 0 {name=lrs2 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -280 610 0 0 {name=lrs3 sig_type=std_logic lab=GND}

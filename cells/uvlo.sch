@@ -115,7 +115,8 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {---- release timer: UV_OK only after REF_OK, the coarse point and TAP > VREF have held together for about 1.3 ms ----} -100 1500 0 0 0.2 0.2 {}
 T {VREF reaches 97.5 % of its value (the rising point at VIN = 1.35 V) 0.45-0.73 ms after REF_OK;
-a supply step moves VREF by up to 14 mV for about 0.5 ms, which the timer also waits out} -100 1520 0 0 0.2 0.2 {}
+a supply step moves VREF by up to 14 mV for about 0.5 ms, which the timer also waits out
+(both measured before RF in ldo_ea, whose capacitance slows VREF by about a fifth)} -100 1520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 60 1700 0 0 {name=MPR1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -140,7 +141,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2100 0 0 {name=MCAP L=15 W=24 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {timer capacitor, MOS (about 3 pF)} 660 2060 0 0 0.2 0.2 {}
+T {timer capacitor, MOS (about 3 pF): 24/15, not 18/15, so that after a 1.0 V hold at ss_cold
+VREF is within 2 mV of its value at RDY (RF in ldo_ea slows VREF)} 660 2060 0 0 0.2 0.2 {}
 T {Schmitt trigger as pg_comp's delay: UV_OK rises once DC falls below its lower point} 860 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1700 0 0 {name=MS0 L=20 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -75,77 +75,6 @@ C {sky130_fd_pr/res_xhigh_po.sym} 900 350 0 0 {name=RL1 W=0.35 L=500 model=res_x
 T {load degeneration 3.7 MOhm: load mismatch at the input about x1, not x3} 960 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 350 0 0 {name=RL2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
 T {matched to XRL1} 360 310 0 0 0.2 0.2 {}
-C {capa.sym} 0 3050 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 100 3050 0 0 {name=Cw2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 200 3050 0 0 {name=Cw3
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 300 3050 0 0 {name=Cw4
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 400 3050 0 0 {name=Cw5
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 500 3050 0 0 {name=Cw6
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 600 3050 0 0 {name=Cw7
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 700 3050 0 0 {name=Cw8
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 800 3050 0 0 {name=Cw9
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 900 3050 0 0 {name=Cw10
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 1000 3050 0 0 {name=Cw11
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 1100 3050 0 0 {name=Cw12
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 1200 3050 0 0 {name=Cw13
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 1300 3050 0 0 {name=Cw25
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-T {wire load estimate (each Cw)} 0 3150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=MB2 L=2 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,31 +122,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {lifts GATE, x2: the whole tail (40 nA) at 20 nA sensed, pass current stops near 20 uA} 2860 510 0 0 0.2 0.2 {}
-C {capa.sym} 1400 3050 0 0 {name=Cw20
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 1500 3050 0 0 {name=Cw21
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 1600 3050 0 0 {name=Cw22
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 1700 3050 0 0 {name=Cw23
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 1800 3050 0 0 {name=Cw24
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 T {---- CX catch: the surplus out of CX above R only (failures note 42-47) ----
 a fast VOUT rise (released short, start from 0 V) drives CX up through Cc: without the catch MC1 cuts off, GATE undriven} -200 1680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1950 0 0 {name=MCR L=2 W=4 nf=1 mult=1
@@ -300,16 +204,6 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {catch tail switch: on while H is high, off in regulation (saves the tail and its x5 copy, about 15 nA)} 540 2410 0 0 0.2 0.2 {}
-C {capa.sym} 1900 3050 0 0 {name=Cw27
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 2000 3050 0 0 {name=Cw28
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 1900 0 0 {name=MHR L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -366,34 +260,6 @@ N 880 350 860 350 {lab=GND}
 N 300 320 300 300 {lab=VIN}
 N 300 380 300 400 {lab=P2S}
 N 280 350 260 350 {lab=GND}
-N 0 3020 0 3000 {lab=VIN}
-N 0 3080 0 3100 {lab=GND}
-N 100 3020 100 3000 {lab=RDY}
-N 100 3080 100 3100 {lab=GND}
-N 200 3020 200 3000 {lab=IB}
-N 200 3080 200 3100 {lab=GND}
-N 300 3020 300 3000 {lab=REF}
-N 300 3080 300 3100 {lab=GND}
-N 400 3020 400 3000 {lab=FB}
-N 400 3080 400 3100 {lab=GND}
-N 500 3020 500 3000 {lab=GATE}
-N 500 3080 500 3100 {lab=GND}
-N 600 3020 600 3000 {lab=TD}
-N 600 3080 600 3100 {lab=GND}
-N 700 3020 700 3000 {lab=TS}
-N 700 3080 700 3100 {lab=GND}
-N 800 3020 800 3000 {lab=S1}
-N 800 3080 800 3100 {lab=GND}
-N 900 3020 900 3000 {lab=S2}
-N 900 3080 900 3100 {lab=GND}
-N 1000 3020 1000 3000 {lab=DM}
-N 1000 3080 1000 3100 {lab=GND}
-N 1100 3020 1100 3000 {lab=P1S}
-N 1100 3080 1100 3100 {lab=GND}
-N 1200 3020 1200 3000 {lab=P2S}
-N 1200 3080 1200 3100 {lab=GND}
-N 1300 3020 1300 3000 {lab=ENI}
-N 1300 3080 1300 3100 {lab=GND}
 N 20 1220 20 1200 {lab=IB}
 N -20 1250 -40 1250 {lab=IB}
 N 20 1280 20 1300 {lab=IBM}
@@ -430,16 +296,6 @@ N 2820 520 2820 500 {lab=VIN}
 N 2780 550 2760 550 {lab=Z}
 N 2820 580 2820 600 {lab=GATE}
 N 2820 550 2840 550 {lab=VIN}
-N 1400 3020 1400 3000 {lab=IBM}
-N 1400 3080 1400 3100 {lab=GND}
-N 1500 3020 1500 3000 {lab=CX}
-N 1500 3080 1500 3100 {lab=GND}
-N 1600 3020 1600 3000 {lab=XD}
-N 1600 3080 1600 3100 {lab=GND}
-N 1700 3020 1700 3000 {lab=Y}
-N 1700 3080 1700 3100 {lab=GND}
-N 1800 3020 1800 3000 {lab=Z}
-N 1800 3080 1800 3100 {lab=GND}
 N 20 1920 20 1900 {lab=VIN}
 N -20 1950 -40 1950 {lab=IB}
 N 20 1980 20 2000 {lab=R}
@@ -500,10 +356,6 @@ N 500 2420 500 2400 {lab=QE}
 N 460 2450 440 2450 {lab=H}
 N 500 2480 500 2500 {lab=QD}
 N 500 2450 520 2450 {lab=GND}
-N 1900 3020 1900 3000 {lab=H}
-N 1900 3080 1900 3100 {lab=GND}
-N 2000 3020 2000 3000 {lab=QE}
-N 2000 3080 2000 3100 {lab=GND}
 N 3220 1870 3220 1850 {lab=VIN}
 N 3180 1900 3160 1900 {lab=RDY}
 N 3220 1930 3220 1950 {lab=H}
@@ -626,38 +478,13 @@ N 3220 2400 3240 2400 {lab=GND}
 N 3240 2400 3240 2450 {lab=GND}
 N 3240 2450 3240 2500 {lab=GND}
 N 3240 2500 3220 2500 {lab=GND}
-N 0 3100 100 3100 {lab=GND}
-N 100 3100 200 3100 {lab=GND}
-N 200 3100 300 3100 {lab=GND}
-N 300 3100 400 3100 {lab=GND}
-N 400 3100 500 3100 {lab=GND}
-N 500 3100 600 3100 {lab=GND}
-N 600 3100 700 3100 {lab=GND}
-N 700 3100 800 3100 {lab=GND}
-N 800 3100 900 3100 {lab=GND}
-N 900 3100 1000 3100 {lab=GND}
-N 1000 3100 1100 3100 {lab=GND}
-N 1100 3100 1200 3100 {lab=GND}
-N 1200 3100 1300 3100 {lab=GND}
-N 1300 3100 1400 3100 {lab=GND}
-N 1400 3100 1500 3100 {lab=GND}
-N 1500 3100 1600 3100 {lab=GND}
-N 1600 3100 1700 3100 {lab=GND}
-N 1700 3100 1800 3100 {lab=GND}
-N 1800 3100 1900 3100 {lab=GND}
-N 1900 3100 2000 3100 {lab=GND}
 C {lab_pin.sym} 300 750 0 1 {name=lw1 sig_type=std_logic lab=CX}
-C {lab_pin.sym} 1500 3000 0 1 {name=lw2 sig_type=std_logic lab=CX}
 C {lab_pin.sym} 260 2100 0 0 {name=lw3 sig_type=std_logic lab=CX}
 C {lab_pin.sym} 2020 2250 0 1 {name=lw4 sig_type=std_logic lab=CX}
 C {lab_pin.sym} 900 600 0 1 {name=lw5 sig_type=std_logic lab=DM}
-C {lab_pin.sym} 1000 3000 0 1 {name=lw6 sig_type=std_logic lab=DM}
 C {lab_pin.sym} 540 1200 0 0 {name=lw7 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 1300 3000 0 1 {name=lw8 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 960 800 0 1 {name=lw9 sig_type=std_logic lab=FB}
-C {lab_pin.sym} 400 3000 0 1 {name=lw10 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 300 600 0 1 {name=lw11 sig_type=std_logic lab=GATE}
-C {lab_pin.sym} 500 3000 0 1 {name=lw12 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 1360 550 0 0 {name=lw13 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 2820 600 0 1 {name=lw14 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} -200 1550 0 0 {name=lw15 sig_type=std_logic lab=GND}
@@ -669,7 +496,6 @@ C {lab_pin.sym} 320 800 0 1 {name=lw20 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 880 800 0 0 {name=lw21 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 860 350 0 0 {name=lw22 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 260 350 0 0 {name=lw23 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 0 3100 0 1 {name=lw24 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 280 680 0 0 {name=lw25 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 920 680 0 1 {name=lw26 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1420 850 0 1 {name=lw27 sig_type=std_logic lab=GND}
@@ -686,8 +512,6 @@ C {lab_pin.sym} 2820 2350 0 1 {name=lw37 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 3220 2400 0 1 {name=lw38 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2820 1950 0 1 {name=lw39 sig_type=std_logic lab=H}
 C {lab_pin.sym} 440 2450 0 0 {name=lw40 sig_type=std_logic lab=H}
-C {lab_pin.sym} 1900 3000 0 1 {name=lw41 sig_type=std_logic lab=H}
-C {lab_pin.sym} 200 3000 0 1 {name=lw42 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 1200 0 1 {name=lw43 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 360 680 0 1 {name=lw44 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -40 1950 0 0 {name=lw45 sig_type=std_logic lab=IB}
@@ -697,48 +521,34 @@ C {lab_pin.sym} 610 1400 0 0 {name=lw48 sig_type=std_logic lab=IBM}
 C {lab_pin.sym} 860 1400 0 0 {name=lw49 sig_type=std_logic lab=IBM}
 C {lab_pin.sym} 1110 1400 0 0 {name=lw50 sig_type=std_logic lab=IBM}
 C {lab_pin.sym} 1360 800 0 0 {name=lw51 sig_type=std_logic lab=IBM}
-C {lab_pin.sym} 1400 3000 0 1 {name=lw52 sig_type=std_logic lab=IBM}
 C {lab_pin.sym} -40 2300 0 0 {name=lw53 sig_type=std_logic lab=IBM}
 C {lab_pin.sym} 960 2300 0 0 {name=lw54 sig_type=std_logic lab=IBM}
 C {lab_pin.sym} 1020 1950 0 1 {name=lw55 sig_type=std_logic lab=P}
 C {lab_pin.sym} 900 500 0 1 {name=lw56 sig_type=std_logic lab=P1S}
-C {lab_pin.sym} 1100 3000 0 1 {name=lw57 sig_type=std_logic lab=P1S}
 C {lab_pin.sym} 300 500 0 1 {name=lw58 sig_type=std_logic lab=P2S}
-C {lab_pin.sym} 1200 3000 0 1 {name=lw59 sig_type=std_logic lab=P2S}
 C {lab_pin.sym} 320 2050 0 1 {name=lw60 sig_type=std_logic lab=PA}
 C {lab_pin.sym} 500 2550 0 1 {name=lw61 sig_type=std_logic lab=QD}
 C {lab_pin.sym} 500 2350 0 1 {name=lw62 sig_type=std_logic lab=QE}
-C {lab_pin.sym} 2000 3000 0 1 {name=lw63 sig_type=std_logic lab=QE}
 C {lab_pin.sym} 320 2150 0 1 {name=lw64 sig_type=std_logic lab=QT}
 C {lab_pin.sym} 20 2000 0 1 {name=lw65 sig_type=std_logic lab=R}
 C {lab_pin.sym} 740 2100 0 1 {name=lw66 sig_type=std_logic lab=R}
-C {lab_pin.sym} 100 3000 0 1 {name=lw67 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 440 2300 0 0 {name=lw68 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 3160 1900 0 0 {name=lw69 sig_type=std_logic lab=RDY}
-C {lab_pin.sym} 300 3000 0 1 {name=lw71 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 300 950 0 1 {name=lw72 sig_type=std_logic lab=S1}
-C {lab_pin.sym} 800 3000 0 1 {name=lw73 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 900 950 0 1 {name=lw74 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 900 3000 0 1 {name=lw75 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 420 1350 0 1 {name=lw76 sig_type=std_logic lab=TD}
-C {lab_pin.sym} 600 3000 0 1 {name=lw77 sig_type=std_logic lab=TD}
 C {lab_pin.sym} 600 1150 0 1 {name=lw78 sig_type=std_logic lab=TS}
-C {lab_pin.sym} 700 3000 0 1 {name=lw79 sig_type=std_logic lab=TS}
 C {lab_pin.sym} -200 200 0 0 {name=lw80 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -200 1800 0 0 {name=lw81 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 920 550 0 1 {name=lw82 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 280 550 0 0 {name=lw83 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 0 3000 0 1 {name=lw84 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1420 500 0 1 {name=lw85 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2420 500 0 1 {name=lw86 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 2820 500 0 1 {name=lw87 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 680 2050 0 1 {name=lw88 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 900 750 0 1 {name=lw89 sig_type=std_logic lab=XD}
-C {lab_pin.sym} 1600 3000 0 1 {name=lw90 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1420 600 0 1 {name=lw91 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1700 3000 0 1 {name=lw92 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2420 750 0 1 {name=lw93 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 1800 3000 0 1 {name=lw94 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 2760 1900 0 0 {name=lw95 sig_type=std_logic lab=Z}
 T {RF 130 MOhm (35 strips of RS1's 500 um): M1's gate charge, taken as FB reaches REF,
 stays on M1's own gate capacitance and leaks back slowly; VREF moves 1.6-2.9 mV as the loop closes, not 3.4-7.6 (D2)} -760 860 0 0 0.2 0.2 {}
@@ -781,21 +591,3 @@ N 140 560 230 560 {}
 N 230 560 230 800 {}
 C {lab_pin.sym} 230 830 0 1 {name=lrg sig_type=std_logic lab=RG}
 C {lab_pin.sym} 40 530 0 1 {name=lrdyb sig_type=std_logic lab=RDYB}
-C {capa.sym} 2100 3050 0 0 {name=Cw29
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {capa.sym} 2200 3050 0 0 {name=Cw30
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 2100 3000 0 1 {name=lw80 sig_type=std_logic lab=RG}
-C {lab_pin.sym} 2200 3000 0 1 {name=lw81 sig_type=std_logic lab=RDYB}
-N 2100 3020 2100 3000 {}
-N 2200 3020 2200 3000 {}
-N 2100 3080 2100 3100 {}
-N 2200 3080 2200 3100 {}
-N 2000 3100 2100 3100 {}
-N 2100 3100 2200 3100 {}

@@ -50,12 +50,13 @@ M1's channel charge is then drawn while VREF still rises, not from a settled VRE
 C {sky130_fd_pr/res_xhigh_po.sym} 300 1000 0 0 {name=RS1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
 T {Rs 3.7 MOhm (W 0.35, L 500): 1 + gm Rs = 3.2, Gm = gm/(1 + gm Rs) 0.15-0.18 uS over corners (R5); drop 74 mV} 360 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 900 1000 0 0 {name=RS2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-T {Rs, matched to XRS1} 960 960 0 0 0.2 0.2 {}
+T {Rs, matched to XRS1; both drawn as four 125 um segments, ABBA ABBA} 960 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 800 0 0 {name=M1 L=6 W=160 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {REF input 160/6, 960 um2 for mismatch; W/L 27: low VGS, tail headroom at ss_cold; L 6 for gain} 340 760 0 0 0.2 0.2 {}
+T {REF input 160/6, 960 um2 for mismatch; W/L 27: low VGS, tail headroom at ss_cold; L 6 for gain
+drawn as eight 20/6 units, ABBA ABBA ABBA ABBA with XM2} 340 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 800 0 1 {name=M2 L=6 W=160 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,7 +75,7 @@ T {mirror output to GATE, matched to XMP1} 380 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 900 350 0 0 {name=RL1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
 T {load degeneration 3.7 MOhm: load mismatch at the input about x1, not x3} 960 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 350 0 0 {name=RL2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-T {matched to XRL1} 360 310 0 0 0.2 0.2 {}
+T {matched to XRL1; both drawn as four 125 um segments, ABBA ABBA} 360 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=MB2 L=2 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,7 +96,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1400 550 0 0 {name=MSN L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {sense: 1/1000 of the pass (W/L 0.42 against 400)} 1460 510 0 0 0.2 0.2 {}
+T {sense: 1/1000 of the pass (W/L 0.42 against 400); drawn unrotated, gates vertical as the pass fingers} 1460 510 0 0 0.2 0.2 {}
 T {---- current limit: MSN senses the pass current, MPU lifts GATE ----} 1400 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MT5 L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -550,7 +551,7 @@ C {lab_pin.sym} 900 750 0 1 {name=lw89 sig_type=std_logic lab=XD}
 C {lab_pin.sym} 1420 600 0 1 {name=lw91 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2420 750 0 1 {name=lw93 sig_type=std_logic lab=Z}
 C {lab_pin.sym} 2760 1900 0 0 {name=lw95 sig_type=std_logic lab=Z}
-T {RF 130 MOhm (35 strips of RS1's 500 um): M1's gate charge, taken as FB reaches REF,
+T {RF 130 MOhm (35 strips of 500 um in a guard ring of their own): M1's gate charge, taken as FB reaches REF,
 stays on M1's own gate capacitance and leaks back slowly; VREF moves 1.6-2.9 mV as the loop closes, not 3.4-7.6 (D2)} -760 860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 160 800 0 0 {name=RF W=0.35 L=17500 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 140 800 0 0 {name=lrf1 sig_type=std_logic lab=GND}

@@ -25,7 +25,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MC4 L=20 W=168 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MC1-MC4: 168/20 each as eight 21 um fingers (21 um keeps the diffusion within 15 um of a tie); 25 pF each in inversion at 0.9 V (7.5 fF/um2); L 20 = longest binned L; gate on VOUT, the rest on GND} 140 -60 0 0 0.2 0.2 {}
+T {MC1-MC4: 168/20 each as eight 21 um fingers (21 um keeps the diffusion within 15 um of a tie); 25 pF each in inversion at 0.9 V (7.5 fF/um2); L 20 = longest binned L; gate on VOUT, the rest on GND} 60 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -100 0 0 {name=l1 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 0 100 0 0 {name=l2 sig_type=std_logic lab=GND}
 N 80 0 80 -100 {lab=VOUT}

@@ -139,11 +139,11 @@ proc route {} {
 set ::terms {}
 
 # ---- unit devices, nets of the channel -----------------------------------------------------------
-# MPASS as 10 fingers of 20/0.5, gates contacted at the top; Cc as 3 x 3 and CG as 2 x 1 MIM units
+# MPASS as 10 fingers of 20/0.5, gates contacted at the top; Cc as 3 x 3 and CG as 1 x 2 MIM units
 set pass  [mkdev pfet_01v8    viali         w 20     l 0.5  nf 10  guard 0 topc 1 botc 0]
 set clamp [mkdev pfet_01v8    viali         w 1      l 0.5  nf 1   guard 0 topc 1 botc 0]
 set cc    [mkdev cap_mim_m3_1 mimcapcontact w 28.6   l 28.6  nx 3 ny 3]
-set cg    [mkdev cap_mim_m3_1 mimcapcontact w 22.57  l 22.57 nx 2 ny 1]
+set cg    [mkdev cap_mim_m3_1 mimcapcontact w 22.57  l 22.57 nx 1 ny 2]
 
 set nets {VIN VOUT GATE RDY CX}
 set ybus -14.0                      ;# top track of the channel
@@ -190,18 +190,19 @@ r nwell [expr {$px0 - 2.5}] [expr {$ybot - 2.5}] [expr {$px1 + 2.5}] [expr {$yto
 ring nsd nsc [expr {$px0 - 2.0}] [expr {$ybot - 2.0}] [expr {$px1 + 2.0}] [expr {$ytop + 2.0}]
 lappend terms [list VIN [expr {$px0 - 1.6}] [expr {$ybot - 1.7}] m1]
 
-# ---- capacitors: CG beside the gate, Cc beyond it ------------------------------------------------
+# ---- capacitors: CG over the n-well, Cc beside both -----------------------------------------------
+# CG centred over the well, its two drops clear of the ring on either side
 proc corner {dev} {
     list [lindex [lsort -real -index 0 [lindex $dev 1]] 0 0] [lindex [lsort -real -index 1 [lindex $dev 1]] 0 1]
 }
-set ycap [expr {$ybot + 2.0}]
 lassign [corner $cg] a b
-lassign [mim $cg XCG [expr {$px1 + 9.0 - $a}] [expr {$ycap - $b}] GATE VIN] - - cgx1
+set c [lindex [lsort -real -index 2 [lindex $cg 1]] end 2]
+lassign [mim $cg XCG [expr {($px0 + $px1 - $a - $c) / 2}] [expr {$ytop + 6.0 - $b}] GATE VIN] cgx0 - cgx1
 lassign [corner $cc] a b
-lassign [mim $cc XCC [expr {$cgx1 + 9.0 - $a}] [expr {$ycap - $b}] CX VOUT] - - ccx1 ccy1
+lassign [mim $cc XCC [expr {$cgx1 + 7.0 - $a}] [expr {$ybot + 2.0 - $b}] CX VOUT] - - ccx1 ccy1
 
 # ---- substrate ring and the channel --------------------------------------------------------------
-set gx0 [expr {$px0 - 5.0}]
+set gx0 [expr {min($px0 - 5.0, $cgx0 - 6.0)}]
 set gx1 [expr {$ccx1 + 5.0}]
 ring psd psc $gx0 [expr {[track CX] - 2.0}] $gx1 [expr {$ccy1 + 6.0}]
 route

@@ -1,7 +1,7 @@
 * ==================================================================================================
 * cout_mos_cap.sp  cout_mos alone: capacitance at 0.9 V
 * ==================================================================================================
-* ---- VOUT at 0.9 V with 10 mV of AC, through 1 kOhm; its current read -----------------------------
+* ---- VOUT at 0.9 V with 10 mV of AC, through 1 kOhm; its current read ----------------------------
 Vs     VS    0     dc 0.9 ac 0.01
 Rs     VS    VM    1k
 Vm     VM    VOUT  0

@@ -13,7 +13,7 @@ Rg     GS    GATE  1meg
 * ---- CX: the cascode's source, through 1 MOhm ----------------------------------------------------
 Vcx    CXS   0     0.3
 Rcx    CXS   CX    1meg
-* ---- VOUT held at 0.9 V, its current read -------------------------------------------------------
+* ---- VOUT held at 0.9 V, its current read --------------------------------------------------------
 Vout   VOUT  0     0.9
 Xdut   VIN   RDY   GATE  VOUT  CX    ldo_pass
 .control

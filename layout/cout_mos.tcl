@@ -18,15 +18,6 @@ proc via1 {x y} {
     r metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     r via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
-proc via2 {x y} {
-    r metal2 [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
-    r via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-proc via3 {x y} {
-    r metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    r metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    r via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 # tap ring: diffusion, contact, li, mcon and metal1 as one frame 0.6 wide
 proc ring {diff cont x0 y0 x1 y1} {
     foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + 0.6}]  $x0 [expr {$y1 - 0.6}] $x1 $y1 \
@@ -74,7 +65,7 @@ proc put {dev name x y} {
     getcell [lindex $dev 0] child 0 0 parent ${x}um ${y}um
     identify $name
 }
-# MOS contacts come back as gates (short cuts, top) and source/drain columns (tall), left to right
+# MOS contacts come back as gates (above the diffusion) and source/drain columns, left to right
 proc mos {dev name x y} {
     put $dev $name $x $y
     set gates {}
@@ -87,7 +78,6 @@ proc mos {dev name x y} {
     list [lsort -real -index 0 $gates] [lsort -real -index 0 $cols]
 }
 proc halfwidth {dev} { expr {[lindex [lsort -real -index 2 [lindex $dev 1]] end 2] + 0.3} }
-
 
 # ---- unit device ---------------------------------------------------------------------------------
 # one MC device a row: eight 21/20 fingers, gates contacted at the top; 21 um keeps every point of

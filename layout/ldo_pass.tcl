@@ -74,7 +74,7 @@ proc put {dev name x y} {
     getcell [lindex $dev 0] child 0 0 parent ${x}um ${y}um
     identify $name
 }
-# MOS contacts come back as gates (short cuts, top) and source/drain columns (tall), left to right
+# MOS contacts come back as gates (above the diffusion) and source/drain columns, left to right
 proc mos {dev name x y} {
     put $dev $name $x $y
     set gates {}
@@ -101,7 +101,7 @@ proc mim {dev name x y top bot} {
         set y0 [expr {min($y0, $y + $b)}]; set y1 [expr {max($y1, $y + $d)}]
     }
     set xs [lsort -real -unique $xs]
-    # plate edges: metal3 1.8 um past the contacts, the kit's metal4 stubs 1.0 um past
+    # the kit's metal4 stubs end 1.0 um past the contacts: the bar clears them by 1.1 um
     set yt [expr {$y1 + 2.4}]
     foreach xc $xs { r metal4 [expr {$xc - 0.26}] [expr {$y1 - 0.5}] [expr {$xc + 0.26}] [expr {$yt + 0.3}] }
     set xl [expr {$x0 - 2.9}]
@@ -190,7 +190,7 @@ r nwell [expr {$px0 - 2.5}] [expr {$ybot - 2.5}] [expr {$px1 + 2.5}] [expr {$yto
 ring nsd nsc [expr {$px0 - 2.0}] [expr {$ybot - 2.0}] [expr {$px1 + 2.0}] [expr {$ytop + 2.0}]
 lappend terms [list VIN [expr {$px0 - 1.6}] [expr {$ybot - 1.7}] m1]
 
-# ---- capacitors: CG over the n-well, Cc beside both -----------------------------------------------
+# ---- capacitors: CG over the n-well, Cc beside both ----------------------------------------------
 # CG centred over the well, its two drops clear of the ring on either side
 proc corner {dev} {
     list [lindex [lsort -real -index 0 [lindex $dev 1]] 0 0] [lindex [lsort -real -index 1 [lindex $dev 1]] 0 1]

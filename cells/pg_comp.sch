@@ -36,20 +36,31 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {delay sink, IB/4 = 2.5 nA discharges CDLY} -340 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=M1A L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=M1A L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 T {input pair, INP side: lvt, weak inversion
-(IC ~0.005); 16 um^2 for offset} 660 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 1 {name=M2 L=4 W=4 nf=1 mult=1
+(IC ~0.005); 16 um^2 for offset, as two 2/4 units
+(M1A, M1B) for the layout's common centroid} 660 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 800 0 1 {name=M2A L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-T {input pair, INN (VREF) side, matched to M1A
+T {input pair, INN (VREF) side, M2A and M2B matched to M1A, M1B
 drain on a diode node: small swing, kickback} 1460 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=M1B L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 1 {name=M2B L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 600 550 0 0 {name=MPDA L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -281,31 +292,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {Schmitt feedback: raises the rising threshold} 1660 2780 0 0 0.2 0.2 {}
-C {capa.sym} 0 3300 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-T {wire load estimates (each CW)} 0 3400 0 0 0.15 0.15 {}
-C {capa.sym} 100 3300 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {capa.sym} 200 3300 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire load"}
-C {capa.sym} 300 3300 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire load"}
-C {capa.sym} 400 3300 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
-C {capa.sym} 500 3300 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire load"}
-C {capa.sym} 600 3300 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 700 3300 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 800 3300 0 0 {name=CW9 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 900 3300 0 0 {name=CW10 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1000 3300 0 0 {name=CW11 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1100 3300 0 0 {name=CW12 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1200 3300 0 0 {name=CW13 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1300 3300 0 0 {name=CW14 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1400 3300 0 0 {name=CW15 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1500 3300 0 0 {name=CW16 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1600 3300 0 0 {name=CW17 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1700 3300 0 0 {name=CW18 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1800 3300 0 0 {name=CW19 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 1900 3300 0 0 {name=CW20 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 2000 3300 0 0 {name=CW21 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 2100 3300 0 0 {name=CW22 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 2200 3300 0 0 {name=CW23 m=1 value=2f footprint=1206 device="wire load"}
-C {capa.sym} 2300 3300 0 0 {name=CW24 m=1 value=2f footprint=1206 device="wire load"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1650 0 0 {name=CPGB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {CPGB: 0.2 pF VIN to PGB, ten times its own: on a 1 us VIN ramp from 0 V the NAND's PMOS cannot conduct yet;
 without it PGB stayed low and MPO drove PG high (a PG pulse at VOUT = 0.02 V, pg_seq at ss_cold)} 260 1690 0 0 0.2 0.2 {}
@@ -473,54 +459,6 @@ N 1580 2810 1580 2790 {lab=VIN}
 N 1620 2840 1640 2840 {lab=DLY}
 N 1580 2870 1580 2890 {lab=SY}
 N 1580 2840 1560 2840 {lab=GND}
-N 0 3270 0 3250 {lab=VIN}
-N 0 3330 0 3350 {lab=GND}
-N 100 3270 100 3250 {lab=RDY}
-N 100 3330 100 3350 {lab=GND}
-N 200 3270 200 3250 {lab=IB}
-N 200 3330 200 3350 {lab=GND}
-N 300 3270 300 3250 {lab=INP}
-N 300 3330 300 3350 {lab=GND}
-N 400 3270 400 3250 {lab=INN}
-N 400 3330 400 3350 {lab=GND}
-N 500 3270 500 3250 {lab=PG}
-N 500 3330 500 3350 {lab=GND}
-N 600 3270 600 3250 {lab=TAIL}
-N 600 3330 600 3350 {lab=GND}
-N 700 3270 700 3250 {lab=DC}
-N 700 3330 700 3350 {lab=GND}
-N 800 3270 800 3250 {lab=DA}
-N 800 3330 800 3350 {lab=GND}
-N 900 3270 900 3250 {lab=DB}
-N 900 3330 900 3350 {lab=GND}
-N 1000 3270 1000 3250 {lab=OUTA}
-N 1000 3330 1000 3350 {lab=GND}
-N 1100 3270 1100 3250 {lab=DH}
-N 1100 3330 1100 3350 {lab=GND}
-N 1200 3270 1200 3250 {lab=NB}
-N 1200 3330 1200 3350 {lab=GND}
-N 1300 3270 1300 3250 {lab=CMPB}
-N 1300 3330 1300 3350 {lab=GND}
-N 1400 3270 1400 3250 {lab=CMP}
-N 1400 3330 1400 3350 {lab=GND}
-N 1500 3270 1500 3250 {lab=RDYN}
-N 1500 3330 1500 3350 {lab=GND}
-N 1600 3270 1600 3250 {lab=PGB}
-N 1600 3330 1600 3350 {lab=GND}
-N 1700 3270 1700 3250 {lab=X1}
-N 1700 3330 1700 3350 {lab=GND}
-N 1800 3270 1800 3250 {lab=X2}
-N 1800 3330 1800 3350 {lab=GND}
-N 1900 3270 1900 3250 {lab=DLY}
-N 1900 3330 1900 3350 {lab=GND}
-N 2000 3270 2000 3250 {lab=RDYD}
-N 2000 3330 2000 3350 {lab=GND}
-N 2100 3270 2100 3250 {lab=SW}
-N 2100 3330 2100 3350 {lab=GND}
-N 2200 3270 2200 3250 {lab=SX}
-N 2200 3330 2200 3350 {lab=GND}
-N 2300 3270 2300 3250 {lab=SY}
-N 2300 3330 2300 3350 {lab=GND}
 N 200 1620 200 1600 {lab=VIN}
 N 200 1680 200 1700 {lab=PGB}
 N -500 400 4600 400 {lab=VIN}
@@ -608,8 +546,10 @@ N 760 1880 740 1880 {lab=DLY}
 N 740 1880 740 1400 {lab=DLY}
 N 740 1400 760 1400 {lab=DLY}
 N 1020 910 1020 850 {lab=TAIL}
-N 1020 850 1380 850 {lab=TAIL}
-N 620 850 1020 850 {lab=TAIL}
+N 1020 850 1180 850 {lab=TAIL}
+N 1180 850 1380 850 {lab=TAIL}
+N 620 850 820 850 {lab=TAIL}
+N 820 850 1020 850 {lab=TAIL}
 N 820 1550 820 1450 {lab=PGB}
 N 20 1450 420 1450 {lab=PGB}
 N 20 1450 20 1700 {lab=PGB}
@@ -661,51 +601,21 @@ N 420 2650 440 2650 {lab=GND}
 N 440 2650 440 2700 {lab=GND}
 N 440 2700 440 2750 {lab=GND}
 N 440 2750 420 2750 {lab=GND}
-N 0 3350 100 3350 {lab=GND}
-N 100 3350 200 3350 {lab=GND}
-N 200 3350 300 3350 {lab=GND}
-N 300 3350 400 3350 {lab=GND}
-N 400 3350 500 3350 {lab=GND}
-N 500 3350 600 3350 {lab=GND}
-N 600 3350 700 3350 {lab=GND}
-N 700 3350 800 3350 {lab=GND}
-N 800 3350 900 3350 {lab=GND}
-N 900 3350 1000 3350 {lab=GND}
-N 1000 3350 1100 3350 {lab=GND}
-N 1100 3350 1200 3350 {lab=GND}
-N 1200 3350 1300 3350 {lab=GND}
-N 1300 3350 1400 3350 {lab=GND}
-N 1400 3350 1500 3350 {lab=GND}
-N 1500 3350 1600 3350 {lab=GND}
-N 1600 3350 1700 3350 {lab=GND}
-N 1700 3350 1800 3350 {lab=GND}
-N 1800 3350 1900 3350 {lab=GND}
-N 1900 3350 2000 3350 {lab=GND}
-N 2000 3350 2100 3350 {lab=GND}
-N 2100 3350 2200 3350 {lab=GND}
-N 2200 3350 2300 3350 {lab=GND}
 C {lab_pin.sym} 3820 910 0 1 {name=lw1 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 760 1600 0 0 {name=lw2 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} -40 1400 0 0 {name=lw3 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 1400 3250 0 1 {name=lw4 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 3020 910 0 1 {name=lw5 sig_type=std_logic lab=CMPB}
-C {lab_pin.sym} 1300 3250 0 1 {name=lw6 sig_type=std_logic lab=CMPB}
 C {lab_pin.sym} 620 750 0 1 {name=lw7 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2160 550 0 0 {name=lw8 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 2560 550 0 0 {name=lw9 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 3760 550 0 0 {name=lw10 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 800 3250 0 1 {name=lw11 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 1380 750 0 1 {name=lw12 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 2960 550 0 0 {name=lw13 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 900 3250 0 1 {name=lw14 sig_type=std_logic lab=DB}
 C {lab_pin.sym} -420 910 0 1 {name=lw15 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 20 2350 0 1 {name=lw16 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 700 3250 0 1 {name=lw17 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 2620 600 0 1 {name=lw18 sig_type=std_logic lab=DH}
-C {lab_pin.sym} 1100 3250 0 1 {name=lw19 sig_type=std_logic lab=DH}
 C {lab_pin.sym} 760 1880 0 0 {name=lw20 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 2020 2790 0 1 {name=lw21 sig_type=std_logic lab=DLY}
-C {lab_pin.sym} 1900 3250 0 1 {name=lw22 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} -500 1100 0 0 {name=lw23 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -500 2000 0 0 {name=lw24 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -500 3000 0 0 {name=lw25 sig_type=std_logic lab=GND}
@@ -714,54 +624,50 @@ C {lab_pin.sym} 1360 800 0 0 {name=lw27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 2640 750 0 1 {name=lw28 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 420 2650 0 1 {name=lw29 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1580 2590 0 1 {name=lw30 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 0 3350 0 1 {name=lw31 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 910 0 1 {name=lw32 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 200 3250 0 1 {name=lw33 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 1440 800 0 1 {name=lw34 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 400 3250 0 1 {name=lw35 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 560 800 0 0 {name=lw36 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 300 3250 0 1 {name=lw37 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1820 600 0 1 {name=lw38 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1200 3250 0 1 {name=lw39 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 2220 600 0 1 {name=lw40 sig_type=std_logic lab=OUTA}
-C {lab_pin.sym} 1000 3250 0 1 {name=lw41 sig_type=std_logic lab=OUTA}
 C {lab_pin.sym} 2560 750 0 0 {name=lw42 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1420 1830 0 1 {name=lw43 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 500 3250 0 1 {name=lw44 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 820 1550 0 1 {name=lw45 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 20 1450 0 1 {name=lw46 sig_type=std_logic lab=PGB}
-C {lab_pin.sym} 1600 3250 0 1 {name=lw47 sig_type=std_logic lab=PGB}
 C {lab_pin.sym} 4160 960 0 0 {name=lw48 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 3360 550 0 0 {name=lw49 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 760 1740 0 0 {name=lw50 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 360 1400 0 0 {name=lw51 sig_type=std_logic lab=RDY}
-C {lab_pin.sym} 100 3250 0 1 {name=lw52 sig_type=std_logic lab=RDY}
 C {lab_pin.sym} 2020 1830 0 1 {name=lw53 sig_type=std_logic lab=RDYD}
 C {lab_pin.sym} -40 2300 0 0 {name=lw54 sig_type=std_logic lab=RDYD}
-C {lab_pin.sym} 2000 3250 0 1 {name=lw55 sig_type=std_logic lab=RDYD}
 C {lab_pin.sym} 4220 910 0 1 {name=lw56 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} 2560 960 0 0 {name=lw57 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} 1960 1880 0 0 {name=lw58 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} 1960 2840 0 0 {name=lw59 sig_type=std_logic lab=RDYN}
-C {lab_pin.sym} 1500 3250 0 1 {name=lw60 sig_type=std_logic lab=RDYN}
 C {lab_pin.sym} 1220 2350 0 1 {name=lw61 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 2100 3250 0 1 {name=lw62 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 1220 2470 0 1 {name=lw63 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 1580 2490 0 1 {name=lw64 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 2200 3250 0 1 {name=lw65 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 1220 2790 0 1 {name=lw66 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 1580 2890 0 1 {name=lw67 sig_type=std_logic lab=SY}
-C {lab_pin.sym} 2300 3250 0 1 {name=lw68 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 1020 910 0 1 {name=lw69 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 600 3250 0 1 {name=lw70 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -500 400 0 0 {name=lw71 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -500 1300 0 0 {name=lw72 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -500 2200 0 0 {name=lw73 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1560 2540 0 0 {name=lw74 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1580 2790 0 1 {name=lw75 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 0 3250 0 1 {name=lw76 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 200 1600 0 1 {name=lw77 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 820 1650 0 1 {name=lw78 sig_type=std_logic lab=X1}
-C {lab_pin.sym} 1700 3250 0 1 {name=lw79 sig_type=std_logic lab=X1}
 C {lab_pin.sym} 820 1790 0 1 {name=lw80 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1800 3250 0 1 {name=lw81 sig_type=std_logic lab=X2}
+N 820 770 820 750 {lab=DA}
+N 620 750 820 750 {lab=DA}
+N 780 800 760 800 {lab=INP}
+N 820 830 820 850 {lab=TAIL}
+N 820 800 840 800 {lab=GND}
+N 1180 770 1180 750 {lab=DB}
+N 1180 750 1380 750 {lab=DB}
+N 1220 800 1240 800 {lab=INN}
+N 1180 830 1180 850 {lab=TAIL}
+N 1180 800 1160 800 {lab=GND}
+C {lab_pin.sym} 760 800 0 0 {name=lw82 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 840 800 0 1 {name=lw83 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 1240 800 0 1 {name=lw84 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1160 800 0 0 {name=lw85 sig_type=std_logic lab=GND}

@@ -33,16 +33,26 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {divider off while ENI is low (shutdown current)} 80 440 0 0 0.2 0.2 {}
 T {---- comparator: TAP against VREF, its tail a copy of the core current IB (pg_comp's bias) ----} 560 -100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 260 0 0 {name=M1 L=4 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 260 0 0 {name=M1A L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {pair, TAP side; 16 um2 as pg_comp} 620 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 260 0 1 {name=M2 L=4 W=4 nf=1 mult=1
+T {pair, TAP side; 16 um2 as pg_comp, as two 2/4 units (M1A, M1B) for the layout's common centroid} 620 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 260 0 1 {name=M2A L=4 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-T {pair, VREF side, matched to XM1} 1100 220 0 0 0.2 0.2 {}
+T {pair, VREF side, M2A and M2B matched to M1A, M1B} 1100 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 680 260 0 0 {name=M1B L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 260 0 1 {name=M2B L=4 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 100 0 0 {name=MPA L=8 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -189,97 +199,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 2100 1700 0 0 {name=MP2 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {capa.sym} 0 2700 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-T {wire load estimate (each Cw)} 0 2800 0 0 0.2 0.2 {}
-C {capa.sym} 100 2700 0 0 {name=Cw2
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 200 2700 0 0 {name=Cw3
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 300 2700 0 0 {name=Cw4
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 400 2700 0 0 {name=Cw5
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 500 2700 0 0 {name=Cw6
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 600 2700 0 0 {name=Cw7
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 700 2700 0 0 {name=Cw8
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 800 2700 0 0 {name=Cw9
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 900 2700 0 0 {name=Cw10
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 1000 2700 0 0 {name=Cw11
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 1100 2700 0 0 {name=Cw12
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 1200 2700 0 0 {name=Cw13
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 1300 2700 0 0 {name=Cw14
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 1400 2700 0 0 {name=Cw15
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 1500 2700 0 0 {name=Cw16
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 1600 2700 0 0 {name=Cw17
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
-C {capa.sym} 1700 2700 0 0 {name=Cw18
-m=1
-value=2f
-footprint=1206
-device="wire load estimate"}
 N 0 70 0 50 {lab=VIN}
 N 0 130 0 150 {lab=TAP}
 N -20 100 -40 100 {lab=GND}
@@ -421,42 +340,6 @@ N 2120 1670 2120 1650 {lab=VIN}
 N 2080 1700 2060 1700 {lab=UV_OK}
 N 2120 1730 2120 1750 {lab=UVB}
 N 2120 1700 2140 1700 {lab=VIN}
-N 0 2670 0 2650 {lab=TAP}
-N 0 2730 0 2750 {lab=GND}
-N 100 2670 100 2650 {lab=NB}
-N 100 2730 100 2750 {lab=GND}
-N 200 2670 200 2650 {lab=NH}
-N 200 2730 200 2750 {lab=GND}
-N 300 2670 300 2650 {lab=TL}
-N 300 2730 300 2750 {lab=GND}
-N 400 2670 400 2650 {lab=OA}
-N 400 2730 400 2750 {lab=GND}
-N 500 2670 500 2650 {lab=DA}
-N 500 2730 500 2750 {lab=GND}
-N 600 2670 600 2650 {lab=UVB}
-N 600 2730 600 2750 {lab=GND}
-N 700 2670 700 2650 {lab=UV_OK}
-N 700 2730 700 2750 {lab=GND}
-N 800 2670 800 2650 {lab=CMP}
-N 800 2730 800 2750 {lab=GND}
-N 900 2670 900 2650 {lab=CA}
-N 900 2730 900 2750 {lab=GND}
-N 1000 2670 1000 2650 {lab=CD}
-N 1000 2730 1000 2750 {lab=GND}
-N 1100 2670 1100 2650 {lab=CN}
-N 1100 2730 1100 2750 {lab=GND}
-N 1200 2670 1200 2650 {lab=CDB}
-N 1200 2730 1200 2750 {lab=GND}
-N 1300 2670 1300 2650 {lab=CDQ}
-N 1300 2730 1300 2750 {lab=GND}
-N 1400 2670 1400 2650 {lab=DC}
-N 1400 2730 1400 2750 {lab=GND}
-N 1500 2670 1500 2650 {lab=SW}
-N 1500 2730 1500 2750 {lab=GND}
-N 1600 2670 1600 2650 {lab=SX}
-N 1600 2730 1600 2750 {lab=GND}
-N 1700 2670 1700 2650 {lab=SY}
-N 1700 2730 1700 2750 {lab=GND}
 N -100 0 1700 0 {lab=VIN}
 N -100 600 1700 600 {lab=GND}
 N -100 800 1500 800 {lab=VIN}
@@ -534,7 +417,8 @@ N 0 390 460 390 {lab=NH}
 N 580 310 580 370 {lab=TL}
 N 580 370 780 370 {lab=TL}
 N 780 370 780 310 {lab=TL}
-N 780 310 1020 310 {lab=TL}
+N 780 310 900 310 {lab=TL}
+N 900 310 1020 310 {lab=TL}
 N 0 150 0 170 {lab=TAP}
 N 0 170 520 170 {lab=TAP}
 N 520 170 520 260 {lab=TAP}
@@ -574,43 +458,18 @@ N 620 2050 640 2050 {lab=GND}
 N 640 2050 640 2100 {lab=GND}
 N 640 2100 640 2150 {lab=GND}
 N 640 2150 620 2150 {lab=GND}
-N 0 2750 100 2750 {lab=GND}
-N 100 2750 200 2750 {lab=GND}
-N 200 2750 300 2750 {lab=GND}
-N 300 2750 400 2750 {lab=GND}
-N 400 2750 500 2750 {lab=GND}
-N 500 2750 600 2750 {lab=GND}
-N 600 2750 700 2750 {lab=GND}
-N 700 2750 800 2750 {lab=GND}
-N 800 2750 900 2750 {lab=GND}
-N 900 2750 1000 2750 {lab=GND}
-N 1000 2750 1100 2750 {lab=GND}
-N 1100 2750 1200 2750 {lab=GND}
-N 1200 2750 1300 2750 {lab=GND}
-N 1300 2750 1400 2750 {lab=GND}
-N 1400 2750 1500 2750 {lab=GND}
-N 1500 2750 1600 2750 {lab=GND}
-N 1600 2750 1700 2750 {lab=GND}
 N -40 340 -40 480 {lab=GND}
 N -40 480 -20 480 {lab=GND}
 C {lab_pin.sym} 20 900 0 0 {name=lw1 sig_type=std_logic lab=CA}
-C {lab_pin.sym} 900 2650 0 1 {name=lw2 sig_type=std_logic lab=CA}
 C {lab_pin.sym} 80 1090 0 1 {name=lw3 sig_type=std_logic lab=CD}
-C {lab_pin.sym} 1000 2650 0 1 {name=lw4 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 920 1250 0 1 {name=lw5 sig_type=std_logic lab=CDB}
-C {lab_pin.sym} 1200 2650 0 1 {name=lw6 sig_type=std_logic lab=CDB}
 C {lab_pin.sym} 1320 1250 0 1 {name=lw7 sig_type=std_logic lab=CDQ}
 C {lab_pin.sym} 420 1700 0 0 {name=lw8 sig_type=std_logic lab=CDQ}
-C {lab_pin.sym} 1300 2650 0 1 {name=lw9 sig_type=std_logic lab=CDQ}
 C {lab_pin.sym} 1520 370 0 1 {name=lw10 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 220 1700 0 0 {name=lw11 sig_type=std_logic lab=CMP}
-C {lab_pin.sym} 800 2650 0 1 {name=lw12 sig_type=std_logic lab=CMP}
 C {lab_pin.sym} 80 1230 0 1 {name=lw13 sig_type=std_logic lab=CN}
-C {lab_pin.sym} 1100 2650 0 1 {name=lw14 sig_type=std_logic lab=CN}
 C {lab_pin.sym} 1020 210 0 1 {name=lw15 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 500 2650 0 1 {name=lw16 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 80 1750 0 1 {name=lw17 sig_type=std_logic lab=DC}
-C {lab_pin.sym} 1400 2650 0 1 {name=lw18 sig_type=std_logic lab=DC}
 C {lab_pin.sym} 60 480 0 1 {name=lw19 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 260 100 0 0 {name=lw20 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} -100 600 0 0 {name=lw21 sig_type=std_logic lab=GND}
@@ -622,38 +481,42 @@ C {lab_pin.sym} 1000 260 0 0 {name=lw26 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 20 1040 0 0 {name=lw27 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 620 2050 0 1 {name=lw28 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 1080 1990 0 1 {name=lw29 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 0 2750 0 1 {name=lw30 sig_type=std_logic lab=GND}
 C {lab_pin.sym} 720 420 0 0 {name=lw31 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 20 1180 0 0 {name=lw32 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 420 2300 0 0 {name=lw33 sig_type=std_logic lab=IB}
 C {lab_pin.sym} 0 270 0 1 {name=lw34 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 100 2650 0 1 {name=lw35 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 0 390 0 1 {name=lw36 sig_type=std_logic lab=NH}
-C {lab_pin.sym} 200 2650 0 1 {name=lw37 sig_type=std_logic lab=NH}
 C {lab_pin.sym} 580 210 0 1 {name=lw38 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 1460 420 0 0 {name=lw39 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 1260 2300 0 0 {name=lw40 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 400 2650 0 1 {name=lw41 sig_type=std_logic lab=OA}
 C {lab_pin.sym} 20 1700 0 0 {name=lw42 sig_type=std_logic lab=REF_OK}
 C {lab_pin.sym} 920 1750 0 1 {name=lw43 sig_type=std_logic lab=SW}
-C {lab_pin.sym} 1500 2650 0 1 {name=lw44 sig_type=std_logic lab=SW}
 C {lab_pin.sym} 920 1870 0 1 {name=lw45 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 1080 1890 0 1 {name=lw46 sig_type=std_logic lab=SX}
-C {lab_pin.sym} 1600 2650 0 1 {name=lw47 sig_type=std_logic lab=SX}
 C {lab_pin.sym} 920 2170 0 1 {name=lw48 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 1080 2270 0 1 {name=lw49 sig_type=std_logic lab=SY}
-C {lab_pin.sym} 1700 2650 0 1 {name=lw50 sig_type=std_logic lab=SY}
 C {lab_pin.sym} 0 150 0 1 {name=lw51 sig_type=std_logic lab=TAP}
-C {lab_pin.sym} 0 2650 0 1 {name=lw52 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 580 310 0 1 {name=lw53 sig_type=std_logic lab=TL}
-C {lab_pin.sym} 300 2650 0 1 {name=lw54 sig_type=std_logic lab=TL}
 C {lab_pin.sym} 400 340 0 0 {name=lw55 sig_type=std_logic lab=UVB}
 C {lab_pin.sym} 2120 2250 0 1 {name=lw56 sig_type=std_logic lab=UVB}
-C {lab_pin.sym} 600 2650 0 1 {name=lw57 sig_type=std_logic lab=UVB}
 C {lab_pin.sym} 920 1990 0 1 {name=lw58 sig_type=std_logic lab=UV_OK}
-C {lab_pin.sym} 700 2650 0 1 {name=lw59 sig_type=std_logic lab=UV_OK}
 C {lab_pin.sym} -100 0 0 0 {name=lw60 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -100 800 0 0 {name=lw61 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} -100 1600 0 0 {name=lw62 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1080 2170 0 1 {name=lw63 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1080 260 0 1 {name=lw64 sig_type=std_logic lab=VREF}
+N 700 230 700 210 {lab=OA}
+N 580 210 700 210 {lab=OA}
+N 660 260 640 260 {lab=TAP}
+N 700 290 700 310 {lab=TL}
+N 580 310 700 310 {lab=TL}
+N 700 260 720 260 {lab=GND}
+N 900 230 900 210 {lab=DA}
+N 900 210 1020 210 {lab=DA}
+N 940 260 960 260 {lab=VREF}
+N 900 290 900 310 {lab=TL}
+N 900 260 880 260 {lab=GND}
+C {lab_pin.sym} 640 260 0 0 {name=lw90 sig_type=std_logic lab=TAP}
+C {lab_pin.sym} 720 260 0 1 {name=lw91 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 960 260 0 1 {name=lw92 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 880 260 0 0 {name=lw93 sig_type=std_logic lab=GND}

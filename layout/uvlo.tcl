@@ -22,11 +22,6 @@ proc via2 {x y} {
     r metal2 [expr {$x - 0.16}] [expr {$y - 0.25}] [expr {$x + 0.16}] [expr {$y + 0.25}]
     r via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
-proc via3 {x y} {
-    r metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    r metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    r via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
 # tap ring: diffusion, contact, li, mcon and metal1 as one frame 0.6 wide
 proc ring {diff cont x0 y0 x1 y1} {
     foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + 0.6}]  $x0 [expr {$y1 - 0.6}] $x1 $y1 \
@@ -132,24 +127,6 @@ proc halfwidthr {dev} {
     set gtop [lindex [lsort -real -index 3 $cuts] end 3]
     set sdlo [lindex [lsort -real -index 1 $cuts] 0 1]
     expr {max($gtop + 0.4, -$sdlo + 1.0)}
-}
-# MIM: bottom plate (metal3) dropped below the plate, top plate (metal4) lifted above it
-proc mim {dev name x y top bot} {
-    lassign $dev def cuts
-    box 0 0 0 0
-    getcell $def child 0 0 parent ${x}um ${y}um
-    identify $name
-    lassign [lindex $cuts 0] a b c d
-    set xt [expr {$x + ($a + $c) / 2}]
-    set yt [expr {$y + $d + 2.2}]
-    r metal4 [expr {$xt - 0.3}] [expr {$y + $d - 1.0}] [expr {$xt + 0.3}] [expr {$yt + 0.3}]
-    via3 $xt $yt
-    lappend ::terms [list $top [expr {$xt - 0.8}] $yt m3]
-    r metal3 [expr {$xt - 1.1}] [expr {$yt - 0.3}] $xt [expr {$yt + 0.3}]
-    set xb [expr {$x + $c + 0.4}]
-    set yb [expr {$y + $b - 0.9}]
-    r metal3 [expr {$xb - 0.3}] [expr {$yb - 0.3}] [expr {$xb + 0.3}] [expr {$y + $b}]
-    lappend ::terms [list $bot $xb $yb m3]
 }
 
 # ---- channels: a metal3 track a net, below the row; the slow nodes' tracks above it --------------

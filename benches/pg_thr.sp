@@ -21,11 +21,11 @@ Xload  VOUT  LD   wake_load
 Cext   VOUT  0    {cext}
 Cpg    PG    0    5f
 
-* ---- VOUT forced through 1 ohm from 3 to 8.2 ms: 0.9 -> 0.65 V and back, 0.1 V/ms ----------------
+* ---- VOUT forced through 1 ohm from 4 to 9.2 ms: 0.9 -> 0.65 V and back, 0.1 V/ms ----------------
 * pass device at its current limit meanwhile; down to 0.65 V, where PG must have fallen (pg_dist):
 * the low mismatch samples at ff_hot fell at the old 0.7 V floor
-Vf     VF    0    pwl(0 0.9  3m 0.9  5.5m 0.65  5.7m 0.65  8.2m 0.9)
-Vg     GF    0    pwl(0 0  3m 0  3.001m 1  8.2m 1  8.201m 0)
+Vf     VF    0    pwl(0 0.9  4m 0.9  6.5m 0.65  6.7m 0.65  9.2m 0.9)
+Vg     GF    0    pwl(0 0  4m 0  4.001m 1  9.2m 1  9.201m 0)
 Bf     VOUT  VF   I = v(VOUT,VF)*v(GF)
 
 * ---- run -----------------------------------------------------------------------------------------
@@ -35,7 +35,7 @@ set num_threads=1
 * 10 us) jumped in one step of the power-up to a false point (VOUT at or above VIN, GATE and FB
 * below ground, the supply sinking current); both run clean this way
 .option method=gear
-tran 10u 8.5m 0 5u uic
+tran 10u 9.5m 0 5u uic
 let vin  = v(vin)
 let en   = v(en)
 let vout = v(vout)

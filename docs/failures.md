@@ -483,3 +483,66 @@ the sign-off bench.
     by hand), and the short bench checked for PG high at 2.99 ms, before its short at 3 ms: make
     crossings at 503b1ea printed its failing values there. Fix: the short from 4 to 6 ms, the check
     at 3.99 ms.
+
+## The rest of the IP drawn (ldo_ea, ldo_pass, ldo_div, cout_mos, pg_comp, uvlo, en_buf)
+
+77. **Metal2 drops of the 0.5 um devices 0.075 um apart.** The first cuts of en_buf, ldo_ea and
+    pg_comp dropped every contact straight down to the channel on metal2. On an L = 0.5 device the
+    source, drain and gate contacts sit 0.395 um apart, so their 0.32 um pads left 0.075 um (Magic
+    met2.2, KLayout m2.2; 433 errors in pg_comp's first cut). Fix: on a short device one contact
+    steps out on metal1 past its neighbour before it drops.
+78. **ldo_ea's block bench failed a working amplifier at ff_hot.** Its liveness check asked GATE to
+    pass 0.2 V either side of VIN - 0.6 V; at ff_hot the current limit holds GATE 0.69 V below VIN
+    while FB is low, so the bench printed gain_db = -1 on a live amplifier of 44.4 dB. Fix: 50 mV
+    either side, 0.3 mV of FB at this gain.
+79. **ngspice's control language read `<` and `>` as redirections.** `let alive = (a < b) & ...` in
+    ldo_ea's bench made no vector and the row printed nothing; en_buf's first deck used `{vdd}`
+    inside .control, which signoff does not replace there. Fix: the `gt`/`lt` form, and the supply
+    read from the operating point.
+80. **The kit's MIM cell stops at 30 um a side.** Magic's generator cannot draw Cc's 43 um units,
+    CG's 32 um unit or CFF's 38 um unit. Fix: Cc as nine 28.6 um units (14.92 pF against 14.92), CG
+    as two 22.57 um units, CFF as four 19 um units, the schematics built from the same units (LVS
+    compares area within 1 %).
+81. **A generated MIM array was joined column by column only.** `gencell cap_mim_m3_1 nx 3 ny 3`
+    extracted as three top-plate nets and three bottom-plate nets. Fix: a metal4 bar joins the top
+    plates and a metal3 bar the bottom plates.
+82. **42 um MOS-capacitor fingers broke the substrate-tap distance.** cout_mos drawn as 42/20
+    fingers gave 16 Magic errors (N-diffusion more than 15 um from a P-tap, LU.2) in the middle of
+    its upper row. Fix: 21 um fingers (nf 8) with a tie under every row; 100.4 pF at 0.9 V.
+83. **A port label beside its metal.** cout_mos's VOUT label sat below the end of its metal2 strap,
+    so the gates extracted as an inner net and LVS failed. Fix: the label on the strap.
+84. **Magic counts about 4.4 % more on every MIM unit.** The extraction adds the metal4-over-metal3
+    overlap across the plate (45 fF on a 22.57 um unit, 73 fF on a 28.6 um unit) beside the MIM
+    device, so Cc reads 15.58 pF for 14.92 pF, the loop's unity-gain frequency falls 4 % and the
+    load step's dip and overshoot grow by 1 to 2 mV (D7, still open). Not mended: the extra lies
+    in the kit's own unit, not in the wiring, and shrinking the units would change the circuit in
+    silicon.
+85. **pg_comp's first layout tripled PG's fall after the short.** Every net on one metal3 channel
+    under one row gave OUTA, DH and CMPB 60-75 fF each; these nodes move on 2.5-5 nA when PG falls,
+    and short_pg_bad read 117 us at ss_cold (50 us limit; 44.5 us on the schematic). The long
+    devices turned upright with the slow nodes on short tracks above the row (about 10 fF each)
+    gave 67.3 us, the drains moved to the upper contacts 63.4 us. The short deck at ss_cold with no
+    outside capacitor, rerun by hand with 1 us steps and pg_comp's nodes saved, splits the delay:
+    DA reaches half its swing 46 us after the short (41 us with pg_comp's schematic), OUTA 8 us
+    after DA (with it on the schematic), CMPB 10 us after OUTA (4 us). Open: three layout attempts;
+    PG's fall needs a faster circuit within the 3 nA left of the quiescent budget (signoff/pending).
+86. **PG's kick read as pg_comp's threshold.** pg_comp's block bench first read INP at PG's rise
+    and got 18-34 mV above INN on the extracted cell (0.6 mV on the schematic): INP's track ran
+    beside PG's, whose edge kicked INP by about 30 mV through the 4.35 MOhm source. Fix: the inputs
+    on tracks at the channel's foot between GND and VIN, and the threshold read at the sources;
+    1.3-1.5 mV.
+87. **A device name taken as a flag.** pg_comp's script marked turned devices by a trailing R, so
+    XMDR was drawn turned and broke met1.2. Fix: the marker is ":r".
+88. **pg_thr found PG not yet high at its check.** With the drawn cells the mismatch draws change
+    (ldo_ea alone went from 43 to 160 devices) and the extracted timers are about 0.06 ms slower:
+    one ss_cold sample raised PG at 3.017 ms and one tt sample at 3.012 ms, after the bench's check
+    at 2.99 ms, and one ff_hot sample read VOUT 0.8697 V there, still settling with VREF 3 % low.
+    The rows printed failing values for live circuits. Fix: the force from 4 ms and the check at
+    3.99 ms, as the short bench (note 76); the run is 1 ms longer.
+89. **A false point in the wake-up at tt, no load.** With every cell drawn, the wake-up bench
+    (trapezoidal, 5 us steps, from 0 V with uic) took a false point as RDY rose: the inner nodes of
+    ldo_ea's segmented load resistors RL1/RL2 went to -473 to -710 V (res_xhigh_po's body turns
+    negative far outside its range), GATE and P2S went above VIN, VIN rose 18 mV above its supply
+    and VOUT stayed at 9 mV; the same deck on the schematics, or at 1 uA, was live. The same run on
+    Gear, or trapezoidal with 1 us steps, is live (VOUT 0.906 V at 3 ms). Fix: the wake-up bench,
+    and with it the model bench's transistor run, on Gear, as regulation and pg_thr.

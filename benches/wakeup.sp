@@ -25,9 +25,6 @@ Cpg    PG    0    5f
 set num_threads=1
 * no operating point: res_xhigh_po admits false ones (seen: VOUT = -244 V)
 * 30 ms after EN: the wake-up is VOUT's last entry into its 1 % band, PG high to the end (R10)
-* Gear: with the drawn cells one power-up at tt, no load, took a false point on 5 us trapezoidal
-* steps, inner nodes of ldo_ea's load resistors at -700 V and VIN above its supply (failures 89)
-.option method=gear
 tran 5u 30.2m uic
 let vin  = v(vin)
 let en   = v(en)

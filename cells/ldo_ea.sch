@@ -50,7 +50,7 @@ M1's channel charge is then drawn while VREF still rises, not from a settled VRE
 C {sky130_fd_pr/res_xhigh_po.sym} 300 1000 0 0 {name=RS1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
 T {Rs 3.7 MOhm (W 0.35, L 500): 1 + gm Rs = 3.2, Gm = gm/(1 + gm Rs) 0.15-0.18 uS over corners (R5); drop 74 mV} 360 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 900 1000 0 0 {name=RS2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-T {Rs, matched to XRS1; both drawn as four 125 um segments, ABBA ABBA} 960 960 0 0 0.2 0.2 {}
+T {Rs, matched to XRS1; drawn as whole 500 um strips, RL1 RS1 RS2 RL2 between dummies} 960 960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 800 0 0 {name=M1 L=6 W=160 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -75,7 +75,7 @@ T {mirror output to GATE, matched to XMP1} 380 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 900 350 0 0 {name=RL1 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
 T {load degeneration 3.7 MOhm: load mismatch at the input about x1, not x3} 960 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 300 350 0 0 {name=RL2 W=0.35 L=500 model=res_xhigh_po spiceprefix=X mult=1}
-T {matched to XRL1; both drawn as four 125 um segments, ABBA ABBA} 360 310 0 0 0.2 0.2 {}
+T {matched to XRL1; drawn as whole 500 um strips, RL1 RS1 RS2 RL2 between dummies} 360 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=MB2 L=2 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -161,8 +161,7 @@ set pl2x2 [mkdev pfet_01v8      w 1     l 2    nf 2   guard 0 topc 1 botc 0]
 set px1   [mkdev pfet_01v8      w 0.42  l 1    nf 1   guard 0 topc 1 botc 0]
 set px5   [mkdev pfet_01v8      w 0.42  l 1    nf 5   guard 0 topc 1 botc 0]
 set pinv  [mkdev pfet_01v8      w 0.42  l 0.5  nf 1   guard 0 topc 1 botc 0]
-set rshrt [mkdev res_xhigh_po_0p35     l 125  guard 0]                          ;# RS, RL segment
-set rlong [mkdev res_xhigh_po_0p35     l 500  guard 0]                          ;# RF strip
+set rlong [mkdev res_xhigh_po_0p35     l 500  guard 0]                          ;# RS, RL, RF strip
 
 # tracks from the row down: the high-impedance nodes nearest, RDY and RDYB last, behind the rails
 set nets {GATE CX RG FB REF XD DM IB IBM TD TS S1 S2 P1S P2S Y Z R PA QT QD QE P H ENI VIN GND RDYB RDY}
@@ -217,41 +216,28 @@ proc sy {blk i} { expr {$::by($blk) + 0.83 * $i} }
 proc bridge {blk x i j} {
     r metal1 [expr {$x - 0.2}] [expr {[sy $blk $i] - 0.125}] [expr {$x + 0.2}] [expr {[sy $blk $j] + 0.125}]
 }
-proc jump {blk x i j} {
-    via1 $x [sy $blk $i]
-    via1 $x [sy $blk $j]
-    r metal2 [expr {$x - 0.16}] [expr {[sy $blk $i] - 0.13}] [expr {$x + 0.16}] [expr {[sy $blk $j] + 0.13}]
-}
 proc stub {blk i net xh xe} {
     r metal1 [expr {min($xe, $xh) - 0.16}] [expr {[sy $blk $i] - 0.125}] [expr {max($xe, $xh) + 0.16}] [expr {[sy $blk $i] + 0.125}]
     lappend ::terms [list $net $xe [sy $blk $i]]
 }
 set xl 10.0                         ;# left heads of both blocks
-set xrs [expr {$xl + 2 * 64.55}]    ;# right heads, RS and RL
-set xrf [expr {$xl + 2 * 252.05}]   ;# right heads, RF
+set xrf [expr {$xl + 2 * 252.05}]   ;# right heads
 
-# ---- RS1 (A), RS2 (B), RL1 (C), RL2 (D): 125 um segments, D ABBA ABBA CDDC CDDC D ----------------
-# each chain starts and ends on the left; segments 0 and 17 dummies
+# ---- RL1, RS1, RS2, RL2: one 500 um strip each, mirrored about the middle, dummy ends -------------
+# whole strips, not series segments: a segmented RL took a false point at power-up (failures 89)
 set by(s) [expr {$ybus - [llength $nets] - 16.0}]
-for {set i 0} {$i < 18} {incr i} { res $rshrt XRS$i [expr {$xl + 64.55}] [sy s $i] }
-foreach b {0 8} {
-    bridge s [expr {$xl + 0.5}] [expr {$b + 4}] [expr {$b + 5}]
-    jump s [expr {$xl + 1.5}] [expr {$b + 3}] [expr {$b + 6}]
-    bridge s [expr {$xrs - 0.5}] [expr {$b + 2}] [expr {$b + 3}]
-    bridge s [expr {$xrs - 0.5}] [expr {$b + 6}] [expr {$b + 7}]
-    jump s [expr {$xrs - 1.5}] [expr {$b + 1}] [expr {$b + 4}]
-    jump s [expr {$xrs - 1.5}] [expr {$b + 5}] [expr {$b + 8}]
-}
-foreach {i net k} {1 TS 1  2 TS 2  7 S2 3  8 S1 4  9 VIN 5  10 VIN 6  15 P2S 7  16 P1S 8} {
-    stub s $i $net $xl [expr {$xl - 0.9 * $k}]
+for {set i 0} {$i < 6} {incr i} { res $rlong XRS$i [expr {$xl + 252.05}] [sy s $i] }
+foreach {i left right k} {1 VIN P1S 1  2 TS S1 2  3 TS S2 3  4 VIN P2S 4} {
+    stub s $i $left $xl [expr {$xl - 0.9 * $k}]
+    stub s $i $right $xrf [expr {$xrf + 2.0 + 0.9 * $k}]   ;# clear of RG's drop at xrf + 1
 }
 # dummies: both heads to the block's ring
 r metal1 [expr {$xl + 0.3}] [expr {[sy s 0] - 2.1}] [expr {$xl + 0.7}] [sy s 0]
-r metal1 [expr {$xrs - 0.7}] [expr {[sy s 0] - 2.1}] [expr {$xrs - 0.3}] [sy s 0]
-r metal1 [expr {$xl + 0.3}] [sy s 17] [expr {$xl + 0.7}] [expr {[sy s 17] + 2.1}]
-r metal1 [expr {$xrs - 0.7}] [sy s 17] [expr {$xrs - 0.3}] [expr {[sy s 17] + 2.1}]
-ring psd psc [expr {$xl - 8.6}] [expr {[sy s 0] - 2.6}] [expr {$xrs + 2.5}] [expr {[sy s 17] + 2.6}]
-lappend terms [list GND [expr {$xl - 8.3}] [expr {[sy s 17] + 2.3}]]
+r metal1 [expr {$xrf - 0.7}] [expr {[sy s 0] - 2.1}] [expr {$xrf - 0.3}] [sy s 0]
+r metal1 [expr {$xl + 0.3}] [sy s 5] [expr {$xl + 0.7}] [expr {[sy s 5] + 2.1}]
+r metal1 [expr {$xrf - 0.7}] [sy s 5] [expr {$xrf - 0.3}] [expr {[sy s 5] + 2.1}]
+ring psd psc [expr {$xl - 8.6}] [expr {[sy s 0] - 2.6}] [expr {$xrf + 8.1}] [expr {[sy s 5] + 2.6}]
+lappend terms [list GND [expr {$xl - 8.3}] [expr {[sy s 5] + 2.3}]]
 
 # ---- RF: 35 strips of 500 um in series in a ring of its own, dummies 0 and 36 ---------------------
 # REF on strip 1's left head, RG on strip 35's right head, under the input pair

@@ -539,10 +539,12 @@ the sign-off bench.
     at 2.99 ms, and one ff_hot sample read VOUT 0.8697 V there, still settling with VREF 3 % low.
     The rows printed failing values for live circuits. Fix: the force from 4 ms and the check at
     3.99 ms, as the short bench (note 76); the run is 1 ms longer.
-89. **A false point in the wake-up at tt, no load.** With every cell drawn, the wake-up bench
-    (trapezoidal, 5 us steps, from 0 V with uic) took a false point as RDY rose: the inner nodes of
-    ldo_ea's segmented load resistors RL1/RL2 went to -473 to -710 V (res_xhigh_po's body turns
-    negative far outside its range), GATE and P2S went above VIN, VIN rose 18 mV above its supply
-    and VOUT stayed at 9 mV; the same deck on the schematics, or at 1 uA, was live. The same run on
-    Gear, or trapezoidal with 1 us steps, is live (VOUT 0.906 V at 3 ms). Fix: the wake-up bench,
-    and with it the model bench's transistor run, on Gear, as regulation and pg_thr.
+89. **A false point at power-up in ldo_ea's segmented load resistors.** With every cell drawn, the
+    wake-up bench at tt with no load (trapezoidal, 5 us steps, from 0 V with uic) and pg_thr's tt
+    mismatch sample 13 (Gear, 5 us steps) both took a false point as RDY rose: the inner nodes of
+    RL1 and RL2, drawn as four 125 um segments each, went to -236, -473 and -711 V, GATE and P2S
+    above VIN, VIN 18 mV above its supply, and VOUT stayed at 9 mV. The schematic, with one 500 um
+    device each, never did. The wake-up deck on Gear or with 1 us steps was live, but pg_thr was on
+    Gear already. Fix: RL1, RS1, RS2 and RL2 drawn as one 500 um strip each, mirrored about the
+    middle (RL1 RS1 RS2 RL2) between dummy strips; both decks are then live on their own settings
+    (VOUT 0.906 V and 0.891 V at 3 ms), and the benches keep their integration methods.

@@ -8,9 +8,8 @@ branches are set by multi-megohm res_xhigh_po resistors. The architecture is car
 65 nm regulator of "A Sub-Microwatt Implantable Alcohol and pH Biosensor" (sections 3.2 and 3.3);
 docs/datasheet.md lists each change and why.
 
-Every block is at transistor level. The bandgap's three cells (bgr_core, bgr_amp, bgr_startup)
-are drawn in Magic and every row runs on their extracted netlists; the regulator, the enable
-logic, the lock-out and power-good stay schematics. A Verilog-A model of the whole IP
+Every block is at transistor level, and all ten leaf cells are drawn in Magic: every row runs on
+their extracted netlists (capacitance only). A Verilog-A model of the whole IP
 (model/stavreg.va, compiled by OpenVAF) takes its parameters from block runs at each corner and
 carries the records too long for transistors. stavreg has no synthesised logic: EN, RDY and PG
 gating are static CMOS at transistor level, so there is no logic bench, Liberty or OpenROAD flow.
@@ -43,12 +42,12 @@ gating are static CMOS at transistor level, so there is no logic bench, Liberty 
 
 Leaf cells are xschem schematics in `cells/` (en_buf, uvlo, bgr_core, bgr_amp, bgr_startup, ldo_ea,
 ldo_pass, ldo_div, cout_mos, pg_comp); the levels above are hand-written SPICE in `spice/`
-(bgr.spice, ldo.spice, stavreg.spice). bgr_core, bgr_amp and bgr_startup have layouts, one
-Magic Tcl script each in `layout/`. The schematics were first laid out (devices with a label
-on each pin, no drawn wires) by scratch scripts that are not part of the project; they are the
-sources now and are edited as xschem files. uvlo, ldo_div, pg_comp, ldo_ea, bgr_amp,
-bgr_startup and bgr_core have since been redrawn with wires (their netlists unchanged); en_buf,
-ldo_pass and cout_mos still carry a label on each pin.
+(bgr.spice, ldo.spice, stavreg.spice). Each leaf cell has a layout, one Magic Tcl script in
+`layout/`, and its own configuration in `signoff/` with one row on the block alone. The
+schematics were first laid out (devices with a label on each pin, no drawn wires) by scratch
+scripts that are not part of the project; they are the sources now, are edited as xschem files,
+and are all drawn with wires. A drawn cell's schematic holds no wire-load capacitors (the
+extraction gives the real ones); the estimated loads between blocks stay in `spice/`.
 
 ## Results
 
@@ -161,7 +160,7 @@ if ngspice, xschem, Magic, netgen, KLayout, OpenVAF, signoff or the kit is missi
 empty HOME. While designing, one bench at one corner:
 `signoff sim signoff/stavreg.toml BENCH --corner tt`. Other targets:
 
-    make layout       # the three Magic scripts -> build/layout/CELL.mag, CELL.gds
+    make layout       # every Magic script in layout/ -> build/layout/CELL.mag, CELL.gds
     make model        # model/stavreg.va -> build/model/stavreg.osdi (OpenVAF)
     make records      # outside CI: EN at 1 % duty over 100 periods and VREF, VOUT over 0-70 C in
                       #   1 C steps on the model, short runs on transistors beside them
@@ -221,13 +220,13 @@ times here are from earlier runs.
 
     cells/      xschem leaf cells (.sch, .sym), the reasons for sizes beside the devices
     spice/      bgr.spice, ldo.spice, stavreg.spice (levels above; *_open variants open the loops)
-    layout/     Magic Tcl, one script per drawn cell (bgr_core, bgr_amp, bgr_startup)
+    layout/     Magic Tcl, one script per leaf cell
     benches/    ngspice decks; command benches vref_temp.tcl and model.tcl; records.tcl (make
                 records); crossings.toml (corners at the ranges' crossings, for `make crossings`)
     measure/    Tcl measurement scripts (wave.tcl library; wakeup, loop, spread, pg_seq, iq,
                 startup, disturb, duty, crossings)
     signoff/    stavreg.toml (configuration), stavreg.limits.toml (equal copy of the lock),
-                bgr_core.toml, bgr_amp.toml, bgr_startup.toml (the drawn cells), pending
+                CELL.toml for each drawn cell (its DRC, LVS and one row), pending
     tests/      measure.test, vref_temp.test, duty.test, run.sh; cases/ (known-answer waveforms written here,
                 with their generator make_cases.tcl); faults/ (planted-fault patches)
     docs/       datasheet.md, review.md, design_review.rst, failures.md, crossings.md, records.md

@@ -243,14 +243,16 @@ The reasons for each size are written beside the devices in the schematics; the 
   at start-up M1's gate follows VREF, and once the loop closes the gate charge that M1 gives up
   as FB reaches REF stays on M1's own gate and leaks back slowly through RF, in place of lifting
   VREF.
-- **ldo_pass.** pfet_01v8 200/0.5 (leaks 77 pA at ff_hot, 1 uA at V_SG 0.84 V at ss_cold);
-  Cc 14.9 pF (four MIM) from CX to VOUT, no Rz; CG 2 pF MIM from GATE to VIN (damps the
-  cascode's local loop); clamp pfet 1/0.5 from VIN to GATE on RDY low.
-- **ldo_div.** 18 MOhm of res_xhigh_po in eight 2 MOhm units and three trimmed segments:
-  FB/VOUT = 0.5512, PGS/VOUT = 0.5/0.848 (PG rises near 0.850 V at tt, so that mean - 3 sigma
-  of its rising point stays above 0.81 V at every corner). CFF, 2.9 pF of MIM from VOUT to FB,
-  lets FB follow VOUT on a released short (FB holds about 1.6 pF, nearly all ldo_ea's M2 gate).
-- **cout_mos.** Four nfet_01v8 168/20 (nf 4), 100 pF at 0.9 V.
+- **ldo_pass.** pfet_01v8 200/0.5 as ten 20/0.5 fingers (leaks 77 pA at ff_hot, 1 uA at V_SG
+  0.84 V at ss_cold); Cc 14.9 pF (nine 28.6 um MIM units, the kit's cell stops at 30 um) from CX
+  to VOUT, no Rz; CG 2 pF (two 22.57 um MIM units) from GATE to VIN (damps the cascode's local
+  loop); clamp pfet 1/0.5 from VIN to GATE on RDY low.
+- **ldo_div.** 18 MOhm of res_xhigh_po in 78 equal units of 0.35 x 31.3 um, FB 43 and PGS 46
+  units from GND: FB/VOUT = 0.5513, PGS/VOUT = 0.5898 (PG rises near 0.850 V at tt, so that its
+  rising point less 3 sigma stays above 0.81 V at every corner). CFF, 2.9 pF (four 19 um MIM
+  units) from VOUT to FB, lets FB follow VOUT on a released short (FB holds about 1.6 pF, nearly all ldo_ea's M2 gate).
+- **cout_mos.** Four nfet_01v8 168/20 (nf 8, 21 um fingers: a substrate tie within reach of
+  every finger), 100 pF at 0.9 V.
 - **en_buf.** Static CMOS, L >= 0.5 um (leakage), REF_OK inputs 4 um long (crossing current);
   RDY = ENI and REF_OK and UV_OK (NAND3).
 - **uvlo.** 137 MOhm res_xhigh_po divider (13 nA) against VREF, the comparator reading good at
@@ -261,7 +263,7 @@ The reasons for each size are written beside the devices in the schematics; the 
   Schmitt trigger), so RDY never rises on a reference that is still starting; the comparator pulls
   UV_OK down at once. The tail, the coarse detector's load and the timer are copies of IB_PG taken
   from pg_comp's bias diode, so uvlo has no bias branch of its own (15.4 nA at tt); off with ENI.
-- **pg_comp.** lvt pair 4/4 biased from IB; hysteresis added at the output node by one ratio
+- **pg_comp.** lvt pair 4/4, two 2/4 units a side, biased from IB; hysteresis added at the output node by one ratio
   (k = 7, five MPOH units at L 5.7 against 8, so that the extra gates do not slow PG's fall); delay: 2.5 nA into a 2.1 pF MOS capacitor (MCAP, 15 x 15 um) and a Schmitt trigger
   (about 1 ms at tt); PG = NAND3(comparator, RDY, delay) and a push-pull stage; CPGB holds the
   output off on fast VIN ramps.
@@ -277,7 +279,7 @@ Mismatch, per device, with the kit's coefficients: sigma(Vth) = A / sqrt(W L) wi
 | bgr_core P1-P7 (pfet_01v8_lvt, degenerated 0.16 V) | 2 x 4/20 | 160 | 0.46 mV | 0.66 mV |
 | ldo_ea M1/M2 (nfet_01v8_lvt) | 160/6 | 960 | 0.18 mV | 0.25 mV |
 | ldo_ea MP1/MP2 (pfet_01v8_lvt, degenerated) | 16/4 | 64 | 0.73 mV | 1.04 mV |
-| pg_comp input pair (nfet_01v8_lvt) | 4/4 | 16 | 1.37 mV | 1.93 mV |
+| pg_comp input pair (nfet_01v8_lvt) | 2 x 2/4 | 16 | 1.37 mV | 1.93 mV |
 
 The resistors' share is small at these lengths:
 

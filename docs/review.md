@@ -59,3 +59,20 @@ another run.
 | D6 `make` fails on a fresh clone | the main target builds the netlists and the layouts that its benches simulate; .ci/run runs `make` on the clean clone before `make test`; a failed recipe leaves no target behind | .ci/run | met: `make` passes on a fresh clone with an empty HOME (function and iq at tt), and in every CI run since |
 | D7 a 1 uA load step leaves +-5 % | bench load_step (0 -> 1 uA and back, 100 ns edges, 100 and 200 pF, every corner) with rows load_step_vout_min/max and load_step_pg_hold; three attempts on the circuit, none kept (docs/failures.md 58, 59) | load_step | open: VOUT 0.8365 V (ff_hot, 100 pF in all) to 0.9867 V (ss_cold) against 0.855-0.945 V; PG held high everywhere. It stays pending until the whole specification is built. Listed in signoff/pending (load-release, stavreg:spec:load_step_vout_min/_max) |
 | D8 the quiescent budget grew by a third | the iq bench prints each block's share (stavreg_split keeps the blocks' supplies apart); attempt 1: uvlo biased from the core's copies, no bias branch of its own (39.6 -> 15.4 nA); attempt 2: the CX catch's tail off in regulation (-14.7 nA); attempt 3: the start-up detector's copy halved (P7 two units, RD 105 MOhm, -10.1 nA) | project row iq_enabled_budget (<= 200 nA at tt) | met by the third attempt: 196.8 nA at tt (bgr 79.9, ldo with its divider 91.8, uvlo 15.4, pg_comp 9.7 nA), 245.5 nA before; 237 nA at ff_hot |
+
+## The rest of the IP drawn
+
+Every leaf cell is drawn, each by one Magic Tcl script in layout/, with its own configuration in
+signoff/ (zero DRC errors in KLayout's and Magic's rules, an LVS match, one row on the block
+alone), and every row of signoff/stavreg.toml runs on the extracted netlists. The matching that
+each cell needs, and what shows it:
+
+| cell | what the layout does | test or run | state |
+|---|---|---|---|
+| ldo_ea | input pair M1/M2 as eight 20/6 units a side, ABBA four times between dummies; mirror load MP1/MP2 D ABBA D in an n-well with a VIN ring; tail copies D MT5 MT1 MT2 MB MT3 MT4 MTT D; RL1 RS1 RS2 RL2 as whole 500 um strips, mirrored about the middle between dummy strips (segments took a false point, docs/failures.md 89); RF as 35 strips of 500 um between dummies in a ring of its own; every device unrotated, so MSN lies as ldo_pass's pass fingers; RDY and RDYB on the tracks behind the rails, the high-impedance nets nearest the devices | signoff/ldo_ea.toml, row ea_gain (>= 40 dB); the whole circuit's loop and regulation rows | EA_STATE |
+| ldo_pass | pass device as ten 20/0.5 fingers, unrotated, in an n-well ring inside a substrate ring; Cc as 3 x 3 MIM units of 28.6 um with CX on the top plates, CG as two 22.57 um units over the n-well with GATE on the top plates | signoff/ldo_pass.toml, row pass_drive (>= 2.1 uA with GATE 1 V below VIN) | PASS_STATE |
+| ldo_div | 78 equal units of 0.35 x 31.3 um with dummy ends, FB 43 and PGS 46 units from GND; CFF as four 19 um MIM units with FB on the top plates | signoff/ldo_div.toml, row div_ratio (FB/VOUT and PGS/VOUT within 0.2 %) | DIV_STATE |
+| cout_mos | four rows of eight 21/20 fingers, a substrate tie under each row, a guard ring | signoff/cout_mos.toml, row cout_cap (90-110 pF at 0.9 V) | COUT_STATE |
+| pg_comp | pair as two 2/4 units a side, D ABBA D; loads mirrored about the middle (D MPOA MP3L MPDA MPDB MP2L MPOB D); bias mirror on one centroid; the slow nodes (OUTA, DH, CMPB) on short tracks above the row; inputs on tracks at the channel's foot, away from PG | signoff/pg_comp.toml, row pg_rise_offset (-3 to 14.9 mV); fault pg_delay_cap remade on the layout (MCAP drawn 5 x 5 um) | PG_STATE |
+| uvlo | pair as two 2/4 units a side, D ABBA D; load D BA D; the VIN divider as 37 bars of 500 um with dummy ends | signoff/uvlo.toml, row uvlo_rise_vin (1.35-1.5 V) | UV_STATE |
+| en_buf | plain: a p-channel row in an n-well ring and an n-channel row inside one substrate ring | signoff/en_buf.toml, row en_threshold (0.3-0.7 of VIN); planted layout fault en_buf_uvok_gate (MN6's gate on ENI's track), caught by LVS | EN_STATE |

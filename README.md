@@ -51,93 +51,132 @@ extraction gives the real ones); the estimated loads between blocks stay in `spi
 
 ## Results
 
-The figures below come from run 503b1ea: `bash .ci/run` on a clean clone of commit 503b1ea
-(`env -i`, empty HOME, CI=true, 8 cores), which ran `make`, the Tcl tests (173 passed, 0 failed)
-and `signoff run` on every configuration. bgr_core, bgr_amp and bgr_startup are simulated from
-their **extracted layouts** (capacitance only), every other block from its **schematic**; the row
-model_wakeup compares the **model** with those transistors, and pg_delay_margin is a figure that
-the model bench takes from its transistor block runs. Since 503b1ea the short bench's short
-starts at 4 ms, not 3 ms (docs/failures.md 76; the short rows' figures at the sign-off corners
-moved by under 0.1 %), and documents, schematic texts and the datasheet's curves have changed;
-the final commit's own CI run is named in the closing note of its issue. An all-schematic run of this circuit has not been made. Corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.5 V, 0 C, res and cap high), ff_hot (ff, 1.95 V, 70 C, res and cap low).
+Two whole runs of every row, both on 8 cores:
 
-Locked rows:
+- **All schematic**: `signoff sim signoff/stavreg.toml BENCH... --schematic -j 3` with every bench
+  of signoff/stavreg.toml, on commit 5f22e2c, before any cell of this step was drawn (every block
+  from its schematic, wire loads estimated in the schematics).
+- **All drawn cells extracted** (run fe48beb): `bash .ci/run` on a clean clone of commit fe48beb
+  (`env -i`, empty HOME, CI=true), which ran `make`, the Tcl tests (179 passed) and `signoff run`
+  on every configuration; every block from its **extracted layout** (capacitance only). The row
+  model_wakeup compares the **model** with those transistors; pg_delay_margin is a figure that
+  the model bench takes from its transistor block runs. Since fe48beb only signoff/pending and
+  documents have changed; the final commit's own CI run is named in the closing note of its
+  issue.
 
-| row | limit | run 503b1ea (worst, where) | state |
-|---|---|---|---|
-| function_tt: VOUT 10 ms after EN, 1 uA, PG high | 0.873-0.927 V | 0.9014 V (tt) | met |
-| function: the same at every corner | 0.873-0.927 V | 0.8960-0.9047 V (ff_hot low, ss_cold high) | met |
-| vout_accuracy: 1.5/1.95 V, 0/70 C, 0 and 1 uA | <= 3 % | 0.707 % (ss_cold, 0 C, 1.95 V) | met |
-| vout_mismatch_low: 30 samples at tt, mean - 3 sigma | >= 0.8505 V | 0.8736 V | met |
-| vout_mismatch_high: 30 samples at tt, mean + 3 sigma | <= 0.9495 V | 0.9324 V | met |
-| wakeup: EN to VOUT within 1 % with PG high, 200 pF | <= 10 ms | 2.669 ms (tt, no load) | met |
-| wakeup_stretch | <= 3 ms | 2.669 ms | met (stretch) |
-| iq_enabled: no load, divider included | <= 400 nA | 196.8 nA (tt) | met |
-| iq_shutdown: after 12 ms off | <= 10 nA | 1.43 nA (ff_hot) | met |
-| ldo_phase_margin: 0/1 uA, 0/100 pF outside | >= 50 deg | 79.9 deg (ff_hot, no load, 200 pF) | met |
-| vref_spread: 0-70 C, kit resistor TC restored, 20 samples a corner | <= 4 mV | 1.351 mV (ss_cold) | met |
-| vref_spread_stretch | <= 1.5 mV | 1.351 mV | met (stretch) |
-| psrr_dc: 0 and 1 uA | >= 35 dB | 58.8 dB (ss_cold, no load) | met |
-| bgr_phase_margin | >= 45 deg | 81.0 deg (tt) | met |
-| bgr_startup: VREF 5 ms after a 1 us or 10 ms ramp | 0.45-0.55 V | 0.4967-0.5004 V | met |
-| model_wakeup: model's wake-up against the transistors', no load, 200 pF | <= 15 % | 8.52 % (ss_cold; tt 0.15 %, ff_hot 0.24 %) | met |
+The worst figure of each row and where it falls (corners: tt 1.8 V 27 C; ss_cold ss 1.5 V 0 C,
+res and cap high; ff_hot ff 1.95 V 70 C, res and cap low). Locked rows:
 
-The project's own rows (design review findings), same run:
+| row | limit | all schematic | all drawn cells extracted | state |
+|---|---|---|---|---|
+| vout_accuracy | <= 3 % | 0.7067 % (ss_cold temp=0 vdd=1.95) | 0.6958 % (ss_cold temp=0 vdd=1.95) | met |
+| vout_mismatch_low | >= 0.8505 V | 0.8784 V (tt, 30 samples) | 0.8745 V (tt, 30 samples) | met |
+| vout_mismatch_high | <= 0.9495 V | 0.9267 V (tt, 30 samples) | 0.9289 V (tt, 30 samples) | met |
+| wakeup | <= 10 ms | 2.666 ms (tt iload=0) | 2.8 ms (tt iload=1u) | met |
+| iq_enabled | <= 400 nA | 196.7 nA (tt) | 196.8 nA (tt) | met |
+| iq_shutdown | <= 10 nA | 1.692 nA (ff_hot) | 1.578 nA (ff_hot) | met |
+| ldo_phase_margin | >= 50 deg | 79.92 deg (ff_hot cext=100p iload=0) | 79.99 deg (ff_hot cext=100p iload=0) | met |
+| vref_spread | <= 4 mV | 1.01 mV (ss_cold sample 19) | 1.35 mV (ss_cold sample 13) | met |
+| psrr_dc | >= 35 dB | 59.86 dB (ss_cold iload=1u) | 58.6 dB (ss_cold iload=1u) | met |
+| wakeup_stretch | <= 3 ms | 2.666 ms (tt iload=0) | 2.8 ms (tt iload=1u) | met |
+| vref_spread_stretch | <= 1.5 mV | 1.01 mV (ss_cold sample 19) | 1.35 mV (ss_cold sample 13) | met |
+| function_tt | 0.873-0.927 V | 0.9014 V (tt) | 0.9013 V (tt) | met |
+| function | 0.873-0.927 V | 0.9047 V (ss_cold) | 0.9046 V (ss_cold) | met |
+| bgr_phase_margin | >= 45 deg | 81.64 deg (tt) | 81.22 deg (ff_hot) | met |
+| bgr_startup | 0.45-0.55 V | 0.4967 V (ff_hot ramp=10m) | 0.4967 V (ff_hot ramp=10m) | met |
+| model_wakeup | <= 15 % | 8.464 % (ss_cold) | 7.593 % (ss_cold) | met |
 
-| row | limit | worst (where) | state |
-|---|---|---|---|
-| uvlo_hold_rdy / uvlo_hold_vout / uvlo_hold_vout_end (D1): VIN held at 1.0/1.2/1.35 V for 4 ms, then the corner's supply | 0 us / <= 50 mV / 0.873-0.927 V | 0 us / 42.1 mV (ff_hot, 1.35 V) / 0.8960-0.9050 V | met |
-| uvlo_hold_vref_dip (D2): VREF's largest excursion after RDY rises | <= 5 mV | 2.89 mV (ff_hot, 1.35 V); 1.55 mV at best | met |
-| pg_ramp_rdy_low (D1): RDY's rises below 1.3 V on the 100 ms ramp | 0 | 0 | met |
-| iq_enabled_budget (D8) | <= 200 nA | 196.8 nA (tt) | met |
-| load_step_vout_min / _max / load_step_pg_hold (D7): 0 -> 1 uA and back, 100 ns edges | >= 0.855 V / <= 0.945 V / 0 | 0.8365 V (ff_hot, 100 pF in all) / 0.9867 V (ss_cold) / 0 | open (pending) / open (pending) / met |
-| pg_threshold_rise_mismatch_corners / _fall_mismatch_corners (D4): 30 samples at ss_cold and ff_hot, 3 sigma | >= 0.81 V / <= 0.765 V | 0.8153 V (ff_hot) / 0.7648 V (ss_cold) | met (the falling point 0.2 mV inside) |
-| pg_vout_at_rise (R7, C3): lowest VOUT at a PG rise; ramps, re-enables, glitches; 100/200 pF | >= 0.81 V | 0.899 V (ss_cold) | met |
-| pg_rises_per_enable / pg_rises_long_enable / pg_low_while_off (R7) | <= 1 / >= 1 / 0 | 1 / 1 / 0 | met |
-| pg_ramp_vout_at_rise / pg_ramp_rises / pg_ramp_rises_min (C3): 100 ms ramp | >= 0.81 V / <= 1 / >= 1 | 0.893 V (ss_cold) / 1 / 1 | met |
-| pg_dist_vout_at_rise (R7): VIN dip to 1.1 V, load step and pulse, pull-down | >= 0.81 V | 0.857 V (tt) | met |
-| pg_hold_load_pulse, pg_hold_load_pulse_hot (second review, case 1) | 0 falls | 0 | met |
-| pg_falls_when_low / pg_rises_after_low (second review, case 2) | 0.65-0.765 V / >= 0.81 V | 0.706-0.736 V / 0.857 V (tt) | met |
-| vout_max_wakeup / vout_max_startup (R8) | <= 0.927 V | 0.909 V (ss_cold) / 0.908 V (tt) | met |
-| vout_off (R9): VOUT after 12 ms off, ff_hot | <= 50 mV | 8.6 mV | met |
-| bgr_startup_samples (R1): bandgap alone, 20 samples at ss_cold and ff_hot, both ramps | 0.45-0.55 V | 0.4813 V (ff_hot, 10 ms, sample 2) | met |
-| reenable_vref / _high, reenable_vout / _high (R1): after 10 us and 100 us off | 0.45-0.55 V / 0.873-0.927 V | 0.4967-0.5004 V / 0.8960-0.9047 V | met |
-| kick_off (R1): the drop on RK over RK in regulation | <= 20 pA | 1.54 pA (ff_hot, 70 C, 1.95 V) | met |
-| kick_vref_shift (R1): VREF with the kick device against an ideal switch, worst of 0-70 C | <= 0.3 mV | 0.049 mV (ss_cold, 1.95 V) | met |
-| mirror_headroom, mirror_headroom_startup (R2): lowest V_SD of P1-P7 | >= 100 mV | 251.5 mV (ss_cold) | met |
-| bgr_mm_vref_sigma, bgr_mm_p2p1_sigma, bgr_mm_p3p1_sigma (R3, D5): bandgap alone, 30 samples at tt | 4.4 mV / 0.45 % / 0.45 % | 5.05 mV / 0.353 % / 0.440 % | printed (stretch): the ratios now meet their budget, VREF's sigma does not |
-| bgr_amp_tail (R4) | 5-20 nA | 8.55 nA (ss_cold) | met |
-| line_step_vout_min / _max, line_ramp_error, line_pg_hold (C1) | >= 0.81 V / <= 0.99 V, <= 3 %, 0 | 0.889 V (ff_hot) / 0.920 V (ss_cold), 1.01 %, 0 | met |
-| brownout_peak, brownout_pg_bad (C2): dips to 1.4/1.2/1.0/0.8 V | <= 0.99 V, <= 50 us | 0.910 V (tt), 11.1 us (ss_cold, 0.8 V) | met |
-| short_current, short_peak, short_pg_bad (C2, D3): 1 ohm for 2 ms | <= 50 uA, <= 0.99 V, <= 50 us | 6.88 uA, 0.907 V, 47.5 us (ss_cold) | met |
-| vout_max_powerdown (C5) | <= 0.927 V | 0.906 V (ss_cold) | met |
-| pg_threshold_rise / _fall (C5) | >= 0.81 V / <= 0.765 V | 0.847 V (ff_hot) / 0.733 V (ss_cold) | met |
-| pg_threshold_rise_mismatch / _fall_mismatch (C5): 30 samples at tt, 3 sigma | >= 0.81 V / <= 0.765 V | 0.8193 V / 0.7539 V | met |
-| vin_min (C5): lowest VIN holding VOUT within 3 %, VIN falling at 40 mV/ms | <= 1.5 V | 1.329 V (ff_hot) | met |
-| pg_delay_margin (R7, D2): PG's delay after RDY less the later of VREF's 99 % and VOUT's 1 % entry after RDY, block runs of the model bench | >= 0 ms | 0.160 ms (ss_cold; tt 0.51, ff_hot 0.58 ms) | met |
+The project's own rows (design review findings):
 
-The iq bench prints each block's share at tt: bgr 79.9 nA, ldo with its divider 91.8 nA, uvlo
-15.4 nA, pg_comp 9.7 nA, en_buf under 0.1 nA (245.5 nA in all before the repairs of D8).
+| row | limit | all schematic | all drawn cells extracted | state |
+|---|---|---|---|---|
+| uvlo_hold_rdy | <= 0 us | 0 us (tt cext=100p vhold=1.35) | 0 us (tt cext=100p vhold=1.35) | met |
+| uvlo_hold_vout | <= 0.05 V | 42.84 mV (ff_hot cext=0 vhold=1.35) | 41.99 mV (ff_hot cext=0 vhold=1.35) | met |
+| uvlo_hold_vref_dip | <= 5 mV | 2.97 mV (ff_hot cext=0 vhold=1.0) | 2.66 mV (ff_hot cext=0 vhold=1.0) | met |
+| uvlo_hold_vout_end | 0.873-0.927 V | 0.9051 V (ss_cold cext=100p vhold=1.0) | 0.9051 V (ss_cold cext=0 vhold=1.2) | met |
+| pg_delay_margin | >= 0 ms | 0.1652 ms (ss_cold) | 0.1931 ms (ss_cold) | met |
+| pg_vout_at_rise | >= 0.81 V | 0.8988 V (ss_cold cext=0) | 13.92 mV (ss_cold cext=0) | **missed** |
+| pg_ramp_vout_at_rise | >= 0.81 V | 0.8933 V (ss_cold cext=100p) | 0.8956 V (ss_cold cext=100p) | met |
+| pg_ramp_rises | <= 1 | 1 (tt cext=100p) | 1 (tt cext=100p) | met |
+| pg_ramp_rdy_low | <= 0 | 0 (tt cext=100p) | 0 (tt cext=100p) | met |
+| pg_ramp_rises_min | >= 1 | 1 (ff_hot cext=0) | 1 (ff_hot cext=0) | met |
+| pg_rises_per_enable | <= 1 | 1 (tt cext=100p) | 2 (ss_cold cext=100p) | **missed** |
+| pg_rises_long_enable | >= 1 | 1 (ff_hot cext=0) | 1 (ff_hot cext=0) | met |
+| pg_low_while_off | <= 0 | 0 (tt cext=100p) | 0 (tt cext=100p) | met |
+| pg_dist_vout_at_rise | >= 0.81 V | 0.8573 V (tt) | 0.8645 V (ff_hot) | met |
+| pg_hold_load_pulse | <= 0 | 0 (tt) | 0 (tt) | met |
+| pg_hold_load_pulse_hot | <= 0 | 0 (tt temp=70) | 0 (tt temp=70) | met |
+| pg_falls_when_low | 0.65-0.765 V | 0.7355 V (ss_cold) | 0.7279 V (ss_cold) | met |
+| pg_rises_after_low | >= 0.81 V | 0.8573 V (tt) | 0.8645 V (ff_hot) | met |
+| vout_max_wakeup | <= 0.927 V | 0.9091 V (ss_cold iload=0) | 0.9089 V (ss_cold iload=0) | met |
+| vout_max_startup | <= 0.927 V | 0.9073 V (ss_cold ramp=10m) | 0.9076 V (tt ramp=10m) | met |
+| iq_enabled_budget | <= 200 nA | 196.7 nA (tt) | 196.8 nA (tt) | met |
+| vout_off | <= 0.05 V | 8.59 mV (ff_hot) | 9.10 mV (ff_hot) | met |
+| bgr_startup_samples | 0.45-0.55 V | 0.4861 V (ff_hot ramp=10m sample 5) | 0.4813 V (ff_hot ramp=10m sample 2) | met |
+| mirror_headroom_startup | >= 100 mV | 252 mV (ss_cold ramp=10m) | 252 mV (ss_cold ramp=10m) | met |
+| reenable_vref | >= 0.45 V | 0.4967 V (ff_hot) | 0.4967 V (ff_hot) | met |
+| reenable_vref_high | <= 0.55 V | 0.5004 V (ss_cold) | 0.5004 V (ss_cold) | met |
+| reenable_vout | >= 0.873 V | 0.8960 V (ff_hot) | 0.8959 V (ff_hot) | met |
+| reenable_vout_high | <= 0.927 V | 0.9047 V (ss_cold) | 0.9046 V (ss_cold) | met |
+| bgr_mm_vref_sigma | <= 0.0044 V | 4.68 mV (tt, 30 samples) | 5.05 mV (tt, 30 samples) | printed (stretch), missed |
+| bgr_mm_p2p1_sigma | <= 0.45 % | 0.454 % (tt, 30 samples) | 0.353 % (tt, 30 samples) | met |
+| bgr_mm_p3p1_sigma | <= 0.45 % | 0.3701 % (tt, 30 samples) | 0.4404 % (tt, 30 samples) | met |
+| vin_min | <= 1.5 V | 1.3292 V (ff_hot) | 1.3285 V (ff_hot) | met |
+| kick_off | <= 20 pA | 1.537 pA (ff_hot temp=70 vdd=1.95) | 1.537 pA (ff_hot temp=70 vdd=1.95) | met |
+| kick_vref_shift | <= 0.3 mV | 0.049 mV (ss_cold vdd=1.95) | 0.049 mV (ss_cold vdd=1.95) | met |
+| bgr_amp_tail | 5-20 nA | 8.553 nA (ss_cold) | 8.553 nA (ss_cold) | met |
+| mirror_headroom | >= 100 mV | 252 mV (ss_cold) | 252 mV (ss_cold) | met |
+| line_step_vout_min | >= 0.81 V | 0.8883 V (ff_hot cext=100p iload=1u) | 0.8856 V (ff_hot cext=0 iload=1u) | met |
+| line_step_vout_max | <= 0.99 V | 0.9204 V (ss_cold cext=0 iload=1u) | 0.9153 V (ss_cold cext=0 iload=1u) | met |
+| line_ramp_error | <= 3 % | 0.8536 % (ss_cold cext=100p iload=0) | 1.041 % (ss_cold cext=100p iload=0) | met |
+| line_pg_hold | <= 0 | 0 (tt cext=100p iload=1u) | 0 (tt cext=100p iload=1u) | met |
+| brownout_peak | <= 0.99 V | 0.9106 V (tt cext=0 vdip=1.4) | 0.9131 V (ff_hot cext=0 vdip=1.4) | met |
+| brownout_pg_bad | <= 50 us | 11.43 us (ss_cold cext=0 vdip=0.8) | 34.64 us (ss_cold cext=0 vdip=0.8) | met |
+| short_current | <= 50 uA | 6.854 uA (ss_cold cext=100p) | 6.999 uA (ss_cold cext=100p) | met |
+| short_peak | <= 0.99 V | 0.9075 V (ss_cold cext=0) | 0.9075 V (ss_cold cext=0) | met |
+| short_pg_bad | <= 50 us | 47.53 us (ss_cold cext=100p) | 62.63 us (ss_cold cext=0) | **missed** |
+| load_step_vout_min | >= 0.855 V | 0.8364 V (ff_hot cext=0) | 0.8343 V (ff_hot cext=0) | **missed** |
+| load_step_vout_max | <= 0.945 V | 0.9867 V (ss_cold cext=0) | 0.9900 V (ss_cold cext=0) | **missed** |
+| load_step_pg_hold | <= 0 | 0 (tt cext=100p) | 0 (tt cext=100p) | met |
+| vout_max_powerdown | <= 0.927 V | 0.9060 V (ss_cold cext=0) | 0.9061 V (ss_cold cext=0) | met |
+| pg_threshold_rise | >= 0.81 V | 0.8471 V (ff_hot cext=0) | 0.8505 V (ff_hot cext=0) | met |
+| pg_threshold_fall | <= 0.765 V | 0.7327 V (ss_cold cext=100p) | 0.7237 V (ss_cold cext=0) | met |
+| pg_threshold_rise_mismatch | >= 0.81 V | 0.8259 V (tt, 30 samples) | 0.8236 V (tt, 30 samples) | met |
+| pg_threshold_fall_mismatch | <= 0.765 V | 0.7501 V (tt, 30 samples) | 0.7444 V (tt, 30 samples) | met |
+| pg_threshold_rise_mismatch_corners | >= 0.81 V | 0.8218 V (ff_hot, 30 samples) | 0.3560 V (ff_hot, 30 samples) | **missed** |
+| pg_threshold_fall_mismatch_corners | <= 0.765 V | 0.7611 V (ss_cold, 30 samples) | 581056.1817 V (ff_hot, 30 samples) | **missed** |
 
-Planted faults, each caught in that run (faults 4 of 4): rdy_polarity (R9: the regulator given
-RDY_B, caught by vout_off), start_enable_polarity and start_enable_polarity_ac (R10: the start-up
-cell enabled by EN_B, the core never starts; caught by function and psrr_dc), pg_delay_cap (R7:
-pg_comp's delay capacitor built 5 x 5 um instead of 15 x 15 um, a figure of the model bench,
-caught by pg_delay_margin); in signoff/bgr_core.toml, q2_emitter_open (one Q2 unit's emitter left
-off VQ2 in the layout script, caught by LVS). The drawn cells' own configurations each end in
-SIGNOFF PASS in the same run:
+Run fe48beb ended SIGNOFF FAIL on stavreg (spec 59 of 66): besides the two load-step rows (D7),
+short_pg_bad, pg_vout_at_rise, pg_rises_per_enable and the two pg_threshold_*_mismatch_corners
+rows moved out of their limits with the drawn cells. Each now stands in signoff/pending with its
+figure and reason (docs/review.md, "The rest of the IP drawn"); with the same figures the run
+ends SIGNOFF OPEN, and the final commit's own CI run is named in the closing note of its issue.
+Every locked row is met on the extracted cells. The iq bench prints each block's share at tt
+(bgr 79.9 nA, ldo with its divider 91.8 nA, uvlo 15.4 nA, pg_comp 9.7 nA in run 503b1ea).
 
-| cell | area (CELL.area_um2) | block row | worst in run 503b1ea |
+Planted faults, each caught in run fe48beb: rdy_polarity (R9, caught by vout_off),
+start_enable_polarity and start_enable_polarity_ac (R10, caught by function and psrr_dc),
+pg_delay_cap (R7: pg_comp's delay capacitor drawn 5 x 5 um instead of 15 x 15 um in the layout
+script, caught by pg_delay_margin); in the cells' own configurations, q2_emitter_open (bgr_core:
+one Q2 unit's emitter left off VQ2) and en_buf_uvok_gate (en_buf: MN6's gate dropped to ENI's
+track instead of UV_OK's), both caught by LVS. Each drawn cell's configuration ended SIGNOFF PASS
+in that run:
+
+| cell | area (CELL.area_um2) | block row | worst in run fe48beb |
 |---|---|---|---|
 | bgr_core | 112,916 um2 | core_vref_balanced, 0.485-0.515 V | 0.5023 V |
 | bgr_amp | 25,165 um2 | amp_gain >= 40 dB | 44.42 dB |
 | bgr_startup | 37,516 um2 | kick_released <= 20 pA | 1.26 pA |
+| en_buf | 853 um2 | en_threshold, 0.3-0.7 of VIN | 0.405 (ss_cold) |
+| ldo_ea | 57,769 um2 | ea_gain >= 40 dB | 44.43 dB (ff_hot) |
+| ldo_pass | 14,082 um2 | pass_drive >= 2.1 uA, GATE 1 V below VIN | 19.07 uA (ss_cold) |
+| ldo_div | 5,897 um2 | div_ratio <= 0.2 % | 0.034 % |
+| cout_mos | 17,070 um2 | cout_cap 90-110 pF at 0.9 V | 100.86 pF (ss_cold) |
+| pg_comp | 17,337 um2 | pg_rise_offset, -3 to 14.9 mV | 1.34 mV (ss_cold) |
+| uvlo | 68,903 um2 | uvlo_rise_vin, 1.35-1.5 V | 1.4004 V (ss_cold) |
+| **total** | **357,508 um2** | | |
 
-**Only SIGNOFF PASS is signed off.** Run 503b1ea ended SIGNOFF OPEN on stavreg: spec 64 of 66
-items, the two open ones (load_step_vout_min, load_step_vout_max) being project rows of the last
-review that stand in signoff/pending; every locked row is met. The three drawn cells ended
-SIGNOFF PASS.
+**Only SIGNOFF PASS is signed off.** With the pending rows above, stavreg ends SIGNOFF OPEN.
 
 ## Tools
 
@@ -173,6 +212,16 @@ empty HOME. While designing, one bench at one corner:
                       #   (design review R10); every guarded figure must read failing
 
 ## Benches and CI time (design review R11)
+
+With all ten cells drawn, `bash .ci/run` on a clean clone of fe48beb (`env -i`, empty HOME,
+CI=true, 8 cores) took 62 min 28 s, more than twice the 30 min aim (signoff/pending, ci-time):
+signoff's spec check took 3048 s. Each run takes about 2.5 times as long on the extracted cells,
+read from that run's folders (function 34 s, regulation 67 s, startup 51 s, ldo_loop 77 s, iq 92
+s, wakeup 119 s a run). The extracted netlists hold 286 res_xhigh_po devices against 142 before,
+since ldo_div's 78 units, uvlo's 37 bars and RF's 35 strips are separate devices, and about 370
+MOS devices against 240 (the fingers of cout_mos, ldo_pass and ldo_ea's pair). The next step is
+to draw RF, uvlo's divider and the divider's runs between taps as the kit's serpentines, one
+device each as in bgr_startup. The table below is from the runs before this step.
 
 `bash .ci/run` on a clean clone of 503b1ea (`env -i`, empty HOME, CI=true, 8 cores) passed in
 28 min 27 s (1707 s), within the 30 min aim: `test: 173 passed, 0 failed`, signoff's spec check
@@ -236,9 +285,12 @@ times here are from earlier runs.
 
 ## Open items
 
-signoff/pending, printed by CI, lists what is not met or not built. From the review of the
-transients and the drawn core: the 1 uA load step (D7, 0.837-0.987 V against 0.855-0.945 V; three
-attempts recorded) and PG's fall after the short at one crossing (50.21 us against 50 us,
-docs/crossings.md). Older observations with no row: kickback onto VREF through pg_comp's pair. Every locked row is met. Two figures sit close
-to their limits: pg_threshold_fall_mismatch_corners (0.7648 V against 0.765 V at ss_cold) and
-CI's time (28 min 27 s and 30 min 50 s in two clean-clone runs against 30 min; pending ci-time). docs/review.md has the state of each review finding.
+signoff/pending, printed by CI, lists what is not met or not built. With all cells drawn: PG's
+fall after the short (short_pg_bad, 54.1-62.6 us against 50 us, three layout attempts), a PG
+glitch to half of VIN on a 1 us VIN return from 0 V at ss_cold (pg_vout_at_rise,
+pg_rises_per_enable), one ff_hot mismatch sample just outside pg_thr's liveness window (the
+pg_threshold_*_mismatch_corners rows), CI's time (62 min 28 s), and the crossings not yet rerun
+on the extracted cells. From the earlier reviews: the 1 uA load step (D7, 0.834-0.990 V against
+0.855-0.945 V; three attempts recorded) and PG's fall after the short at one crossing. Older
+observations with no row: kickback onto VREF through pg_comp's pair. Every locked row is met.
+docs/review.md has the state of each review finding.

@@ -15,12 +15,14 @@ detector releases. The regulator is a single-stage NMOS-input error amplifier dr
 device, compensated by 14.9 pF of cap_mim_m3_1 returned to the source of its output cascode.
 There is no synthesised logic: EN, RDY and PG gating are static CMOS at transistor level.
 
-Every figure in section 5 is from the whole circuit at transistor level: the bandgap's three
-cells (bgr_core, bgr_amp, bgr_startup) from their extracted layouts (capacitance only), the other
-blocks from their schematics, unless the line says model. The run named there is "run 503b1ea":
-`bash .ci/run` on a clean clone of commit 503b1ea, 2026-12-23, whose `signoff run
-signoff/stavreg.toml` passed 64 of 66 spec items (the two open ones are project rows listed in
-signoff/pending; every locked row met). The curves of section 6 name their run.
+Every figure in section 5 is from the whole circuit at transistor level, unless the line says
+model. The run named there is "run 503b1ea": `bash .ci/run` on a clean clone of commit 503b1ea,
+2026-12-23, with the bandgap's three cells (bgr_core, bgr_amp, bgr_startup) from their extracted
+layouts and the other blocks from their schematics; it passed 64 of 66 spec items (the two open
+ones are project rows listed in signoff/pending). Since then every cell is drawn; the README
+gives each row's figure on the schematics and on all ten extracted cells (run fe48beb), where
+every locked row is met. Section 5 has not been rewritten from that run. The curves of section 6
+name their run.
 
 ## 2. Block diagram
 
@@ -134,21 +136,36 @@ row above), and the load-step curve shows the 0 -> 1 uA step and its release.
 
 ## 7. Layouts
 
-Three cells are drawn, each by one Magic Tcl script in layout/ (`make layout`, into build/layout;
-pictures by `make layout-png`). Each has its own configuration in signoff/ (kind analog: zero
-DRC errors in KLayout's and Magic's rules, an LVS match, and one row on the block alone), and
-the whole circuit's rows run on their extracted netlists (capacitance only). The table gives
-their areas and matching:
+All ten cells are drawn, each by one Magic Tcl script in layout/ (`make layout`, into
+build/layout; pictures by `make layout-png`). Each has its own configuration in signoff/ (kind
+analog: zero DRC errors in KLayout's and Magic's rules, an LVS match, and one row on the block
+alone), and the whole circuit's rows run on their extracted netlists (capacitance only). The
+areas, the matching and the block rows are in the README (run fe48beb) and in docs/review.md
+("The rest of the IP drawn"); 357,508 um2 in all.
 
 | cell | area (signoff's CELL.area_um2) | matching | block row |
 |---|---|---|---|
-| bgr_core | 112,916 um2 (about 680 x 166 um) | 3x3 common-centroid pnp array, Q1 in the centre, inside a ring of 16 dummy units (emitter, base and collector on GND) and one guard ring; 101 bars of 0.35 x 658 um (99 units, a dummy at each end), RS1-RS7 interleaved on one centroid, R1, R3, R2A, R2B on one centroid; mirror P1-P7 as fourteen 4/20 units in one common-centroid row (dummy, P7 P6 P5 P4 P3 P2 P1, the same in reverse, dummy), every source on the left, in one n-well with a VIN ring | core_vref_balanced: VREF where VA = VB with VG held through 1 kOhm |
-| bgr_amp | 25,165 um2 | pair ABBA in 8/16 fingers between dummies; load M3, M4 (4/20) between dummies with their sources on the same side; tail mirror between dummies; RL1/RL2 as 8 x 536 um segments interleaved ABBA with dummy ends; ground and n-well rings | amp_gain >= 40 dB |
-| bgr_startup | 37,516 um2 | RD, RDL and RK as serpentines with dummy strips (no matching needed); its own rings | kick_released <= 20 pA |
+| bgr_core | 112,916 um2 (about 680 x 166 um) | 3x3 common-centroid pnp array, Q1 in the centre, inside a ring of 16 dummy units and one guard ring; 101 bars of 0.35 x 658 um, RS1-RS7 interleaved on one centroid, R1, R3, R2A, R2B on one centroid; mirror P1-P7 as fourteen 4/20 units in one common-centroid row, every source on the left, in one n-well with a VIN ring | core_vref_balanced |
+| bgr_amp | 25,165 um2 | pair ABBA in 8/16 fingers between dummies; load M3, M4 between dummies; tail mirror between dummies; RL1/RL2 as 8 x 536 um segments interleaved ABBA with dummy ends | amp_gain >= 40 dB |
+| bgr_startup | 37,516 um2 | RD, RDL and RK as serpentines with dummy strips; its own rings | kick_released <= 20 pA |
+| ldo_ea | 57,769 um2 | pair as eight 20/6 units a side, ABBA four times between dummies; load D ABBA D; tail copies between dummies; RL1 RS1 RS2 RL2 as whole 500 um strips mirrored between dummies; RF as 35 strips of 500 um in its own ring | ea_gain >= 40 dB |
+| ldo_pass | 14,082 um2 | ten 20/0.5 fingers in an n-well ring; Cc as nine and CG as two MIM units | pass_drive >= 2.1 uA |
+| ldo_div | 5,897 um2 | 78 equal units with dummy ends, taps at 43 and 46 units | div_ratio <= 0.2 % |
+| cout_mos | 17,070 um2 | four rows of eight 21/20 fingers, a tie under each row | cout_cap 90-110 pF |
+| pg_comp | 17,337 um2 | pair D ABBA D, loads mirrored about the middle, slow nodes on short tracks | pg_rise_offset -3 to 14.9 mV |
+| uvlo | 68,903 um2 | pair D ABBA D, load D BA D, divider as 37 bars of 500 um with dummy ends | uvlo_rise_vin 1.35-1.5 V |
+| en_buf | 853 um2 | none needed | en_threshold 0.3-0.7 of VIN |
 
 ![bgr_core](plots/bgr_core.png)
 ![bgr_amp](plots/bgr_amp.png)
 ![bgr_startup](plots/bgr_startup.png)
+![ldo_ea](plots/ldo_ea.png)
+![ldo_pass](plots/ldo_pass.png)
+![ldo_div](plots/ldo_div.png)
+![cout_mos](plots/cout_mos.png)
+![pg_comp](plots/pg_comp.png)
+![uvlo](plots/uvlo.png)
+![en_buf](plots/en_buf.png)
 
 ## 8. Model
 

@@ -69,10 +69,22 @@ each cell needs, and what shows it:
 
 | cell | what the layout does | test or run | state |
 |---|---|---|---|
-| ldo_ea | input pair M1/M2 as eight 20/6 units a side, ABBA four times between dummies; mirror load MP1/MP2 D ABBA D in an n-well with a VIN ring; tail copies D MT5 MT1 MT2 MB MT3 MT4 MTT D; RL1 RS1 RS2 RL2 as whole 500 um strips, mirrored about the middle between dummy strips (segments took a false point, docs/failures.md 89); RF as 35 strips of 500 um between dummies in a ring of its own; every device unrotated, so MSN lies as ldo_pass's pass fingers; RDY and RDYB on the tracks behind the rails, the high-impedance nets nearest the devices | signoff/ldo_ea.toml, row ea_gain (>= 40 dB); the whole circuit's loop and regulation rows | EA_STATE |
-| ldo_pass | pass device as ten 20/0.5 fingers, unrotated, in an n-well ring inside a substrate ring; Cc as 3 x 3 MIM units of 28.6 um with CX on the top plates, CG as two 22.57 um units over the n-well with GATE on the top plates | signoff/ldo_pass.toml, row pass_drive (>= 2.1 uA with GATE 1 V below VIN) | PASS_STATE |
-| ldo_div | 78 equal units of 0.35 x 31.3 um with dummy ends, FB 43 and PGS 46 units from GND; CFF as four 19 um MIM units with FB on the top plates | signoff/ldo_div.toml, row div_ratio (FB/VOUT and PGS/VOUT within 0.2 %) | DIV_STATE |
-| cout_mos | four rows of eight 21/20 fingers, a substrate tie under each row, a guard ring | signoff/cout_mos.toml, row cout_cap (90-110 pF at 0.9 V) | COUT_STATE |
-| pg_comp | pair as two 2/4 units a side, D ABBA D; loads mirrored about the middle (D MPOA MP3L MPDA MPDB MP2L MPOB D); bias mirror on one centroid; the slow nodes (OUTA, DH, CMPB) on short tracks above the row; inputs on tracks at the channel's foot, away from PG | signoff/pg_comp.toml, row pg_rise_offset (-3 to 14.9 mV); fault pg_delay_cap remade on the layout (MCAP drawn 5 x 5 um) | PG_STATE |
-| uvlo | pair as two 2/4 units a side, D ABBA D; load D BA D; the VIN divider as 37 bars of 500 um with dummy ends | signoff/uvlo.toml, row uvlo_rise_vin (1.35-1.5 V) | UV_STATE |
-| en_buf | plain: a p-channel row in an n-well ring and an n-channel row inside one substrate ring | signoff/en_buf.toml, row en_threshold (0.3-0.7 of VIN); planted layout fault en_buf_uvok_gate (MN6's gate on ENI's track), caught by LVS | EN_STATE |
+| ldo_ea | input pair M1/M2 as eight 20/6 units a side, ABBA four times between dummies; mirror load MP1/MP2 D ABBA D in an n-well with a VIN ring; tail copies D MT5 MT1 MT2 MB MT3 MT4 MTT D; RL1 RS1 RS2 RL2 as whole 500 um strips, mirrored about the middle between dummy strips (segments took a false point, docs/failures.md 89); RF as 35 strips of 500 um between dummies in a ring of its own; every device unrotated, so MSN lies as ldo_pass's pass fingers; RDY and RDYB on the tracks behind the rails, the high-impedance nets nearest the devices | signoff/ldo_ea.toml, row ea_gain (>= 40 dB); the whole circuit's loop and regulation rows | met: SIGNOFF PASS, ea_gain 44.43 dB worst (ff_hot); ldo_phase_margin on the extracted cells in the table below |
+| ldo_pass | pass device as ten 20/0.5 fingers, unrotated, in an n-well ring inside a substrate ring; Cc as 3 x 3 MIM units of 28.6 um with CX on the top plates, CG as two 22.57 um units over the n-well with GATE on the top plates | signoff/ldo_pass.toml, row pass_drive (>= 2.1 uA with GATE 1 V below VIN) | met: SIGNOFF PASS, 19.07 uA worst (ss_cold); Magic adds about 4 % to each MIM unit (docs/failures.md 84) |
+| ldo_div | 78 equal units of 0.35 x 31.3 um with dummy ends, FB 43 and PGS 46 units from GND; CFF as four 19 um MIM units with FB on the top plates | signoff/ldo_div.toml, row div_ratio (FB/VOUT and PGS/VOUT within 0.2 %) | met: SIGNOFF PASS, 0.034 % worst |
+| cout_mos | four rows of eight 21/20 fingers, a substrate tie under each row, a guard ring | signoff/cout_mos.toml, row cout_cap (90-110 pF at 0.9 V) | met: SIGNOFF PASS, 100.35-100.86 pF |
+| pg_comp | pair as two 2/4 units a side, D ABBA D; loads mirrored about the middle (D MPOA MP3L MPDA MPDB MP2L MPOB D); bias mirror on one centroid; the slow nodes (OUTA, DH, CMPB) on short tracks above the row; inputs on tracks at the channel's foot, away from PG | signoff/pg_comp.toml, row pg_rise_offset (-3 to 14.9 mV); fault pg_delay_cap remade on the layout (MCAP drawn 5 x 5 um) | SIGNOFF PASS, 1.34 mV worst (ss_cold); the fault pg_delay_cap is caught on the layout. In the whole circuit PG falls later after the short (short_pg_bad, open) and glitches to half of VIN on a 1 us VIN return from 0 V at ss_cold (pg_vout_at_rise, open); see below |
+| uvlo | pair as two 2/4 units a side, D ABBA D; load D BA D; the VIN divider as 37 bars of 500 um with dummy ends | signoff/uvlo.toml, row uvlo_rise_vin (1.35-1.5 V) | met: SIGNOFF PASS, 1.4004 V worst (ss_cold) |
+| en_buf | plain: a p-channel row in an n-well ring and an n-channel row inside one substrate ring | signoff/en_buf.toml, row en_threshold (0.3-0.7 of VIN); planted layout fault en_buf_uvok_gate (MN6's gate on ENI's track), caught by LVS | met: SIGNOFF PASS, 0.405 of VIN worst (ss_cold); the fault is caught |
+
+Figures are from the clean-clone CI run of fe48beb (62 min 28 s), whose `signoff run
+signoff/stavreg.toml` passed 59 of 66 spec items on the extracted cells. The rows that moved out
+of their limits with the drawn cells, each in signoff/pending with its figure and reason:
+
+| row | finding | state |
+|---|---|---|
+| short_pg_bad | C2: PG's fall after the 1 ohm short, 44.5 us on pg_comp's schematic | open: 54.1-62.6 us against 50 us; three layout attempts (docs/failures.md 85) |
+| pg_vout_at_rise, pg_rises_per_enable | R7: at ss_cold with no outside capacitor, PG floats at 0.33-0.40 V while VIN is at 0 V and reaches 0.51 V, half of VIN, as VIN returns in 1 us | open: not attempted |
+| pg_threshold_rise/fall_mismatch_corners | D4: one ff_hot sample reads VOUT 0.8726 V at pg_thr's liveness check, 0.4 mV under the window borrowed from the function row; the circuit is live | open: the check's window for sample runs not mended; the liveness check moved from 2.99 to 3.99 ms (docs/failures.md 88) |
+| load_step_vout_min/max | D7 | open, as before: 0.8343-0.9900 V on the extracted cells |
+| CI time | R11 | open: 62 min 28 s against 30 min, the extracted cells' unit resistors and fingers (signoff/pending, ci-time) |

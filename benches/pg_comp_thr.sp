@@ -13,9 +13,9 @@ XPD    RD    RD    VIN   VIN   sky130_fd_pr__pfet_01v8_lvt  W=4 L=20 nf=1 ad=1.1
 XPC    IBM   RD    VIN   VIN   sky130_fd_pr__pfet_01v8_lvt  W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vib    IBM   IB    0
 
-* ---- INN: VREF through the core's output resistance and CREF; INP: the PGS tap's 4.35 MOhm ------
+* ---- INN: VREF through the core's 49.5 MOhm and CREF; INP: the PGS tap's 4.35 MOhm ------------
 Vref   VR    0     0.5
-Rref   VR    INN   1meg
+Rref   VR    INN   49.5meg
 Cref   INN   0     1.8p
 * INP held 30 mV low until the delay after RDY is over, then up at 10 mV/ms through 0.5 V
 Vinp   VP    0     pwl(0 0.47  2.5m 0.47  8.5m 0.53)

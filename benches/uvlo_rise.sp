@@ -13,9 +13,9 @@ XPD    RD    RD    VIN   VIN   sky130_fd_pr__pfet_01v8_lvt  W=4 L=20 nf=1 ad=1.1
 XPC    IB    RD    VIN   VIN   sky130_fd_pr__pfet_01v8_lvt  W=4 L=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB0   IB    IB    0     0     sky130_fd_pr__nfet_01v8  W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 
-* ---- VREF through the core's output resistance and CREF -----------------------------------------
+* ---- VREF through the core's 49.5 MOhm and CREF ------------------------------------------------
 Vref   VR    0     0.5
-Rref   VR    VREF  1meg
+Rref   VR    VREF  49.5meg
 Cref   VREF  0     1.8p
 Xdut   VIN   0     ENI   VREF  UV_OK REF_OK IB  uvlo
 * UV_OK into en_buf's gate
